@@ -1,0 +1,16 @@
+* loutick: top cell. It only wires the five leaf blocks (bias, vtoi, ring, schmitt, div2); their
+* subcircuits come from ip/NAME.spice (listed one by one in signoff/loutick.toml).
+*
+*   IREF -> bias -> VCASP -> vtoi <- VCTRL, RANGE1:0
+*           bias -> IFLOOR --+   vtoi -> IRING --+--> vbn: the ring's NMOS diode
+*   ring -> RING -> schmitt -> CK -> div2 -> CLKOUT;  div2 -> ENQ -> ring;  EN -> div2
+*
+* IRING and IFLOOR are summed on one net, vbn, at the ring's NMOS diode; the Schmitt's starved branch
+* takes its bias from vbn and vbp.
+.subckt loutick VDD VSS VCTRL RANGE1 RANGE0 EN IREF CLKOUT
+XBIAS IREF vcasp vbn VDD VSS bias
+XVTOI VCTRL RANGE1 RANGE0 vcasp vbn VDD VSS vtoi
+XRING vbn enq ring vbp VDD VSS ring
+XSCHM ring vbp vbn ck VDD VSS schmitt
+XDIV2 ck EN CLKOUT enq VDD VSS div2
+.ends loutick

@@ -1,0 +1,262 @@
+"""Waveform measurements for loutick's benches (pure numpy).
+
+Times are in seconds on the way in; each figure comes out in the unit its name gives. CLKOUT is
+read at 50% of VDD, as the architecture's bench conventions say:
+
+- no rising edge pair in a frequency window is a measured 0 MHz;
+- no full-swing edge in a start-up window prints the window's length, and a start-up with too few
+  edges to judge prints a 100% settling error, so a start-up that never comes fails its rows.
+
+Every function raises MeasureError (a ValueError) on empty input, arrays of unequal length, NaN or
+infinite samples, a time (or sweep) axis that does not strictly increase, or a window that the data
+do not cover.
+"""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or sweep that cannot be measured as asked."""
+
+
+# -- input checks ---------------------------------------------------------------------------------
+
+def _axis(x, name="t"):
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not numbers ({exc})") from None
+    if a.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D array, got shape {a.shape}")
+    if a.size == 0:
+        raise MeasureError(f"{name}: empty")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: NaN or infinite sample")
+    return a
+
+
+def _pair(t, v, tname="t", vname="v"):
+    t = _axis(t, tname)
+    v = _axis(v, vname)
+    if t.size != v.size:
+        raise MeasureError(f"{tname} has {t.size} points but {vname} has {v.size}")
+    if t.size > 1 and not np.all(np.diff(t) > 0):
+        k = int(np.argmin(np.diff(t)))
+        raise MeasureError(f"{tname} does not increase at index {k} ({t[k]!r} then {t[k + 1]!r})")
+    return t, v
+
+
+def _number(x, name, positive=False):
+    try:
+        x = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a number ({x!r})") from None
+    if not np.isfinite(x):
+        raise MeasureError(f"{name}: not finite ({x!r})")
+    if positive and x <= 0:
+        raise MeasureError(f"{name}: must be positive, got {x!r}")
+    return x
+
+
+def _window(t, t0, t1):
+    """Check that [t0, t1] is a proper window inside the data's time span."""
+    t0 = _number(t0, "t0")
+    t1 = _number(t1, "t1")
+    if not t1 > t0:
+        raise MeasureError(f"window end {t1!r} is not after its start {t0!r}")
+    tol = 1e-6 * max(t[-1] - t[0], abs(t[-1]), 1e-30)   # rounding of the last time point
+    if t0 < t[0] - tol or t1 > t[-1] + tol:
+        raise MeasureError(
+            f"window [{t0:.6g}, {t1:.6g}] s is not inside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
+    return t0, t1
+
+
+# -- crossings, frequency, duty -------------------------------------------------------------------
+
+def crossings(t, v, level, edge):
+    """Times where v crosses `level` going up (edge='rise') or down (edge='fall').
+
+    A sample is high when v >= level; an edge is a change of that state between two samples, and
+    its time is linearly interpolated between them. Rises and falls therefore always alternate.
+    """
+    t, v = _pair(t, v)
+    level = _number(level, "level")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    high = v >= level
+    if edge == "rise":
+        k = np.nonzero(~high[:-1] & high[1:])[0]
+    else:
+        k = np.nonzero(high[:-1] & ~high[1:])[0]
+    v0, v1 = v[k], v[k + 1]
+    return t[k] + (level - v0) / (v1 - v0) * (t[k + 1] - t[k])
+
+
+def _rises(t, v, vdd, t0, t1):
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t0, t1 = _window(t, t0, t1)
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    return t, v, vdd, r[(r >= t0) & (r <= t1)]
+
+
+def periods(t, v, vdd, t0, t1):
+    """Periods (s) between successive rising 50% crossings inside [t0, t1]."""
+    _, _, _, r = _rises(t, v, vdd, t0, t1)
+    return np.diff(r)
+
+
+def frequency_mhz(t, v, vdd, t0, t1):
+    """Frequency in MHz from the rising 50% crossings in [t0, t1]: (n - 1)/(last - first).
+
+    Fewer than two rising edges in the window is a measured 0 MHz.
+    """
+    _, _, _, r = _rises(t, v, vdd, t0, t1)
+    if r.size < 2:
+        return 0.0
+    return (r.size - 1) / (r[-1] - r[0]) / 1e6
+
+
+def duty_pct(t, v, vdd, t0, t1):
+    """Mean high-time fraction, in percent, over the whole periods (rise to rise) in [t0, t1]."""
+    t, v, vdd, r = _rises(t, v, vdd, t0, t1)
+    if r.size < 2:
+        raise MeasureError(f"no whole period in [{t0:.6g}, {t1:.6g}] s: {r.size} rising edge(s)")
+    f = crossings(t, v, 0.5 * vdd, "fall")
+    # Rises and falls alternate, so exactly one fall lies between two successive rises.
+    idx = np.searchsorted(f, r[:-1], side="right")
+    fall = f[idx]
+    return float(np.mean((fall - r[:-1]) / (r[1:] - r[:-1]))) * 100.0
+
+
+def swing_pct(t, v, vdd, t0, t1):
+    """(max - min)/VDD in percent over the samples inside [t0, t1]."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t0, t1 = _window(t, t0, t1)
+    sel = (t >= t0) & (t <= t1)
+    if not np.any(sel):
+        raise MeasureError(f"no sample inside [{t0:.6g}, {t1:.6g}] s")
+    w = v[sel]
+    return float(w.max() - w.min()) / vdd * 100.0
+
+
+# -- start-up -------------------------------------------------------------------------------------
+
+def first_edge_us(t, v, vdd, t_en, t_end):
+    """Time in us from t_en to the 50% crossing of the first full-swing rising edge after t_en.
+
+    A full-swing edge is a rising 50% crossing after which v reaches 90% of VDD before it falls
+    back below 50% (both inside [t_en, t_end]). With no such edge, the figure is the window's
+    length, (t_end - t_en) in us, so a start-up that never comes fails its row.
+    """
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t_en, t_end = _window(t, t_en, t_end)
+    sel = (t >= t_en) & (t <= t_end)
+    ts, vs = t[sel], v[sel]
+    if ts.size >= 2:
+        rises = crossings(ts, vs, 0.5 * vdd, "rise")
+        falls = crossings(ts, vs, 0.5 * vdd, "fall")
+        for r in rises:
+            nxt = falls[falls > r]
+            stop = nxt[0] if nxt.size else ts[-1]
+            if np.any(vs[(ts > r) & (ts <= stop)] >= 0.9 * vdd):
+                return (r - t_en) * 1e6
+    return (t_end - t_en) * 1e6
+
+
+def settle_err_pct(t, v, vdd, t_en, t_end, after=5e-6):
+    """Worst frequency error, in percent of the final frequency, from t_en + after to t_end.
+
+    The final frequency is 4 over the time of the last four whole periods before t_end. Every whole
+    period (rise to rise) that starts at or after t_en + after is judged: |1/T - f_final|/f_final.
+    Fewer than six rising edges after t_en + after leaves nothing to judge: 100.0, a failing figure.
+    """
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    after = _number(after, "after")
+    if after < 0:
+        raise MeasureError(f"after must not be negative, got {after!r}")
+    t_en, t_end = _window(t, t_en, t_end)
+    start = t_en + after
+    if start >= t_end:
+        raise MeasureError(f"t_en + after ({start:.6g} s) is not before t_end ({t_end:.6g} s)")
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    r = r[(r >= start) & (r <= t_end)]
+    if r.size < 6:
+        return 100.0
+    f_final = 4.0 / (r[-1] - r[-5])
+    f_per = 1.0 / np.diff(r)
+    return float(np.max(np.abs(f_per - f_final)) / f_final * 100.0)
+
+
+# -- current --------------------------------------------------------------------------------------
+
+def average_ua(t, i, t0, t1):
+    """Trapezoidal mean of a current over [t0, t1], in uA, sign as given."""
+    t, i = _pair(t, i, "t", "i")
+    if t.size < 2:
+        raise MeasureError("a current average needs at least two samples")
+    t0, t1 = _window(t, t0, t1)
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    ii = np.concatenate(([np.interp(t0, t, i)], i[inner], [np.interp(t1, t, i)]))
+    area = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+    return area / (t1 - t0) * 1e6
+
+
+# -- tuning sweeps --------------------------------------------------------------------------------
+
+def kvco(vctrl, f_mhz, lo=1.0, hi=4.0):
+    """(min, max) tuning gain in MHz/V over the sweep segments whose span overlaps [lo, hi] MHz.
+
+    A segment between adjacent sweep points overlaps when its higher end is above lo and its lower
+    end below hi. A flat or falling segment counts with its own (zero or negative) slope.
+    """
+    v, f = _pair(vctrl, f_mhz, "vctrl", "f_mhz")
+    lo = _number(lo, "lo")
+    hi = _number(hi, "hi")
+    if not hi > lo:
+        raise MeasureError(f"hi ({hi!r}) must be above lo ({lo!r})")
+    if v.size < 2:
+        raise MeasureError("a tuning sweep needs at least two points")
+    fa, fb = f[:-1], f[1:]
+    overlap = (np.maximum(fa, fb) > lo) & (np.minimum(fa, fb) < hi)
+    if not np.any(overlap):
+        raise MeasureError(f"no sweep segment overlaps {lo:g} to {hi:g} MHz")
+    slope = (fb - fa) / np.diff(v)
+    s = slope[overlap]
+    return float(s.min()), float(s.max())
+
+
+def _first_up(v, f, level):
+    """VCTRL of the first upward crossing of `level` (f >= level), linearly interpolated."""
+    high = f >= level
+    if high[0]:
+        if f[0] == level:
+            return float(v[0])
+        raise MeasureError(f"the sweep starts above {level:g} MHz ({f[0]:g} MHz): no crossing")
+    k = np.nonzero(~high[:-1] & high[1:])[0]
+    if k.size == 0:
+        raise MeasureError(f"the sweep never reaches {level:g} MHz (max {f.max():g} MHz)")
+    k = int(k[0])
+    return float(v[k] + (level - f[k]) / (f[k + 1] - f[k]) * (v[k + 1] - v[k]))
+
+
+def intercept_v0(vctrl, f_mhz, lo=1.0, hi=4.0):
+    """(V at lo MHz, V at hi MHz, V0), V0 where the line through those two points reaches 0 Hz.
+
+    Each point is the first upward crossing of its frequency, linearly interpolated.
+    """
+    v, f = _pair(vctrl, f_mhz, "vctrl", "f_mhz")
+    lo = _number(lo, "lo", positive=True)
+    hi = _number(hi, "hi")
+    if not hi > lo:
+        raise MeasureError(f"hi ({hi!r}) must be above lo ({lo!r})")
+    v_lo = _first_up(v, f, lo)
+    v_hi = _first_up(v, f, hi)
+    if not v_hi > v_lo:
+        raise MeasureError(f"{hi:g} MHz is reached at {v_hi:g} V, "
+                           f"not above the {v_lo:g} V of {lo:g} MHz")
+    v0 = v_lo - lo * (v_hi - v_lo) / (hi - lo)
+    return v_lo, v_hi, v0
