@@ -14,8 +14,9 @@ all: tables
 tables: build/tables/summary.txt
 
 build/tables/summary.txt: loutick/tables.py loutick/corners.py
+	mkdir -p build
 	$(PYTHON) -m loutick.tables --corner tt --out build/tables > build/tables.log 2>&1 || { tail -20 build/tables.log; exit 1; }
-	cp build/tables.log $@
+	test -s $@
 
 clock:
 	$(PYTHON) -m loutick.benches clock --corner tt

@@ -1,6 +1,7 @@
-* clock: the main function. RANGE 01, VCTRL 0.8 V, untrimmed; EN rises at 3 us, once the bias and
-* vtoi nodes have settled. CLKOUT (100 fF) is written out and read by loutick.benches (clock-post):
-* frequency over 4 us to 11 us after EN's rise's settling window, and swing as a share of VDD.
+* clock: the main function. RANGE 01, VCTRL 0.8 V, untrimmed; EN rises at 0.5 us (bias and vtoi are
+* always on and start from the operating point). CLKOUT (100 fF) is written out and read by
+* loutick.benches (clock-post): frequency over 2.5 to 7 us, and swing as a share of VDD.
+* Numerics: reltol 1e-4 and a 1 ns maximum step (docs/design-notes.md, numerics).
 * Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN and RANGE from sources
 * with 2 ns edges through 1 kOhm; IREF a 1 uA source with 50 MOhm beside it; CLKOUT into 100 fF.
 .include $ROOT/ip/loutick.spice
@@ -12,18 +13,20 @@ VRG1 rg1_s 0 0
 RRG1 rg1_s range1 1k
 VRG0 rg0_s 0 pwl(0 0 10n 0 12n {vdd})
 RRG0 rg0_s range0 1k
-VEN en_s 0 pwl(0 0 3u 0 3.002u {vdd})
+VEN en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 REN en_s en 1k
 IREF vdd iref 1u
 RIREF vdd iref 50Meg
 XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
 CL clkout 0 100f
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clkout)
-tran 2n 14u 0 2n
+tran 2n 7u 0 1n
 wrdata clock.dat v(clkout)
 .endc
 .end

@@ -5,7 +5,11 @@
 * changes only on CK's rising edge, so f = f_CK/2 and its duty is set by the spacing of CK's rising
 * edges alone.
 *
-*   phases   P1 = NOR(CK, P2)      master open while CK is low, and only once P2 has fallen
+*   phases   P1 = NOR(CK, P2D)     master open while CK is low, and only once P2 has fallen and
+*                                  two more gates have passed (P2D = INV(INV(P2))): with P1 taken
+*                                  from P2 itself, the master opened while the slave's NMOS pass
+*                                  device still conducted, and CLKOUT also toggled on CK's fall at
+*                                  ff_hot (design-notes, div2)
 *            P1B = INV(P1)
 *            P2B = NAND(CK, P1B)   slave open while CK is high, and only once P1B has risen
 *            P2 = INV(P2B)         so no pair of the four ever opens both latches (no race on a
@@ -15,9 +19,10 @@
 *   slave    transmission gate MB -> S1 on P2/P2B; SQ = NOR(S1, ENQB) = S; clocked keeper
 *            S1 = not SQ while P2 is low.
 *   output   SB = INV(SQ) (also D), CLKOUT = INV(SB), the driver sized for 100 fF.
-*   EN latch GB = NAND(MB, SB) is low (open) only while master and slave are both 0; transmission
-*            gate EN -> X on G/GB; ENQB = INV(X); clocked keeper X = not ENQB while G is low;
-*            ENQ = INV(ENQB).
+*   EN latch CB = INV(CLKOUT) reads the slave back from the pin, so the latch can open only after
+*            CLKOUT itself has fallen; GB = NAND(MB, CB) is low (open) only while master and slave
+*            are both 0; transmission gate EN -> X on G/GB; ENQB = INV(X); clocked keeper
+*            X = not ENQB while G is low; ENQ = INV(ENQB).
 *
 * Reset: ENQ low forces MB = 1 (master reads 0) and SQ = 0 (slave reads 0) in the static gates,
 * whatever the phases do, and so holds the EN latch open; it is released only by EN itself. Any
@@ -34,12 +39,12 @@
 .subckt div2 CK EN CLKOUT ENQ VDD VSS
 
 * ---------------------------------------------------------------- clock phases
-* P1 = NOR(CK, P2). Series PMOS at the minimum: P1 rises while CK is low, with half a CK period
+* P1 = NOR(CK, P2D). Series PMOS at the minimum: P1 rises while CK is low, with half a CK period
 * to spare, so its rise time is not critical.
 XP1A NP1 CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1B P1 P2 NP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1B P1 P2D NP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1A P1 CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1B P1 P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1B P1 P2D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * P1B = INV(P1): minimum, loads 3 gates
 XP2 P1B P1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,6 +56,14 @@ XN3B NP2 P1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * P2 = INV(P2B): minimum, loads 3 gates
 XP4 P2 P2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4 P2 P2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P2D = INV(INV(P2)): the non-overlap delay from the slave's closing to the master's opening.
+* The first inverter has L = 1 (about 1 ns at tt): with two minimum inverters (0.3 ns) CLKOUT
+* still toggled on some of CK's falls at ff_hot with a 2 ns time step (design-notes, div2).
+* 2 nodes cost about 90 nA at CK 8 MHz.
+XP4X P2X P2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4X P2X P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4D P2D P2X VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4D P2D P2X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- master (open on P1)
 * transmission gate D = SB -> M1: minimum; M1 loads 2 gates, with half a CK period to settle
@@ -83,7 +96,7 @@ XN10B S1 P2B NS3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XN10A NS3 SQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output
-* SB = INV(SQ): minimum; drives the CLKOUT driver's gates, D and the EN latch's NAND (about 6 fF)
+* SB = INV(SQ): minimum; drives the CLKOUT driver's gates and D (about 5 fF)
 XP11 SB SQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN11 SB SQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * CLKOUT = INV(SB) into 100 fF.
@@ -91,11 +104,15 @@ XP12 CLKOUT SB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd
 XN12 CLKOUT SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- EN latch (open while M = S = 0)
-* GB = NAND(MB, SB): low only while MB = 1 (M = 0) and SB = 1 (S = 0)
+* CB = INV(CLKOUT): minimum. Read from the pin, not from SB: taken from SB, ENQ fell 46 ps before
+* CLKOUT's 50% fall (tt, div2_enfall); from the pin, the reset always follows CLKOUT's fall.
+XP19 CB CLKOUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN19 CB CLKOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* GB = NAND(MB, CB): low only while MB = 1 (M = 0) and CB = 1 (CLKOUT = S = 0)
 XP13A GB MB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP13B GB SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP13B GB CB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN13A GB MB NE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN13B NE1 SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN13B NE1 CB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * G = INV(GB): minimum
 XP14 G GB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN14 G GB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,4 +156,7 @@ CW21 NS3 VSS 2f ; wire estimate
 CW22 NE1 VSS 2f ; wire estimate
 CW23 NE2 VSS 2f ; wire estimate
 CW24 NE3 VSS 2f ; wire estimate
+CW25 CB VSS 2f ; wire estimate
+CW26 P2X VSS 2f ; wire estimate
+CW27 P2D VSS 2f ; wire estimate
 .ends div2

@@ -71,16 +71,16 @@ XC1 n1   VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XC2 n2   VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XC3 RING VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * --- wire estimates (removed once the ring is drawn and extracted)
-CW1  n1   VSS 2f
-CW2  n2   VSS 2f
-CW3  RING VSS 2f
-CWP0 sp0  VSS 2f
-CWP1 sp1  VSS 2f
-CWP2 sp2  VSS 2f
-CWN0 sn0  VSS 2f
-CWN1 sn1  VSS 2f
-CWN2 sn2  VSS 2f
-CWX0 sx0  VSS 2f
-CWBN VBN  VSS 5f
-CWBP VBP  VSS 5f
+CW1  n1   VSS 2f ; wire estimate
+CW2  n2   VSS 2f ; wire estimate
+CW3  RING VSS 2f ; wire estimate
+CWP0 sp0  VSS 2f ; wire estimate
+CWP1 sp1  VSS 2f ; wire estimate
+CWP2 sp2  VSS 2f ; wire estimate
+CWN0 sn0  VSS 2f ; wire estimate
+CWN1 sn1  VSS 2f ; wire estimate
+CWN2 sn2  VSS 2f ; wire estimate
+CWX0 sx0  VSS 2f ; wire estimate
+CWBN VBN  VSS 5f ; wire estimate
+CWBP VBP  VSS 5f ; wire estimate
 .ends ring

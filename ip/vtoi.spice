@@ -63,19 +63,19 @@ XN3B n3  RANGE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XP3A s3b RANGE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3B s3b RANGE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- wire estimates
-CWVS vs    VSS 2f
-CWGP vgp_c VSS 5f
-CWXD xd    VSS 2f
-CWO0 xo0   VSS 2f
-CWO1 xo1   VSS 2f
-CWO2 xo2   VSS 2f
-CWO3 xo3   VSS 2f
-CWY1 yo1   VSS 2f
-CWY2 yo2   VSS 2f
-CWY3 yo3   VSS 2f
-CWS1 s1b   VSS 2f
-CWS2 s2b   VSS 2f
-CWS3 s3b   VSS 2f
-CWP1 p1    VSS 2f
-CWN3 n3    VSS 2f
+CWVS vs    VSS 2f ; wire estimate
+CWGP vgp_c VSS 5f ; wire estimate
+CWXD xd    VSS 2f ; wire estimate
+CWO0 xo0   VSS 2f ; wire estimate
+CWO1 xo1   VSS 2f ; wire estimate
+CWO2 xo2   VSS 2f ; wire estimate
+CWO3 xo3   VSS 2f ; wire estimate
+CWY1 yo1   VSS 2f ; wire estimate
+CWY2 yo2   VSS 2f ; wire estimate
+CWY3 yo3   VSS 2f ; wire estimate
+CWS1 s1b   VSS 2f ; wire estimate
+CWS2 s2b   VSS 2f ; wire estimate
+CWS3 s3b   VSS 2f ; wire estimate
+CWP1 p1    VSS 2f ; wire estimate
+CWN3 n3    VSS 2f ; wire estimate
 .ends vtoi

@@ -3,6 +3,7 @@
     python3 -m loutick.benches tune|supply|startup|power     # under signoff: SIGNOFF_* set
     python3 -m loutick.benches tune --corner tt              # while designing: a local run folder
     python3 -m loutick.benches clock-post                    # reads clock.dat in $SIGNOFF_DIR
+    python3 -m loutick.benches enfall-post                   # reads enfall.dat in $SIGNOFF_DIR
 
 Every bench first trims the range code (loutick/trim.py: the architecture's rule) and prints the code it
 used. Each figure comes from whole-circuit transients of ip/loutick.spice with the bench conventions of
@@ -14,11 +15,22 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from loutick import measure, spice, trim
 
 VCTRL_LO = 0.5   # V, range_low's point
 VCTRL_HI = 1.1   # V, range_high's point
 T_EN = 0.5e-6    # EN rises here; bias and vtoi are settled by the operating point at t = 0
+T0 = 2.5e-6      # frequency windows open here, 2 us after EN (start-up settles within 1 us at tt)
+T1 = 7e-6        # and close here: 4 or more periods at 1 MHz
+T1_SLOW = 10.5e-6  # the low end: 4 periods at 0.5 MHz, so f(0.5 V) under 0.95 MHz is seen whole
+# Numerics of every whole-circuit run: with ngspice's default reltol (1e-3) and a 2 ns step, a step
+# that spanned a CK edge sometimes left a divider latch in its other state (a runt or a missed toggle
+# that a 0.05 ns step does not show; docs/design-notes.md, numerics). reltol 1e-4 and a 1 ns
+# maximum step gave clean division at tt, ss_cold and ff_hot.
+OPTIONS = ".option reltol=1e-4"
+TMAX = "1n"
 
 
 def fixture(vdd, vctrl, code, en_wave):
@@ -39,6 +51,7 @@ IREF vdd iref 1u
 RIREF vdd iref 50Meg
 XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
 CL clkout 0 100f
+{OPTIONS}
 """
 
 
@@ -55,15 +68,15 @@ class Bench:
     def clock(self, vctrl, code, vdd=None, tstop=None, window=None, tag="", en=None, vectors=("v(clkout)",)):
         """One transient; returns the Result."""
         vdd = self.env.vdd if vdd is None else vdd
-        tstop = tstop or 9e-6
+        tstop = tstop or T1
         en = en or en_step(T_EN, vdd)
         self.count += 1
         run_name = f"{self.name}_{self.count:02d}{tag}"
         body = fixture(vdd, vctrl, code, en)
-        control = [f"tran 2n {tstop} 0 2n"]
+        control = [f"tran 2n {tstop} 0 {TMAX}"]
         return spice.run(self.env, run_name, body, control, list(vectors))
 
-    def freq(self, vctrl, code, vdd=None, t0=3e-6, t1=9e-6):
+    def freq(self, vctrl, code, vdd=None, t0=T0, t1=T1):
         """CLKOUT frequency (MHz) and duty (%) at a fixed VCTRL and code, read over [t0, t1]."""
         vdd_v = self.env.vdd if vdd is None else vdd
         r = self.clock(vctrl, code, vdd=vdd, tstop=t1)
@@ -75,7 +88,7 @@ class Bench:
     def f_only(self, vctrl, code, vdd=None, slow=False):
         # the low end runs longer, so that a frequency under 0.95 MHz still shows whole periods
         if slow:
-            return self.freq(vctrl, code, vdd, t0=3e-6, t1=13e-6)[0]
+            return self.freq(vctrl, code, vdd, t1=T1_SLOW)[0]
         return self.freq(vctrl, code, vdd)[0]
 
     def trim(self):
@@ -116,12 +129,12 @@ def bench_tune(b):
     vs = [round(VCTRL_LO + 0.05 * k, 3) for k in range(13)]
     fs, duties = [], []
     for v in vs:
-        f, d = b.freq(v, code, t1=13e-6 if v < 0.7 else 9e-6, t0=3e-6)
+        f, d = b.freq(v, code, t1=T1_SLOW if v < 0.7 else T1)
         fs.append(f)
         duties.append(d)
         print(f"tune vctrl {v:.2f} V: {f:.4f} MHz, duty {d:.2f} %")
     kmin, kmax = measure.kvco(vs, fs)
-    v0 = measure.intercept_v0(vs, fs)
+    _, _, v0 = measure.intercept_v0(vs, fs)
     inband = [d for f, d in zip(fs, duties) if 1.0 <= f <= 4.0]
     if not inband:
         raise RuntimeError("no sweep point lies within 1 to 4 MHz: duty has nothing to judge")
@@ -150,7 +163,7 @@ def bench_startup(b):
     code, results = b.trim()
     v, _ = b.vctrl_for(1.0, code, results)
     vdd = b.env.vdd
-    t_en, t_end = 10e-6, 22e-6   # EN low for 10 us, then the step; 12 us after it
+    t_en, t_end = 10e-6, 22e-6   # EN low for 10 us, then the step; 12 us after it (7 periods at 1 MHz after 5 us)
     r = b.clock(v, code, tstop=t_end, en=en_step(t_en, vdd), tag="_start")
     clk = r.v["v(clkout)"]
     print(f"first_edge_us = {measure.first_edge_us(r.t, clk, vdd, t_en, t_end):.4f}")
@@ -161,14 +174,14 @@ def bench_power(b):
     code, results = b.trim()
     v, _ = b.vctrl_for(4.0, code, results)
     vdd = b.env.vdd
-    r = b.clock(v, code, tstop=8e-6, tag="_power", vectors=("v(clkout)", "i(vdds)"))
+    r = b.clock(v, code, tstop=T1, tag="_power", vectors=("v(clkout)", "i(vdds)"))
     clk = r.v["v(clkout)"]
     edges = measure.crossings(r.t, clk, vdd / 2, "rise")
-    edges = edges[edges >= 3e-6]
+    edges = edges[edges >= T0]
     if len(edges) < 11:
-        raise RuntimeError(f"only {len(edges)} rising edges after 3 us: fewer than 10 periods to average")
+        raise RuntimeError(f"only {len(edges)} rising edges after {T0 * 1e6} us: fewer than 10 periods to average")
     idd = -measure.average_ua(r.t, r.v["i(vdds)"], edges[0], edges[-1])
-    print(f"power: {len(edges) - 1} periods at {measure.frequency_mhz(r.t, clk, vdd, 3e-6, 8e-6):.4f} MHz")
+    print(f"power: {len(edges) - 1} periods at {measure.frequency_mhz(r.t, clk, vdd, T0, T1):.4f} MHz")
     print(f"idd_ua = {idd:.4f}")
 
 
@@ -176,15 +189,15 @@ def bench_clock(b):
     """The main job: the untrimmed clock at VCTRL 0.8 V, RANGE 01 (as benches/clock.sp), with its duty and
     supply current (VDD pin and IREF) over whole periods."""
     vdd = b.env.vdd
-    r = b.clock(0.8, 1, tstop=12e-6, tag="_main", vectors=("v(clkout)", "i(vdds)"))
+    r = b.clock(0.8, 1, tstop=T1, tag="_main", vectors=("v(clkout)", "i(vdds)"))
     clk = r.v["v(clkout)"]
     edges = measure.crossings(r.t, clk, vdd / 2, "rise")
-    edges = edges[edges >= 3e-6]
+    edges = edges[edges >= T0]
     if len(edges) < 5:
-        raise RuntimeError(f"only {len(edges)} rising edges after 3 us: the clock is not running")
+        raise RuntimeError(f"only {len(edges)} rising edges after {T0 * 1e6} us: the clock is not running")
     print(f"clock at {b.env.corner}, VCTRL 0.8 V, RANGE 01 (untrimmed), {len(edges) - 1} periods:")
-    print(f"f_mhz = {measure.frequency_mhz(r.t, clk, vdd, 3e-6, 12e-6):.4f}")
-    print(f"duty_pct = {measure.duty_pct(r.t, clk, vdd, 3e-6, 12e-6):.3f}")
+    print(f"f_mhz = {measure.frequency_mhz(r.t, clk, vdd, T0, T1):.4f}")
+    print(f"duty_pct = {measure.duty_pct(r.t, clk, vdd, T0, T1):.3f}")
     print(f"idd_ua = {-measure.average_ua(r.t, r.v['i(vdds)'], edges[0], edges[-1]):.4f}")
 
 
@@ -192,25 +205,64 @@ def clock_post(run_dir, vdd):
     """Reads clock.dat (written by benches/clock.sp) and prints f_mhz and swing_pct."""
     t, v = spice.read_dat(os.path.join(run_dir, "clock.dat"), ["v(clkout)"])
     clk = v["v(clkout)"]
-    print(f"f_mhz = {measure.frequency_mhz(t, clk, vdd, 5e-6, 14e-6):.4f}")
-    print(f"swing_pct = {measure.swing_pct(t, clk, vdd, 5e-6, 14e-6):.3f}")
+    print(f"f_mhz = {measure.frequency_mhz(t, clk, vdd, T0, T1):.4f}")
+    print(f"swing_pct = {measure.swing_pct(t, clk, vdd, T0, T1):.3f}")
 
 
+ENFALL_CASES = {"m2": -2e-9, "m1": -1e-9, "m05": -0.5e-9, "z0": 0.0, "p05": 0.5e-9, "p1": 1e-9}
+ENFALL_CK_RISE = 2078e-9   # the CK rise that raises CLKOUT, EN's fall is placed around it
+
+
+def enfall_post(run_dir, vdd):
+    """Reads enfall.dat (written by benches/enfall.sp) and prints, over the six copies, the shortest
+    whole CLKOUT high pulse from EN's fall on, times f (min_high_xf), and CLKOUT's highest level
+    5 ns after that pulse's fall (after_max_pct)."""
+    names = [f"v(out_{n})" for n in ENFALL_CASES]
+    t, v = spice.read_dat(os.path.join(run_dir, "enfall.dat"), names)
+    worst_xf, worst_after = None, None
+    for case, d in ENFALL_CASES.items():
+        out = v[f"v(out_{case})"]
+        rises = measure.crossings(t, out, vdd / 2, "rise")
+        # the case is only the case if CLKOUT does rise on this CK edge: within 5 ns of it
+        if not np.any((rises > ENFALL_CK_RISE) & (rises < ENFALL_CK_RISE + 5e-9)):
+            raise RuntimeError(f"enfall {case}: CLKOUT does not rise within 5 ns of the CK rise at "
+                               f"{ENFALL_CK_RISE * 1e9:.0f} ns")
+        f = measure.frequency_mhz(t, out, vdd, 1.4e-6, ENFALL_CK_RISE - 1e-9) * 1e6
+        if f <= 0:
+            raise RuntimeError(f"enfall {case}: CLKOUT not running before EN's fall")
+        widths = measure.high_pulses(t, out, vdd, ENFALL_CK_RISE + d - 1e-9, t[-1])
+        if widths.size == 0:
+            raise RuntimeError(f"enfall {case}: no whole CLKOUT high pulse after EN's fall")
+        falls = measure.crossings(t, out, vdd / 2, "fall")
+        last_fall = falls[-1]
+        xf = float(widths.min() * f)
+        after = measure.highest_after_pct(t, out, vdd, last_fall + 5e-9)
+        print(f"enfall {case}: EN falls {d * 1e9:+.1f} ns from the CK rise; {widths.size} pulse(s), "
+              f"shortest {widths.min() * 1e9:.2f} ns, x f = {xf:.4f}; after the last fall {after:.2f} % of VDD")
+        worst_xf = xf if worst_xf is None else min(worst_xf, xf)
+        worst_after = after if worst_after is None else max(worst_after, after)
+    print(f"min_high_xf = {worst_xf:.4f}")
+    print(f"after_max_pct = {worst_after:.3f}")
+
+
+POSTS = {"clock-post": clock_post, "enfall-post": enfall_post}
 BENCHES = {"clock": bench_clock, "tune": bench_tune, "supply": bench_supply, "startup": bench_startup, "power": bench_power}
 
 
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m loutick.benches")
-    p.add_argument("bench", choices=sorted(BENCHES) + ["clock-post"])
+    p.add_argument("bench", choices=sorted(BENCHES) + sorted(POSTS))
     p.add_argument("--corner", help="run outside signoff at this corner (a key of loutick.corners)")
     a = p.parse_args(argv)
     try:
-        if a.bench == "clock-post":
+        if a.bench in POSTS:
             run_dir = os.environ.get("SIGNOFF_DIR", ".")
             vdd = float(os.environ["SIGNOFF_VDD"])
-            clock_post(run_dir, vdd)
+            POSTS[a.bench](run_dir, vdd)
             return 0
-        env = spice.Environment.local(a.corner) if a.corner else spice.Environment.from_env()
+        # a local run gets a folder of its own per bench, so benches can run side by side
+        env = (spice.Environment.local(a.corner, dir=spice.ROOT / "build" / "runs" / f"{a.bench}_{a.corner}")
+               if a.corner else spice.Environment.from_env())
         BENCHES[a.bench](Bench(env, a.bench))
     except (spice.SimError, measure.MeasureError, RuntimeError, KeyError, OSError) as e:
         print(f"{a.bench}: failed: {e}", file=sys.stderr)

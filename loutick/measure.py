@@ -128,6 +128,28 @@ def duty_pct(t, v, vdd, t0, t1):
     return float(np.mean((fall - r[:-1]) / (r[1:] - r[:-1]))) * 100.0
 
 
+def high_pulses(t, v, vdd, t0, t1):
+    """Widths (s) of the whole high pulses (a rising then a falling 50% crossing) that start in
+    [t0, t1]; a pulse still high at the end of the data is not whole and is left out."""
+    t, v, vdd, r = _rises(t, v, vdd, t0, t1)
+    f = crossings(t, v, 0.5 * vdd, "fall")
+    idx = np.searchsorted(f, r, side="right")
+    whole = idx < f.size
+    return f[idx[whole]] - r[whole]
+
+
+def highest_after_pct(t, v, vdd, t0):
+    """The highest sample at or after t0, in percent of VDD (a runt that never reaches 50% shows
+    here)."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t0 = _number(t0, "t0")
+    after = t >= t0
+    if not np.any(after):
+        raise MeasureError(f"no sample at or after {t0:.6g} s (data end at {t[-1]:.6g} s)")
+    return float(np.max(v[after])) / vdd * 100.0
+
+
 def swing_pct(t, v, vdd, t0, t1):
     """(max - min)/VDD in percent over the samples inside [t0, t1]."""
     t, v = _pair(t, v)

@@ -257,6 +257,54 @@ def test_intercept_raises_when_the_sweep_misses_an_end():
         measure.intercept_v0(V, np.linspace(1.2, 6, V.size))
 
 
+# -- EN falling: pulse widths and a runt after the last pulse ------------------------------------
+
+def _pulses(widths, gap=200e-9, dt=1e-9, tail=300e-9, runt=0.0):
+    """Square pulses of the given widths (s), each after a low gap; then a low tail, in which a
+    one-sample runt of height `runt` (V) sits 100 ns after the last fall."""
+    levels = []
+    for w in widths:
+        levels += [0.0] * int(round(gap / dt)) + [VDD] * int(round(w / dt))
+    tail_levels = [0.0] * int(round(tail / dt))
+    if runt:
+        tail_levels[100] = runt
+    levels += tail_levels
+    return np.arange(len(levels)) * dt, np.array(levels)
+
+
+def test_high_pulses_unequal_widths_in_both_orders():
+    for widths in ((250e-9, 5e-9, 125e-9), (125e-9, 5e-9, 250e-9)):
+        t, v = _pulses(widths)
+        got = measure.high_pulses(t, v, VDD, 0, t[-1])
+        assert got == pytest.approx(widths, abs=1.5e-9)
+        assert got.min() == pytest.approx(5e-9, abs=1.5e-9)
+
+
+def test_high_pulses_leaves_out_a_pulse_cut_by_the_data_end():
+    t, v = _pulses((100e-9,), tail=100e-9)
+    v[-50:] = VDD
+    assert measure.high_pulses(t, v, VDD, 0, t[-1]) == pytest.approx([100e-9], abs=1.5e-9)
+
+
+def test_high_pulses_only_those_starting_in_the_window():
+    t, v = _pulses((100e-9, 30e-9))
+    # the first pulse rises at 200 ns, the second at 500 ns
+    assert measure.high_pulses(t, v, VDD, 400e-9, t[-1]) == pytest.approx([30e-9], abs=1.5e-9)
+
+
+def test_highest_after_sees_a_runt_below_half():
+    t, v = _pulses((100e-9,), runt=0.6)
+    assert measure.highest_after_pct(t, v, VDD, 310e-9) == pytest.approx(100 * 0.6 / VDD)
+    t, v = _pulses((100e-9,))
+    assert measure.highest_after_pct(t, v, VDD, 310e-9) == 0.0
+
+
+def test_highest_after_the_data_end_raises():
+    t, v = _pulses((100e-9,))
+    with pytest.raises(MeasureError, match="no sample"):
+        measure.highest_after_pct(t, v, VDD, t[-1] + 1e-9)
+
+
 # -- bad input ------------------------------------------------------------------------------------
 
 T = np.linspace(0, 1e-6, 11)
@@ -268,6 +316,8 @@ WAVE_CALLS = {
     "frequency_mhz": lambda t, v: measure.frequency_mhz(t, v, VDD, 0, 1e-6),
     "duty_pct": lambda t, v: measure.duty_pct(t, v, VDD, 0, 1e-6),
     "swing_pct": lambda t, v: measure.swing_pct(t, v, VDD, 0, 1e-6),
+    "high_pulses": lambda t, v: measure.high_pulses(t, v, VDD, 0, 1e-6),
+    "highest_after_pct": lambda t, v: measure.highest_after_pct(t, v, VDD, 0),
     "first_edge_us": lambda t, v: measure.first_edge_us(t, v, VDD, 0, 1e-6),
     "settle_err_pct": lambda t, v: measure.settle_err_pct(t, v, VDD, 0, 1e-6, after=0.1e-6),
     "average_ua": lambda t, v: measure.average_ua(t, v, 0, 1e-6),

@@ -278,11 +278,11 @@ def mode_enfall(vecs, copies):
         rises = np.array([p[0] for p in pul])
         prev = rises[rises <= tef]
         phase = (tef - prev[-1]) * f * 360 if len(prev) else float("nan")
-        # EN's fall against the next CK rising edge
+        # the CK rising edge nearest EN's fall, from EN's fall (the n1 case reads +1 ns)
         nxt = ckr[ckr > tef - 0.5 * tck]
         to_ck = nxt[0] - tef
         emit(f"enfall_{name}_phase_deg", phase, "%.1f")
-        emit(f"enfall_{name}_en_before_ckrise_ns", 1e9 * to_ck, "%.3f")
+        emit(f"enfall_{name}_ckrise_after_en_ns", 1e9 * to_ck, "%.3f")
         emit(f"enfall_{name}_min_high_xf", xf, "%.4f")
         emit(f"enfall_{name}_reset_after_fall_ns", 1e9 * gap, "%.3f")
         emit(f"enfall_{name}_clkout_max_after_v", vmax_after, "%.4f")

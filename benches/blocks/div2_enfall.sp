@@ -132,7 +132,7 @@ save ck_p00 out_p00 enq_p00 en_p00 vdd_p00 ck_p01 out_p01 enq_p01 en_p01 vdd_p01
 + vdd_r2 ck_r3 out_r3 enq_r3 en_r3 vdd_r3 ck_r4 out_r4 enq_r4 en_r4 vdd_r4 ck_r5 out_r5 enq_r5
 + en_r5 vdd_r5 ck_r6 out_r6 enq_r6 en_r6 vdd_r6 ck_r7 out_r7 enq_r7 en_r7 vdd_r7 ck_r8 out_r8
 + enq_r8 en_r8 vdd_r8 ck_r9 out_r9 enq_r9 en_r9 vdd_r9
-tran 0.05n 3u 0 0.1n uic
+tran 0.2n 3u 0 0.2n uic
 wrdata div2_enfall.txt v(ck_p00) v(out_p00) v(enq_p00) v(en_p00) v(vdd_p00) v(ck_p01) v(out_p01) v(enq_p01) v(en_p01) v(vdd_p01) v(ck_p02) v(out_p02) v(enq_p02) v(en_p02) v(vdd_p02) v(ck_p03) v(out_p03) v(enq_p03) v(en_p03) v(vdd_p03) v(ck_p04) v(out_p04) v(enq_p04) v(en_p04) v(vdd_p04) v(ck_p05) v(out_p05) v(enq_p05) v(en_p05) v(vdd_p05) v(ck_p06) v(out_p06) v(enq_p06) v(en_p06) v(vdd_p06) v(ck_p07) v(out_p07) v(enq_p07) v(en_p07) v(vdd_p07) v(ck_p08) v(out_p08) v(enq_p08) v(en_p08) v(vdd_p08) v(ck_p09) v(out_p09) v(enq_p09) v(en_p09) v(vdd_p09) v(ck_p10) v(out_p10) v(enq_p10) v(en_p10) v(vdd_p10) v(ck_p11) v(out_p11) v(enq_p11) v(en_p11) v(vdd_p11) v(ck_p12) v(out_p12) v(enq_p12) v(en_p12) v(vdd_p12) v(ck_p13) v(out_p13) v(enq_p13) v(en_p13) v(vdd_p13) v(ck_p14) v(out_p14) v(enq_p14) v(en_p14) v(vdd_p14) v(ck_p15) v(out_p15) v(enq_p15) v(en_p15) v(vdd_p15) v(ck_n1) v(out_n1) v(enq_n1) v(en_n1) v(vdd_n1) v(ck_r0) v(out_r0) v(enq_r0) v(en_r0) v(vdd_r0) v(ck_r1) v(out_r1) v(enq_r1) v(en_r1) v(vdd_r1) v(ck_r2) v(out_r2) v(enq_r2) v(en_r2) v(vdd_r2) v(ck_r3) v(out_r3) v(enq_r3) v(en_r3) v(vdd_r3) v(ck_r4) v(out_r4) v(enq_r4) v(en_r4) v(vdd_r4) v(ck_r5) v(out_r5) v(enq_r5) v(en_r5) v(vdd_r5) v(ck_r6) v(out_r6) v(enq_r6) v(en_r6) v(vdd_r6) v(ck_r7) v(out_r7) v(enq_r7) v(en_r7) v(vdd_r7) v(ck_r8) v(out_r8) v(enq_r8) v(en_r8) v(vdd_r8) v(ck_r9) v(out_r9) v(enq_r9) v(en_r9) v(vdd_r9)
 shell python3 @ROOT@/benches/blocks/div2_check.py enfall div2_enfall.txt p00 p01 p02 p03 p04 p05 p06 p07 p08 p09 p10 p11 p12 p13 p14 p15 n1 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
 .endc

@@ -1,0 +1,85 @@
+# loutick — design notes
+
+Each design failure met while building the first circuit: what failed, its cause, its fix. Figures are
+schematic unless marked, and name the run that made them. Block design decks live in benches/blocks/
+(`bash benches/blocks/run.sh DECK CORNER`); whole-circuit runs are `python3 -m loutick.benches BENCH
+--corner C` or `signoff sim signoff/loutick.toml BENCH --corner C`.
+
+## ring
+
+**IRING port left floating.** The first ring netlist named IRING as a port but tied the NMOS diode to a
+separate net, so the ring ran on IFLOOR alone. Cause: a port-name slip. Fix: the diode node is the port,
+renamed VBN, where IRING and IFLOOR sum (ring_alone.sp).
+
+**Soft, small-swing oscillation and a stall.** With equal head and tail currents and long narrow
+starving devices directly on the switches, the ring oscillated with a few hundred mV of swing and stopped
+in a dead zone at low IRING. Cause: the stage had no gain where both starving devices left saturation.
+Fix: heads three times the tails (6 PMOS units against 2 NMOS units), minimum switches between them.
+
+**80 to 190% supply pushing without timing capacitors.** With only the switches' own capacitance on each
+node, the period was set by the switches' VDD-dependent gate charge. Fix: a 3 x 3 um MIM capacitor
+(about 18 fF) on each stage output. With the 3:1 head-to-tail ratio both trips sit near VDD - |Vtp|;
+ring alone (ring_alone.sp) pushing 1.71 to 1.89 V: tt 0.3% at 40 nA, 2.0% at 80 nA; ss_cold 9.3% at
+80 nA; ff_hot 0.7% at 40 nA. The ss_cold figure is over the ring's 6% share (see supply_pushing).
+
+**An unstarved minimum inverter on RING drew about 1 uA.** The ring's partial swing (0.7 to 1.76 V at
+tt) held a plain inverter in crowbar for most of each period. This is design review R3, confirmed in
+ring_alone.sp. Fix: RING drives only the Schmitt's replica input stage.
+
+## vtoi
+
+**Off switches leaked about 40 nA at ff_hot.** Range switches of L = 0.15 left the off groups conducting
+at 105 C (vtoi_dc.sp, ff_hot, code 00 at VCTRL 0.5 V). Fix: switches W = 1, L = 1; code 00 then gives
+15.7 nA at 0.5 V, ff_hot.
+
+## bias
+
+**IFLOOR eight times its design value, and a model parameter failure.** The floor mirror was one step
+of 1/190 by length (W=4 L=1 diode into a W=0.42 L=20 copy). It gave 3.7 nA at tt and 8.8 nA at ss_cold
+(an operating point of ip/bias.spice alone), against 1 nA, because the two lengths fall in different
+model bins; and at ss_cold the L=20 PMOS stopped the whole-circuit run with "Pclm is not positive"
+(BSIM4 parameter check). Fix: three mirrors of equal L = 4, scaled by counting equal devices on the
+PMOS side and by width on the NMOS side: 0.37 nA at tt, 0.21 at ss_cold, 0.55 at ff_hot. Width does not
+scale a PMOS mirror here: a W=0.42 L=4 PMOS has |Vth| 0.90 V against 1.04 V at W=4.2 (tt), so a
+1/10 width ratio gave 2/3.
+
+## schmitt
+
+**CK stuck at ff_hot.** The first cut (replica input stage A, then plain inverters with L = 1 PMOS)
+switched at tt and ss_cold but never at ff_hot: the ring swings only 1.36 to 1.84 V there (IRING
+40 nA), A followed with 1.08 to 1.88 V, and the next inverter's trip (near VDD/2) lay below A's low.
+Cause: a fixed trip point after a stage whose swing tracks |Vtp|. Fix: stage B is a PMOS switch against
+a 2-unit tail from VBN, so it trips near VDD - |Vtp| as the ring does; once B rises, the hysteresis
+tail unit pulls A to 0.17 V (schmitt_ring.sp, ff_hot).
+
+**B held at 0.96 V at ff_hot.** With B's PMOS at L = 0.15, its leakage at |Vgs| = 70 mV and 105 C
+matched the 80 nA tail. Fix: L = 1 on B's PMOS.
+
+**B's fall too slow with an L = 2 taper stage.** C at L = 2 loaded B with about 13 fF of gate, and B's
+tail-limited fall did not finish within a ring period at ff_hot. Fix: C at L = 0.5.
+
+Result (schmitt_ring.sp, IRING 40 / 180 nA): CK 10-90% edges under 1.4 ns at all three corners, one CK
+rise and one fall per ring period, Schmitt current 0.20 / 0.67 uA at tt (budget 0.8 uA at 8 MHz ring),
+0.07 / 0.27 uA at ss_cold, 1.27 / 1.83 uA at ff_hot (above the tt budget; the idd row is at tt only).
+
+## div2
+
+**EN latch read the slave before the pin.** With the latch gate taken from SB, ENQ fell 46 ps before
+CLKOUT's 50% fall (div2_enfall.sp, tt). Fix: CB = INV(CLKOUT), so the latch opens only after the pin
+has fallen.
+
+**CLKOUT toggled on some of CK's falls at ff_hot.** With P1 = NOR(CK, P2), the master could open while
+the slave's NMOS pass device still conducted; in a whole-circuit run at ff_hot (VCTRL 0.8 V, code 01,
+reltol 1e-4, 2 ns step) CLKOUT fell on a CK fall. Fix: P1 = NOR(CK, P2D), P2D two inverters after P2,
+the first at L = 1. This run was not repeated with a fine step before the fix, so the share of this
+failure due to the numerics below is not separated.
+
+## numerics
+
+**Runts and missed toggles that a fine time step does not show.** With ngspice's default reltol (1e-3)
+and a 2 ns maximum step, whole-circuit runs showed CLKOUT runts (a 3 ns dip at tt) and periods of one
+CK period. A trace at tt showed the closed master latch flip (M1 from 1.8 to 0.1 V) within one 1.2 ns
+step that began as CK started to fall, with nothing driving M1; the same run with a 0.05 ns step gave
+clean division (duty 49.95 to 49.99%). A tighter chgtol made it worse; gear alone made it worse.
+Fix: every whole-circuit run uses reltol 1e-4 and a 1 ns maximum step, which gave clean division at tt
+(VCTRL 0.8 V), ss_cold (1.1 V) and ff_hot (0.8 and 1.1 V). Cost: about 18 s for 9 us at tt.
