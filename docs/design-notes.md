@@ -58,9 +58,15 @@ matched the 80 nA tail. Fix: L = 1 on B's PMOS.
 **B's fall too slow with an L = 2 taper stage.** C at L = 2 loaded B with about 13 fF of gate, and B's
 tail-limited fall did not finish within a ring period at ff_hot. Fix: C at L = 0.5.
 
-Result (schmitt_ring.sp, IRING 40 / 180 nA): CK 10-90% edges under 1.4 ns at all three corners, one CK
-rise and one fall per ring period, Schmitt current 0.20 / 0.67 uA at tt (budget 0.8 uA at 8 MHz ring),
-0.07 / 0.27 uA at ss_cold, 1.27 / 1.83 uA at ff_hot (above the tt budget; the idd row is at tt only).
+**First CLKOUT edge 1.15 us after EN at ff_hot.** With a whole tail unit of hysteresis (50% more
+tail), the Schmitt's lower trip lay under the ring's first swings after EN at ff_hot (RING's first
+dips 1.33 to 1.42 V), so CK waited for the swing to grow (signoff run, startup_edge, ff_hot, code 00,
+1 MHz). Fix: half a unit (two units in series); the same start-up deck then gave 0.85 us.
+
+Result (schmitt_ring.sp, IRING 40 / 180 nA, half-unit hysteresis): CK 10-90% edges under 1.41 ns at all
+three corners, one CK rise and one fall per ring period, Schmitt current 0.20 / 0.66 uA at tt (budget
+0.8 uA at 8 MHz ring), 0.07 / 0.27 uA at ss_cold, 1.31 / 1.89 uA at ff_hot (above the tt budget; the
+idd row is at tt only).
 
 ## div2
 
@@ -83,3 +89,37 @@ step that began as CK started to fall, with nothing driving M1; the same run wit
 clean division (duty 49.95 to 49.99%). A tighter chgtol made it worse; gear alone made it worse.
 Fix: every whole-circuit run uses reltol 1e-4 and a 1 ns maximum step, which gave clean division at tt
 (VCTRL 0.8 V), ss_cold (1.1 V) and ff_hot (0.8 and 1.1 V). Cost: about 18 s for 9 us at tt.
+
+## mismatch (mismatch_sigma, open)
+
+**3.27% sigma/mean at tt against 3%.** `signoff sim signoff/loutick.toml clock --corner tt` (30
+samples) gave 3.27% for the first circuit (3.27% again in the whole `signoff run`). The architecture's
+budget was 1.0% from vtoi and 1.0% from the ring.
+
+Spread of VGS per geometry (benches/blocks/sigma_vgs.py, 40 instances, tt, seed 3): NMOS W=1 L=8
+1.20 mV; PMOS W=2 L=8 1.57 mV; NMOS 0.42/0.15 54.6 mV; PMOS 0.42/0.15 21.4 mV; NMOS 0.84/0.3 11.7 mV;
+PMOS 0.84/0.3 11.0 mV; NMOS 0.84/0.6 7.7 mV; NMOS W=2 L=4 1.19 mV (300 nA); PMOS W=5 L=8 0.82 mV (75 nA).
+The minimum switches spread far more than Pelgrom scaling from the long devices would say.
+
+Sensitivity of f to a one-sigma gate offset, whole clock at tt, VCTRL 0.8 V, RANGE 01
+(benches/blocks/sensitivity.py): ring NMOS diode XMND 1.98%; each of the three PMOS stage switches
+about 0.9%; each tail unit 0.36% (six units); NMOS stage switches 0.17 to 0.54%; copy and PMOS diode
+0.2% each; heads and the Schmitt's input under 0.14%; vtoi follower 0.41%, each of the four diode
+devices 0.32%, output devices 0.77% (5 units) and 0.95% (2 units). Summed in quadrature: ring 2.8%,
+vtoi 1.4%, together 3.1%, against the 3.27% of the 30 samples. The starving devices run in weak
+inversion (gm/ID near 25/V), so 1 mV on the shared diode moves every tail by about 2.5%.
+
+Three attempts, each `signoff sim signoff/loutick.toml clock --corner tt` (30 samples), none kept:
+1. NMOS starving units W=1 L=16, ring and Schmitt input switches 0.84/0.3: 3.11% (f 1.79 MHz).
+2. NMOS diode, copy and tails doubled (2, 2 and 4 units, so the currents stay), PMOS stage switches
+   0.84/0.3, vtoi mirror at L=16: 7.47%. With the PMOS switches larger, the minimum NMOS switches
+   became the main term (2.6% and 3.7% for one sigma, sensitivity.py on that netlist).
+3. As 2 with the NMOS stage switches 0.84/0.6: 3.14% (f 1.60 MHz). The diode's share did not fall as
+   its area rose: one of its two devices moved f by 1.48% for 1.2 mV, as the whole diode had.
+Attempt 3's first run never oscillated: the edit removed a node (xs.snh) but left its wire-load
+capacitor, the operating point failed on the singular matrix, and ngspice went on from a gmin-stepping
+state with VBP near VDD (heads off). Removing the capacitor gave the 3.14% above.
+Next: move the starving devices toward moderate inversion (series stacks of L=8 units, W/L of 1/32 or
+less, so gm/ID falls) with switches of 0.84/0.6 or larger, and weigh the heads' gate area, which also
+sets VBP's settling (by hand, not simulated: about 3 pF of head gates on a PMOS diode of about 0.6 uS
+at 1 MHz, ff_hot, where settle_err_pct is 1.68% against 2%).
