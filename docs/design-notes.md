@@ -19,8 +19,11 @@ Fix: heads three times the tails (6 PMOS units against 2 NMOS units), minimum sw
 **80 to 190% supply pushing without timing capacitors.** With only the switches' own capacitance on each
 node, the period was set by the switches' VDD-dependent gate charge. Fix: a 3 x 3 um MIM capacitor
 (about 18 fF) on each stage output. With the 3:1 head-to-tail ratio both trips sit near VDD - |Vtp|;
-ring alone (ring_alone.sp) pushing 1.71 to 1.89 V: tt 0.3% at 40 nA, 2.0% at 80 nA; ss_cold 9.3% at
-80 nA; ff_hot 0.7% at 40 nA. The ss_cold figure is over the ring's 6% share (see supply_pushing).
+ring alone (ring_alone.sp) pushing 1.71 to 1.89 V, IRING 40 / 80 / 180 nA: tt 0.3 / 2.0 / 13.7%
+(the last at an 8.3 MHz ring, the top of its range); ss_cold - / 9.3 / 2.8% (at 40 nA the deck's
+window saw no whole period); ff_hot 0.7 / 0.5 / 0.1%. The ss_cold figure near 2 MHz is over the ring's
+6% share (listed in signoff/pending); the whole clock's supply_pushing near 2 MHz is 2.0% at tt, 5.05%
+at ss_cold and 1.04% at ff_hot (signoff run).
 
 **An unstarved minimum inverter on RING drew about 1 uA.** The ring's partial swing (0.7 to 1.76 V at
 tt) held a plain inverter in crowbar for most of each period. This is design review R3, confirmed in
@@ -119,7 +122,15 @@ Three attempts, each `signoff sim signoff/loutick.toml clock --corner tt` (30 sa
 Attempt 3's first run never oscillated: the edit removed a node (xs.snh) but left its wire-load
 capacitor, the operating point failed on the singular matrix, and ngspice went on from a gmin-stepping
 state with VBP near VDD (heads off). Removing the capacitor gave the 3.14% above.
-Next: move the starving devices toward moderate inversion (series stacks of L=8 units, W/L of 1/32 or
-less, so gm/ID falls) with switches of 0.84/0.6 or larger, and weigh the heads' gate area, which also
-sets VBP's settling (by hand, not simulated: about 3 pF of head gates on a PMOS diode of about 0.6 uS
-at 1 MHz, ff_hot, where settle_err_pct is 1.68% against 2%).
+Two more, with the supply bench too (`python3 -m loutick.benches supply --corner tt`), also not kept:
+4. Every NMOS starving unit (diode, copy, tails, the Schmitt's tails) as four W=1 L=8 in series
+   (W/L 1/32), ring and Schmitt input switches PMOS 0.84/0.3 and NMOS 0.84/0.6: mismatch 1.97% (met),
+   but supply pushing 25.8% at tt against 12% (2.0% before); ring alone (ring_alone.sp) 26 to 34% at
+   tt. At ss_cold the whole clock gave 6.36% (`signoff sim ... supply --corner ss_cold`).
+5. The stacks alone, minimum switches: mismatch 5.24%, pushing 13.2% at tt.
+So the stacked tails undid the ring's supply rejection in both tries (attempts 1 to 3 were not run on
+the supply bench). The first circuit stays as it was.
+Next: keep single-device tails, find the supply term that the stacks bring in, then try moderate
+inversion again; weigh the heads' gate area, which also sets VBP's settling (by hand, not simulated:
+about 3 pF of head gates on a PMOS diode of about 0.6 uS at 1 MHz, ff_hot, where settle_err_pct is
+1.68% against 2%).
