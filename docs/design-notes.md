@@ -128,8 +128,12 @@ Two more, with the supply bench too (`python3 -m loutick.benches supply --corner
    but supply pushing 25.8% at tt against 12% (2.0% before); ring alone (ring_alone.sp) 26 to 34% at
    tt. At ss_cold the whole clock gave 6.36% (`signoff sim ... supply --corner ss_cold`).
 5. The stacks alone, minimum switches: mismatch 5.24%, pushing 13.2% at tt.
+6. No stacks: NMOS diode, copy and tails doubled (2, 2 and 4 units), minimum switches: mismatch 3.17%,
+   pushing 1.80% at tt. In weak inversion gm/ID does not fall as the current density falls, so
+   doubling a device's area at the same current gains only the square root of two in its share.
 So the stacked tails undid the ring's supply rejection in both tries (attempts 1 to 3 were not run on
-the supply bench). The first circuit stays as it was.
+the supply bench). The first circuit stays as it was: the gains left are area (every term in
+quadrature) and the PMOS stage switches' 0.9% each.
 Next: keep single-device tails, find the supply term that the stacks bring in, then try moderate
 inversion again; weigh the heads' gate area, which also sets VBP's settling (by hand, not simulated:
 about 3 pF of head gates on a PMOS diode of about 0.6 uS at 1 MHz, ff_hot, where settle_err_pct is
