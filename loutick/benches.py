@@ -22,9 +22,13 @@ from loutick import measure, spice, trim
 VCTRL_LO = 0.5   # V, range_low's point
 VCTRL_HI = 1.1   # V, range_high's point
 T_EN = 0.5e-6    # EN rises here; bias and vtoi are settled by the operating point at t = 0
-T0 = 2.5e-6      # frequency windows open here, 2 us after EN (start-up settles within 1 us at tt)
+T0 = 2.5e-6      # frequency windows open here, 2 us after EN (the first edge comes within 0.9 us)
 T1 = 7e-6        # and close here: 4 or more periods at 1 MHz
-T1_SLOW = 10.5e-6  # the low end: 4 periods at 0.5 MHz, so f(0.5 V) under 0.95 MHz is seen whole
+# The low end (range_low, and the sweep under 0.7 V) settles slowest: at 1 MHz, ff_hot, a period is
+# still 1.7% off 5 us after EN (startup bench). Its window opens 5 us after EN and holds 4 periods
+# at 0.5 MHz, so f(0.5 V) under 0.95 MHz is seen whole.
+T0_SLOW = 5.5e-6
+T1_SLOW = 13.5e-6
 # Numerics of every whole-circuit run: with ngspice's default reltol (1e-3) and a 2 ns step, a step
 # that spanned a CK edge sometimes left a divider latch in its other state (a runt or a missed toggle
 # that a 0.05 ns step does not show; docs/design-notes.md, numerics). reltol 1e-4 and a 1 ns
@@ -88,7 +92,7 @@ class Bench:
     def f_only(self, vctrl, code, vdd=None, slow=False):
         # the low end runs longer, so that a frequency under 0.95 MHz still shows whole periods
         if slow:
-            return self.freq(vctrl, code, vdd, t1=T1_SLOW)[0]
+            return self.freq(vctrl, code, vdd, t0=T0_SLOW, t1=T1_SLOW)[0]
         return self.freq(vctrl, code, vdd)[0]
 
     def trim(self):
@@ -129,7 +133,7 @@ def bench_tune(b):
     vs = [round(VCTRL_LO + 0.05 * k, 3) for k in range(13)]
     fs, duties = [], []
     for v in vs:
-        f, d = b.freq(v, code, t1=T1_SLOW if v < 0.7 else T1)
+        f, d = b.freq(v, code, t0=T0_SLOW, t1=T1_SLOW) if v < 0.7 else b.freq(v, code)
         fs.append(f)
         duties.append(d)
         print(f"tune vctrl {v:.2f} V: {f:.4f} MHz, duty {d:.2f} %")

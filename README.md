@@ -42,17 +42,17 @@ the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, res a
 |---|---|---|---|---|---|---|---|
 | function_typ | at least 1, at most 4 | 2.1394 | MHz | tt | clock | schematic | met |
 | function_swing | at least 90 | 100.33 | % | ff_hot | clock | schematic | met |
-| range_low | at most 1 | 0.9888 | MHz | ff_hot | tune | schematic | met |
+| range_low | at most 1 | 0.9554 | MHz | ff_hot | tune | schematic | met |
 | range_high | at least 4 | 4.6051 | MHz | tt | tune | schematic | met |
 | trim_code | at least 0, at most 3 | 3 |  | ss_cold | tune | schematic | met (stretch) |
-| kvco_min | at least 2 | 6.1828 | MHz/V | tt | tune | schematic | met |
+| kvco_min | at least 2 | 6.238 | MHz/V | tt | tune | schematic | met |
 | kvco_max | at most 16 | 11.237 | MHz/V | ss_cold | tune | schematic | met |
-| duty_min | at least 48 | 49.805 | % | ff_hot | tune | schematic | met |
-| duty_max | at most 52 | 49.969 | % | ff_hot | tune | schematic | met |
+| duty_min | at least 48 | 49.85 | % | ss_cold | tune | schematic | met |
+| duty_max | at most 52 | 49.984 | % | ff_hot | tune | schematic | met |
 | supply_pushing | at most 12 | 5.05 | % | ss_cold | supply | schematic | met |
-| startup_edge | at most 1 | 0.8618 | us | ff_hot | startup | schematic | met |
-| startup_settle | at most 2 | 1.6778 | % | ff_hot | startup | schematic | met |
-| idd | at most 9 | 5.2906 | uA | tt | power | schematic | met |
+| startup_edge | at most 1 | 0.8325 | us | ff_hot | startup | schematic | met |
+| startup_settle | at most 2 | 1.672 | % | ff_hot | startup | schematic | met |
+| idd | at most 9 | 5.2902 | uA | tt | power | schematic | met |
 | mismatch_sigma | at most 0.03 | 0.032741 |  | tt, sigma/mean of 30 samples | clock (30 samples) | schematic | missed |
 | model_agreement | at most 3 | - | % | - | model (not built) | - | not measured |
 | phase_noise | at most -105 | - | dBc/Hz | - | pnoise (not built) | - | not measured (stretch) |
@@ -60,7 +60,7 @@ the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, res a
 | enfall_quiet | at most 10 | 0.253 | % | ff_hot | enfall (project row) | schematic | met |
 
 The trim (loutick/trim.py) chose RANGE 01 at tt, 11 at ss_cold and 00 at ff_hot; the tuning line's
-intercept V0 (tune bench, v0_v) was 0.505, 0.577 and 0.376 V. A swing over 100% is CLKOUT's overshoot
+intercept V0 (tune bench, v0_v) was 0.505, 0.577 and 0.382 V. A swing over 100% is CLKOUT's overshoot
 beyond the rails into 100 fF, (max - min)/VDD of the samples. enfall_pulse and enfall_quiet are the
 project's own rows (signoff/loutick.toml, doc/design_review.rst).
 

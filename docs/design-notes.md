@@ -137,4 +137,11 @@ quadrature) and the PMOS stage switches' 0.9% each.
 Next: keep single-device tails, find the supply term that the stacks bring in, then try moderate
 inversion again; weigh the heads' gate area, which also sets VBP's settling (by hand, not simulated:
 about 3 pF of head gates on a PMOS diode of about 0.6 uS at 1 MHz, ff_hot, where settle_err_pct is
-1.68% against 2%).
+1.67% against 2%).
+
+## measurement windows
+
+**range_low read high at ff_hot.** With the frequency window opening 2 us after EN, f(0.5 V) at ff_hot
+(code 00, about 1 MHz) read 0.989 MHz (signoff run); the frequency there still settles downward after
+5 us (startup bench: 1.7% error). Fix: the low end (VCTRL under 0.7 V) is read from 5 us after EN to
+13 us: 0.955 MHz (signoff run).
