@@ -38,3 +38,27 @@ corners:
 
 clean:
 	rm -rf build
+
+# VCTRL at 0 V (an empty loop filter), outside CI: the whole clock on the floor current alone, one code,
+# 800 us a corner (about 800 000 time points, some 16 minutes each); prints f_khz and swing_pct
+.PHONY: vctrl0
+vctrl0:
+	@for c in tt ss_cold ff_hot; do echo "== vctrl0 $$c"; $(PYTHON) -m loutick.benches vctrl0 --corner $$c || exit 1; done
+
+# The ring's layout (layout/ring.py, gdstk): build/ring/ring.gds, signed off by signoff/ring.toml; `make all`
+# builds it. `make ring-png` draws doc/ring_layout.png with KLayout's Python, $(PYTHON_EXE) (outside CI).
+PYTHON_EXE ?= python3
+.PHONY: layout ring-png
+all: layout
+layout: build/ring/ring.gds
+build/ring/ring.gds: layout/ring.py
+	mkdir -p build/ring
+	$(PYTHON) layout/ring.py --out $@
+ring-png: build/ring/ring.gds
+	$(PYTHON_EXE) layout/png.py --gds build/ring/ring.gds --out doc/ring_layout.png
+
+# The crossings, outside CI: vtoi_dc, ring_alone, schmitt_ring and div2_clock (benches/blocks/) and the tune bench
+# at the seven crossings of loutick/corners.py, at most 3 ngspice runs at once; summary in build/crossings/summary.txt
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/blocks/crossings.py

@@ -1,7 +1,7 @@
 * clock: the main function. RANGE 01, VCTRL 0.8 V, untrimmed; EN rises at 0.5 us (bias and vtoi are
 * always on and start from the operating point). CLKOUT (100 fF) is written out and read by
 * loutick.benches (clock-post): frequency over 2.5 to 7 us, and swing as a share of VDD.
-* Numerics: reltol 1e-4 and a 1 ns maximum step (docs/design-notes.md, numerics).
+* Numerics: reltol 1e-4 and a 1 ns maximum step (doc/design-notes.md, numerics).
 * Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN and RANGE from sources
 * with 2 ns edges through 1 kOhm; IREF a 1 uA source with 50 MOhm beside it; CLKOUT into 100 fF.
 .include $ROOT/ip/loutick.spice

@@ -9,8 +9,8 @@
 * takes its bias from vbn and vbp.
 .subckt loutick VDD VSS VCTRL RANGE1 RANGE0 EN IREF CLKOUT
 XBIAS IREF vcasp vbn VDD VSS bias
-XVTOI VCTRL RANGE1 RANGE0 vcasp vbn VDD VSS vtoi
-XRING vbn enq ring vbp VDD VSS ring
+XVTOI VCTRL RANGE1 RANGE0 vcasp vbn IREF su VDD VSS vtoi
+XRING vbn enq ring vbp su VDD VSS ring
 XSCHM ring vbp vbn ck VDD VSS schmitt
 XDIV2 ck EN CLKOUT enq VDD VSS div2
 .ends loutick

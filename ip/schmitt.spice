@@ -1,19 +1,20 @@
 * schmitt: restorer between the starved ring and the divider (hand-written).
 *
-* Ports: RING  the ring's third node (partial swing: about 0.8 to 1.76 V at tt, 0.37 to 1.70 V at
-*              ss_cold, 1.36 to 1.84 V at ff_hot, IRING 40 nA; benches/blocks/schmitt_ring.sp)
+* Ports: RING  the ring's third node (partial swing; narrowest at ff_hot at the lowest tuned IRING,
+*              1.56 to 1.85 V: a lowend run, mismatch sample 4, traced with ring and Schmitt nodes)
 *        VBP, VBN  the ring's diode gates: the input branch is a replica of a ring stage
 *        CK    full-swing, non-inverting copy of RING to div2; high while the ring is parked
 *
 * Stages (design review R3: only the input and hysteresis branch is starved; the taper limits crowbar):
-*   A   replica of a ring stage: head 6 PMOS units, tail 2 NMOS units, so it trips where the ring's own
-*       stages trip at every corner, however narrow the ring's swing (ff_hot: under 0.5 V)
-*   hysteresis  half a tail unit more, switched in by B while A is low (RING high): A then needs a
+*   A   replica of a ring stage, four times over (24 PMOS head units, 4 switch pairs, 8 NMOS tail
+*       units), so it trips where the ring's own stages trip at every corner, however narrow the ring's
+*       swing (ff_hot: under 0.3 V at the lowest tuned IRING)
+*   hysteresis  a quarter of A's tail more, switched in by B while A is low (RING high): A then needs a
 *       lower RING to rise again, so a slow RING edge cannot make two CK edges; it also regenerates
 *       A's fall once B starts to rise
-*   B   PMOS switch against a 2-unit tail from VBN: trips near VDD - |Vtp| like the ring, so it follows
+*   B   PMOS switch against an 8-unit tail from VBN: trips near VDD - |Vtp| like the ring, so it follows
 *       A's narrow swing at ff_hot, where a plain inverter (trip near VDD/2) never switched
-*       (design-notes, Schmitt). Its current is limited to 2 IRING while A is mid-rail and is nil
+*       (design-notes, Schmitt). Its current is limited to A's tail current while A is mid-rail and is nil
 *       once A is low (the NMOS switch is off) or high (the PMOS switch is off).
 *   C   current-limited inverter, L = 0.5: B's tail-limited fall is slow; the long L keeps C's crowbar
 *       near 1 uA peak and its gate load on B small (0.2 um2 a device, against 0.8 at L = 2, which
@@ -21,37 +22,90 @@
 *   CK  unstarved output inverter, PMOS 2x for equal edges: drives div2's CK pins (about 10 fF);
 *       10-90% edges under 1.41 ns at all three corners (schmitt_ring, IRING 40 and 180 nA)
 *
-* Current (schmitt_ring): tt 0.20 uA at 2 MHz ring, 0.66 uA at 8.3 MHz ring (budget 0.8 uA);
+* Current (schmitt_ring, first circuit, whose A and B each had a 2-unit tail; both now have 8):
+* tt 0.20 uA at 2 MHz ring, 0.66 uA at 8.3 MHz ring (budget 0.8 uA);
 * ss_cold 0.07 / 0.27 uA; ff_hot 1.31 uA at 4 MHz ring, 1.89 uA at 14 MHz ring (over the budget,
 * which is set at tt; listed in design-notes).
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W + 0.29), single finger, um.
 
 .subckt schmitt RING VBP VBN CK VDD VSS
-* --- A: replica of a ring stage. Head 6 PMOS units (W=2 L=8 each, as the ring's heads)
-XMHA sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHB sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHC sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHD sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHE sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHF sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switches: minimum, as the ring's; RING's only load (about 1 fF beside the ring's 20 fF node)
-XMPI A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNI A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail: 2 NMOS units (W=1 L=8 each, as the ring's tails)
-XMTA sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTB sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- hysteresis: half a tail unit (two units in series), switched by B (minimum switch). A whole
-* unit (50% more tail) put the lower trip under the ring's first swings after EN at ff_hot, so CK
-* waited 0.7 us for the ring's swing to grow (startup, ff_hot: first edge 1.15 us; design-notes)
-XMNF sn B snf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTC snf VBN snh VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD snh VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- B: PMOS switch against a 2-unit tail. L = 1 on the PMOS: at L = 0.15 its leakage at
+* --- A: replica of a ring stage four times over, so its trip is the ring's with half the
+* mismatch spread of one stage (design review R8): at ff_hot, at the lowest tuned IRING (25.5 nA), the
+* ring swings only 1.56 to 1.85 V and A's PMOS switch sees about 40 mV of VSG at RING's top. With one
+* stage's devices (6 heads, one switch pair, 2 tails) a mismatch draw put A's trip above RING's top in
+* 5 of 30 samples (A stuck high, CK stopped); four stages' worth (each unit its own device) left 1 of 30
+* (lowend bench, ff_hot, 30 samples; design-notes, Schmitt). A's tail current, 2 IRING, is under 0.3 uA
+* at 4 MHz. A 4-unit tail on one stage's switch (the trip moved, not averaged) stopped CK on the nominal
+* circuit at ff_hot.
+* head: 24 PMOS units (W=2 L=8 each, as the ring's heads)
+XMH0 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH3 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH4 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH5 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH6 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH7 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH8 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH9 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH10 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH11 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH12 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH13 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH14 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH15 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH16 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH17 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH18 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH19 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH20 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH21 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH22 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH23 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switches: 4 minimum pairs, as the ring's; RING's load 4 fF of gate against its 18 fF MIM
+XMPI0 A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI1 A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI2 A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI3 A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI0 A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI1 A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI2 A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI3 A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail: 8 NMOS units (W=1 L=8 each, as the ring's tails)
+XMT0 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- hysteresis: 2 tail units (a quarter of A's tail, as the first circuit's half unit against 2),
+* switched in by B (two minimum switches). 50% more tail put the lower trip under the ring's first
+* swings after EN at ff_hot, so CK waited 0.7 us for the ring's swing to grow (startup, ff_hot, first
+* circuit: first edge 1.15 us)
+XMNF0 sn B snf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNF1 sn B snf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTC0 snf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTC1 snf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- B: PMOS switch against an 8-unit tail, as A's (design review R8): at ff_hot, at
+* the lowest tuned IRING (25.5 nA), the ring swings only 1.61 to 1.86 V and A is high for a short part of
+* each period; with a 2-unit tail B fell only to 0.86 V in that time, C never switched and CK stopped in
+* 14 of 30 mismatch samples (lowend bench). B's node carries about 8 fF against a ring node's 20 fF and
+* must travel 1 V against the ring's 0.25 V, so its tail is 8 units (4x a ring stage's): B then falls to
+* 0.04 V there.
+* L = 1 on the PMOS: at L = 0.15 its leakage at
 * |Vgs| = 70 mV, ff_hot, matched the 80 nA tail and held B at 0.96 V (design-notes, Schmitt)
 XMP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 B A sb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2A sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2B sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2C sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2D sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2E sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2F sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2G sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2H sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- C: current-limited inverter, L = 0.5 (taper's long-L stage)
 XMP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,6 +119,5 @@ CWC C VSS 2f ; wire estimate
 CWSP sp VSS 2f ; wire estimate
 CWSN sn VSS 2f ; wire estimate
 CWSNF snf VSS 2f ; wire estimate
-CWSNH snh VSS 2f ; wire estimate
 CWSB sb VSS 2f ; wire estimate
 .ends schmitt

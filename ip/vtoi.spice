@@ -1,20 +1,36 @@
-* vtoi: VCTRL to IRING, scaled by the 2-bit range code.
+* vtoi: VCTRL to IRING, scaled by the 2-bit range code, with a clamp on the top current.
 *
 * I1 = (VCTRL - VGS1)/R: an NMOS follower (XM1) over a res_high_po string. gm1*R is only a few near
 * 1 MHz and XM1's source rides 0 to 0.4 V above the substrate, so the slope is about 1/(n*R) with n of
 * 1.3 to 1.4 (design review R7): R was set from the simulated dI1/dVCTRL of benches/blocks/vtoi_dc.sp,
-* not from 1/R. I1 runs in a PMOS diode (20 units) under a low-voltage cascode (gate VCASP from bias);
-* the output mirror has 5 units always on and groups of 2, 3 and 4 units switched in their cascode legs,
-* so RANGE 00/01/10/11 gives 5/7/10/14 units (steps of about 1.4x, span 2.8x) and the diode never
-* sees a switch. VCTRL is a gate only (no DC current), so a loop filter can drive it.
+* not from 1/R. I1 runs in a PMOS diode of 8 units under low-voltage cascodes (gate VCASP from bias);
+* the output mirror has 8 units always on and groups of 4, 6 and 9 units switched in their cascode
+* legs, so RANGE 00/01/10/11 gives IRING = I1 x 8/8, 12/8, 18/8, 27/8: steps of x1.5, a span of x3.4,
+* which covers the corners' spread of f at a fixed code and VCTRL (x3.2 from ss_cold to ff_hot) with a
+* code inside each corner's window (doc/design-notes.md, range and V0). The diode never sees a switch.
+* VCTRL is a gate only (no DC current), so a loop filter can drive it.
 *
-* PMOS unit W=1 L=8: I1 of up to about 0.6 uA is 30 nA a unit, and L=8 keeps the mirror's Vt
-* mismatch per unit area low and its output resistance high against the ring diode's 0.6 to 0.9 V.
+* Unit: a PMOS mirror device W=2 L=8 with its own cascode W=2 L=1, repeated (design review R11: width-
+* scaled groups gave 1 : 1.64 : 2.41 : 3.29 at ss_cold, since narrow PMOS devices have a lower |Vth|).
+* Every group, the diode included, is a count of equal units, each its own instance, so the weights hold
+* at every corner (vtoi_dc.sp: 26.997 to 26.999 for 27 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V) and mismatch is drawn per
+* unit. L=8 keeps the mirror's Vt mismatch per unit area low and its output resistance high against the
+* ring diode's 0.5 to 0.9 V; L=16 halved vtoi's share of mismatch but put 9.5 pF on vgp_c, which then
+* settled too slowly after power-up (design notes, start-up).
 *
-.subckt vtoi VCTRL RANGE1 RANGE0 VCASP IRING VDD VSS
-* --- V to I: follower and resistor (10 x 80 um of 0.35 um res_high_po in series, about 0.8 MOhm)
-* W/L = 2/4 puts VGS near 0.55 V at 0.3 uA, which with R sets the intercept V0 near 0.57 V at tt
-XM1 vgp_c VCTRL vs VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Clamp (design review R14): XML, under the resistor string, is a copy of the bias block's IREF diode
+* (VREF, 0.2 uA a unit). Below its saturation current it sits in triode, a few tens of mV; at VCTRL near
+* VDD it saturates and holds I1, so IRING on the highest code stays inside what the ring, the Schmitt
+* and div2 follow at every corner.
+*
+.subckt vtoi VCTRL RANGE1 RANGE0 VCASP IRING VREF SU VDD VSS
+* --- V to I: follower and resistor (8 x 80 um of 0.35 um res_high_po in series, about 0.64 MOhm: the
+* drawn ring runs 10 to 13% slower than its schematic at a fixed IRING, signoff/ring.toml's rows, and
+* 0.8 MOhm left ss_cold's top code under the 4.4 MHz margin)
+* W=2 L=14: from a sweep of the follower size (W=2 L=4, 1/4, 1/8, 0.5/8, 2/8, 2/14; vtoi_dc.sp with the
+* ring's f(IRING)), the size whose intercept V0 lies inside 0.42 to 0.64 V at all three corners with the
+* final ladder; its area (28 um2) keeps its share of mismatch small
+XM1 vgp_c VCTRL vs VSS sky130_fd_pr__nfet_01v8 W=2 L=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1 vs  r1  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR2 r1  r2  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR3 r2  r3  VSS sky130_fd_pr__res_high_po W=0.35 L=80
@@ -22,31 +38,95 @@ XR4 r3  r4  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR5 r4  r5  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR6 r5  r6  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR7 r6  r7  VSS sky130_fd_pr__res_high_po W=0.35 L=80
-XR8 r7  r8  VSS sky130_fd_pr__res_high_po W=0.35 L=80
-XR9 r8  r9  VSS sky130_fd_pr__res_high_po W=0.35 L=80
-XR10 r9 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=80
-* --- PMOS diode, 20 units as four W=5 devices, with its low-voltage cascode; the diode's gate is
-* taken from the cascode's drain (vgp_c) so the mirror device keeps Vds = VDD - VCASP - VGS(cascode)
-XMD1 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD2 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD3 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMD4 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode: W/L = 20/1 so its VGS at 0.6 uA stays near |Vtp| and leaves XMD* out of triode
-XMDC vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* --- output: 5 units always on
-XMO0 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC0 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* group 1: 2 units, on for codes 01, 10, 11 (switch gate = NOR(RANGE1, RANGE0))
-XMO1 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR8 r7  rb  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+* clamp: units of the bias block's IREF diode (W=1 L=4, 0.2 uA each)
+XMLA rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLC rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- start-up pull (design review R13): at power-up vgp_c rises with VDD (its mirror gates, a few pF,
+* couple it to VDD) and I1 alone, about 0.1 uA at the 1 MHz point, took 7 us to pull it down to its
+* working level (ss_cold, 24 units at L=16; design notes, start-up). While the ring's start-up signal SU is high, XMKV pulls vgp_c down; once SU
+* falls the diode brings vgp_c back from below, which it does fast (its current grows with VSG).
+XMKV vgp_c SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- PMOS diode, 8 units, each with its low-voltage cascode; the diode's gate is taken from the
+* cascodes' drain (vgp_c) so a mirror device keeps Vds = VDD - VCASP - VGS(cascode)
+XMD0 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC0 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC1 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC2 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC3 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC4 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC5 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD6 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC6 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD7 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDC7 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- output: 8 units always on
+XMO00 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC00 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO01 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC01 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO02 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC02 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO03 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC03 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO04 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC04 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO05 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC05 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO06 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC06 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO07 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC07 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* group 1: 4 units, on for codes 01, 10, 11 (switch gate = NOR(RANGE1, RANGE0))
+XMO10 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC10 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO11 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC11 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO12 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC12 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO13 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC13 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 IRING s1b yo1 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* group 2: 3 units, on for codes 10, 11 (switch gate = NOT RANGE1)
-XMO2 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMC2 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* group 2: 6 units, on for codes 10, 11 (switch gate = NOT RANGE1)
+XMO20 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC20 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO21 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC21 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO22 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC22 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO23 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC23 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO24 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC24 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO25 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC25 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 IRING s2b yo2 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* group 3: 4 units, on for code 11 (switch gate = NAND(RANGE1, RANGE0))
-XMO3 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* group 3: 9 units, on for codes 11 (switch gate = NAND(RANGE1, RANGE0))
+XMO30 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC30 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO31 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC31 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO32 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC32 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO33 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC33 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO34 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC34 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO35 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC35 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO36 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC36 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO37 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC37 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO38 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC38 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 IRING s3b yo3 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- code decode: static CMOS, minimum devices (it only switches when the code changes)
 * s1b = NOR(RANGE1, RANGE0)
@@ -62,8 +142,27 @@ XN3A s3b RANGE1 n3  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XN3B n3  RANGE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3A s3b RANGE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3B s3b RANGE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- VBN decoupling (design review R15): NMOS gate capacitance on the output (the ring's NMOS diode
+* gate, VBN), 8 units W=10 L=8 (640 um2; 0.52 pF a unit at 0.6 V, tt, by an ac run). The ring's and the
+* Schmitt's tail drains swing every edge and kick VBN through the tails' gates; the diode's exponential
+* turns those kicks into a lower mean VBN while running than at rest, so after a rest the first periods
+* run fast while VBN relaxes. Decoupling shrinks the kicks and so the offset: restart_min_xf (ring
+* extracted) with 0, 4, 8 units: tt 0.408, 0.449, 0.475; ff_hot 0.355, 0.432, 0.457 (10 units 0.464).
+* Its price: VBN's time constant C/gm at the 1 MHz point grows to microseconds, and power-up with EN
+* tied high at ff_hot settles later: pwrup_settle 0.28, 4.2, 8.3% with 0, 4, 8 units (limit 2%; listed
+* in signoff/pending; design notes, restart). Held against VSS, as the tails' gates are: a PMOS gate to
+* VDD would carry supply ripple into VBN.
+XMDN0 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN1 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN2 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN3 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN4 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN5 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN6 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN7 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- wire estimates
 CWVS vs    VSS 2f ; wire estimate
+CWRB rb    VSS 2f ; wire estimate
 CWGP vgp_c VSS 5f ; wire estimate
 CWXD xd    VSS 2f ; wire estimate
 CWO0 xo0   VSS 2f ; wire estimate

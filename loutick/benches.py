@@ -4,16 +4,27 @@
     python3 -m loutick.benches tune --corner tt              # while designing: a local run folder
     python3 -m loutick.benches clock-post                    # reads clock.dat in $SIGNOFF_DIR
     python3 -m loutick.benches enfall-post                   # reads enfall.dat in $SIGNOFF_DIR
+    python3 -m loutick.benches modes_restart-post            # and so on for each plain deck's post step
+    python3 -m loutick.benches vctrl0 --corner tt            # outside CI (make vctrl0): VCTRL at 0 V
+    python3 -m loutick.benches iring --corner ff_hot         # outside CI: IRING at VCTRL 0.5 V (lowend)
 
-Every bench first trims the range code (loutick/trim.py: the architecture's rule) and prints the code it
-used. Each figure comes from whole-circuit transients of ip/loutick.spice with the bench conventions of
-the architecture (VDD through 1 Ohm, VCTRL through 10 kOhm, EN and RANGE with 2 ns edges through
-1 kOhm, IREF 1 uA with 50 MOhm beside it, CLKOUT into 100 fF). A simulation that fails makes the bench
-exit non-zero; benches share no results and write no cache.
+Every signoff command bench first trims the range code (loutick/trim.py: the architecture's rule) and
+prints the code it used (vctrl0 and iring, outside CI, run at fixed codes). Each figure comes from
+whole-circuit transients of ip/loutick.spice with the bench conventions of the architecture (VDD
+through 1 Ohm, VCTRL through 10 kOhm, EN and RANGE with 2 ns edges through 1 kOhm, IREF 1 uA with
+50 MOhm beside it, CLKOUT into 100 fF). A simulation that fails makes the bench
+exit non-zero. The benches at one corner share the trim's results (TRIM_SHARED: the first to trim
+simulates, the others read it) and nothing else; no other result is cached.
 """
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import sys
+from pathlib import Path
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,10 +42,14 @@ T0_SLOW = 5.5e-6
 T1_SLOW = 13.5e-6
 # Numerics of every whole-circuit run: with ngspice's default reltol (1e-3) and a 2 ns step, a step
 # that spanned a CK edge sometimes left a divider latch in its other state (a runt or a missed toggle
-# that a 0.05 ns step does not show; docs/design-notes.md, numerics). reltol 1e-4 and a 1 ns
+# that a 0.05 ns step does not show; doc/design-notes.md, numerics). reltol 1e-4 and a 1 ns
 # maximum step gave clean division at tt, ss_cold and ff_hot.
 OPTIONS = ".option reltol=1e-4"
 TMAX = "1n"
+# Independent transients of one bench (the trim's two points of a code, the tune sweep, the supply
+# bench's two other supplies) run side by side, each ngspice on one thread: at most this many at once.
+# The figures do not depend on it; only the wall time does.
+JOBS = 2
 
 
 def fixture(vdd, vctrl, code, en_wave):
@@ -63,22 +78,60 @@ def en_step(t_en, vdd):
     return f"pwl(0 0 {t_en} 0 {t_en + 2e-9} {vdd})"
 
 
+# Where the trim's results are shared between the command benches of one signoff run (a folder beside
+# the benches' run folders, which signoff empties with the rest at every run; build/ for local runs).
+# The key hashes everything that sets a trim's figures: the model header (corner, supply, temperature,
+# mismatch seed), the leaf blocks' netlist and the top cell without comment lines, and the source of
+# this package's benches, measure, trim and spice modules; a change to any of them is a new key.
+TRIM_SHARED = "trim-shared"
+
+
+def trim_key(env):
+    h = hashlib.sha256()
+    for path in (env.header, env.netlist, env.top):
+        text = Path(path).read_text(errors="replace").splitlines()
+        h.update("\n".join(line for line in text if not line.lstrip().startswith("*")).encode())
+        h.update(b"\0")
+    for module in (sys.modules[__name__], measure, trim, spice):
+        h.update(Path(module.__file__).read_bytes())
+        h.update(b"\0")
+    h.update(repr(float(env.vdd)).encode())
+    return h.hexdigest()[:24]
+
+
 class Bench:
     def __init__(self, env, name):
         self.env = env
         self.name = name
         self.count = 0
+        self._lock = threading.Lock()
 
-    def clock(self, vctrl, code, vdd=None, tstop=None, window=None, tag="", en=None, vectors=("v(clkout)",)):
+    def _run_name(self, tag):
+        with self._lock:
+            self.count += 1
+            return f"{self.name}_{self.count:02d}{tag}"
+
+    def parallel(self, fn, items):
+        """[fn(item) for item in items], up to JOBS at once; the first failure is raised."""
+        items = list(items)
+        with ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(items)))) as pool:
+            return list(pool.map(fn, items))
+
+    def clock(self, vctrl, code, vdd=None, tstop=None, window=None, tag="", en=None, vectors=("v(clkout)",),
+              timeout=None):
         """One transient; returns the Result."""
         vdd = self.env.vdd if vdd is None else vdd
         tstop = tstop or T1
         en = en or en_step(T_EN, vdd)
-        self.count += 1
-        run_name = f"{self.name}_{self.count:02d}{tag}"
+        run_name = self._run_name(tag)
         body = fixture(vdd, vctrl, code, en)
         control = [f"tran 2n {tstop} 0 {TMAX}"]
-        return spice.run(self.env, run_name, body, control, list(vectors))
+        return spice.run(self.env, run_name, body, control, list(vectors), timeout=timeout)
+
+    def run_body(self, body, tstop, tag, vectors=("v(clkout)",), tmax=TMAX):
+        """One transient of a fixture of the caller's own (sources and the top cell)."""
+        run_name = self._run_name(tag)
+        return spice.run(self.env, run_name, body, [f"tran 2n {tstop} 0 {tmax}"], list(vectors))
 
     def freq(self, vctrl, code, vdd=None, t0=T0, t1=T1):
         """CLKOUT frequency (MHz) and duty (%) at a fixed VCTRL and code, read over [t0, t1]."""
@@ -97,8 +150,26 @@ class Bench:
 
     def trim(self):
         def simulate(code):
-            return (self.f_only(VCTRL_HI, code), self.f_only(VCTRL_LO, code, slow=True))
-        code, results = trim.trim(simulate)
+            return tuple(self.parallel(lambda hi: self.f_only(VCTRL_HI, code) if hi
+                                       else self.f_only(VCTRL_LO, code, slow=True), (True, False)))
+        # The four command benches at one corner trim the same netlist under the same models: the first
+        # to take the corner's lock simulates, the others wait and read its results (TRIM_SHARED).
+        key = trim_key(self.env)
+        folder = Path(self.env.dir).resolve().parent.parent / TRIM_SHARED
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            done = folder / f"{key}.json"
+            if done.is_file():
+                shared = json.loads(done.read_text())
+                results = {int(c): tuple(pair) for c, pair in shared["results"].items()}
+                code = trim.choose_code(results)
+                print(f"trim: the results of bench {shared['bench']} at this corner (same netlist and "
+                      f"models: {TRIM_SHARED}/{key}.json)")
+            else:
+                code, results = trim.trim(simulate)
+                done.write_text(json.dumps({"bench": self.name,
+                                            "results": {str(c): list(v) for c, v in results.items()}}))
         for c in sorted(results):
             print(f"trim code {c:02b}: f(1.1 V) {results[c][0]:.3f} MHz, f(0.5 V) {results[c][1]:.3f} MHz")
         print(f"code = {code}")
@@ -131,11 +202,10 @@ class Bench:
 def bench_tune(b):
     code, results = b.trim()
     vs = [round(VCTRL_LO + 0.05 * k, 3) for k in range(13)]
-    fs, duties = [], []
-    for v in vs:
-        f, d = b.freq(v, code, t0=T0_SLOW, t1=T1_SLOW) if v < 0.7 else b.freq(v, code)
-        fs.append(f)
-        duties.append(d)
+    points = b.parallel(lambda v: b.freq(v, code, t0=T0_SLOW, t1=T1_SLOW) if v < 0.7 else b.freq(v, code), vs)
+    fs = [f for f, _ in points]
+    duties = [d for _, d in points]
+    for v, f, d in zip(vs, fs, duties):
         print(f"tune vctrl {v:.2f} V: {f:.4f} MHz, duty {d:.2f} %")
     kmin, kmax = measure.kvco(vs, fs)
     _, _, v0 = measure.intercept_v0(vs, fs)
@@ -155,8 +225,7 @@ def bench_supply(b):
     code, results = b.trim()
     v, f180 = b.vctrl_for(2.0, code, results, vdd=1.80)
     f = {1.80: f180}
-    for vdd in (1.71, 1.89):
-        f[vdd] = b.f_only(v, code, vdd)
+    f.update(zip((1.71, 1.89), b.parallel(lambda vdd: b.f_only(v, code, vdd), (1.71, 1.89))))
     for vdd in sorted(f):
         print(f"supply {vdd:.2f} V: {f[vdd]:.4f} MHz at vctrl {v:.4f} V")
     pushing = 100.0 * (max(f.values()) - min(f.values())) / f[1.80]
@@ -168,10 +237,83 @@ def bench_startup(b):
     v, _ = b.vctrl_for(1.0, code, results)
     vdd = b.env.vdd
     t_en, t_end = 10e-6, 22e-6   # EN low for 10 us, then the step; 12 us after it (7 periods at 1 MHz after 5 us)
-    r = b.clock(v, code, tstop=t_end, en=en_step(t_en, vdd), tag="_start")
-    clk = r.v["v(clkout)"]
-    print(f"first_edge_us = {measure.first_edge_us(r.t, clk, vdd, t_en, t_end):.4f}")
-    print(f"settle_err_pct = {measure.settle_err_pct(r.t, clk, vdd, t_en, t_end):.4f}")
+    # three independent runs at the same trimmed 1 MHz point, side by side: the EN step; power-up with EN
+    # tied to VDD (design review R13); IREF arriving late (VDD settled, EN high, IREF from IREF_LATE on)
+    runs = {"start": lambda: b.clock(v, code, tstop=t_end, en=en_step(t_en, vdd), tag="_start"),
+            "pwrup": lambda: b.run_body(fixture_powerup(vdd, v, code), PWRUP_RAMP * V_UP / vdd + T_JUDGE, "_pwrup"),
+            "irefl": lambda: b.run_body(fixture_iref_late(vdd, v, code), IREF_LATE + T_JUDGE, "_irefl")}
+    r = dict(zip(runs, b.parallel(lambda k: runs[k](), runs)))
+    clk = r["start"].v["v(clkout)"]
+    print(f"first_edge_us = {measure.first_edge_us(r['start'].t, clk, vdd, t_en, t_end):.4f}")
+    print(f"settle_err_pct = {measure.settle_err_pct(r['start'].t, clk, vdd, t_en, t_end):.4f}")
+    edge, settle = powerup_figures(r["pwrup"].t, r["pwrup"].v["v(clkout)"], vdd)
+    print(f"pwrup_edge_us = {edge:.4f}")
+    print(f"pwrup_settle_pct = {settle:.4f}")
+    t, clk = r["irefl"].t, r["irefl"].v["v(clkout)"]
+    print(f"irefl_edge_us = {measure.first_edge_us(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE):.4f}")
+    print(f"irefl_settle_pct = {measure.settle_err_pct(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE):.4f}")
+
+
+# Power-up (R13): VDD ramps from 0 to the corner's supply in PWRUP_RAMP; IREF (a current source from the
+# block that makes it) ramps with VDD, and EN is tied to VDD through 1 kOhm. Time is counted from the
+# instant VDD reaches V_UP, the specification's lowest supply. T_JUDGE: the start-up window of the
+# startup rows (first edge, then every period from 5 us on, 7 periods at 1 MHz).
+PWRUP_RAMP = 10e-6
+V_UP = 1.71
+T_JUDGE = 12e-6
+IREF_LATE = 5e-6     # IREF arrives 5 us after VDD and EN (a 100 ns ramp centred here)
+
+
+def fixture_powerup(vdd, vctrl, code):
+    """VDD ramping from 0 with EN tied to it, IREF following it, VCTRL held (a loop filter's
+    capacitor holds its level) and RANGE from a logic level that follows VDD."""
+    b1, b0 = (code >> 1) & 1, code & 1
+    return f"""
+VDDS vdds 0 pwl(0 0 {PWRUP_RAMP} {vdd})
+RVDD vdds vdd 1
+VCTL vctl_s 0 {vctrl}
+RCTL vctl_s vctrl 10k
+VRG1 rg1_s 0 pwl(0 0 {PWRUP_RAMP} {b1 * vdd})
+RRG1 rg1_s range1 1k
+VRG0 rg0_s 0 pwl(0 0 {PWRUP_RAMP} {b0 * vdd})
+RRG0 rg0_s range0 1k
+REN vdd en 1k
+IREF vdd iref pwl(0 0 {PWRUP_RAMP} 1u)
+RIREF vdd iref 50Meg
+XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
+CL clkout 0 100f
+{OPTIONS}
+"""
+
+
+def fixture_iref_late(vdd, vctrl, code):
+    """VDD settled and EN tied high from the start; IREF's 1 uA arrives at IREF_LATE."""
+    b1, b0 = (code >> 1) & 1, code & 1
+    return f"""
+VDDS vdds 0 {vdd}
+RVDD vdds vdd 1
+VCTL vctl_s 0 {vctrl}
+RCTL vctl_s vctrl 10k
+VRG1 rg1_s 0 {b1 * vdd}
+RRG1 rg1_s range1 1k
+VRG0 rg0_s 0 {b0 * vdd}
+RRG0 rg0_s range0 1k
+REN vdd en 1k
+IREF vdd iref pwl(0 0 {(IREF_LATE - 50e-9):.6g} 0 {(IREF_LATE + 50e-9):.6g} 1u)
+RIREF vdd iref 50Meg
+XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
+CL clkout 0 100f
+{OPTIONS}
+"""
+
+
+def powerup_figures(t, clk, vdd):
+    """(first edge in us, settling error in %) of a power-up run, both counted from the instant
+    the ramping VDD reaches V_UP (PWRUP_RAMP * V_UP / vdd: the ramp is linear from 0)."""
+    t_up = PWRUP_RAMP * V_UP / vdd
+    t_end = t_up + T_JUDGE
+    return (measure.first_edge_us(t, clk, vdd, t_up, t_end),
+            measure.settle_err_pct(t, clk, vdd, t_up, t_end))
 
 
 def bench_power(b):
@@ -213,44 +355,397 @@ def clock_post(run_dir, vdd):
     print(f"swing_pct = {measure.swing_pct(t, clk, vdd, T0, T1):.3f}")
 
 
-ENFALL_CASES = {"m2": -2e-9, "m1": -1e-9, "m05": -0.5e-9, "z0": 0.0, "p05": 0.5e-9, "p1": 1e-9}
-ENFALL_CK_RISE = 2078e-9   # the CK rise that raises CLKOUT, EN's fall is placed around it
+# -- outside CI ---------------------------------------------------------------------------------------
+VCTRL0_CODE = 0            # IRING is nil at VCTRL 0 V whatever the code: only the floor current runs
+VCTRL0_TSTOP = 800e-6      # 300 us showed one 84 us high pulse at tt (about 6 kHz): 4 periods or more
+VCTRL0_T0 = 50e-6
+VCTRL0_TIMEOUT = 3600      # s: an 800 us whole-circuit run at a 1 ns maximum step, about 16 minutes
+
+
+def bench_vctrl0(b):
+    """The whole clock at VCTRL 0 V (an empty loop filter): the ring turns on the floor current alone.
+    Prints f_khz (0 if CLKOUT makes fewer than two rises after VCTRL0_T0) and swing_pct."""
+    vdd = b.env.vdd
+    r = b.clock(0.0, VCTRL0_CODE, tstop=VCTRL0_TSTOP, tag="_vctrl0", timeout=VCTRL0_TIMEOUT)
+    clk = r.v["v(clkout)"]
+    n = measure.periods(r.t, clk, vdd, VCTRL0_T0, VCTRL0_TSTOP).size
+    f = measure.frequency_mhz(r.t, clk, vdd, VCTRL0_T0, VCTRL0_TSTOP)
+    print(f"vctrl0 at {b.env.corner}: code {VCTRL0_CODE:02b}, {n} periods from {VCTRL0_T0 * 1e6:g} to "
+          f"{VCTRL0_TSTOP * 1e6:g} us")
+    highs = measure.high_pulses(r.t, clk, vdd, VCTRL0_T0, VCTRL0_TSTOP)
+    _, lows = measure.low_pulses(r.t, clk, vdd, VCTRL0_T0, VCTRL0_TSTOP)
+    print(f"vctrl0: whole high pulses {np.round(highs * 1e6, 2).tolist()} us, "
+          f"whole low pulses {np.round(lows * 1e6, 2).tolist()} us")
+    print(f"f_khz = {f * 1e3:.3f}")
+    print(f"swing_pct = {measure.swing_pct(r.t, clk, vdd, VCTRL0_T0, VCTRL0_TSTOP):.3f}")
+
+
+IRING_VCTRL = (0.5, 0.55, 0.6, 0.65)
+
+
+def probe_top(text):
+    """The top cell with a 0 V source between vbn and the ring's VBN port (XRING's first port): its
+    current is IRING + IFLOOR, all that the ring's NMOS diode takes (the Schmitt's gates take none)."""
+    lines = text.splitlines()
+    hits = [k for k, ln in enumerate(lines) if ln.split() and ln.split()[0].upper() == "XRING"]
+    if len(hits) != 1:
+        raise RuntimeError(f"the top cell has {len(hits)} XRING lines, expected one")
+    parts = lines[hits[0]].split()
+    if parts[1].lower() != "vbn":
+        raise RuntimeError(f"XRING's first port is {parts[1]!r}, not vbn")
+    parts[1] = "vbn_ring"
+    lines[hits[0]] = " ".join(parts) + "\nVPRB vbn vbn_ring 0"
+    return "\n".join(lines) + "\n"
+
+
+def bench_iring(b):
+    """Outside CI: the current into the ring's VBN port (IRING + IFLOOR) at the low end of the tuning
+    sweep, every code, EN low (the parked ring's operating point; running, the diode sees the same
+    current), for benches/lowend.sp's source."""
+    top = b.env.dir / "loutick_probe.spice"
+    top.write_text(probe_top(b.env.top.read_text()))
+    env = spice.Environment(header=b.env.header, netlist=b.env.netlist, dir=b.env.dir,
+                            corner=b.env.corner, vdd=b.env.vdd, temp=b.env.temp, top=top)
+    for code in (0, 1, 2, 3):
+        # RANGE as DC levels (the bench fixture's RANGE ramps start at 0 V, which a DC sweep would read)
+        body = fixture(env.vdd, IRING_VCTRL[0], code, "0").replace(
+            f"pwl(0 0 10n 0 12n {((code >> 1) & 1) * env.vdd})", f"{((code >> 1) & 1) * env.vdd}").replace(
+            f"pwl(0 0 10n 0 12n {(code & 1) * env.vdd})", f"{(code & 1) * env.vdd}")
+        if "pwl" in body:
+            raise RuntimeError("the probe's RANGE sources are not DC levels")
+        lo, hi = IRING_VCTRL[0], IRING_VCTRL[-1]
+        r = spice.run(env, f"iring_{code:02b}", body, [f"dc VCTL {lo} {hi} 0.05"], ["i(v.xdut.vprb)"])
+        for v, i in zip(r.t, r.v["i(v.xdut.vprb)"]):
+            print(f"iring at {env.corner}, code {code:02b}, VCTRL {v:.2f} V: {i * 1e9:.3f} nA")
+
+
+# -- enfall: EN falling across the CK fall that closes the EN latch (design review R12) -------------
+# benches/enfall.sp: div2 copies c00 .. c30, EN's 50% point at ENFALL_T0 + ENFALL_STEP*k (k = 0 .. 30),
+# across the CK fall at the div2 pin near ENFALL_CKF; every copy saw the same CK and the same EN rise.
+ENFALL_COPIES = 31
+ENFALL_STEP = 0.1e-9
+ENFALL_T0 = 584.8e-9      # copy c00's EN 50% point (benches/enfall.sp), about 0.4 ns before the CK fall
+ENFALL_CKF = 585e-9       # near the decisive CK fall at the div2 pin (found in the data within 10 ns)
+ENFALL_FRUN = (100e-9, 560e-9)   # CLKOUT runs here, before EN falls: its frequency
+
+
+def enfall_offsets():
+    return [ENFALL_T0 + ENFALL_STEP * k for k in range(ENFALL_COPIES)]
+
+
+def enfall_figures(t, outs, ck, vdd):
+    """From the copies' CLKOUT waveforms (a list, in copy order) and one copy's CK: a list of per-copy
+    (EN fall time, number of whole high pulses after it, shortest one x f or None, highest level after
+    the last fall in % of VDD), and (min_high_xf, after_max_pct) over the copies.
+
+    The sweep must straddle the latch's decision: the earliest copy takes EN before the master loads
+    (no whole high pulse after EN's fall) and the latest takes it after (one whole pulse); otherwise the
+    sweep missed the instant that decides, and that is an error, not a pass."""
+    if len(outs) != ENFALL_COPIES:
+        raise measure.MeasureError(f"{len(outs)} CLKOUT waveforms, expected {ENFALL_COPIES}")
+    ckf = measure.crossings(t, ck, 0.5 * vdd, "fall")
+    near = ckf[np.abs(ckf - ENFALL_CKF) < 10e-9]
+    if near.size != 1:
+        raise measure.MeasureError(f"no single CK fall within 10 ns of {ENFALL_CKF * 1e9:.1f} ns")
+    rows = []
+    for t_en, out in zip(enfall_offsets(), outs):
+        f = measure.frequency_mhz(t, out, vdd, *ENFALL_FRUN) * 1e6
+        if f <= 0:
+            raise measure.MeasureError(f"EN at {t_en * 1e9:.2f} ns: CLKOUT is not running before EN falls")
+        widths = measure.high_pulses(t, out, vdd, t_en - 1e-9, t[-1])
+        falls = measure.crossings(t, out, 0.5 * vdd, "fall")
+        if falls.size == 0:
+            raise measure.MeasureError(f"EN at {t_en * 1e9:.2f} ns: CLKOUT never falls")
+        after = measure.highest_after_pct(t, out, vdd, falls[-1] + 5e-9)
+        xf = float(widths.min() * f) if widths.size else None
+        rows.append((t_en - near[0], widths.size, xf, after))
+    if rows[0][1] != 0 or rows[-1][1] == 0:
+        raise measure.MeasureError(
+            f"the sweep does not straddle the latch's decision: {rows[0][1]} pulse(s) after EN's fall "
+            f"at {rows[0][0] * 1e9:+.2f} ns and {rows[-1][1]} at {rows[-1][0] * 1e9:+.2f} ns from the CK fall")
+    xfs = [r[2] for r in rows if r[2] is not None]
+    return rows, min(xfs), max(r[3] for r in rows)
 
 
 def enfall_post(run_dir, vdd):
-    """Reads enfall.dat (written by benches/enfall.sp) and prints, over the six copies, the shortest
-    whole CLKOUT high pulse from EN's fall on, times f (min_high_xf), and CLKOUT's highest level
-    5 ns after that pulse's fall (after_max_pct)."""
-    names = [f"v(out_{n})" for n in ENFALL_CASES]
-    t, v = spice.read_dat(os.path.join(run_dir, "enfall.dat"), names)
-    worst_xf, worst_after = None, None
-    for case, d in ENFALL_CASES.items():
-        out = v[f"v(out_{case})"]
-        rises = measure.crossings(t, out, vdd / 2, "rise")
-        # the case is only the case if CLKOUT does rise on this CK edge: within 5 ns of it
-        if not np.any((rises > ENFALL_CK_RISE) & (rises < ENFALL_CK_RISE + 5e-9)):
-            raise RuntimeError(f"enfall {case}: CLKOUT does not rise within 5 ns of the CK rise at "
-                               f"{ENFALL_CK_RISE * 1e9:.0f} ns")
-        f = measure.frequency_mhz(t, out, vdd, 1.4e-6, ENFALL_CK_RISE - 1e-9) * 1e6
-        if f <= 0:
-            raise RuntimeError(f"enfall {case}: CLKOUT not running before EN's fall")
-        widths = measure.high_pulses(t, out, vdd, ENFALL_CK_RISE + d - 1e-9, t[-1])
-        if widths.size == 0:
-            raise RuntimeError(f"enfall {case}: no whole CLKOUT high pulse after EN's fall")
-        falls = measure.crossings(t, out, vdd / 2, "fall")
-        last_fall = falls[-1]
-        xf = float(widths.min() * f)
-        after = measure.highest_after_pct(t, out, vdd, last_fall + 5e-9)
-        print(f"enfall {case}: EN falls {d * 1e9:+.1f} ns from the CK rise; {widths.size} pulse(s), "
-              f"shortest {widths.min() * 1e9:.2f} ns, x f = {xf:.4f}; after the last fall {after:.2f} % of VDD")
-        worst_xf = xf if worst_xf is None else min(worst_xf, xf)
-        worst_after = after if worst_after is None else max(worst_after, after)
-    print(f"min_high_xf = {worst_xf:.4f}")
-    print(f"after_max_pct = {worst_after:.3f}")
+    """Reads enfall.dat (benches/enfall.sp) and prints min_high_xf and after_max_pct."""
+    names = [f"v(out_c{k:02d})" for k in range(ENFALL_COPIES)]
+    t, v = spice.read_dat(os.path.join(run_dir, "enfall.dat"), names + ["v(ck_c00)"])
+    rows, xf, after = enfall_figures(t, [v[n] for n in names], v["v(ck_c00)"], vdd)
+    for d, n, x, a in rows:
+        pulse = f"shortest x f {x:.4f}" if x is not None else "no pulse (EN taken before the master loads)"
+        print(f"enfall: EN falls {d * 1e9:+.2f} ns from the CK fall: {n} whole pulse(s), {pulse}; "
+              f"after the last fall {a:.2f} % of VDD")
+    print(f"min_high_xf = {xf:.4f}")
+    print(f"after_max_pct = {after:.3f}")
 
 
-POSTS = {"clock-post": clock_post, "enfall-post": enfall_post}
-BENCHES = {"clock": bench_clock, "tune": bench_tune, "supply": bench_supply, "startup": bench_startup, "power": bench_power}
+# -- modes_restart (design review R15) ----------------------------------------------------------------
+RESTART_LOWS = (20e-9, 200e-9, 2e-6)   # EN low intervals of benches/modes_restart.sp, in order
+RESTART_STEADY0 = 2.5e-6               # f is read from here to the first EN fall
+
+
+def restart_figures(t, clk, en, enq, vdd):
+    """(f in MHz, per-rest notes, restart_min_xf). Every EN low of RESTART_LOWS must be there, in
+    order and to within 5 ns of its length; each rest of 200 ns or more must have parked the clock
+    (ENQ under 10% of VDD, no CLKOUT rise while EN is low), or the case was not run."""
+    en_r = measure.crossings(t, en, 0.5 * vdd, "rise")
+    en_f = measure.crossings(t, en, 0.5 * vdd, "fall")
+    n = len(RESTART_LOWS)
+    if en_r.size != n + 1 or en_f.size != n or not np.all(en_f > en_r[:-1]):
+        raise measure.MeasureError(f"EN rose {en_r.size} and fell {en_f.size} times, expected {n + 1} "
+                                   f"and {n}: the deck's stops did not all come (has CLKOUT stopped?)")
+    lows = en_r[1:] - en_f
+    for want, got in zip(RESTART_LOWS, lows):
+        if abs(got - want) > 5e-9:
+            raise measure.MeasureError(f"an EN low of {got * 1e9:.1f} ns where {want * 1e9:.0f} ns was due")
+    f = measure.frequency_mhz(t, clk, vdd, RESTART_STEADY0, en_f[0])
+    if measure.periods(t, clk, vdd, RESTART_STEADY0, en_f[0]).size < 2:
+        raise measure.MeasureError("fewer than 2 steady CLKOUT periods before the first EN fall")
+    rises = measure.crossings(t, clk, 0.5 * vdd, "rise")
+    notes = []
+    for want, a, b in zip(RESTART_LOWS, en_f, en_r[1:]):
+        enq_min = float(enq[(t >= a) & (t <= b + 5e-9)].min()) / vdd * 100
+        stopped = not np.any((rises > a) & (rises < b))
+        if want >= 200e-9 and (enq_min > 10 or not stopped):
+            raise measure.MeasureError(f"the {want * 1e9:.0f} ns rest at {a * 1e6:.3f} us did not park "
+                                       f"the clock (ENQ down to {enq_min:.1f} % of VDD)")
+        notes.append((want, a, enq_min))
+    highs, lows_ = measure.restart_pulses(t, clk, vdd, en_r, t[-1])
+    widths = np.concatenate((highs, lows_))
+    if widths.size == 0:
+        raise measure.MeasureError("no whole CLKOUT pulse after EN's first rise")
+    return f, notes, float(widths.min()) * f * 1e6, highs, lows_
+
+
+def modes_restart_post(run_dir, vdd):
+    t, v = spice.read_dat(os.path.join(run_dir, "restart.dat"),
+                          ["v(clkout)", "v(en)", "v(vdds)", "v(xdut.enq)"])
+    f, notes, xf, highs, lows = restart_figures(t, v["v(clkout)"], v["v(en)"], v["v(xdut.enq)"], vdd)
+    print(f"restart: steady f {f:.4f} MHz")
+    for want, a, enq_min in notes:
+        print(f"restart: EN low {want * 1e9:.0f} ns from {a * 1e6:.4f} us, ENQ down to {enq_min:.1f} % of VDD")
+    print(f"restart: {highs.size} high pulses, shortest {highs.min() * 1e9:.2f} ns; {lows.size} low pulses, "
+          f"shortest {lows.min() * 1e9:.2f} ns")
+    clk = v["v(clkout)"]
+    en_r = measure.crossings(t, v["v(en)"], 0.5 * vdd, "rise")
+    for a in en_r:
+        first = measure.high_pulses(t, clk, vdd, a, t[-1])
+        if first.size:
+            print(f"restart: EN rise at {a * 1e6:.4f} us: first high pulse {first[0] * 1e9:.1f} ns, "
+                  f"x f = {first[0] * f * 1e6:.4f}")
+    print(f"restart_min_xf = {xf:.4f}")
+
+
+# -- modes_rails (design review R14) ------------------------------------------------------------------
+# benches/modes_rails.sp runs one copy of the clock four times in one ngspice run (alterparam, reset), one
+# code a run, and writes rails<code>.dat (time, CLKOUT, CK, RANGE1, RANGE0). Each window opens 0.5 us
+# after EN and closes at the run's end: long enough for 20 CLKOUT periods or more at the slowest corner
+# (ss_cold), so a shorter run for a faster code.
+RAILS_T0 = 1.0e-6
+RAILS_TSTOP = (10.3e-6, 7.3e-6, 5.3e-6, 4.0e-6)   # as the deck's tran lines, codes 00 to 11
+RAILS_VECTORS = ["v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)"]
+RAILS_MIN_PERIODS = 20
+
+
+def rails_window(code):
+    return RAILS_T0, RAILS_TSTOP[code]
+
+
+def rails_check_code(t, rg1, rg0, code, vdd):
+    """The run's RANGE1 and RANGE0 over its window are the code's (an alterparam that did not take
+    would run another code unseen): each pin within 10% of VDD of its level, else an error."""
+    t0, t1 = rails_window(code)
+    sel = (np.asarray(t) >= t0) & (np.asarray(t) <= t1)
+    if not np.any(sel):
+        raise measure.MeasureError(f"code {code:02b}: no sample inside its window")
+    for pin, wave, bit in (("RANGE1", rg1, (code >> 1) & 1), ("RANGE0", rg0, code & 1)):
+        w = np.asarray(wave, dtype=float)[sel]
+        if not np.all(np.isfinite(w)) or np.max(np.abs(w - bit * vdd)) > 0.1 * vdd:
+            raise measure.MeasureError(f"code {code:02b}: {pin} is not at {bit * vdd:g} V in the run: "
+                                       "the run's code is not the one it is read as")
+
+
+def rails_figures(runs, vdd):
+    """runs: four (t, CLKOUT, CK) waveforms, codes 00 to 11 in order, each read over rails_window(code).
+    Per code (f MHz, swing %, ratio, periods, edge error), and (f_min, swing_min, ratio_min, ratio_max,
+    edge_err_max). The edge error is |CK rises - 2 x CLKOUT periods| over the whole periods counted
+    (ratio x n - 2n; with no whole period, the CK rises in the window): one CK edge too many or too few
+    reads 1 however many periods the window holds."""
+    if len(runs) != 4:
+        raise measure.MeasureError("four runs (codes 00 to 11) expected")
+    rows = []
+    for code, (t, out, ck) in enumerate(runs):
+        w = rails_window(code)
+        f = measure.frequency_mhz(t, out, vdd, *w)
+        sw = measure.swing_pct(t, out, vdd, *w)
+        ratio, n = measure.divide_ratio(t, ck, out, vdd, *w)
+        err = abs(ratio * n - 2 * n) if n else ratio
+        rows.append((f, sw, ratio, n, float(round(err))))
+    return rows, (min(r[0] for r in rows), min(r[1] for r in rows),
+                  min(r[2] for r in rows), max(r[2] for r in rows), max(r[4] for r in rows))
+
+
+def modes_rails_post(run_dir, vdd):
+    runs = []
+    for code in range(4):
+        t, v = spice.read_dat(os.path.join(run_dir, f"rails{code}.dat"), RAILS_VECTORS)
+        rails_check_code(t, v["v(range1)"], v["v(range0)"], code, vdd)
+        runs.append((t, v["v(clkout)"], v["v(xdut.ck)"]))
+    rows, (fmin, swmin, rmin, rmax, emax) = rails_figures(runs, vdd)
+    for code, (f, sw, ratio, n, err) in enumerate(rows):
+        w = rails_window(code)
+        print(f"rails: code {code:02b}, VCTRL at VDD: {f:.4f} MHz, swing {sw:.2f} %, "
+              f"{ratio:.4f} CK edges per CLKOUT period over {n} periods in {w[0] * 1e6:g} to "
+              f"{w[1] * 1e6:g} us, {err:.0f} CK edge(s) off")
+        if 0 < n < RAILS_MIN_PERIODS:
+            print(f"rails: note: code {code:02b} counted {n} whole periods, fewer than {RAILS_MIN_PERIODS}")
+    print(f"rails_f_min_mhz = {fmin:.4f}")
+    print(f"rails_swing_min_pct = {swmin:.3f}")
+    print(f"rails_ratio_min = {rmin:.4f}")
+    print(f"rails_ratio_max = {rmax:.4f}")
+    print(f"rails_edge_err = {emax:.0f}")
+
+
+# -- modes_ripple (design review R16) -----------------------------------------------------------------
+# benches/modes_ripple.sp runs one copy of the clock three times in one ngspice run (alterparam, reset):
+# VDD static at vdd - 30 mV (lo), at vdd + 30 mV (hi), and vdd + 30 mV sin(2 pi RIPPLE_F t) (rp); each
+# writes ripple_<run>.dat (time, CLKOUT, VDD at the cell).
+RIPPLE_A = 0.03          # V, as the deck's ripa
+RIPPLE_F = 0.62e6        # Hz, as its ripf
+RIPPLE_RUNS = ("lo", "hi", "rp")
+RIPPLE_VECTORS = ["v(clkout)", "v(vdd)"]
+RIPPLE_WINDOW = (5e-6, 16.5e-6)   # as the deck: 4.5 us after EN, 8 whole periods down to 0.78 MHz (ss_cold)
+RIPPLE_MIN_PERIODS = 8
+RIPPLE_MAX_GAP = 0.45    # widest gap between the periods' start phases on the ripple, in cycles
+RIPPLE_SUPPLY_TOL = 0.1  # the supply seen in a run: offset and ripple amplitude within 10% of RIPPLE_A
+
+
+def ripple_phase_gap(starts, f_rip):
+    """Widest gap (in ripple cycles, 0 to 1) between the ripple phases at the given times."""
+    s = np.asarray(starts, dtype=float)
+    if s.size == 0:
+        raise measure.MeasureError("no period starts to place on the ripple")
+    ph = np.sort(np.mod(s * f_rip, 1.0))
+    gaps = np.diff(np.concatenate((ph, [ph[0] + 1.0])))
+    return float(gaps.max())
+
+
+def ripple_check_phases(starts, f_rip):
+    """The widest phase gap; an error when it is near half a cycle or more (two phases half a cycle apart, or
+    one, leave the sinusoid of ripple_fit_pp undetermined: CLKOUT is at or near a harmonic)."""
+    gap = ripple_phase_gap(starts, f_rip)
+    if gap > RIPPLE_MAX_GAP:
+        raise measure.MeasureError(f"the periods meet the ripple at too few phases (widest gap {gap:.2f} "
+                                   f"of a cycle): CLKOUT is near a harmonic of the ripple")
+    return gap
+
+
+def ripple_fit_pp(starts, pers, f_rip):
+    """Peak-to-peak (s) of the sinusoid T = T0 + a cos(2 pi phi) + b sin(2 pi phi) fitted to the periods
+    against the ripple's phase phi at each period's start. To first order in a small ripple a period's
+    change is a linear functional of the ripple over that period, so it is such a sinusoid of phi; the
+    fit finds its extremes even where no period started at them."""
+    s = np.asarray(starts, dtype=float)
+    p = np.asarray(pers, dtype=float)
+    if s.size != p.size or s.size < 4:
+        raise measure.MeasureError("a ripple fit needs four or more periods with their start times")
+    ph = 2 * np.pi * np.mod(s * f_rip, 1.0)
+    a = np.column_stack((np.ones_like(ph), np.cos(ph), np.sin(ph)))
+    coef, *_ = np.linalg.lstsq(a, p, rcond=None)
+    return 2.0 * float(np.hypot(coef[1], coef[2]))
+
+
+def ripple_supply(t, vsup, f_rip):
+    """(mean, amplitude at f_rip) of the cell's VDD over RIPPLE_WINDOW, amplitude by a least-squares
+    sinusoid of the ripple's frequency."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(vsup, dtype=float)
+    sel = (t >= RIPPLE_WINDOW[0]) & (t <= RIPPLE_WINDOW[1])
+    if np.count_nonzero(sel) < 4 or not np.all(np.isfinite(v[sel])):
+        raise measure.MeasureError("no usable VDD samples inside the ripple window")
+    ts, vs = t[sel], v[sel]
+    ph = 2 * np.pi * f_rip * ts
+    a = np.column_stack((np.ones_like(ts), np.cos(ph), np.sin(ph)))
+    coef, *_ = np.linalg.lstsq(a, vs, rcond=None)
+    return float(coef[0]), float(np.hypot(coef[1], coef[2]))
+
+
+def ripple_check_supply(run, t, vsup, vdd, f_rip):
+    """Each run saw the supply it is read as (an alterparam that did not take would leave, say, the
+    ripple run static): lo at vdd - RIPPLE_A, hi at vdd + RIPPLE_A, rp at vdd with RIPPLE_A of ripple
+    at f_rip, each within RIPPLE_SUPPLY_TOL x RIPPLE_A (the 1 Ohm supply resistor drops microvolts)."""
+    mean, amp = ripple_supply(t, vsup, f_rip)
+    want = {"lo": (vdd - RIPPLE_A, 0.0), "hi": (vdd + RIPPLE_A, 0.0), "rp": (vdd, RIPPLE_A)}[run]
+    tol = RIPPLE_SUPPLY_TOL * RIPPLE_A
+    if abs(mean - want[0]) > tol or abs(amp - want[1]) > tol:
+        raise measure.MeasureError(f"run {run}: VDD {mean:.4f} V with {amp * 1e3:.1f} mV at "
+                                   f"{f_rip / 1e6:g} MHz, not {want[0]:.4f} V with {want[1] * 1e3:.0f} mV")
+    return mean, amp
+
+
+def ripple_figures(lo, hi, rp, f_rip, vdd):
+    """From the static runs lo, hi and the ripple run rp, each a (t, CLKOUT) pair, and the ripple's
+    frequency: (static_pct, ripple_spread_pct, ripple_ratio, floor_pct, gap, raw_pct, fit_pct). The
+    ripple run's spread is the larger of its periods' own max - min and the fitted sinusoid's peak to
+    peak (so periods that miss the ripple's worst phase cannot hide it); periods that meet the ripple
+    at too few phases (CLKOUT near a harmonic of the ripple) cannot give it: an error."""
+    w = RIPPLE_WINDOW
+    t_lo, sp_lo = measure.period_stats(*lo, vdd, *w, min_periods=RIPPLE_MIN_PERIODS)
+    t_hi, sp_hi = measure.period_stats(*hi, vdd, *w, min_periods=RIPPLE_MIN_PERIODS)
+    static = abs(t_lo - t_hi) / (0.5 * (t_lo + t_hi)) * 100.0
+    if static <= 0:
+        raise measure.MeasureError("no static period change at all: the ratio has no denominator")
+    mean, raw = measure.period_stats(*rp, vdd, *w, min_periods=RIPPLE_MIN_PERIODS)
+    r = measure.crossings(rp[0], rp[1], 0.5 * vdd, "rise")
+    r = r[(r >= w[0]) & (r <= w[1])]
+    gap = ripple_check_phases(r[:-1], f_rip)
+    fit = ripple_fit_pp(r[:-1], np.diff(r), f_rip) / mean * 100.0
+    spread = max(raw, fit)
+    return static, spread, spread / static, max(sp_lo, sp_hi), gap, raw, fit
+
+
+def modes_ripple_post(run_dir, vdd):
+    waves = {}
+    for run in RIPPLE_RUNS:
+        t, v = spice.read_dat(os.path.join(run_dir, f"ripple_{run}.dat"), RIPPLE_VECTORS)
+        mean, amp = ripple_check_supply(run, t, v["v(vdd)"], vdd, RIPPLE_F)
+        print(f"ripple: run {run}: VDD at the cell {mean:.4f} V, {amp * 1e3:.2f} mV at {RIPPLE_F / 1e6:g} MHz")
+        waves[run] = (t, v["v(clkout)"])
+    static, spread, ratio, floor, gap, raw, fit = ripple_figures(waves["lo"], waves["hi"], waves["rp"],
+                                                                 RIPPLE_F, vdd)
+    w = RIPPLE_WINDOW
+    print(f"ripple: {RIPPLE_A * 1e3:.0f} mV at {RIPPLE_F / 1e6:g} MHz, periods from {w[0] * 1e6:g} to "
+          f"{w[1] * 1e6:g} us; static runs' own period spread {floor:.4f} % (the numerical floor and any "
+          f"settling left)")
+    print(f"ripple: widest phase gap {gap:.2f} cycle; periods' max - min {raw:.4f} %, fitted sinusoid "
+          f"{fit:.4f} % peak to peak")
+    if static < 3 * floor:
+        print("ripple: note: the static change is under 3 times the numerical floor")
+    print(f"static_pct = {static:.4f}")
+    print(f"ripple_spread_pct = {spread:.4f}")
+    print(f"ripple_ratio = {ratio:.4f}")
+
+
+# -- lowend (design review R8, R21) -------------------------------------------------------------------
+LOWEND_WINDOW = (1e-6, 40e-6)
+
+
+def lowend_post(run_dir, vdd):
+    t, v = spice.read_dat(os.path.join(run_dir, "lowend.dat"), ["v(ck)", "v(clkout)"])
+    n_ck = measure.full_swing_rises(t, v["v(ck)"], vdd, *LOWEND_WINDOW)
+    n_clk = measure.full_swing_rises(t, v["v(clkout)"], vdd, *LOWEND_WINDOW)
+    f = measure.frequency_mhz(t, v["v(clkout)"], vdd, *LOWEND_WINDOW)
+    print(f"lowend: CLKOUT {f:.4f} MHz over {LOWEND_WINDOW[0] * 1e6:g} to {LOWEND_WINDOW[1] * 1e6:g} us")
+    print(f"ck_toggles = {n_ck}")
+    print(f"clk_toggles = {n_clk}")
+
+
+POSTS = {"clock-post": clock_post, "enfall-post": enfall_post, "modes_restart-post": modes_restart_post,
+         "modes_rails-post": modes_rails_post, "modes_ripple-post": modes_ripple_post,
+         "lowend-post": lowend_post}
+BENCHES = {"clock": bench_clock, "tune": bench_tune, "supply": bench_supply, "startup": bench_startup,
+           "power": bench_power, "vctrl0": bench_vctrl0, "iring": bench_iring}
 
 
 def main(argv=None):

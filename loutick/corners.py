@@ -20,6 +20,8 @@ CORNERS = {
     "ff_hot_lowv": ("ff", 1.71, 105, "low"),
     "ss_cold_rclow": ("ss", 1.71, -40, "low"),
     "ff_hot_rchigh": ("ff", 1.89, 105, "high"),
+    "tt_cold": ("tt", 1.80, -40, "nom"),
+    "tt_hot": ("tt", 1.80, 105, "nom"),
 }
 
 _RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}

@@ -282,3 +282,94 @@ def intercept_v0(vctrl, f_mhz, lo=1.0, hi=4.0):
                            f"not above the {v_lo:g} V of {lo:g} MHz")
     v0 = v_lo - lo * (v_hi - v_lo) / (hi - lo)
     return v_lo, v_hi, v0
+
+
+# -- modes and low end ----------------------------------------------------------------------------
+
+def low_pulses(t, v, vdd, t0, t1):
+    """(start, width) arrays (s) of the whole low pulses (a falling then a rising 50% crossing) that
+    start in [t0, t1]; a pulse still low at the end of the data is not whole and is left out."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t0, t1 = _window(t, t0, t1)
+    f = crossings(t, v, 0.5 * vdd, "fall")
+    f = f[(f >= t0) & (f <= t1)]
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    idx = np.searchsorted(r, f, side="right")
+    whole = idx < r.size
+    return f[whole], r[idx[whole]] - f[whole]
+
+
+def restart_pulses(t, v, vdd, en_rises, t_end):
+    """Whole CLKOUT pulses from the first rising edge after the first EN rise on, up to t_end:
+    (high widths, low widths), in s. A low pulse that holds an EN rise is the rest itself (EN low,
+    then the restart's latency), not a pulse of the running clock, and is left out; every high
+    pulse is kept, the last one after each EN fall too (it must be whole)."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    en = _axis(en_rises, "en_rises")
+    if en.size > 1 and not np.all(np.diff(en) > 0):
+        raise MeasureError("en_rises: EN rise times must increase")
+    t_end = _number(t_end, "t_end")
+    if not en[0] < t_end <= t[-1] * (1 + 1e-9):
+        raise MeasureError(f"t_end {t_end:.6g} s must lie after the first EN rise and inside the data")
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    r = r[r > en[0]]
+    if r.size == 0:
+        raise MeasureError(f"no CLKOUT rise after the first EN rise at {en[0]:.6g} s")
+    start = r[0]
+    highs = high_pulses(t, v, vdd, start, t_end)
+    starts, lows = low_pulses(t, v, vdd, start, t_end)
+    ends = starts + lows
+    rest = np.array([np.any((en > a) & (en < b)) for a, b in zip(starts, ends)], dtype=bool)
+    return highs, lows[~rest] if lows.size else lows
+
+
+def full_swing_rises(t, v, vdd, t0, t1, lo=0.1, hi=0.9):
+    """Number of rising edges inside [t0, t1] that go from at or below lo*VDD to at or above
+    hi*VDD (a rise that stops short of hi*VDD, or starts above lo*VDD, is not counted)."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    lo = _number(lo, "lo")
+    hi = _number(hi, "hi")
+    if not 0 <= lo < hi <= 1:
+        raise MeasureError(f"levels must satisfy 0 <= lo < hi <= 1, got {lo!r}, {hi!r}")
+    t0, t1 = _window(t, t0, t1)
+    w = v[(t >= t0) & (t <= t1)]
+    state = np.where(w <= lo * vdd, -1, np.where(w >= hi * vdd, 1, 0))
+    state = state[state != 0]
+    if state.size < 2:
+        return 0
+    return int(np.count_nonzero((state[:-1] == -1) & (state[1:] == 1)))
+
+
+def divide_ratio(t, ck, out, vdd, t0, t1):
+    """(ratio, periods): CK rising 50% edges per CLKOUT period inside [t0, t1].
+
+    With n >= 1 whole CLKOUT periods (rises r0 .. rn in the window), the ratio is the number of CK
+    rises in (r0, rn] over n: exactly 2 for a divider by 2, whatever the window's phase. With no
+    whole CLKOUT period, the ratio is the number of CK rises in the window over one period (so a
+    stopped CLKOUT under a running CK reads far above 2, and a stopped CK with it reads 0)."""
+    t, ck = _pair(t, ck, "t", "ck")
+    _, out = _pair(t, out, "t", "out")
+    vdd = _number(vdd, "vdd", positive=True)
+    t0, t1 = _window(t, t0, t1)
+    c = crossings(t, ck, 0.5 * vdd, "rise")
+    r = crossings(t, out, 0.5 * vdd, "rise")
+    r = r[(r >= t0) & (r <= t1)]
+    if r.size < 2:
+        return float(np.count_nonzero((c >= t0) & (c <= t1))), 0
+    n = r.size - 1
+    return float(np.count_nonzero((c > r[0]) & (c <= r[-1]))) / n, n
+
+
+def period_stats(t, v, vdd, t0, t1, min_periods=1):
+    """(mean period in s, (max - min)/mean in %) of the periods (rise to rise) inside [t0, t1];
+    fewer than min_periods whole periods is an error."""
+    p = periods(t, v, vdd, t0, t1)
+    if p.size < max(int(min_periods), 1):
+        raise MeasureError(f"{p.size} whole period(s) in [{t0:.6g}, {t1:.6g}] s, "
+                           f"fewer than {max(int(min_periods), 1)}")
+    mean = float(np.mean(p))
+    return mean, float(p.max() - p.min()) / mean * 100.0
+

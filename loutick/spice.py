@@ -196,7 +196,12 @@ def _lines(x):
     return [str(s) for s in x]
 
 
-def run_deck(folder, name, netlist, control, vectors, timeout=600):
+# A whole-clock transient takes 1 to 5 minutes on one core with the ring extracted, and CI runs
+# several at once on each core; a run that has not ended in 30 minutes has hung and fails.
+RUN_TIMEOUT = 1800
+
+
+def run_deck(folder, name, netlist, control, vectors, timeout=None):
     """Run one deck: `netlist` lines (includes, sources, instances), then a control block with
     `set num_threads=1`, a save of `vectors`, the `control` lines and a wrdata of `vectors`.
     Only `vectors` are saved: a control line that reads another node saves it first itself.
@@ -224,6 +229,7 @@ def run_deck(folder, name, netlist, control, vectors, timeout=600):
             f"wrdata {dat.name} {vec}", "quit", ".endc", ".end", ""]
     deck.write_text("\n".join(text))
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    timeout = RUN_TIMEOUT if timeout is None else timeout
     try:
         with open(log, "w") as fh:
             proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
@@ -245,7 +251,7 @@ def run_deck(folder, name, netlist, control, vectors, timeout=600):
     return Result(t=scale, v=v, log=log)
 
 
-def run(env, name, body, control, vectors, timeout=600):
+def run(env, name, body, control, vectors, timeout=None):
     """Run a bench deck at `env`: header, block netlist and top cell included, then `body`."""
     for what, path in (("model header", env.header), ("block netlist", env.netlist),
                        ("top cell", env.top)):

@@ -2,7 +2,8 @@
 
 Each code is judged on two frequencies, f(VCTRL = 1.1 V) and f(VCTRL = 0.5 V), in MHz:
 
-1. the lowest code with f(1.1 V) >= 4.2 MHz and f(0.5 V) <= 0.95 MHz (a guard band on both ends);
+1. the lowest code with f(1.1 V) >= 4.4 MHz and f(0.5 V) <= 0.9 MHz (the 10% margins on both ends;
+   design review R17: a rule that stopped at 4.2 MHz never tried the next code, which has the margin);
 2. failing that, the lowest code with f(1.1 V) >= 4.0 MHz and f(0.5 V) <= 1.0 MHz (the limits);
 3. failing that, the code with the smallest worst shortfall,
    max((4.0 - f_hi)/4.0, (f_lo - 1.0)/1.0, 0), ties to the lower code.
@@ -13,7 +14,7 @@ f(0.5 V). The lowest working code keeps the tuning gain least.
 import math
 import operator
 
-GUARD_HI_MHZ, GUARD_LO_MHZ = 4.2, 0.95   # rule 1
+GUARD_HI_MHZ, GUARD_LO_MHZ = 4.4, 0.9    # rule 1
 LIMIT_HI_MHZ, LIMIT_LO_MHZ = 4.0, 1.0    # rule 2 and the shortfall
 CODES = (0, 1, 2, 3)                     # RANGE1:RANGE0, 00 slowest
 

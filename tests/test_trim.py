@@ -8,21 +8,21 @@ from loutick import trim
 
 def test_all_low_ends_zero_takes_the_lowest_code_in_the_guard_band():
     # V0 above 0.5 V: f(0.5 V) = 0 at every code. The old rule divided by it or took 11.
-    res = {0: (3.1, 0.0), 1: (4.4, 0.0), 2: (6.2, 0.0), 3: (8.7, 0.0)}
+    res = {0: (3.1, 0.0), 1: (4.5, 0.0), 2: (6.2, 0.0), 3: (8.7, 0.0)}
     assert trim.choose_code(res) == 1
 
 
 def test_a_code_only_the_guard_band_rejects_is_passed_over():
-    # code 0 meets the limits (4.1 >= 4.0) but not the guard band (4.1 < 4.2): code 1
-    assert trim.choose_code({0: (4.1, 0.0), 1: (5.7, 0.2), 2: (8.0, 0.6), 3: (11.0, 1.3)}) == 1
-    # and on the low end: 0.97 MHz is inside the limit but outside the 0.95 MHz guard
-    assert trim.choose_code({0: (3.0, 0.5), 1: (4.5, 0.97), 2: (6.3, 0.90), 3: (8.8, 1.5)}) == 2
+    # code 0 meets the limits (4.3 >= 4.0) but not the margin (4.3 < 4.4): code 1
+    assert trim.choose_code({0: (4.3, 0.0), 1: (5.7, 0.2), 2: (8.0, 0.6), 3: (11.0, 1.3)}) == 1
+    # and on the low end: 0.95 MHz is inside the limit but outside the 0.9 MHz margin
+    assert trim.choose_code({0: (3.0, 0.5), 1: (4.5, 0.95), 2: (6.3, 0.88), 3: (8.8, 1.5)}) == 2
 
 
 def test_guard_band_edges_are_inclusive():
-    assert trim.choose_code({0: (4.2, 0.95), 1: (6.0, 0.0)}) == 0
-    assert trim.choose_code({0: (4.19999, 0.0), 1: (6.0, 0.0)}) == 1
-    assert trim.choose_code({0: (4.3, 0.95001), 1: (6.0, 0.0)}) == 1
+    assert trim.choose_code({0: (4.4, 0.9), 1: (6.0, 0.0)}) == 0
+    assert trim.choose_code({0: (4.39999, 0.0), 1: (6.0, 0.0)}) == 1
+    assert trim.choose_code({0: (4.5, 0.90001), 1: (6.0, 0.0)}) == 1
 
 
 def test_only_the_second_rule_met_takes_its_lowest_code():

@@ -8,12 +8,12 @@ VDD vdd 0 {vsup}
 VEN en_s 0 pwl(0 0 1u 0 1.002u {vsup})
 REN en_s en 1k
 IR vdd vbn {iring}
-X1 vbn en ring vbp vdd 0 ring
+X1 vbn en ring vbp su vdd 0 ring
 XLN 0 ring 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .control
 set num_threads=1
-foreach ir 40e-9 80e-9 180e-9
+foreach ir 60e-9 120e-9 300e-9
   foreach vs 1.71 1.80 1.89
     alterparam vsup = $vs
     alterparam iring = $ir

@@ -20,7 +20,7 @@ RDDL vddl_s vddl 1
 VEN en_s 0 pwl(0 0 1u 0 1.002u {enhi})
 REN en_s en 1k
 IR vddr vbn {iring}
-XR vbn en ring vbp vddr 0 ring
+XR vbn en ring vbp su vddr 0 ring
 XS ring vbp vbn ck vdds 0 schmitt
 * CK load: the gates of 4 inverters of W=0.42/0.84 L=0.15 (the divider's CK input, about 10 fF)
 XL1N q1 ck 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

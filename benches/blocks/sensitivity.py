@@ -1,69 +1,179 @@
-"""Design script (outside CI): how much one device's threshold moves the untrimmed clock frequency.
+"""Design script (outside CI): each device group's share of the untrimmed frequency's mismatch sigma.
 
-For each listed instance, a source of +dV (the device's one-sigma VGS spread, from sigma_vgs.py) is put
-in series with its gate, and the whole clock is run at tt, VCTRL 0.8 V, RANGE 01 (the conditions of the
-mismatch row); the relative change of f against the unperturbed run is printed. Summed in quadrature
-over every instance of a kind, it tells which devices set mismatch_sigma.
-Run: python3 benches/blocks/sensitivity.py
+The mismatch row's point is tt, VCTRL 0.8 V, RANGE 01. The frequency is split into its two parts:
+- vtoi (with bias) sets IRING: an operating point of vtoi into a copy of the ring's NMOS diode gives IRING
+  and, for each vtoi device, dI/I for its +sigma_VT; f moves by (d ln f / d ln IRING) times that;
+- the ring and the Schmitt set f at that IRING: a transient of the two blocks fed IRING from a source
+  gives the CK frequency over 30 to 40 periods (0.5 ns step), and each device's +-2 sigma_VT (a source in
+  series with its gate) gives its one-sigma df/f as a central difference. d ln f / d ln IRING comes
+  from the same deck at IRING x 0.95 and x 1.05.
+A group of n independent equal devices (one representative perturbed) shares |df/f| x sqrt(n); the
+groups are summed in quadrature. The tables printed are doc/mismatch.md's. A whole-clock run of
+each draw was tried first and read its own numerical noise (about 0.3% between runs), so equal
+devices in equal stages came out with different signs.
+
+sigma_VT from sky130_fd_pr's models (libs.tech/combined/continuous/models_fet.spice, models_global.spice):
+  nfet_01v8: 3.356 mV um / sqrt(W L) x (0.008*8/L + 0.992)(0.035*7/W + 0.965)(0.001*56/(W L) + 0.999)
+  pfet_01v8: 5.856 mV um / sqrt(W L)
+Run: python3 benches/blocks/sensitivity.py [--jobs 3]
 """
+import argparse
 import concurrent.futures as cf
+import math
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from loutick import measure, spice  # noqa: E402
-from loutick.benches import T0, T1, TMAX, en_step, fixture  # noqa: E402
 
-# (block, instance, one-sigma gate offset in V): the sigma of VGS of the device's geometry from
-# sigma_vgs.py (seed 3); XMC0 (W=5 L=1, a cascode) takes the W=5 L=8 figure as a stand-in
-DEVICES = [("vtoi", "XM1", 1.19e-3), ("vtoi", "XMD1", 0.82e-3), ("vtoi", "XMO0", 0.82e-3), ("vtoi", "XMO1", 1.57e-3),
-           ("vtoi", "XMC0", 0.82e-3), ("ring", "XMND", 1.20e-3), ("ring", "XMNC", 1.20e-3), ("ring", "XMPD", 1.57e-3),
-           ("ring", "XMT1A", 1.20e-3), ("ring", "XMP1", 21.35e-3), ("ring", "XMN1", 54.64e-3), ("ring", "XMPA0", 21.35e-3),
-           ("ring", "XMNA0", 54.64e-3), ("schmitt", "XMPI", 21.35e-3), ("schmitt", "XMNI", 54.64e-3)]
+# (block, representative instance, number of equal devices in the group, role)
+GROUPS = [
+    ("vtoi", "XM1", 1, "follower"), ("vtoi", "XMD0", 8, "PMOS diode units"),
+    ("vtoi", "XMDC0", 8, "diode cascodes"), ("vtoi", "XMO00", 8, "output units, always on"),
+    ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
+    ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
+    ("vtoi", "XMLA", 4, "clamp units"),
+    ("ring", "XMNDA", 4, "NMOS diode units"), ("ring", "XMNC", 1, "NMOS copy"),
+    ("ring", "XMPD", 1, "PMOS diode"),
+    ("ring", "XMH0A", 6, "stage-1 heads"), ("ring", "XMH1A", 6, "stage-2 heads"), ("ring", "XMH2A", 6, "stage-3 heads"),
+    ("ring", "XMT0A", 2, "stage-1 tails"), ("ring", "XMT1A", 2, "stage-2 tails"), ("ring", "XMT2A", 2, "stage-3 tails"),
+    ("ring", "XMPA0", 1, "stage-1 PMOS switch"), ("ring", "XMNA0", 1, "stage-1 NMOS switch"),
+    ("ring", "XMNE0", 1, "stage-1 ENQ NMOS"), ("ring", "XMP1", 1, "stage-2 PMOS switch"),
+    ("ring", "XMN1", 1, "stage-2 NMOS switch"), ("ring", "XMP2", 1, "stage-3 PMOS switch"),
+    ("ring", "XMN2", 1, "stage-3 NMOS switch"),
+    ("schmitt", "XMHA", 6, "replica heads"), ("schmitt", "XMPI", 1, "replica PMOS switch"),
+    ("schmitt", "XMNI", 1, "replica NMOS switch"), ("schmitt", "XMTA", 2, "replica tails"),
+]
 
 
-def netlist(tag, block, inst, dv):
-    parts = []
-    for b in spice.BLOCKS:
-        text = (spice.ROOT / "ip" / f"{b}.spice").read_text()
-        if b == block:
-            out, found = [], False
-            for line in text.splitlines():
-                p = line.split()
-                if p and p[0] == inst:
-                    gate = p[2]
-                    p[2] = f"{inst.lower()}_g"
-                    out += [" ".join(p), f"V{inst}G {inst.lower()}_g {gate} {dv}"]
-                    found = True
-                else:
-                    out.append(line)
-            if not found:
-                raise SystemExit(f"{inst} is not in ip/{b}.spice")
-            text = "\n".join(out) + "\n"
-        parts.append(text)
+def sigma_vt(kind, w, l):
+    """One-sigma threshold mismatch (V) of one device, from the kit's model."""
+    if kind == "nfet":
+        g = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+        return 3.356e-3 * g / math.sqrt(w * l)
+    return 5.856e-3 / math.sqrt(w * l)
+
+
+def device(block, inst):
+    """(kind, W, L) of an instance in ip/<block>.spice."""
+    for line in (spice.ROOT / "ip" / f"{block}.spice").read_text().splitlines():
+        p = line.split()
+        if p and p[0] == inst:
+            kind = "nfet" if "nfet_01v8" in line else "pfet"
+            w = float(re.search(r"\bW=([\d.]+)", line).group(1))
+            l = float(re.search(r"\bL=([\d.]+)", line).group(1))
+            return kind, w, l
+    raise SystemExit(f"{inst} is not in ip/{block}.spice")
+
+
+def perturbed(block, inst, dv):
+    """ip/<block>.spice with a source of dv in series with inst's gate (inst=None: unchanged)."""
+    text = (spice.ROOT / "ip" / f"{block}.spice").read_text()
+    if inst is None:
+        return text
+    out = []
+    for line in text.splitlines():
+        p = line.split()
+        if p and p[0] == inst:
+            gate = p[2]
+            p[2] = f"{inst.lower()}_g"
+            out += [" ".join(p), f"V{inst}G {inst.lower()}_g {gate} {dv}"]
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_dir(tag):
     folder = spice.ROOT / "build" / "runs" / f"sens_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells_perturbed.spice"
-    path.write_text("\n".join(parts))
-    return path, folder
+    (folder / "no_top.spice").write_text("* the blocks are instantiated by the deck itself\n")
+    return folder
 
 
-def frequency(tag, block, inst, dv):
-    net, folder = netlist(tag, block, inst, dv) if inst else (None, spice.ROOT / "build" / "runs" / "sens_nominal")
-    env = spice.Environment.local("tt", netlist=net, dir=folder)
-    r = spice.run(env, "sens", fixture(env.vdd, 0.8, 1, en_step(0.5e-6, env.vdd)), [f"tran 2n {T1} 0 {TMAX}"], ["v(clkout)"])
-    return measure.frequency_mhz(r.t, r.v["v(clkout)"], env.vdd, T0, T1)
+def iring(tag, block=None, inst=None, dv=0.0):
+    """IRING (A) of vtoi and bias at VCTRL 0.8 V, RANGE 01, into a copy of the ring's NMOS diode (op)."""
+    folder = run_dir(tag)
+    cells = folder / "cells.spice"
+    cells.write_text(perturbed("bias", *((inst, dv) if block == "bias" else (None, 0)))
+                     + perturbed("vtoi", *((inst, dv) if block == "vtoi" else (None, 0))))
+    env = spice.Environment.local("tt", netlist=cells, dir=folder, top=folder / "no_top.spice")
+    diode = "\n".join(line.replace("VBN", "ird").replace("VSS", "0") for line in
+                      (spice.ROOT / "ip" / "ring.spice").read_text().splitlines() if line.startswith("XMND"))
+    body = f"""VDD vdd 0 {env.vdd}
+VC vctrl 0 0.8
+IREF vdd iref 1u
+XB iref vcasp ifl vdd 0 bias
+VFL ifl 0 0
+X1 vctrl 0 vdd vcasp iring iref 0 vdd 0 vtoi
+VM iring ird 0
+{diode}
+"""
+    r = spice.run(env, "op", body, ["op"], ["i(vm)"])
+    return float(r.v["i(vm)"][0])
+
+
+def fring(tag, i_ring, block=None, inst=None, dv=0.0):
+    """CK frequency (MHz) of the ring and the Schmitt fed i_ring from a source, over 30 to 40 periods."""
+    folder = run_dir(tag)
+    cells = folder / "cells.spice"
+    cells.write_text(perturbed("ring", *((inst, dv) if block == "ring" else (None, 0)))
+                     + perturbed("schmitt", *((inst, dv) if block == "schmitt" else (None, 0))))
+    env = spice.Environment.local("tt", netlist=cells, dir=folder, top=folder / "no_top.spice")
+    body = f"""VDD vdd 0 {env.vdd}
+VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
+REN en_s en 1k
+IR vdd vbn {i_ring}
+XR vbn en ring vbp su vdd 0 ring
+XS ring vbp vbn ck vdd 0 schmitt
+CCK ck 0 10f
+.option reltol=1e-4
+"""
+    r = spice.run(env, "tran", body, ["tran 0.5n 20u 0 0.5n"], ["v(ck)"])
+    edges = measure.crossings(r.t, r.v["v(ck)"], env.vdd / 2, "rise")
+    edges = edges[edges > 3e-6][:41]
+    if len(edges) < 31:
+        raise spice.SimError(f"{tag}: only {len(edges)} CK rises after 3 us, fewer than 30 periods")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
 
 
 def main():
-    with cf.ThreadPoolExecutor(6) as ex:
-        nominal = ex.submit(frequency, "nominal", None, None, 0)
-        runs = {f"{b}_{i}": ex.submit(frequency, f"{b}_{i}", b, i, dv) for b, i, dv in DEVICES}
-        f0 = nominal.result()
-        print(f"nominal f = {f0:.4f} MHz")
-        for b, i, dv in DEVICES:
-            f = runs[f"{b}_{i}"].result()
-            print(f"{b:8s} {i:6s} +{dv * 1e3:5.2f} mV: df/f = {100 * (f - f0) / f0:+.3f} %")
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=3)
+    a = ap.parse_args()
+    i0 = iring("i_nominal")
+    with cf.ThreadPoolExecutor(a.jobs) as ex:
+        f0 = ex.submit(fring, "f_nominal", i0)
+        fup = ex.submit(fring, "f_iup", i0 * 1.05)
+        fdn = ex.submit(fring, "f_idn", i0 * 0.95)
+        jobs = {}
+        for b, i, n, role in GROUPS:
+            kind, w, l = device(b, i)
+            sg = sigma_vt(kind, w, l)
+            if b == "vtoi":
+                jobs[(b, i)] = (ex.submit(iring, f"{b}_{i}", b, i, sg), None, n, role, kind, w, l, sg)
+            else:
+                jobs[(b, i)] = (ex.submit(fring, f"{b}_{i}_p", i0, b, i, 2 * sg),
+                                ex.submit(fring, f"{b}_{i}_m", i0, b, i, -2 * sg), n, role, kind, w, l, sg)
+        f0 = f0.result()
+        slope = math.log(fup.result() / fdn.result()) / math.log(1.05 / 0.95)
+        rows = []
+        for (b, i), (j1, j2, n, role, kind, w, l, sg) in jobs.items():
+            if b == "vtoi":
+                d = 100 * slope * (j1.result() - i0) / i0
+            else:
+                d = 100 * (j1.result() - j2.result()) / f0 / 4
+            rows.append((b, role, i, n, kind, w, l, sg, d, abs(d) * math.sqrt(n)))
+    print(f"IRING = {i0 * 1e9:.2f} nA (tt, VCTRL 0.8 V, RANGE 01); ring and Schmitt at that IRING: "
+          f"f(CK) = {f0:.4f} MHz; d ln f / d ln IRING = {slope:.3f}\n")
+    print("| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |")
+    print("|---|---|---|---|---|---|---|---|")
+    for b, role, i, n, kind, w, l, sg, d, g in rows:
+        print(f"| {b} | {role} | {i} | {n} | {kind} {w:g}/{l:g} | {sg * 1e3:.2f} | {d:+.3f} | {g:.3f} |")
+    for blk in ("vtoi", "ring", "schmitt"):
+        tot = math.sqrt(sum(r[9] ** 2 for r in rows if r[0] == blk))
+        print(f"\n{blk}: {tot:.2f} % in quadrature")
+    print(f"\ntotal: {math.sqrt(sum(r[9] ** 2 for r in rows)):.2f} % in quadrature")
 
 
 if __name__ == "__main__":

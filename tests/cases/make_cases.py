@@ -119,6 +119,228 @@ def cases():
     return {k: (v[0], v[1], v[2] if len(v) > 2 else ("t_s", "v")) for k, v in out.items()}
 
 
+# -- wrdata-like files for the plain decks' post steps (loutick.benches *-post) --------------------
+
+def dat_text(names, columns):
+    """wrdata text: a header of names, then one row per time point (the first column is the scale)."""
+    rows = np.column_stack(columns)
+    out = [" " + " ".join(names)]
+    out += [" " + " ".join(f"{x:.10g}" for x in r) for r in rows]
+    return "\n".join(out) + "\n"
+
+
+def pwl_columns(waves, extra=()):
+    """A common time axis (every breakpoint of every wave) and each wave interpolated on it."""
+    t = np.unique(np.concatenate([np.array([p[0] for p in w]) for w in waves] + [np.asarray(extra, float)]))
+    t = np.unique([float(f"{x:.12g}") for x in t])
+    cols = [np.interp(t, [p[0] for p in w], [p[1] for p in w]) for w in waves]
+    return t, cols
+
+
+def clock_edges(first_rise, periods, duties):
+    """Rise and fall times of pulses with the given periods and duties, from first_rise."""
+    rises, falls, r = [], [], first_rise
+    for per, d in zip(periods, duties):
+        rises.append(r)
+        falls.append(r + d * per)
+        r += per
+    return rises, falls
+
+
+# enfall (benches/enfall.sp, 31 copies): CK 8 MHz, 50% rises at 22.5 + 125k ns and falls at
+# 85 + 125k ns; CLKOUT rises at 147.5 + 250j ns. EN falls at 584.8 + 0.1k ns; copies whose EN falls
+# before 585.95 ns stop after the pulse at 397.5 ns, the others give one more pulse from 647.5 ns.
+ENF_N, ENF_DEC = 31, 585.95e-9
+
+
+def enfall_case(short_copy, short_width, runt_copy, runt_level, straddle=True):
+    ck_r = [22.5e-9 + 125e-9 * k for k in range(8)]
+    waves = [square(ck_r, [r + 62.5e-9 for r in ck_r], t1=1.0e-6)]
+    for k in range(ENF_N):
+        t_en = 584.8e-9 + 0.1e-9 * k
+        rises = [147.5e-9, 397.5e-9]
+        if t_en > ENF_DEC or not straddle:
+            rises.append(647.5e-9)
+        falls = [r + 125e-9 for r in rises]
+        if k == short_copy:
+            falls[-1] = rises[-1] + short_width
+        pts = square(rises, falls, t1=1.0e-6)
+        if k == runt_copy:     # a runt 100 ns after the last fall
+            tr = falls[-1] + 100e-9
+            pts = sorted(pts + [(tr, 0.0), (tr + 1e-9, runt_level), (tr + 2e-9, 0.0)])
+        waves.append(pts)
+    t, cols = pwl_columns(waves)
+    names = ["time"] + [f"v(out_c{k:02d})" for k in range(ENF_N)] + ["v(ck_c00)"]
+    return dat_text(names, [t] + cols[1:] + cols[:1])
+
+
+# modes_restart: 2 MHz, 50%; EN rises at 0.5 us; EN lows of 20 ns, 200 ns and 2 us, each starting
+# 20 ns after a CLKOUT fall. short_after: {rest index: ("high"|"low", width)} shortens the first pulse
+# after that rest's restart.
+def restart_case(short_after, park=(True, True, True), lows=(20e-9, 200e-9, 2e-6), t_end=14e-6):
+    per = 500e-9
+    en_pts, enq_pts = [(0.0, 0.0), (0.5e-6 - 1e-9, 0.0), (0.5e-6 + 1e-9, VDD)], [(0.0, 0.0), (0.52e-6, 0.0), (0.53e-6, VDD)]
+    rises, falls = [], []
+    r = 0.7e-6
+    starts = (5.0e-6, 8.0e-6, 11.0e-6)
+    for k, (t_rest, low) in enumerate(zip(starts, lows)):
+        while r < t_rest:
+            rises.append(r)
+            falls.append(r + per / 2)
+            r += per
+        a = falls[-1] + 20e-9          # EN's 50% fall
+        b = a + low
+        en_pts += [(a - 1e-9, VDD), (a + 1e-9, 0.0), (b - 1e-9, 0.0), (b + 1e-9, VDD)]
+        if park[k]:
+            enq_pts += [(a + 2e-9, VDD), (a + 4e-9, 0.0), (b + 2e-9, 0.0), (b + 4e-9, VDD)]
+        r = max(r, b + 100e-9)         # the restart's first rise, 100 ns after EN's rise
+        kind, width = short_after.get(k, (None, None))
+        if kind == "high":
+            rises.append(r)
+            falls.append(r + width)
+            r += width + per / 2
+        elif kind == "low":
+            rises.append(r)
+            falls.append(r + per / 2)
+            r += per / 2 + width
+    while r + per / 2 < t_end - 50e-9:
+        rises.append(r)
+        falls.append(r + per / 2)
+        r += per
+    en_pts.append((t_end, VDD))
+    enq_pts.append((t_end, VDD))
+    clk = square(rises, falls, t1=t_end)
+    vdds = [(0.0, VDD), (t_end, VDD)]
+    t, cols = pwl_columns([clk, en_pts, vdds, enq_pts])
+    return dat_text(["time", "v(clkout)", "v(en)", "v(vdds)", "v(xdut.enq)"], [t] + cols)
+
+
+# modes_rails: one run per code, code k over 0 to RAILS_TSTOP[k] (as benches/modes_rails.sp), each file
+# time, CLKOUT, CK, RANGE1, RANGE0. CK 4 MHz (rises at 0.05 + 0.25j us) in every run; CLKOUT toggles 1 ns
+# after each CK rise. The odd run misses the toggle at 2.051 us (one period of 3 CK rises); the stopped
+# run's CLKOUT rises once at 0.8 us and stays high. RANGE1 and RANGE0 at the code's levels, but for the
+# wrong run, whose RANGE0 is low in every run.
+RAILS_TSTOP = (10.3e-6, 7.3e-6, 5.3e-6, 4.0e-6)
+RAILS_CK_FIRST, RAILS_CK_PER = 50e-9, 250e-9
+
+
+def rails_run(code, odd=False, stopped=False, wrong_code=False):
+    t1 = RAILS_TSTOP[code]
+    ck_r = [RAILS_CK_FIRST + RAILS_CK_PER * j for j in range(int((t1 - RAILS_CK_FIRST) / RAILS_CK_PER) + 1)]
+    ck_r = [r for r in ck_r if r < t1 - 60e-9]
+    ck = square(ck_r, [r + RAILS_CK_PER / 2 for r in ck_r], t1=t1)
+    if stopped:
+        out = [(0.0, 0.0), (0.8e-6, 0.0), (0.802e-6, VDD), (t1, VDD)]
+    else:
+        toggles = [r + 1e-9 for r in ck_r]
+        if odd:
+            toggles = [c for c in toggles if abs(c - 2.051e-6) > 1e-9]
+        out = square(toggles[0::2], toggles[1::2], t1=t1)
+    b1, b0 = (code >> 1) & 1, 0 if wrong_code else code & 1
+    rg1 = [(0.0, b1 * VDD), (t1, b1 * VDD)]
+    rg0 = [(0.0, b0 * VDD), (t1, b0 * VDD)]
+    t, cols = pwl_columns([out, ck, rg1, rg0])
+    return dat_text(["time", "v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)"], [t] + cols)
+
+
+def rails_case(name, odd_code=-1, stopped_code=-1, wrong_code=False):
+    return {f"{name}_c{k}.dat": rails_run(k, odd=k == odd_code, stopped=k == stopped_code,
+                                          wrong_code=wrong_code) for k in range(4)}
+
+
+# modes_ripple: runs lo, hi and rp over 0 to 16.5 us (periods read from 5 to 16.5 us), each file time,
+# CLKOUT, VDD. lo 500 ns, hi 490 ns periods (static 10/495 = 2.0202%) with VDD at 1.77 and 1.83 V; rp
+# with VDD 1.8 V + 30 mV sin(2 pi 0.62 MHz t) and its periods given as
+#   ("sine", a): 495 ns + a sin(2 pi phi), phi the ripple's phase at the period's start (fitted peak to
+#                peak 2a);
+#   ("spike", "first"|"last"): 495 ns periods but one of 507 ns, first or last in the window;
+#   ("const", T): periods of T.
+RIPPLE_F, RIPPLE_T1, RIPPLE_W = 0.62e6, 16.5e-6, (5e-6, 16.5e-6)
+
+
+def ripple_clock(spec):
+    r, pers = 0.2e-6, []
+    while r < RIPPLE_T1:
+        if spec[0] == "sine":
+            per = 495e-9 + spec[1] * np.sin(2 * np.pi * ((r * RIPPLE_F) % 1.0))
+        elif spec[0] == "const":
+            per = spec[1]
+        else:
+            per = 495e-9
+        pers.append(per)
+        r += per
+    rr, _ = clock_edges(0.2e-6, pers, [0.5] * len(pers))
+    if spec[0] == "spike":
+        inside = [k for k, x in enumerate(rr) if RIPPLE_W[0] <= x and k + 1 < len(rr) and rr[k + 1] <= RIPPLE_W[1]]
+        pers[inside[0] if spec[1] == "first" else inside[-1]] += 12e-9
+    rises, falls = clock_edges(0.2e-6, pers, [0.5] * len(pers))
+    keep = [k for k, f in enumerate(falls) if f < RIPPLE_T1 - 10e-9]
+    return square([rises[k] for k in keep], [falls[k] for k in keep], t1=RIPPLE_T1)
+
+
+def ripple_run(clock, vdd_mean, amp):
+    tv = np.linspace(0.0, RIPPLE_T1, 661)                # 40 points a ripple cycle
+    sup = list(zip(tv, vdd_mean + amp * np.sin(2 * np.pi * RIPPLE_F * tv)))
+    t, cols = pwl_columns([clock, sup])
+    return dat_text(["time", "v(clkout)", "v(vdd)"], [t] + cols)
+
+
+def ripple_case(name, rp_spec, swap_static=False, rp_amp=0.03, hi_ofs=0.03):
+    n = int(RIPPLE_T1 / 490e-9) + 1
+    lo = square(*clock_edges(0.2e-6, [500e-9] * n, [0.5] * n), t1=RIPPLE_T1)
+    hi = square(*clock_edges(0.2e-6, [490e-9] * n, [0.5] * n), t1=RIPPLE_T1)
+    if swap_static:
+        lo, hi = hi, lo
+    return {f"{name}_lo.dat": ripple_run(lo, VDD - 0.03, 0.0),
+            f"{name}_hi.dat": ripple_run(hi, VDD + hi_ofs, 0.0),
+            f"{name}_rp.dat": ripple_run(ripple_clock(rp_spec), VDD, rp_amp)}
+
+
+# lowend: CK with 10 full-swing rises and 2 that stop at 85%, CLKOUT with 5 full-swing rises, 2 to 40 us
+def lowend_case():
+    ck_pts, clk_pts = [(0.0, VDD)], [(0.0, 0.0)]
+    for k in range(12):
+        t0 = 2e-6 + 3e-6 * k
+        top = VDD if k not in (3, 8) else 0.85 * VDD
+        ck_pts += [(t0, ck_pts[-1][1]), (t0 + 2e-9, 0.0), (t0 + 1.5e-6, 0.0), (t0 + 1.5e-6 + 2e-9, top)]
+    for k in range(5):
+        t0 = 3e-6 + 7e-6 * k
+        clk_pts += [(t0, 0.0), (t0 + 2e-9, VDD), (t0 + 3.5e-6, VDD), (t0 + 3.5e-6 + 2e-9, 0.0)]
+    ck_pts.append((40.5e-6, ck_pts[-1][1]))
+    clk_pts.append((40.5e-6, 0.0))
+    t, cols = pwl_columns([ck_pts, clk_pts])
+    return dat_text(["time", "v(ck)", "v(clkout)"], [t] + cols)
+
+
+def post_dats():
+    out = {
+        "enfall_short_mid.dat": enfall_case(short_copy=15, short_width=12.5e-9, runt_copy=16, runt_level=0.5),
+        "enfall_short_end.dat": enfall_case(short_copy=30, short_width=12.5e-9, runt_copy=0, runt_level=0.5),
+        "enfall_no_straddle.dat": enfall_case(short_copy=-1, short_width=0, runt_copy=-1, runt_level=0,
+                                              straddle=False),
+        "restart_high_first.dat": restart_case({1: ("high", 150e-9), 2: ("low", 200e-9)}),
+        "restart_low_first.dat": restart_case({1: ("low", 200e-9), 2: ("high", 150e-9)}),
+        "restart_not_parked.dat": restart_case({}, park=(True, False, True)),
+        "restart_missing_rest.dat": restart_case({}, lows=(20e-9, 200e-9)),
+        "lowend.dat": lowend_case(),
+        "lowend_short.dat": "\n".join(lowend_case().splitlines()[:-3]) + "\n 1.0e-05 0.0\n",
+    }
+    out.update(rails_case("rails_odd1_stop3", odd_code=1, stopped_code=3))
+    out.update(rails_case("rails_stop0_odd3", odd_code=3, stopped_code=0))
+    out.update(rails_case("rails_good"))
+    out.update(rails_case("rails_wrong_code", wrong_code=True))
+    out["rails_garbled_c2.dat"] = out["rails_good_c2.dat"].replace("e-0", "x-0", 1)
+    out.update(ripple_case("ripple_sine", ("sine", 7.5e-9)))
+    out.update(ripple_case("ripple_sine_swapped", ("sine", 7.5e-9), swap_static=True))
+    out.update(ripple_case("ripple_spike_first", ("spike", "first")))
+    out.update(ripple_case("ripple_spike_last", ("spike", "last")))
+    out.update(ripple_case("ripple_harmonic", ("const", 0.5 / RIPPLE_F)))
+    out.update(ripple_case("ripple_static_supply", ("sine", 7.5e-9), rp_amp=0.0))
+    out.update(ripple_case("ripple_hi_not_raised", ("sine", 7.5e-9), hi_ofs=-0.03))
+    out["ripple_garbled_rp.dat"] = out["ripple_sine_rp.dat"].replace("e-0", "x-0", 1)
+    return out
+
+
 DATS = {
     "good.dat": " time v(clkout) i(vdd)\n 0.0e+00 0.0e+00 -1.0e-06\n 1.0e-09 9.0e-01 -2.0e-06\n"
                 " 2.0e-09 1.8e+00 -3.0e-06\n",
@@ -145,7 +367,7 @@ def write_all(folder=HERE):
             for r in rows:
                 fh.write(",".join(f"{x:.12g}" for x in r) + "\n")
         written.append(path)
-    for name, text in DATS.items():
+    for name, text in list(DATS.items()) + list(post_dats().items()):
         path = folder / name
         path.write_text(text)
         written.append(path)

@@ -7,29 +7,39 @@ after a whole last high pulse. It is hand-written SPICE on sky130_fd_pr nfet_01v
 res_high_po and cap_mim_m3_1, in five blocks:
 
 ```
- IREF ─► bias ──VCASP──► vtoi ◄── VCTRL, RANGE1:0
-          └──IFLOOR──┐     │IRING
+ IREF ─► bias ──VCASP, VREF──► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
+          └──IFLOOR──┐     ┌─────┘IRING
                      ▼     ▼
                      ring ──RING──► schmitt ──CK──► div2 ──► CLKOUT
                      ▲  └─VBP,VBN──┘                 │
                      └──────────── ENQ ◄─────────────┘◄── EN
 ```
 
-- **bias** (ip/bias.spice): IREF (1 uA) into an NMOS diode; VCASP for vtoi's cascode, and a floor
-  current IFLOOR (about 0.4 nA) that keeps the ring turning below the tuning intercept. Always on.
-- **vtoi** (ip/vtoi.spice): source-degenerated NMOS follower over res_high_po, a PMOS diode with a
-  low-voltage cascode, and an output mirror of 5, 7, 10 or 14 units chosen by RANGE. Always on.
-- **ring** (ip/ring.spice): three current-starved stages at twice the output frequency, the first a
-  NAND with EN's latched copy. Its supply rejection: every head carries three times its tail's current,
-  so both trip points sit near VDD - |Vtp| and the slow, tail-limited edge hardly sees VDD.
-- **schmitt** (ip/schmitt.spice): a replica of a ring stage with a switched hysteresis tail, a stage
+- **bias** (ip/bias.spice): IREF (1 uA) into an NMOS diode; VCASP for vtoi's cascodes, VREF (the
+  diode's gate) for vtoi's clamp, and a floor current IFLOOR (about 0.4 nA) that keeps the ring turning
+  below the tuning intercept. Always on.
+- **vtoi** (ip/vtoi.spice): source-degenerated NMOS follower over res_high_po, a PMOS diode of 8 equal
+  units under low-voltage cascodes, and an output mirror of 8, 12, 18 or 27 units chosen by RANGE
+  (steps of x1.5); I1 clamped by a copy of the IREF diode, so VCTRL at VDD keeps the clock running;
+  4.2 pF of NMOS gate on its output, VBN, so that a restart's first pulses run at the settled period.
+  Always on.
+- **ring** (ip/ring.spice, drawn: layout/ring.py): three current-starved stages at twice the output
+  frequency, the first a NAND with EN's latched copy, a 4-unit NMOS diode, and a start-up pull that
+  brings the bias gates to their levels while the supply comes up. Its supply rejection: every head can
+  carry three times its tail's current, so both trip points sit near VDD - |Vtp| and the slow,
+  tail-limited edge hardly sees VDD; its timing MIMs return to VDD, so that a node keeps its distance
+  to the trips when VDD ripples.
+- **schmitt** (ip/schmitt.spice): a replica of a ring stage, four stages wide so that a mismatch draw
+  cannot put its trip above the ring's narrow swing, with a switched hysteresis tail, a stage
   that trips near VDD - |Vtp| as the ring does, a current-limited taper and an unstarved output.
 - **div2** (ip/div2.spice): a master-slave toggle divider with its own non-overlapping phases, an
   asynchronous reset, an EN latch open only while master and slave are both low, and the CLKOUT driver.
 
-ip/loutick.spice only wires the five blocks. The plan, ports and budgets are summarised in the block
-files' headers; design failures met on the way are in docs/design-notes.md, and the design review's
-findings with what covers each in docs/review.md.
+ip/loutick.spice only wires the five blocks. Design failures met on the way are in doc/design-notes.md,
+the design reviews' findings with what covers each in doc/review.md, the mismatch budget in
+doc/mismatch.md and the crossings in doc/crossings.md. The ring's layout:
+
+![ring layout](doc/ring_layout.png)
 
 ## Results
 
@@ -86,8 +96,10 @@ delay tables (build/tables/) that the sizes were read from.
 
 ## Layout of the project
 
-ip/ (blocks and the top cell), benches/ (plain decks: clock.sp, enfall.sp; benches/blocks/ block design
-decks), loutick/ (Python: ngspice runner, measure, trim, benches, tables, corners), signoff/
-(configuration, the locked limits copy, pending), tests/ (pytest; cases/ are written by
-tests/cases/make_cases.py), docs/ (design notes, review table), doc/ (second review of the plan),
+ip/ (blocks and the top cell), layout/ (ring.py draws the ring with gdstk, png.py its picture),
+benches/ (plain decks: clock, enfall, modes_restart, modes_rails, modes_ripple, lowend, ring_alone_row;
+benches/blocks/ block design decks and the sensitivity script), loutick/ (Python: ngspice runner,
+measure, trim, benches, tables, corners), signoff/ (loutick.toml for the whole clock, ring.toml for the
+drawn ring, the locked limits copy, pending), tests/ (pytest; cases/ written by tests/cases/make_cases.py;
+faults/ the planted faults), doc/ (design notes, review tables, mismatch, crossings, layout picture),
 Makefile, .ci/run.

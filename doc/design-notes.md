@@ -1,0 +1,319 @@
+# loutick — design notes
+
+Each design failure met while building the first and the second circuit: what failed, its cause, its fix. Figures are
+schematic unless marked, and name the run that made them. Block design decks live in benches/blocks/
+(`bash benches/blocks/run.sh DECK CORNER`); whole-circuit runs are `python3 -m loutick.benches BENCH
+--corner C` or `signoff sim signoff/loutick.toml BENCH --corner C`.
+
+## ring
+
+**IRING port left floating.** The first ring netlist named IRING as a port but tied the NMOS diode to a
+separate net, so the ring ran on IFLOOR alone. Cause: a port-name slip. Fix: the diode node is the port,
+renamed VBN, where IRING and IFLOOR sum (ring_alone.sp).
+
+**Soft, small-swing oscillation and a stall.** With equal head and tail currents and long narrow
+starving devices directly on the switches, the ring oscillated with a few hundred mV of swing and stopped
+in a dead zone at low IRING. Cause: the stage had no gain where both starving devices left saturation.
+Fix: heads three times the tails (6 PMOS units against 2 NMOS units), minimum switches between them.
+
+**80 to 190% supply pushing without timing capacitors.** With only the switches' own capacitance on each
+node, the period was set by the switches' VDD-dependent gate charge. Fix: a 3 x 3 um MIM capacitor
+(about 18 fF) on each stage output. With the 3:1 head-to-tail ratio both trips sit near VDD - |Vtp|;
+ring alone (ring_alone.sp) pushing 1.71 to 1.89 V, IRING 40 / 80 / 180 nA: tt 0.3 / 2.0 / 13.7%
+(the last at an 8.3 MHz ring, the top of its range); ss_cold - / 9.3 / 2.8% (at 40 nA the deck's
+window saw no whole period); ff_hot 0.7 / 0.5 / 0.1%. The ss_cold figure near 2 MHz is over the ring's
+6% share (listed in signoff/pending); the whole clock's supply_pushing near 2 MHz is 2.0% at tt, 5.05%
+at ss_cold and 1.04% at ff_hot (signoff run).
+
+**An unstarved minimum inverter on RING drew about 1 uA.** The ring's partial swing (0.7 to 1.76 V at
+tt) held a plain inverter in crowbar for most of each period. This is design review R3, confirmed in
+ring_alone.sp. Fix: RING drives only the Schmitt's replica input stage.
+
+## vtoi
+
+**Off switches leaked about 40 nA at ff_hot.** Range switches of L = 0.15 left the off groups conducting
+at 105 C (vtoi_dc.sp, ff_hot, code 00 at VCTRL 0.5 V). Fix: switches W = 1, L = 1; code 00 then gives
+15.7 nA at 0.5 V, ff_hot.
+
+## bias
+
+**IFLOOR eight times its design value, and a model parameter failure.** The floor mirror was one step
+of 1/190 by length (W=4 L=1 diode into a W=0.42 L=20 copy). It gave 3.7 nA at tt and 8.8 nA at ss_cold
+(an operating point of ip/bias.spice alone), against 1 nA, because the two lengths fall in different
+model bins; and at ss_cold the L=20 PMOS stopped the whole-circuit run with "Pclm is not positive"
+(BSIM4 parameter check). Fix: three mirrors of equal L = 4, scaled by counting equal devices on the
+PMOS side and by width on the NMOS side: 0.37 nA at tt, 0.21 at ss_cold, 0.55 at ff_hot. Width does not
+scale a PMOS mirror here: a W=0.42 L=4 PMOS has |Vth| 0.90 V against 1.04 V at W=4.2 (tt), so a
+1/10 width ratio gave 2/3.
+
+## schmitt
+
+**CK stuck at ff_hot.** The first cut (replica input stage A, then plain inverters with L = 1 PMOS)
+switched at tt and ss_cold but never at ff_hot: the ring swings only 1.36 to 1.84 V there (IRING
+40 nA), A followed with 1.08 to 1.88 V, and the next inverter's trip (near VDD/2) lay below A's low.
+Cause: a fixed trip point after a stage whose swing tracks |Vtp|. Fix: stage B is a PMOS switch against
+a 2-unit tail from VBN, so it trips near VDD - |Vtp| as the ring does; once B rises, the hysteresis
+tail unit pulls A to 0.17 V (schmitt_ring.sp, ff_hot).
+
+**B held at 0.96 V at ff_hot.** With B's PMOS at L = 0.15, its leakage at |Vgs| = 70 mV and 105 C
+matched the 80 nA tail. Fix: L = 1 on B's PMOS.
+
+**B's fall too slow with an L = 2 taper stage.** C at L = 2 loaded B with about 13 fF of gate, and B's
+tail-limited fall did not finish within a ring period at ff_hot. Fix: C at L = 0.5.
+
+**First CLKOUT edge 1.15 us after EN at ff_hot.** With a whole tail unit of hysteresis (50% more
+tail), the Schmitt's lower trip lay under the ring's first swings after EN at ff_hot (RING's first
+dips 1.33 to 1.42 V), so CK waited for the swing to grow (signoff run, startup_edge, ff_hot, code 00,
+1 MHz). Fix: half a unit (two units in series); the same start-up deck then gave 0.85 us.
+
+Result (schmitt_ring.sp, IRING 40 / 180 nA, half-unit hysteresis): CK 10-90% edges under 1.41 ns at all
+three corners, one CK rise and one fall per ring period, Schmitt current 0.20 / 0.66 uA at tt (budget
+0.8 uA at 8 MHz ring), 0.07 / 0.27 uA at ss_cold, 1.31 / 1.89 uA at ff_hot (above the tt budget; the
+idd row is at tt only).
+
+## div2
+
+**EN latch read the slave before the pin.** With the latch gate taken from SB, ENQ fell 46 ps before
+CLKOUT's 50% fall (div2_enfall.sp, tt). Fix: CB = INV(CLKOUT), so the latch opens only after the pin
+has fallen.
+
+**CLKOUT toggled on some of CK's falls at ff_hot.** With P1 = NOR(CK, P2), the master could open while
+the slave's NMOS pass device still conducted; in a whole-circuit run at ff_hot (VCTRL 0.8 V, code 01,
+reltol 1e-4, 2 ns step) CLKOUT fell on a CK fall. Fix: P1 = NOR(CK, P2D), P2D two inverters after P2,
+the first at L = 1. This run was not repeated with a fine step before the fix, so the share of this
+failure due to the numerics below is not separated.
+
+## numerics
+
+**Runts and missed toggles that a fine time step does not show.** With ngspice's default reltol (1e-3)
+and a 2 ns maximum step, whole-circuit runs showed CLKOUT runts (a 3 ns dip at tt) and periods of one
+CK period. A trace at tt showed the closed master latch flip (M1 from 1.8 to 0.1 V) within one 1.2 ns
+step that began as CK started to fall, with nothing driving M1; the same run with a 0.05 ns step gave
+clean division (duty 49.95 to 49.99%). A tighter chgtol made it worse; gear alone made it worse.
+Fix: every whole-circuit run uses reltol 1e-4 and a 1 ns maximum step, which gave clean division at tt
+(VCTRL 0.8 V), ss_cold (1.1 V) and ff_hot (0.8 and 1.1 V). Cost: about 18 s for 9 us at tt.
+
+## mismatch (mismatch_sigma, open)
+
+**3.27% sigma/mean at tt against 3%.** `signoff sim signoff/loutick.toml clock --corner tt` (30
+samples) gave 3.27% for the first circuit (3.27% again in the whole `signoff run`). The architecture's
+budget was 1.0% from vtoi and 1.0% from the ring.
+
+Spread of VGS per geometry (benches/blocks/sigma_vgs.py, 40 instances, tt, seed 3): NMOS W=1 L=8
+1.20 mV; PMOS W=2 L=8 1.57 mV; NMOS 0.42/0.15 54.6 mV; PMOS 0.42/0.15 21.4 mV; NMOS 0.84/0.3 11.7 mV;
+PMOS 0.84/0.3 11.0 mV; NMOS 0.84/0.6 7.7 mV; NMOS W=2 L=4 1.19 mV (300 nA); PMOS W=5 L=8 0.82 mV (75 nA).
+The minimum switches spread far more than Pelgrom scaling from the long devices would say.
+
+Sensitivity of f to a one-sigma gate offset, whole clock at tt, VCTRL 0.8 V, RANGE 01
+(benches/blocks/sensitivity.py): ring NMOS diode XMND 1.98%; each of the three PMOS stage switches
+about 0.9%; each tail unit 0.36% (six units); NMOS stage switches 0.17 to 0.54%; copy and PMOS diode
+0.2% each; heads and the Schmitt's input under 0.14%; vtoi follower 0.41%, each of the four diode
+devices 0.32%, output devices 0.77% (5 units) and 0.95% (2 units). Summed in quadrature: ring 2.8%,
+vtoi 1.4%, together 3.1%, against the 3.27% of the 30 samples. The starving devices run in weak
+inversion (gm/ID near 25/V), so 1 mV on the shared diode moves every tail by about 2.5%.
+
+Three attempts, each `signoff sim signoff/loutick.toml clock --corner tt` (30 samples), none kept:
+1. NMOS starving units W=1 L=16, ring and Schmitt input switches 0.84/0.3: 3.11% (f 1.79 MHz).
+2. NMOS diode, copy and tails doubled (2, 2 and 4 units, so the currents stay), PMOS stage switches
+   0.84/0.3, vtoi mirror at L=16: 7.47%. With the PMOS switches larger, the minimum NMOS switches
+   became the main term (2.6% and 3.7% for one sigma, sensitivity.py on that netlist).
+3. As 2 with the NMOS stage switches 0.84/0.6: 3.14% (f 1.60 MHz). The diode's share did not fall as
+   its area rose: one of its two devices moved f by 1.48% for 1.2 mV, as the whole diode had.
+Attempt 3's first run never oscillated: the edit removed a node (xs.snh) but left its wire-load
+capacitor, the operating point failed on the singular matrix, and ngspice went on from a gmin-stepping
+state with VBP near VDD (heads off). Removing the capacitor gave the 3.14% above.
+Two more, with the supply bench too (`python3 -m loutick.benches supply --corner tt`), also not kept:
+4. Every NMOS starving unit (diode, copy, tails, the Schmitt's tails) as four W=1 L=8 in series
+   (W/L 1/32), ring and Schmitt input switches PMOS 0.84/0.3 and NMOS 0.84/0.6: mismatch 1.97% (met),
+   but supply pushing 25.8% at tt against 12% (2.0% before); ring alone (ring_alone.sp) 26 to 34% at
+   tt. At ss_cold the whole clock gave 6.36% (`signoff sim ... supply --corner ss_cold`).
+5. The stacks alone, minimum switches: mismatch 5.24%, pushing 13.2% at tt.
+6. No stacks: NMOS diode, copy and tails doubled (2, 2 and 4 units), minimum switches: mismatch 3.17%,
+   pushing 1.80% at tt. In weak inversion gm/ID does not fall as the current density falls, so
+   doubling a device's area at the same current gains only the square root of two in its share.
+So the stacked tails undid the ring's supply rejection in both tries (attempts 1 to 3 were not run on
+the supply bench). The first circuit stays as it was: the gains left are area (every term in
+quadrature) and the PMOS stage switches' 0.9% each.
+Next: keep single-device tails, find the supply term that the stacks bring in, then try moderate
+inversion again; weigh the heads' gate area, which also sets VBP's settling (by hand, not simulated:
+about 3 pF of head gates on a PMOS diode of about 0.6 uS at 1 MHz, ff_hot, where settle_err_pct is
+1.67% against 2%).
+
+## measurement windows
+
+**range_low read high at ff_hot.** With the frequency window opening 2 us after EN, f(0.5 V) at ff_hot
+(code 00, about 1 MHz) read 0.989 MHz (signoff run); the frequency there still settles downward after
+5 us (startup bench: 1.7% error). Fix: the low end (VCTRL under 0.7 V) is read from 5 us after EN to
+13 us: 0.955 MHz (signoff run).
+
+# Second circuit
+
+Figures are schematic. "fi" runs are the ring and the Schmitt fed IRING from a current source (CK
+frequency at 60 nA to 2.8 uA, each corner); "ring alone" is benches/blocks/ring_alone.sp at IRING 60,
+120 and 300 nA and VDD 1.71, 1.80 and 1.89 V; "power-up" is a whole-clock run with VDD ramping from 0
+to the corner's supply in 10 us, IREF ramping with it and EN tied to VDD, at about the 1 MHz point of
+the corner's trimmed code, read from VDD = 1.71 V on (first full-swing edge, worst period error after
+5 us). The sensitivity table is benches/blocks/sensitivity.py (doc/mismatch.md).
+
+## mismatch (R10)
+
+**Larger switches brought the supply pushing back.** The ring's one-sigma frequency spread is set by
+the shared NMOS diode and by the PMOS switches' thresholds, which set the trip of each stage near
+VDD - |Vtp|. Every attempt to cut the switches' share by area moved the supply pushing of the ring
+alone out of bounds:
+1. W=1 L=0.5 switches, tails and diode at L=16 (4 units): ring alone at tt, 120 nA, 2.30 to 1.64 MHz
+   over 1.71 to 1.89 V (34%), 300 nA 30%.
+2. W=1 L=1 switches, 6 diode units: the same, and a trace at tt showed why: while a stage's NMOS switch
+   is off, its tail pulls the drain node sn to VSS (the tail in deep triode holds a large channel
+   charge); at the next turn-on sn shares that charge with the output, which drops by a VDD-dependent
+   step, so the falling edge's travel no longer tracks VDD - |Vtp|.
+3. Switches at the rails, head and tail next to the output (the usual starved inverter): the heads'
+   source node carries the six heads' gate-source capacitance (about 0.5 pF) and kept feeding the
+   output after its switch opened; at 120 nA the ring ran at about 0.2 MHz with a full swing.
+4. Minimum NMOS switches, PMOS switches W=0.42 L=0.5 (tails L=16): ss_cold jumped between the ring's
+   mode and a small-swing mode at 20 to 37 MHz (300 nA), pushing 26% at tt.
+5. PMOS switches W=0.42 L=1, 4 tail units a stage: 25% at tt, 28% at ff_hot (300 nA).
+6. PMOS switches W=1.5 L=0.15: tt and ff_hot under 3%, ss_cold 35% (120 nA) and the small-swing mode at
+   300 nA.
+7. PMOS switches W=0.84 L=0.15 with 6 diode units and 4 tail units a stage: ss_cold 26%.
+8. PMOS switches W=0.84 L=0.15 on the kept circuit: tt 0.8%, ff_hot 1%, ss_cold 14% (300 nA) against
+   9.8% with the minimum switch; not kept, since the whole clock's pushing at ss_cold is the row with
+   the least margin.
+Kept: the first circuit's stage (minimum switches, 2 tail units W=1 L=8) with a 4-unit NMOS diode at the
+tails' current per unit, so the diode's share fell from 2.0% to 1.26%; vtoi's mirror in equal units.
+The sensitivity sum (doc/mismatch.md) stays above the 2.0% design budget, and the PMOS switches are
+its largest term; mismatch_sigma is judged on its 30 samples.
+
+**A whole-clock sensitivity run read its own numerical noise.** The first sensitivity script ran the
+whole clock for each one-sigma draw and read f over 2.5 to 7 us: equal devices in equal stages came out
+with different signs (stage-1 PMOS switch +1.8%, stage-2 -0.7%, stage-3 -0.1%), about 0.3% of noise
+between runs. Fix: vtoi's part by operating points (dIRING/IRING, times d ln f / d ln IRING), the ring's
+and the Schmitt's at that IRING in a transient of the two blocks with a 0.5 ns step over 30 to 40
+periods, each device at +-2 sigma (central difference). The three stages then agree within 0.1%.
+
+## start-up (R13)
+
+**No clock for 14 us after power-up.** Power-up at tt (second circuit before the fix): VBN 0.04 V when
+VDD reached 1.71 V and 0.35 V 4 us later, VBP at VDD (heads off) for over 5 us; first edge 15 us, tt.
+Cause: VBN's 2 pF of tail gates is charged by IRING alone (about 80 nA at the 1 MHz point), and VBP and
+vtoi's diode gate vgp_c rise with VDD and are pulled down only by small currents (vgp_c: 0.2 V on 3 pF
+by I1 of 90 nA, 7 us at ss_cold). Fix: a start-up pull in the ring (XCSU couples the ramp onto SU; while
+SU is high a follower lifts VBN, VBP and vtoi's vgp_c are pulled down; SU is discharged by two diode
+units once VBN is up, and rests at VSS with no DC path). The first pull released too late: with a weak
+discharge device (W=0.42 L=8) SU held the follower on for microseconds and VBN stayed 17 mV high
+(settle 3.6% at tt, 3.7% at ss_cold); with vgp_c not pulled, vtoi's current still settled over 3 us
+(ss_cold 4.6%). With the pull on vgp_c and a 10 x 10 um coupling MIM: tt 0.013 us / 0.21%, ss_cold
+0.14 us / 0.15%, ff_hot 0.68 us / 0.64%.
+
+**vtoi's diode gate too slow after the pull once the mirror grew.** With vtoi's units at W=2 L=16 and 35
+of them (the final code ladder), vgp_c carried about 9.5 pF: after the pull it came back with a time
+constant of about 6 us (settle 5.9% tt, 18% ff_hot). A weaker pull (XMKV L=16) was worse (12% tt,
+28% ff_hot): vgp_c then came down too slowly. Fix: vtoi's units at W=2 L=8 (half the gate area):
+power-up tt 0.29 us / 0.43%, ff_hot 0.71 us / 0.76%. vtoi's share of the mismatch rises by about
+the square root of two (doc/mismatch.md).
+
+## VCTRL at VDD (R14)
+
+**Code 11 at tt stopped the clock.** First circuit, tt, RANGE 11, VCTRL 1.8 V: RING 0.87 to 1.14 V, CK
+stuck at VDD (ff_hot ran at 28.5 MHz and drew 27 uA). Cause: nothing limited IRING (I1 = (VCTRL -
+VGS)/R grows with VCTRL up to the rail) and the starved stages lose their swing at a few uA. Fix: vtoi's
+resistor string ends in a copy of the bias block's IREF diode (4 units, 0.8 uA): it sits in triode
+below that current and holds I1 above it. IRING at VCTRL 1.8 V / 1.1 V (vtoi_dc.sp, second circuit):
+1.69 tt, 1.51 ss_cold, 1.53 ff_hot.
+
+## vtoi range weights (R11)
+
+**Weights drifted with the corner.** First circuit: 1 : 1.64 : 2.41 : 3.29 at ss_cold for 5:7:10:14.
+Cause: groups of different width, and narrow PMOS devices have a lower |Vth|. Fix: every group a count
+of one unit (mirror W=2 and its cascode W=2 L=1), each its own instance: 2.80 for 14/5 at tt, ss_cold
+and ff_hot (vtoi_dc.sp).
+
+## range and V0 (R9, R17)
+
+**The corners' spread outgrew the code span.** With the 4-unit ring diode the ring's frequency per unit
+of IRING spans x2.2 from tt to ff_hot at 60 nA (fi runs: CK 0.81 MHz tt, 1.79 MHz ff_hot) and f at a
+fixed code and VCTRL spans x3.2 from ss_cold to ff_hot, against the first ladder's x2.8 (5:7:10:14).
+Fix: a ladder of x1.5 steps, 8 : 12 : 18 : 27 units over an 8-unit diode (span x3.4), chosen from the
+window each corner allows (IRING at 1.1 V for 4.4 MHz and at 0.5 V for 0.9 MHz, from the fi runs and
+vtoi_dc.sp: ff_hot w in 0.87 to 1.31, tt 1.8 to 3.0, ss_cold 2.87 to 4.5, with w the output units over
+the diode's); and the follower at W=2 L=14, whose larger VGS lifts V0 at ff_hot from 0.40 to about
+0.43 V (window 0.42 to 0.64 V).
+
+## Schmitt (R8)
+
+**CK stuck at ff_hot at 40 nA with a weaker B tail.** In an intermediate circuit (tails at L=16, B's
+tail 4 units at L=16, about IRING) stage B never fell below 0.91 V at ff_hot: A is high only during
+the ring's short low phase (about 150 ns of 600 ns), and B's tail could not pull B through C's trip in
+that time. Fix then: B's tail at L=8 (twice the current).
+
+**CK stopped in 14 of 30 mismatch samples at the lowest tuned IRING (first circuit's Schmitt).** lowend
+bench, ff_hot, 25.5 nA: the ring swings only 1.56 to 1.86 V there. Two causes, found by tracing the
+failing samples' ring and Schmitt nodes:
+1. B's 2-unit tail could not pull B through C's trip while A was high (B fell only to 0.86 V). Fix: B's
+   tail 8 units (B then falls to 0.04 V). Left 5 of 30 samples under the row's 6 CK edges (samples 4,
+   7, 11, 17 and 27 read 0 to 3; the rest 8 to 32).
+2. A stuck high with B low: at RING's top A's PMOS switch still sees about 40 mV of VSG, and a draw that
+   lowers its |Vt| (or weakens A's tail) puts A's trip above RING's top. Attempts:
+   - A's tail 4 units on one switch pair (the trip moved down by about n*Ut*ln 2): the nominal circuit
+     gave no CK edge at all at ff_hot, since A then could not rise at RING's bottom. Not kept.
+   - A as four ring stages in parallel (24 heads, 4 switch pairs, 8 tails, each unit its own device;
+     hysteresis scaled with it): the same trip as a ring stage with half its mismatch spread. 1 of 30
+     samples (27) still gave a single CK edge; the nominal circuit 26 CK edges at ff_hot. Kept.
+     Its price: four switch pairs' gates on RING (against one) slow the ring's third stage; the clock
+     bench at tt (schematic) read 1.514 MHz against 1.618 with the one-stage replica, and the trim
+     moves ff_hot from code 00 to 01 (signoff run). Neither the timing MIMs' plate nor VBN's
+     decoupling moved it (1.514 and 1.511 MHz).
+The remaining miss is listed in signoff/pending with its figure.
+
+## supply ripple (R16)
+
+**The period followed the ripple several times more than static pushing.** modes_ripple at tt,
+schematic: 30 mV of 0.62 MHz on VDD spread CLKOUT's period by 3.94%, against 0.46% between static
+supplies 30 mV below and above (ratio 8.5; limit 1.5). Cause: both trips of a ring stage sit a fixed
+distance below VDD, and the static rejection comes from the node's high level moving with VDD too. The
+timing MIMs held the nodes' charge against VSS, so a supply change faster than a period moved the trip
+but not the node: the falling edge's travel changed by the ripple's step over about 0.6 V. An AC run
+(VDD to VBN, EN low) also showed VBN following VDD by 10 mV/V at 0.63 MHz, 12 times its DC figure, half
+of it through the start-up node SU (25% of VDD's ripple at 0.63 MHz through its 200 fF MIM).
+Attempts (modes_ripple, tt, schematic, static 0.46% in each):
+1. timing MIMs returned to VDD (ip/ring.spice, layout/ring.py): spread 1.43%, ratio 3.1. Kept.
+2. as 1, with the start-up MIM to VSS (an experiment: the start-up pull then has no kick): 1.13%,
+   ratio 2.4. Not kept: the start-up pull needs that coupling (R13).
+3. as 1, with VBN decoupled by 3.1 pF of NMOS gate (ip/vtoi.spice, for R15 below): see the README's
+   results (ripple_ratio, ripple_spread).
+What is left: each timing node still has about 1 fF of wiring to VSS and the next stage's NMOS gate
+(extracted ring, 3.7 to 4.6 fF of wiring a node), and VBN's coupling from VDD through vtoi's output
+junctions (nwell at VDD). Closing the last factor of two needs a larger share of each node's capacitance
+against VDD (larger MIMs, and with them a larger IRING at every frequency) or an NMOS bias that follows
+VDD's fast changes; neither fits in this circuit's current and area budget today.
+
+## restart (R15)
+
+**The first periods after a rest ran fast.** modes_restart at tt, schematic: the first CLKOUT high
+pulse after EN rose from rest was 269 ns against a settled 309 ns (x f = 0.435; 0.4636 after a 2 us rest,
+0.478 after 200 ns), and the next ones 294, 301, 305 ns: a relaxation of about 0.4 us. A probe run
+(whole clock, VBN and VBP traced) read VBN 0.5988 V at rest and 0.5944 V settled while running: every
+edge's tail-drain swing kicks VBN through the tails' gates, and the NMOS diode's exponential turns those
+kicks into a lower mean VBN for the same IRING. After a rest VBN starts 4 to 7 mV high, about 20% more
+tail current. The Schmitt's replica four stages wide (R8) added tails on VBN and made it worse.
+Attempts, restart_min_xf with the ring extracted (tt / ff_hot), and what each did to power-up with EN
+tied high (pwrup_settle at ff_hot, limit 2%; startup bench):
+1. no decoupling: 0.408 / 0.355; pwrup_settle 0.28%.
+2. 4 NMOS gate units W=10 L=8 on VBN (in vtoi, at its output): 0.449 / 0.432; pwrup_settle 4.2%.
+3. 8 units (4.2 pF at 0.6 V, tt): 0.475 / 0.457; pwrup_settle 8.3%. Kept (10 units: ff_hot 0.464).
+The decoupling that holds VBN's mean through a rest also sets VBN's time constant C/gm, several
+microseconds at the 1 MHz point at ff_hot, so the start-up pull's leftover error on VBN decays too slowly
+for the 2% at 5 us after power-up; IREF arriving late (irefl rows) was missed before and is missed
+after. A converter restarts its clock at every light-load burst and powers up once, so the restart
+row was chosen; pwrup_settle at ff_hot is listed in signoff/pending. What would close both: less kick at
+its source (the Schmitt's tails on a VBN copy of their own, or cascoded tails whose drains do not enter
+triode), so that VBN needs no decoupling; not attempted in this circuit.
+
+## layout
+
+**The drawn ring ran 10 to 13% slower than its schematic.** Each timing node carries 3.7 to 4.6 fF of
+wiring (extracted), against the 2 fF wire estimates the schematic carried; the wire estimates left the
+ring, and vtoi's resistor string went from 10 to 8 segments so that ss_cold's top code keeps its 4.4 MHz
+margin. The stage units are grouped per stage (stage 1 mirrored against stage 3 about the diode, stage 2
+split on both sides) rather than one strict common centroid per group; the placement is not checked by a
+rule of the project's own.

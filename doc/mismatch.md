@@ -1,0 +1,92 @@
+# loutick — mismatch budget
+
+mismatch_sigma (30 fixed-seed samples, tt, VCTRL 0.8 V, RANGE 01, untrimmed) is at most 3% sigma/mean. A
+30-sample sigma is good to about 13%, so the plan budgets 2.0% by the sum in quadrature of each device's
+one-sigma sensitivity. This page gives that sum for the second circuit, device group by device group,
+and the first circuit's for comparison. All figures are schematic.
+
+## How the table is made
+
+`python3 benches/blocks/sensitivity.py` (design script, outside CI). sigma_VT of each device comes from
+the kit's mismatch model (sky130_fd_pr, libs.tech/combined/continuous/models_fet.spice and
+models_global.spice): nfet_01v8 3.356 mV um / sqrt(W L) times (0.008*8/L + 0.992)(0.035*7/W +
+0.965)(0.001*56/(W L) + 0.999); pfet_01v8 5.856 mV um / sqrt(W L). vtoi's share comes from operating
+points (dIRING/IRING for +sigma_VT on one device, times d ln f / d ln IRING); the ring's and the
+Schmitt's from transients of the two blocks at that IRING (30 to 40 CK periods, 0.5 ns step, +-2 sigma
+central difference). A group of n equal devices shares |df/f| of one device times sqrt(n).
+
+## Second circuit (this one)
+
+Run: `python3 benches/blocks/sensitivity.py --jobs 3` on ip/ as it stood before three later changes
+(ring schematic): the Schmitt's replica A grew to four ring stages in parallel (R8; its share, 0.15%
+here, was not rerun), the timing MIMs were returned to VDD (R16) and VBN was decoupled (R15). The last
+two move no device's threshold; the table was not rerun after them. IRING =
+283.5 nA at the mismatch row's point, CK 3.22 MHz, d ln f / d ln IRING = 0.934.
+
+| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |
+|---|---|---|---|---|---|---|---|
+| vtoi | follower | XM1 | 1 | nfet 2/14 | 0.69 | +0.277 | 0.277 |
+| vtoi | PMOS diode units | XMD0 | 8 | pfet 2/8 | 1.46 | +0.282 | 0.798 |
+| vtoi | diode cascodes | XMDC0 | 8 | pfet 2/1 | 4.14 | +0.001 | 0.003 |
+| vtoi | output units, always on | XMO00 | 8 | pfet 2/8 | 1.46 | -0.188 | 0.531 |
+| vtoi | output cascodes | XMC00 | 8 | pfet 2/1 | 4.14 | -0.001 | 0.002 |
+| vtoi | group-1 units | XMO10 | 4 | pfet 2/8 | 1.46 | -0.188 | 0.376 |
+| vtoi | group-1 cascodes | XMC10 | 4 | pfet 2/1 | 4.14 | -0.001 | 0.002 |
+| vtoi | group-1 switch | XMS1 | 1 | pfet 1/1 | 5.86 | -0.000 | 0.000 |
+| vtoi | clamp units | XMLA | 4 | nfet 1/4 | 2.07 | +0.049 | 0.097 |
+| ring | NMOS diode units | XMNDA | 4 | nfet 1/8 | 1.44 | -0.624 | 1.248 |
+| ring | NMOS copy | XMNC | 1 | nfet 1/8 | 1.44 | -0.179 | 0.179 |
+| ring | PMOS diode | XMPD | 1 | pfet 2/8 | 1.46 | -0.145 | 0.145 |
+| ring | stage-1 heads | XMH0A | 6 | pfet 2/8 | 1.46 | +0.009 | 0.022 |
+| ring | stage-2 heads | XMH1A | 6 | pfet 2/8 | 1.46 | +0.007 | 0.017 |
+| ring | stage-3 heads | XMH2A | 6 | pfet 2/8 | 1.46 | +0.009 | 0.021 |
+| ring | stage-1 tails | XMT0A | 2 | nfet 1/8 | 1.44 | +0.410 | 0.580 |
+| ring | stage-2 tails | XMT1A | 2 | nfet 1/8 | 1.44 | +0.433 | 0.612 |
+| ring | stage-3 tails | XMT2A | 2 | nfet 1/8 | 1.44 | +0.493 | 0.697 |
+| ring | stage-1 PMOS switch | XMPA0 | 1 | pfet 0.42/0.15 | 23.33 | -1.100 | 1.100 |
+| ring | stage-1 NMOS switch | XMNA0 | 1 | nfet 0.42/0.15 | 55.45 | -0.440 | 0.440 |
+| ring | stage-1 ENQ NMOS | XMNE0 | 1 | nfet 0.42/0.15 | 55.45 | +0.127 | 0.127 |
+| ring | stage-2 PMOS switch | XMP1 | 1 | pfet 0.42/0.15 | 23.33 | -1.020 | 1.020 |
+| ring | stage-2 NMOS switch | XMN1 | 1 | nfet 0.42/0.15 | 55.45 | -0.257 | 0.257 |
+| ring | stage-3 PMOS switch | XMP2 | 1 | pfet 0.42/0.15 | 23.33 | -1.004 | 1.004 |
+| ring | stage-3 NMOS switch | XMN2 | 1 | nfet 0.42/0.15 | 55.45 | -0.246 | 0.246 |
+| schmitt | replica heads | XMHA | 6 | pfet 2/8 | 1.46 | +0.000 | 0.000 |
+| schmitt | replica PMOS switch | XMPI | 1 | pfet 0.42/0.15 | 23.33 | +0.141 | 0.141 |
+| schmitt | replica NMOS switch | XMNI | 1 | nfet 0.42/0.15 | 55.45 | -0.045 | 0.045 |
+| schmitt | replica tails | XMTA | 2 | nfet 1/8 | 1.44 | +0.004 | 0.006 |
+
+
+| block | sum in quadrature |
+|---|---|
+| vtoi | 1.07 % |
+| ring | 2.53 % |
+| schmitt | 0.15 % |
+| total | 2.75 % |
+
+The total misses the 2.0% design budget (listed in signoff/pending as mismatch_budget). The three PMOS
+stage switches (1.0 to 1.1% each, 1.8% together) and the NMOS diode (1.25%) are the largest terms; the
+attempts to shrink the switches' share by area all brought the supply pushing back (doc/design-notes.md,
+second circuit, mismatch).
+
+## Before and after, by group
+
+| group | first circuit | second circuit | change |
+|---|---|---|---|
+| ring NMOS diode | 1.98% (1 unit W=1 L=8) | 1.25% (4 units) | 4x area at the tails' current per unit |
+| ring PMOS stage switches | about 0.9% each | 1.0 to 1.1% each | unchanged devices (0.42/0.15); kit sigma_VT 23.3 mV in place of the 21.4 mV read from 40 instances |
+| ring tails | 0.36% a unit, 6 units | 0.41 to 0.49% a unit, 6 units | unchanged |
+| ring NMOS stage switches | 0.17 to 0.54% | 0.13 to 0.44% | unchanged devices |
+| vtoi | 1.4% | 1.07% | equal units, 8-unit diode, follower W=2 L=14 |
+| total | 3.1% | 2.75% | |
+
+The first circuit's column is its own design notes' table (whole-clock runs, sigma_VT read from 40
+instances of each geometry, benches/blocks/sigma_vgs.py); the two methods differ (doc/design-notes.md,
+second circuit: the whole-clock method read about 0.3% of numerical noise).
+
+## The row
+
+`signoff sim signoff/loutick.toml clock --corner tt --samples 30` on this circuit as it was before
+vtoi's resistor string went from 10 to 8 segments and before the drawn ring took the schematic's place:
+sigma/mean 0.0296 (2.96%) against 3%, met with 1.5% of the limit to spare, not the 10% the margin rule
+asks for. The CI figure, with the ring extracted, is
+in the README's results table.
