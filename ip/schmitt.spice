@@ -34,9 +34,10 @@
 * ring swings only 1.56 to 1.85 V and A's PMOS switch sees about 40 mV of VSG at RING's top. With one
 * stage's devices (6 heads, one switch pair, 2 tails) a mismatch draw put A's trip above RING's top in
 * 5 of 30 samples (A stuck high, CK stopped); four stages' worth (each unit its own device) left 1 of 30
-* (lowend bench, ff_hot, 30 samples; design-notes, Schmitt). A's tail current, 2 IRING, is under 0.3 uA
-* at 4 MHz. A 4-unit tail on one stage's switch (the trip moved, not averaged) stopped CK on the nominal
-* circuit at ff_hot.
+* (lowend bench, ff_hot, 30 samples; design-notes, Schmitt). Its price: A's tail carries 2 IRING (the
+* clock's idd at 4 MHz, tt: 6.96 uA against 6.01 with the one-stage replica, signoff runs), and four
+* switch pairs load RING. A 4-unit tail on one stage's switch (the trip moved, not averaged) stopped CK
+* on the nominal circuit at ff_hot.
 * head: 24 PMOS units (W=2 L=8 each, as the ring's heads)
 XMH0 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH1 sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -43,38 +43,70 @@ doc/mismatch.md and the crossings in doc/crossings.md. The ring's layout:
 
 ## Results
 
-From `signoff run signoff/loutick.toml` (spec/table.md under build/signoff/loutick), every block on
-schematic transistors with junction areas and estimated wire loads. Each figure is the row's worst over
-the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, res and cap high; ff_hot: ff,
-1.89 V, 105 C, res and cap low); the corner is named.
+From `signoff run signoff/loutick.toml` on this commit's circuit (run folder build/signoff/loutick,
+spec/table.md and spec/values.csv; the CI run on a clean clone gives the same figures, fixed seeds). In
+every whole-clock row the **ring is extracted** (layout/ring.py, Magic's capacitance extraction) and
+bias, vtoi, schmitt and div2 are **schematic** transistors with junction areas and wire estimates;
+signoff's table calls that view "schematic" because four of the five blocks are. Each figure is the
+row's worst over the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, res and cap
+high; ff_hot: ff, 1.89 V, 105 C, res and cap low); the corner is named. The rows from enfall_pulse on are the
+project's own (signoff/loutick.toml: EN fall, power-up, modes, lowend and margin rows).
 
-| row | limit | worst | unit | at | bench | view | status |
-|---|---|---|---|---|---|---|---|
-| function_typ | at least 1, at most 4 | 2.1394 | MHz | tt | clock | schematic | met |
-| function_swing | at least 90 | 100.33 | % | ff_hot | clock | schematic | met |
-| range_low | at most 1 | 0.9554 | MHz | ff_hot | tune | schematic | met |
-| range_high | at least 4 | 4.6051 | MHz | tt | tune | schematic | met |
-| trim_code | at least 0, at most 3 | 3 |  | ss_cold | tune | schematic | met (stretch) |
-| kvco_min | at least 2 | 6.238 | MHz/V | tt | tune | schematic | met |
-| kvco_max | at most 16 | 11.237 | MHz/V | ss_cold | tune | schematic | met |
-| duty_min | at least 48 | 49.85 | % | ss_cold | tune | schematic | met |
-| duty_max | at most 52 | 49.984 | % | ff_hot | tune | schematic | met |
-| supply_pushing | at most 12 | 5.05 | % | ss_cold | supply | schematic | met |
-| startup_edge | at most 1 | 0.8325 | us | ff_hot | startup | schematic | met |
-| startup_settle | at most 2 | 1.672 | % | ff_hot | startup | schematic | met |
-| idd | at most 9 | 5.2902 | uA | tt | power | schematic | met |
-| mismatch_sigma | at most 0.03 | 0.032741 |  | tt, sigma/mean of 30 samples | clock (30 samples) | schematic | missed |
-| model_agreement | at most 3 | - | % | - | model (not built) | - | not measured |
-| phase_noise | at most -105 | - | dBc/Hz | - | pnoise (not built) | - | not measured (stretch) |
-| enfall_pulse | at least 0.45 | 0.4986 |  | ss_cold | enfall (project row) | schematic | met |
-| enfall_quiet | at most 10 | 0.253 | % | ff_hot | enfall (project row) | schematic | met |
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| function_typ | >= 1.0 and <= 4.0 MHz | 1.3752 MHz | tt | met |
+| function_swing | >= 90 % | 100.334 % | ff_hot | met |
+| range_low | <= 1.0 MHz | 0.6412 MHz | ff_hot | met |
+| range_high | >= 4.0 MHz | 4.5188 MHz | ss_cold | met |
+| kvco_min | >= 2.0 MHz/V | 7.3756 MHz/V | tt | met |
+| kvco_max | <= 16.0 MHz/V | 10.4387 MHz/V | tt | met |
+| duty_min | >= 48.0 % | 49.759 % | ss_cold | met |
+| duty_max | <= 52.0 % | 49.977 % | ff_hot | met |
+| supply_pushing | <= 12.0 % | 3.655 % | tt | met |
+| startup_edge | <= 1.0 us | 0.7274 us | ff_hot | met |
+| startup_settle | <= 2.0 % | 1.592 % | ff_hot | met |
+| idd | <= 9.0 uA | 6.9584 uA | tt | met |
+| mismatch_sigma | <= 0.03 | 0.03378504 | tt, sigma/mean of 30 samples | **missed** |
+| model_agreement | <= 3.0 % | - | - | not built |
+| enfall_pulse | >= 0.45 | 0.4986 | ss_cold | met |
+| enfall_quiet | <= 10.0 % | 0.264 % | ff_hot | met |
+| pwrup_edge | <= 1.0 us | 0.3842 us | tt | met |
+| pwrup_settle | <= 2.0 % | 8.2722 % | ff_hot | **missed** |
+| irefl_edge | <= 1.0 us | 4.7674 us | ff_hot | **missed** |
+| irefl_settle | <= 2.0 % | 15.8837 % | ff_hot | **missed** |
+| restart_pulse | >= 0.45 | 0.4573 | ff_hot | met |
+| rails_runs | >= 1.0 MHz | 2.2348 MHz | ss_cold | met |
+| rails_swing | >= 90 % | 100.324 % | ff_hot | met |
+| rails_ratio_min | >= 1.95 | 2 | tt | met |
+| rails_ratio_max | <= 2.05 | 2 | tt | met |
+| rails_divide | <= 0.5 | 0 | tt | met |
+| ripple_ratio | <= 1.5 | 12.0973 | ff_hot | **missed** |
+| lowend_ck | >= 6 | 6 | ss_cold | met |
+| lowend_clk | >= 3 | 3 | ss_cold | met |
+| lowend_ck_mismatch | >= 6 | 1 | ff_hot sample 2 | **missed** |
+| lowend_clk_mismatch | >= 3 | 1 | ff_hot sample 2 | **missed** |
+| margin_f_lo | <= 0.9 MHz | 0.6412 MHz | ff_hot | met |
+| margin_f_hi | >= 4.4 MHz | 4.5188 MHz | ss_cold | met |
+| margin_kvco_max | <= 14.4 MHz/V | 10.4387 MHz/V | tt | met |
+| margin_v0 | >= 0.42 and <= 0.64 V | 0.4429 V | ff_hot | met |
 
-The trim (loutick/trim.py) chose RANGE 01 at tt, 11 at ss_cold and 00 at ff_hot; the tuning line's
-intercept V0 (tune bench, v0_v) was 0.505, 0.577 and 0.382 V. A swing over 100% is CLKOUT's overshoot
-beyond the rails into 100 fF, (max - min)/VDD of the samples. enfall_pulse and enfall_quiet are the
-project's own rows (signoff/loutick.toml, doc/design_review.rst).
+phase_noise (a stretch row) is not measured: the estimate is not built. The trim (loutick/trim.py)
+chose RANGE 10 at tt, 11 at ss_cold and 01 at ff_hot; the tuning line's intercept V0 (tune bench,
+v0_v) was 0.549, 0.608 and 0.443 V. Per corner (tt / ss_cold / ff_hot): ripple_ratio 3.78 / 0.26 /
+12.10 (static change for +-30 mV 0.33 / 1.55 / 0.09%, spread under ripple 1.23 / 0.40 / 1.13%);
+restart_pulse 0.475 / 0.490 / 0.457; pwrup_settle 0.58 / 0.73 / 8.27%; lowend CK edges 12 / 6 / 26.
+CLKOUT at VCTRL 0.8 V, RANGE 01, tt: 1.375 MHz with the ring extracted, 1.513 MHz with its schematic
+(`signoff sim signoff/loutick.toml clock --corner tt --schematic --samples 0`). A swing over 100% is
+CLKOUT's overshoot beyond the rails into 100 fF, (max - min)/VDD of the samples.
 
-Rows not met and parts not built yet are in signoff/pending, which CI prints.
+The drawn ring alone (`signoff run signoff/ring.toml`): **SIGNOFF PASS**. DRC (KLayout and Magic), LVS
+(netgen, 46 devices), capacitance extraction (156 fF of wiring) and its rows at IRING 350 nA with RING
+into the Schmitt, extracted: 3.304 MHz at tt, 2.508 at ss_cold, 5.968 at ff_hot (schematic 3.646,
+2.858, 6.575); the layout fault (a timing MIM drawn 3.0 x 2.4 um) is caught by LVS. Area 51.0 x 34.2 um
+= 1748 um2.
+
+Rows missed and parts not built yet are in signoff/pending, with their figures, attempts and reasons;
+CI prints it. CI's wall time and verdicts are under "CI" below.
 
 ## Set-up and the two commands
 
@@ -93,6 +125,18 @@ While designing: `signoff sim signoff/loutick.toml BENCH --corner tt` runs one b
 `python3 -m loutick.benches BENCH --corner C` runs a command bench outside signoff; block design decks
 run with `bash benches/blocks/run.sh benches/blocks/DECK.sp CORNER`; `make tables` builds the gm/ID and
 delay tables (build/tables/) that the sizes were read from.
+
+## CI
+
+`bash .ci/run` on a clean clone with an empty HOME (commit 4d9bb0f, the circuit of this commit): 49.5
+minutes of wall time (310 CPU-minutes on 8 cores). signoff/loutick.toml: **SIGNOFF OPEN**, every
+failing row listed in signoff/pending, faults passed (vtoi_clamp_gate caught by function_typ). That run
+failed on signoff/ring.toml's three ring rows: their windows were centred on the ring's schematic
+frequency with the earlier one-stage Schmitt replica on RING; recentred on the schematic run with the
+current Schmitt (3.646, 2.858, 6.575 MHz), `signoff run signoff/ring.toml` gives SIGNOFF PASS. CI's wall
+time is over the 30 minutes aimed at (signoff/pending, ci_wall_time): about 110 whole-clock transients
+of 1.5 to 3 minutes each on one core, the command benches' share cut by trimming once a corner and
+running independent transients side by side.
 
 ## Layout of the project
 

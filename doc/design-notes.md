@@ -221,6 +221,17 @@ resistor string ends in a copy of the bias block's IREF diode (4 units, 0.8 uA):
 below that current and holds I1 above it. IRING at VCTRL 1.8 V / 1.1 V (vtoi_dc.sp, second circuit):
 1.69 tt, 1.51 ss_cold, 1.53 ff_hot.
 
+## VCTRL at 0 V (R6)
+
+**The floor current does not keep the clock turning at every corner.** `make vctrl0` (the whole clock
+at VCTRL 0 V, code 00, 800 us a corner, schematic ring; this circuit, run 14:38 to 15:50 UTC): tt
+5.07 kHz (three whole periods, high and low pulses 97 to 100 us), ss_cold no whole period, ff_hot no
+CLKOUT edge. With IRING nil, only the bias block's floor current (about 0.4 nA) runs the ring, and at
+ff_hot the ring's own leakage takes it. (The three ran side by side with CI on the same machine and
+needed 72 minutes, past the bench's 60-minute time-out: its Python side was stopped, the ngspice runs
+finished, and their CLKOUT was read with the bench's own measure calls.) Listed in signoff/pending (vctrl0); a larger floor would move
+f(0.5 V) at ff_hot, whose margin row (0.9 MHz) reads 0.641 MHz.
+
 ## vtoi range weights (R11)
 
 **Weights drifted with the corner.** First circuit: 1 : 1.64 : 2.41 : 3.29 at ss_cold for 5:7:10:14.
@@ -279,8 +290,11 @@ Attempts (modes_ripple, tt, schematic, static 0.46% in each):
 1. timing MIMs returned to VDD (ip/ring.spice, layout/ring.py): spread 1.43%, ratio 3.1. Kept.
 2. as 1, with the start-up MIM to VSS (an experiment: the start-up pull then has no kick): 1.13%,
    ratio 2.4. Not kept: the start-up pull needs that coupling (R13).
-3. as 1, with VBN decoupled by 3.1 pF of NMOS gate (ip/vtoi.spice, for R15 below): see the README's
-   results (ripple_ratio, ripple_spread).
+3. as 1, with VBN decoupled by 8 NMOS gate units (4.2 pF, ip/vtoi.spice, for R15 below); signoff run,
+   ring extracted: spread 1.23 / 0.40 / 1.13% at tt / ss_cold / ff_hot against a static change of
+   0.33 / 1.55 / 0.09%: ratio 3.78 / 0.26 / 12.10. At tt the static runs' own period spread is 0.60%
+   (the bench's note: the static change is under 3 times that floor), and at ff_hot the static change
+   is nearly nil, so the ratio there measures the floor as much as the ring.
 What is left: each timing node still has about 1 fF of wiring to VSS and the next stage's NMOS gate
 (extracted ring, 3.7 to 4.6 fF of wiring a node), and VBN's coupling from VDD through vtoi's output
 junctions (nwell at VDD). Closing the last factor of two needs a larger share of each node's capacitance
@@ -311,7 +325,7 @@ triode), so that VBN needs no decoupling; not attempted in this circuit.
 
 ## layout
 
-**The drawn ring ran 10 to 13% slower than its schematic.** Each timing node carries 3.7 to 4.6 fF of
+**The drawn ring ran 9 to 13% slower than its schematic.** Each timing node carries 3.7 to 4.6 fF of
 wiring (extracted), against the 2 fF wire estimates the schematic carried; the wire estimates left the
 ring, and vtoi's resistor string went from 10 to 8 segments so that ss_cold's top code keeps its 4.4 MHz
 margin. The stage units are grouped per stage (stage 1 mirrored against stage 3 about the diode, stage 2

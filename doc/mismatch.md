@@ -85,8 +85,11 @@ second circuit: the whole-clock method read about 0.3% of numerical noise).
 
 ## The row
 
-`signoff sim signoff/loutick.toml clock --corner tt --samples 30` on this circuit as it was before
-vtoi's resistor string went from 10 to 8 segments and before the drawn ring took the schematic's place:
-sigma/mean 0.0296 (2.96%) against 3%, met with 1.5% of the limit to spare, not the 10% the margin rule
-asks for. The CI figure, with the ring extracted, is
-in the README's results table.
+`signoff run signoff/loutick.toml`, ring extracted: mismatch_sigma **3.38%** on this circuit's 30
+samples (missed, listed in signoff/pending), and 2.83% on the circuit one step before, whose VBN
+decoupling had 6 units in place of 8. The decoupling moves no threshold in the clock, but with two
+devices more in the netlist the 30 samples are other draws; the two figures differ by about what a
+30-sample sigma is good to (+-13%). Before the ring was drawn and the resistor string went from 10 to
+8 segments: 2.96% (`signoff sim signoff/loutick.toml clock --corner tt --samples 30`). The sensitivity
+sum, 2.75%, says where a design draw lands on average; the 2.0% budget is what would hold the row on
+any draw, and it is not met.
