@@ -16,31 +16,27 @@
 *    3.7 nA at tt and 8.8 nA at ss_cold, and its L=20 device failed the model's parameter check at
 *    ss_cold (design-notes, bias). Extra current about 0.13 uA.
 *
+* Equal units in parallel (all four terminals shared) are written as one instance with mult=N m=N: m=N
+* makes N copies of the kit's device (the currents and capacitances of N instances), and mult=N scales
+* the kit's mismatch draw by 1/sqrt(N) (models_fet.spice: the delvto mismatch term is over
+* sqrt(l*w*mult)), the spread of the sum of N independent units. A group is one draw, so the units inside
+* it are not matched to each other, which nothing here needs; groups are matched to each other by their
+* own draws. Written so, a whole-clock transient takes about half the time (doc/design-notes.md, numerics).
 .subckt bias IREF VCASP IFLOOR VDD VSS
-XMN0A IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN0B IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN0C IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN0D IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN0E IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 * VCASP branch: one unit (0.2 uA) into the PMOS diode
 XMN1  VCASP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC  VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IFLOOR branch: an NMOS copy of 0.42 um against the diode's 5 um (about 100 nA)
 XMN2  vf1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS diode of 4 equal devices, one copy: 1/4
-XMPF1A vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF1B vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF1C vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF1D vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPF1 vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 XMPF2 vf2 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NMOS diode of 8.4 um, one 0.42 um copy: 1/19
 XMNF2 vf2 vf2 VSS VSS sky130_fd_pr__nfet_01v8 W=8.4 L=4 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XMNF3 vf3 vf2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS diode of 4 equal devices, one copy: 1/4, the source IFLOOR
-XMPF3A vf3 vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF3B vf3 vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF3C vf3 vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF3D vf3 vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPF3 vf3 vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 XMPO  IFLOOR vf3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire estimates (bias nets)
 CWIR IREF  VSS 5f ; wire estimate

@@ -23,6 +23,12 @@
 * VDD it saturates and holds I1, so IRING on the highest code stays inside what the ring, the Schmitt
 * and div2 follow at every corner.
 *
+* Equal units in parallel (all four terminals shared) are written as one instance with mult=N m=N: m=N
+* makes N copies of the kit's device (the currents and capacitances of N instances), and mult=N scales
+* the kit's mismatch draw by 1/sqrt(N) (models_fet.spice: the delvto mismatch term is over
+* sqrt(l*w*mult)), the spread of the sum of N independent units. A group is one draw, so the units inside
+* it are not matched to each other, which nothing here needs; groups are matched to each other by their
+* own draws. Written so, a whole-clock transient takes about half the time (doc/design-notes.md, numerics).
 .subckt vtoi VCTRL RANGE1 RANGE0 VCASP IRING VREF SU VDD VSS
 * --- V to I: follower and resistor (8 x 80 um of 0.35 um res_high_po in series, about 0.64 MOhm: the
 * drawn ring runs 10 to 13% slower than its schematic at a fixed IRING, signoff/ring.toml's rows, and
@@ -40,10 +46,7 @@ XR6 r5  r6  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR7 r6  r7  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 XR8 r7  rb  VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * clamp: units of the bias block's IREF diode (W=1 L=4, 0.2 uA each)
-XMLA rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLC rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLD rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 * --- start-up pull (design review R13): at power-up vgp_c rises with VDD (its mirror gates, a few pF,
 * couple it to VDD) and I1 alone, about 0.1 uA at the 1 MHz point, took 7 us to pull it down to its
 * working level (ss_cold, 24 units at L=16; design notes, start-up). While the ring's start-up signal SU is high, XMKV pulls vgp_c down; once SU
@@ -51,82 +54,22 @@ XMLD rb VREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMKV vgp_c SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- PMOS diode, 8 units, each with its low-voltage cascode; the diode's gate is taken from the
 * cascodes' drain (vgp_c) so a mirror device keeps Vds = VDD - VCASP - VGS(cascode)
-XMD0 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC0 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD1 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC1 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD2 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC2 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD3 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC3 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD4 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC4 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD5 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC5 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD6 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC6 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD7 xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDC7 vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD xd vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+XMDC vgp_c VCASP xd VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 * --- output: 8 units always on
-XMO00 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC00 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO01 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC01 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO02 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC02 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO03 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC03 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO04 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC04 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO05 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC05 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO06 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC06 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO07 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC07 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO0 xo0 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+XMC0 IRING VCASP xo0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 * group 1: 4 units, on for codes 01, 10, 11 (switch gate = NOR(RANGE1, RANGE0))
-XMO10 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC10 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO11 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC11 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO12 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC12 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO13 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC13 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO1 xo1 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMC1 yo1 VCASP xo1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 XMS1 IRING s1b yo1 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * group 2: 6 units, on for codes 10, 11 (switch gate = NOT RANGE1)
-XMO20 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC20 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO21 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC21 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO22 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC22 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO23 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC23 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO24 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC24 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO25 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC25 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO2 xo2 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XMC2 yo2 VCASP xo2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 XMS2 IRING s2b yo2 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * group 3: 9 units, on for codes 11 (switch gate = NAND(RANGE1, RANGE0))
-XMO30 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC30 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO31 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC31 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO32 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC32 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO33 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC33 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO34 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC34 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO35 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC35 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO36 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC36 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO37 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC37 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO38 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC38 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO3 xo3 vgp_c VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
+XMC3 yo3 VCASP xo3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
 XMS3 IRING s3b yo3 VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- code decode: static CMOS, minimum devices (it only switches when the code changes)
 * s1b = NOR(RANGE1, RANGE0)
@@ -152,14 +95,7 @@ XP3B s3b RANGE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * tied high at ff_hot settles later: pwrup_settle 0.28, 4.2, 8.3% with 0, 4, 8 units (limit 2%; listed
 * in signoff/pending; design notes, restart). Held against VSS, as the tails' gates are: a PMOS gate to
 * VDD would carry supply ripple into VBN.
-XMDN0 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN1 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN2 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN3 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN4 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN5 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN6 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN7 VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
 * --- wire estimates
 CWVS vs    VSS 2f ; wire estimate
 CWRB rb    VSS 2f ; wire estimate

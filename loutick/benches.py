@@ -13,13 +13,11 @@ prints the code it used (vctrl0 and iring, outside CI, run at fixed codes). Each
 whole-circuit transients of ip/loutick.spice with the bench conventions of the architecture (VDD
 through 1 Ohm, VCTRL through 10 kOhm, EN and RANGE with 2 ns edges through 1 kOhm, IREF 1 uA with
 50 MOhm beside it, CLKOUT into 100 fF). A simulation that fails makes the bench
-exit non-zero. The benches at one corner share the trim's results (TRIM_SHARED: the first to trim
-simulates, the others read it) and nothing else; no other result is cached.
+exit non-zero. Benches share no results and write no cache: each trims for itself. Within one bench a
+run is not repeated: the tune sweep takes the trim's two runs at the chosen code (Bench.freq keeps the
+bench's own results by their stimulus and window).
 """
 import argparse
-import fcntl
-import hashlib
-import json
 import os
 import sys
 from pathlib import Path
@@ -78,33 +76,13 @@ def en_step(t_en, vdd):
     return f"pwl(0 0 {t_en} 0 {t_en + 2e-9} {vdd})"
 
 
-# Where the trim's results are shared between the command benches of one signoff run (a folder beside
-# the benches' run folders, which signoff empties with the rest at every run; build/ for local runs).
-# The key hashes everything that sets a trim's figures: the model header (corner, supply, temperature,
-# mismatch seed), the leaf blocks' netlist and the top cell without comment lines, and the source of
-# this package's benches, measure, trim and spice modules; a change to any of them is a new key.
-TRIM_SHARED = "trim-shared"
-
-
-def trim_key(env):
-    h = hashlib.sha256()
-    for path in (env.header, env.netlist, env.top):
-        text = Path(path).read_text(errors="replace").splitlines()
-        h.update("\n".join(line for line in text if not line.lstrip().startswith("*")).encode())
-        h.update(b"\0")
-    for module in (sys.modules[__name__], measure, trim, spice):
-        h.update(Path(module.__file__).read_bytes())
-        h.update(b"\0")
-    h.update(repr(float(env.vdd)).encode())
-    return h.hexdigest()[:24]
-
-
 class Bench:
     def __init__(self, env, name):
         self.env = env
         self.name = name
         self.count = 0
         self._lock = threading.Lock()
+        self._freqs = {}     # (vctrl, code, vdd, t0, t1) -> (f, duty): this bench's own runs
 
     def _run_name(self, tag):
         with self._lock:
@@ -134,12 +112,19 @@ class Bench:
         return spice.run(self.env, run_name, body, [f"tran 2n {tstop} 0 {tmax}"], list(vectors))
 
     def freq(self, vctrl, code, vdd=None, t0=T0, t1=T1):
-        """CLKOUT frequency (MHz) and duty (%) at a fixed VCTRL and code, read over [t0, t1]."""
+        """CLKOUT frequency (MHz) and duty (%) at a fixed VCTRL and code, read over [t0, t1]. A stimulus
+        and window that this bench has run already are not run again."""
         vdd_v = self.env.vdd if vdd is None else vdd
+        key = (round(float(vctrl), 6), int(code), round(float(vdd_v), 6), t0, t1)
+        with self._lock:
+            if key in self._freqs:
+                return self._freqs[key]
         r = self.clock(vctrl, code, vdd=vdd, tstop=t1)
         v = r.v["v(clkout)"]
         f = measure.frequency_mhz(r.t, v, vdd_v, t0, t1)
         duty = measure.duty_pct(r.t, v, vdd_v, t0, t1) if f > 0 else float("nan")
+        with self._lock:
+            self._freqs[key] = (f, duty)
         return f, duty
 
     def f_only(self, vctrl, code, vdd=None, slow=False):
@@ -149,52 +134,47 @@ class Bench:
         return self.freq(vctrl, code, vdd)[0]
 
     def trim(self):
-        def simulate(code):
-            return tuple(self.parallel(lambda hi: self.f_only(VCTRL_HI, code) if hi
-                                       else self.f_only(VCTRL_LO, code, slow=True), (True, False)))
-        # The four command benches at one corner trim the same netlist under the same models: the first
-        # to take the corner's lock simulates, the others wait and read its results (TRIM_SHARED).
-        key = trim_key(self.env)
-        folder = Path(self.env.dir).resolve().parent.parent / TRIM_SHARED
-        folder.mkdir(parents=True, exist_ok=True)
-        with open(folder / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            done = folder / f"{key}.json"
-            if done.is_file():
-                shared = json.loads(done.read_text())
-                results = {int(c): tuple(pair) for c, pair in shared["results"].items()}
-                code = trim.choose_code(results)
-                print(f"trim: the results of bench {shared['bench']} at this corner (same netlist and "
-                      f"models: {TRIM_SHARED}/{key}.json)")
-            else:
-                code, results = trim.trim(simulate)
-                done.write_text(json.dumps({"bench": self.name,
-                                            "results": {str(c): list(v) for c, v in results.items()}}))
+        """The range code (loutick/trim.py), from this bench's own runs: f(1.1 V) code by code from 00
+        upward, and f(0.5 V) only where it can change the choice."""
+        code, results = trim.trim(lambda c: self.f_only(VCTRL_HI, c),
+                                  lambda c: self.f_only(VCTRL_LO, c, slow=True))
         for c in sorted(results):
-            print(f"trim code {c:02b}: f(1.1 V) {results[c][0]:.3f} MHz, f(0.5 V) {results[c][1]:.3f} MHz")
+            hi, lo = results[c]
+            lo_text = (f"{lo:.3f} MHz" if lo is not None
+                       else f"not simulated (f(1.1 V) under {trim.LIMIT_HI_MHZ} MHz)")
+            print(f"trim code {c:02b}: f(1.1 V) {hi:.3f} MHz, f(0.5 V) {lo_text}")
         print(f"code = {code}")
         return code, results
 
     def vctrl_for(self, f_target, code, results, vdd=None, tol=0.01, tries=6):
-        """VCTRL (V) that gives f_target (MHz) at this code: regula falsi on the tuning curve between
-        0.5 and 1.1 V, starting from the trim's two points."""
-        lo, hi = (VCTRL_LO, results[code][1]), (VCTRL_HI, results[code][0])
-        if vdd is not None:
-            lo = (VCTRL_LO, self.f_only(VCTRL_LO, code, vdd, slow=True))
-            hi = (VCTRL_HI, self.f_only(VCTRL_HI, code, vdd))
-        if not (lo[1] < f_target < hi[1]):
-            raise RuntimeError(f"{f_target} MHz lies outside {lo[1]:.3f} to {hi[1]:.3f} MHz at code {code}")
-        best = None
+        """VCTRL (V) that gives f_target (MHz) at this code and supply (the corner's by default): regula
+        falsi (Illinois) on the tuning curve, starting from the trim's two points at this code. At
+        another supply the trim's points are only the first estimates: every point tried is simulated
+        at that supply, and the answer is one of them."""
+        f_hi, f_lo = results[code]
+        if f_lo is None or not (f_lo < f_target < f_hi):
+            raise RuntimeError(f"{f_target} MHz lies outside the trim's {f_lo} to {f_hi} MHz at code {code}")
+        same = vdd is None or abs(vdd - self.env.vdd) < 1e-9
+        run_vdd = None if same else vdd
+        lo, hi = [VCTRL_LO, f_lo], [VCTRL_HI, f_hi]
+        side, best = 0, None
         for _ in range(tries):
             v = lo[0] + (f_target - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
-            f = self.f_only(v, code, vdd, slow=f_target < 1.5)
-            best = (v, f)
+            f = self.f_only(v, code, run_vdd, slow=f_target < 1.5)
+            if best is None or abs(f - f_target) < abs(best[1] - f_target):
+                best = (v, f)
             if abs(f - f_target) <= tol * f_target:
                 break
             if f < f_target:
-                lo = (v, f)
+                lo = [v, f]
+                if side == -1:          # the same end moved twice: halve the other's pull
+                    hi[1] = f_target + 0.5 * (hi[1] - f_target)
+                side = -1
             else:
-                hi = (v, f)
+                hi = [v, f]
+                if side == 1:
+                    lo[1] = f_target - 0.5 * (f_target - lo[1])
+                side = 1
         print(f"vctrl for {f_target} MHz at code {code:02b}: {best[0]:.4f} V gives {best[1]:.4f} MHz")
         return best
 

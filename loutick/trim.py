@@ -68,24 +68,36 @@ def choose_code(results):
     return min(table, key=lambda item: (shortfall(*item[1]), item[0]))[0]
 
 
-def trim(simulate, codes=CODES):
-    """Simulate codes from the lowest upward and choose one.
+def trim(simulate_hi, simulate_lo, codes=CODES):
+    """Simulate codes from the lowest upward and choose one, as choose_code would on every code.
 
-    simulate(code) returns (f_hi_mhz, f_lo_mhz). The search stops at the first code inside the
-    guard band (rule 1 can pick no lower one); otherwise every code is simulated.
-    Returns (code, {code: (f_hi_mhz, f_lo_mhz)}).
+    simulate_hi(code) and simulate_lo(code) return f(1.1 V) and f(0.5 V) in MHz. A code whose
+    f(1.1 V) is under LIMIT_HI_MHZ meets neither rule 1 nor rule 2 whatever its f(0.5 V), so its
+    f(0.5 V) is simulated only if rule 3 is reached (no code meets rule 1 or 2), where it sets the
+    code's shortfall. The search stops at the first code inside the guard band (rule 1 can pick no
+    lower one). Returns (code, {code: (f_hi_mhz, f_lo_mhz)}), where f_lo_mhz is None for a code whose
+    f(0.5 V) was not needed.
     """
     order = sorted(_code(c, 3) for c in codes)
     if not order:
         raise ValueError("no trim codes to simulate")
     if len(set(order)) != len(order):
         raise ValueError(f"trim codes repeat: {list(codes)!r}")
-    results = {}
+    f_hi, f_lo = {}, {}
     for code in order:
-        results[code] = _check(code, simulate(code))
-        if meets_guard(*results[code]):
+        f_hi[code] = _check(code, (simulate_hi(code), 0.0))[0]
+        if f_hi[code] < LIMIT_HI_MHZ:
+            continue
+        f_lo[code] = _check(code, (f_hi[code], simulate_lo(code)))[1]
+        if meets_guard(f_hi[code], f_lo[code]):
             break
-    return choose_code(results), results
+    known = {c: (f_hi[c], f_lo[c]) for c in f_lo}
+    if not any(meets_guard(*p) or meets_limits(*p) for p in known.values()):
+        for code in f_hi:              # rule 3: every code's shortfall, so every f(0.5 V)
+            if code not in f_lo:
+                f_lo[code] = _check(code, (f_hi[code], simulate_lo(code)))[1]
+        known = {c: (f_hi[c], f_lo[c]) for c in f_hi}
+    return choose_code(known), {c: (f_hi[c], f_lo.get(c)) for c in f_hi}
 
 
 def code_bits(code):

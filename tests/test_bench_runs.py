@@ -2,7 +2,9 @@
 import threading
 import time
 
+import numpy as np
 import pytest
+import types
 
 from loutick import benches
 
@@ -55,51 +57,82 @@ def test_run_names_stay_unique_across_threads():
 
 
 class _Env:
-    """Enough of spice.Environment for Bench.trim: files to hash and a run folder."""
-
-    def __init__(self, root, header="* h\n.temp 27\n", corner="tt"):
-        self.dir = root / "spec" / "tune" / corner
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.header = root / f"header_{corner}.spice"
-        self.header.write_text(header)
-        self.netlist = root / "cells.spice"
-        self.netlist.write_text("* The cells of bench tune\n.subckt x a\n.ends\n")
-        self.top = self.netlist
-        self.vdd = 1.8
+    """Enough of spice.Environment for a bench whose runs are stood in for by a table."""
+    vdd = 1.8
+    corner = "tt"
 
 
-def _counting_bench(env, name, calls, table):
-    b = benches.Bench(env, name)
+def _square(f_mhz, tstop, vdd=1.8):
+    """A 50% square wave at f_mhz from 0 to tstop with 0.1 ns edges, as (t, v); 0 V when f is 0."""
+    if f_mhz <= 0:
+        t = np.linspace(0.0, tstop, 101)
+        return t, np.zeros_like(t)
+    half = 0.5e-6 / f_mhz
+    t, v = [0.0], [0.0]
+    k = 1
+    while k * half < tstop:
+        level = vdd * (k % 2)
+        t += [k * half, k * half + 1e-10]
+        v += [v[-1], level]
+        k += 1
+    t.append(tstop)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
 
-    def f_only(vctrl, code, vdd=None, slow=False):
-        calls.append((name, vctrl, code))
-        return table[code][0] if vctrl == benches.VCTRL_HI else table[code][1]
 
-    b.f_only = f_only
+def _table_bench(calls, table):
+    """A Bench whose whole-clock runs are square waves at a table {code: (f_hi, f_lo)} for 1.1 and
+    0.5 V (1 MHz elsewhere), each run logged in calls as (vctrl, code, tstop)."""
+    b = benches.Bench(_Env(), "t")
+
+    def clock(vctrl, code, vdd=None, tstop=None, **kw):
+        calls.append((round(vctrl, 6), code, tstop))
+        f = {benches.VCTRL_HI: table[code][0], benches.VCTRL_LO: table[code][1]}.get(round(vctrl, 6), 1.0)
+        t, v = _square(f, tstop)
+        return types.SimpleNamespace(t=t, v={"v(clkout)": v})
+
+    b.clock = clock
     return b
 
 
 TABLE = {0: (2.1, 0.0), 1: (3.2, 0.0), 2: (4.9, 0.22), 3: (7.0, 0.5)}
 
 
-def test_trim_is_simulated_once_a_corner_and_read_by_the_others(tmp_path):
+def test_trim_simulates_the_low_end_only_where_it_can_decide(tmp_path):
     calls = []
-    env = _Env(tmp_path)
-    first = _counting_bench(env, "tune", calls, TABLE).trim()
-    n = len(calls)
-    assert n == 6                     # codes 00, 01, 10: two points each; 10 meets the guard
-    env2 = _Env(tmp_path)
-    env2.dir = tmp_path / "spec" / "supply" / "tt"
-    env2.dir.mkdir(parents=True)
-    second = _counting_bench(env2, "supply", calls, TABLE).trim()
-    assert len(calls) == n            # read, not simulated
-    assert first == second
-    assert first[0] == 2
+    code, res = _table_bench(calls, TABLE).trim()
+    assert code == 2
+    # f(1.1 V) at 00, 01, 10; f(0.5 V) at 10 only (00 and 01 are under 4.0 MHz at 1.1 V)
+    assert [(v, c) for v, c, _ in calls] == [(1.1, 0), (1.1, 1), (1.1, 2), (0.5, 2)]
+    assert res[2] == pytest.approx((4.9, 0.22), rel=2e-3) and res[0][1] is None
 
 
-def test_trim_is_not_shared_across_corners(tmp_path):
+def test_a_bench_does_not_repeat_its_own_run(tmp_path):
     calls = []
-    _counting_bench(_Env(tmp_path, corner="tt"), "tune", calls, TABLE).trim()
+    b = _table_bench(calls, TABLE)
+    b.trim()
     n = len(calls)
-    _counting_bench(_Env(tmp_path, header="* h\n.temp -40\n", corner="ss_cold"), "tune", calls, TABLE).trim()
-    assert len(calls) == 2 * n
+    b.f_only(benches.VCTRL_HI, 2)
+    b.f_only(benches.VCTRL_LO, 2, slow=True)
+    assert len(calls) == n            # the trim's own runs at the chosen code
+    b.f_only(benches.VCTRL_LO, 2)     # another window: a run of its own
+    assert len(calls) == n + 1
+
+
+def test_vctrl_for_converges_on_a_curved_tuning_line():
+    # f = 10 (v - 0.45)^1.3 MHz: regula falsi from the 0.5 and 1.1 V points, 1% tolerance
+    b = benches.Bench(_Env(), "t")
+    curve = lambda v: 10.0 * max(v - 0.45, 0.0) ** 1.3
+    tried = []
+
+    def f_only(v, code, vdd=None, slow=False):
+        tried.append(v)
+        return curve(v)
+
+    b.f_only = f_only
+    results = {1: (curve(1.1), curve(0.5))}
+    v, f = b.vctrl_for(2.0, 1, results)
+    assert abs(f - 2.0) <= 0.02 and abs(curve(v) - f) < 1e-12
+    assert len(tried) <= 4
+    with pytest.raises(RuntimeError):
+        b.vctrl_for(9.0, 1, results)          # above f(1.1 V): outside the curve

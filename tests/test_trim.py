@@ -1,5 +1,6 @@
 """Known-answer cases of the range trim (design review R1)."""
 import math
+import random
 
 import pytest
 
@@ -71,37 +72,62 @@ def test_absent_codes():
     assert trim.choose_code({3: (3.0, 0.0), 1: (2.0, 0.0)}) == 3
 
 
+def _sims(table, seen):
+    """simulate_hi and simulate_lo over a table {code: (f_hi, f_lo)}, logging ('hi'|'lo', code)."""
+    def hi(code):
+        seen.append(("hi", code))
+        return table[code][0]
+
+    def lo(code):
+        seen.append(("lo", code))
+        return table[code][1]
+    return hi, lo
+
+
 def test_trim_simulates_upward_and_stops_in_the_guard_band():
     seen = []
     table = {0: (3.1, 0.0), 1: (4.4, 0.0), 2: (6.2, 0.0), 3: (8.7, 0.0)}
-
-    def sim(code):
-        seen.append(code)
-        return table[code]
-
-    code, res = trim.trim(sim, codes=(3, 1, 0, 2))
+    code, res = trim.trim(*_sims(table, seen), codes=(3, 1, 0, 2))
     assert code == 1
-    assert seen == [0, 1]
-    assert res == {0: (3.1, 0.0), 1: (4.4, 0.0)}
+    # code 0's f(1.1 V) is under 4.0 MHz: its f(0.5 V) cannot change the choice and is not simulated
+    assert seen == [("hi", 0), ("hi", 1), ("lo", 1)]
+    assert res == {0: (3.1, None), 1: (4.4, 0.0)}
 
 
 def test_trim_runs_every_code_when_none_is_in_the_guard_band():
     seen = []
     table = {0: (3.5, 0.0), 1: (4.1, 0.5), 2: (5.5, 0.98), 3: (7.7, 1.4)}
-
-    def sim(code):
-        seen.append(code)
-        return table[code]
-
-    code, res = trim.trim(sim)
+    code, res = trim.trim(*_sims(table, seen))
     assert code == 1
-    assert seen == [0, 1, 2, 3]
-    assert set(res) == {0, 1, 2, 3}
+    assert [c for k, c in seen if k == "hi"] == [0, 1, 2, 3]
+    assert [c for k, c in seen if k == "lo"] == [1, 2, 3]
+    assert set(res) == {0, 1, 2, 3} and res[0] == (3.5, None)
+
+
+def test_trim_simulates_every_low_end_when_rule_3_decides():
+    # no code meets the limits: the shortfall of each code needs its f(0.5 V) too
+    seen = []
+    table = {0: (3.0, 0.0), 1: (3.8, 1.1), 2: (5.0, 1.2), 3: (7.0, 1.6)}
+    code, res = trim.trim(*_sims(table, seen))
+    assert code == 1
+    assert sorted(c for k, c in seen if k == "lo") == [0, 1, 2, 3]
+    assert res == table
+
+
+def test_trim_chooses_as_choose_code_on_the_whole_table():
+    # the lazy search must give the code that choose_code gives with every frequency known
+    rng = random.Random(7)
+    for _ in range(2000):
+        table = {c: (round(rng.uniform(2.0, 9.0), 2), rng.choice((0.0, round(rng.uniform(0.0, 1.6), 2))))
+                 for c in range(4)}
+        got, res = trim.trim(*_sims(table, []))
+        assert got == trim.choose_code(table), table
+        assert all(res[c][0] == table[c][0] and res[c][1] in (None, table[c][1]) for c in res)
 
 
 def test_trim_never_divides_by_the_low_end():
     # every f(0.5 V) exactly 0: the function must not raise ZeroDivisionError
-    code, _ = trim.trim(lambda c: ((3.0, 5.0, 7.0, 9.0)[c], 0.0))
+    code, _ = trim.trim(lambda c: (3.0, 5.0, 7.0, 9.0)[c], lambda c: 0.0)
     assert code == 1
 
 
@@ -116,11 +142,15 @@ def test_bad_results_raise(bad):
 
 def test_bad_simulation_output_raises():
     with pytest.raises(ValueError):
-        trim.trim(lambda c: None)
+        trim.trim(lambda c: None, lambda c: 0.0)
     with pytest.raises(ValueError):
-        trim.trim(lambda c: (4.5, 0.0), codes=())
+        trim.trim(lambda c: 5.0, lambda c: "slow")
     with pytest.raises(ValueError):
-        trim.trim(lambda c: (4.5, 0.0), codes=(0, 0))
+        trim.trim(lambda c: -4.5, lambda c: 0.0)
+    with pytest.raises(ValueError):
+        trim.trim(lambda c: 4.5, lambda c: 0.0, codes=())
+    with pytest.raises(ValueError):
+        trim.trim(lambda c: 4.5, lambda c: 0.0, codes=(0, 0))
 
 
 def test_code_bits():
