@@ -12,10 +12,11 @@
 *
 * Unit: a PMOS mirror device W=2 L=8 with its own cascode W=2 L=1, repeated (design review R11: width-
 * scaled groups gave 1 : 1.64 : 2.41 : 3.29 at ss_cold, since narrow PMOS devices have a lower |Vth|).
-* Every group, the diode included, is a count of equal units, each its own instance, so the weights hold
-* at every corner (vtoi_dc.sp: 26.997 to 26.999 for 27 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V) and mismatch is drawn per
-* unit. L=8 keeps the mirror's Vt mismatch per unit area low and its output resistance high against the
-* ring diode's 0.5 to 0.9 V; L=16 halved vtoi's share of mismatch but put 9.5 pF on vgp_c, which then
+* Every group, the diode included, is a count of equal units (one instance with mult and m, below), so the
+* weights hold at every corner (vtoi_dc.sp, with each unit its own instance: 26.997 to 26.999 for 27 at tt,
+* ss_cold and ff_hot, VCTRL 0.8 to 1.8 V) and a group's mismatch is that of its units summed. L=8 keeps
+* the mirror's Vt mismatch per unit area low and its output resistance high against the ring diode's 0.5
+* to 0.9 V; L=16 halved vtoi's share of mismatch but put 9.5 pF on vgp_c, which then
 * settled too slowly after power-up (design notes, start-up).
 *
 * Clamp (design review R14): XML, under the resistor string, is a copy of the bias block's IREF diode

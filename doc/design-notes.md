@@ -93,6 +93,24 @@ clean division (duty 49.95 to 49.99%). A tighter chgtol made it worse; gear alon
 Fix: every whole-circuit run uses reltol 1e-4 and a 1 ns maximum step, which gave clean division at tt
 (VCTRL 0.8 V), ss_cold (1.1 V) and ff_hot (0.8 and 1.1 V). Cost: about 18 s for 9 us at tt.
 
+**Equal units as one instance (CI time).** A whole-clock transient of 7 us took 33 s on one core at tt
+(reltol 1e-4, 1 ns step; ngspice's own count: 20.5 s of its 28 s in loading 275 BSIM4 devices, 9588
+time points). Options tried on that deck (clock, tt, schematic ring): reltol 1e-3 (23 s, f +0.007%, duty
++0.07%: not taken, the divider runts of the first circuit came at that tolerance), `bypass=1` (26 s but f
++5.1%: wrong), groups of equal parallel units as one instance with `nf=N` and W = N units (17 s, but f
+-4.2%: the kit's models bin and correct Vth by the instance's total W, so nf changes the device), and
+with `mult=N m=N` on the unit's own W and L (16.5 s, f 1.51315 against 1.5131 MHz, duty 49.950 against
+49.955%). The last is kept for bias, vtoi and the Schmitt (ip/: 275 devices to 160; the drawn ring keeps
+its instances): m copies the device exactly, and the kit divides its mismatch draw by sqrt(mult), the
+spread of N independent units summed. Extracted ring, tt: 19 s against 39 s, f 1.3751 against 1.3752
+MHz (`signoff sim signoff/loutick.toml clock --corner tt --samples 0`). The 30 mismatch samples are new
+draws (fewer instances draw fewer numbers).
+
+**A 4 ns step breaks the divider.** The lowend deck (40 us, slow ring) with a 4 ns maximum step in place
+of 1 ns (ff_hot, nominal and samples 1 to 6): CK rising edges unchanged (26, 28, 1, 27, 27, 29, 27) but
+CLKOUT 28 to 33 edges where 1 ns gives 13 to 15, half of CK: latches flipping within a long step, as
+above. Every deck keeps the 1 ns step.
+
 ## mismatch (mismatch_sigma, open)
 
 **3.27% sigma/mean at tt against 3%.** `signoff sim signoff/loutick.toml clock --corner tt` (30
@@ -322,6 +340,30 @@ after. A converter restarts its clock at every light-load burst and powers up on
 row was chosen; pwrup_settle at ff_hot is listed in signoff/pending. What would close both: less kick at
 its source (the Schmitt's tails on a VBN copy of their own, or cascoded tails whose drains do not enter
 triode), so that VBN needs no decoupling; not attempted in this circuit.
+
+## IREF late (irefl rows, open)
+
+**IREF arriving 5 us late leaves the clock slow to start and to settle.** With VDD up and EN high, no
+start-up pull fires (XCSU couples only a VDD ramp onto SU), and vtoi's mirror gate vgp_c (about 5 pF)
+comes down from VDD on I1 alone, about 0.1 uA at the 1 MHz point; VBN then settles on its own time
+constant C/gm (4.2 pF of decoupling, R15, against the 4-unit diode's gm at tens of nA: microseconds).
+Baseline, schematic ring, each corner's 1 MHz point from the startup bench (VCTRL 0.6658 V code 10 at tt,
+0.5539 V code 01 at ff_hot; a scratch script around loutick.benches.fixture_iref_late): first edge
+1.33 us / settle 3.3% at tt, 3.07 us / 15.9% at ff_hot (limits 1 us, 2%). Attempts, each a kick of the
+start-up pull when IREF arrives: XMRS, a unit copy of the IREF diode, against a fixed pull-up of 16
+W=0.42 L=16 PMOS in series (gates at VSS; threshold 0.15 to 0.3 uA of IREF at the three corners, so
+IREF's 27 nA through its 50 MOhm with the source off reads as absent, and 1 uA as present; about 40 nA
+static), its inverter stepping 0 to VDD onto SU through a MIM:
+1. 10 x 10 um MIM (SU kicked to 0.82 to 0.88 V): first edge 0.97 us tt, 0.13 us ss_cold, 1.29 us ff_hot;
+   settle 12.6%, 5.7%, 49.8%: the follower over-lifts VBN and VBN returns on its decoupled time constant.
+2. 6 x 6 um (SU 0.45 V): 1.10 us / 6.9% at tt, 0.63 us / 20.3% at ff_hot.
+3. 4 x 4 um (SU 0.23 V): 1.09 us / 6.6% at tt, 0.63 us / 21.5% at ff_hot.
+A six-PMOS pull-up of W=0.42 L=8 (tried first) was too strong: IREF's 1 uA could not pull its node below
+1.2 V at tt, and the kick never fired. Not kept: each kick moves the first edge earlier and leaves a
+larger error at 5 us, and no size meets both rows. What stands in the way is the same decoupling that
+holds pwrup_settle at ff_hot (restart, above): every disturbance of VBN decays on C/gm, several
+microseconds at the 1 MHz point. Both close only when restarts no longer kick VBN at the source (the
+Schmitt's tails on a bias line of their own, or cascoded tails), so that VBN needs no decoupling.
 
 ## layout
 
