@@ -1,5 +1,7 @@
 # loutick
 
+The integrator's datasheet: [doc/datasheet.md](doc/datasheet.md).
+
 loutick is a microwatt voltage-controlled clock IP on SKY130: 1 to 4 MHz at 50% duty into 100 fF from
 under 9 uA, for clocking a DC-DC converter in light-load mode. VCTRL (0.5 to 1.1 V, a MOS gate only)
 sets the frequency, a 2-bit RANGE code trims the range, EN starts the clock at once and stops it only

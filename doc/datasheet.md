@@ -1,0 +1,344 @@
+# loutick — datasheet
+
+loutick is a microwatt voltage-controlled clock IP on SKY130 (sky130A, transistor level): 1 to 4 MHz at
+50% duty into 100 fF from under 9 uA, for clocking a DC-DC converter in light-load mode. VCTRL sets the
+frequency, a 2-bit RANGE code trims the range to the part's corner, EN starts the clock at once and stops
+it only after a whole last high pulse.
+
+**Status: not released.** Rows of the specification are still open (listed in signoff/pending and in the
+table below): the model and its agreement with the transistors, the mismatch sigma of the untrimmed
+frequency, supply ripple, power-up settling at ff_hot, IREF arriving late, and one mismatch sample at the
+low end at ff_hot. The phase-noise estimate (a stretch row) is not built.
+
+Every figure here names the run that made it and its view: **model** (loutick's Python model),
+**schematic** (transistors of ip/*.spice with junction areas and wire estimates) or **extracted** (the
+drawn ring, layout/ring.py, with Magic's capacitance extraction). In every whole-clock figure the ring is
+extracted and bias, vtoi, schmitt and div2 are schematic.
+
+Contents: pinout, block diagram, operating conditions, electrical characteristics, typical curves, driving
+VCTRL, RANGE and EN (modes and their guarantees), model, phase noise, layout, regenerating this page.
+
+## Pinout
+
+The ports of `loutick` (ip/loutick.spice), in its port order:
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | the one supply |
+| VSS | supply | 0 V | ground; the only substrate tie |
+| VCTRL | input, analog | 0.5 to 1.1 V tuned; 0 to VDD allowed | frequency control. A MOS gate only (no DC current), so a loop filter can drive it directly |
+| RANGE1 | input, CMOS | 0 / VDD | range code, most significant bit |
+| RANGE0 | input, CMOS | 0 / VDD | range code, least significant bit; 00 is the slowest range |
+| EN | input, CMOS | 0 / VDD | enable: rise starts the clock at once; fall stops it after a whole high pulse |
+| IREF | input, current | 1 uA into the pin | bias reference, sunk to VSS by an NMOS diode in the bias block |
+| CLKOUT | output, CMOS | 0 / VDD | the clock: f = f_ring / 2, 50% duty, drives 100 fF |
+
+## Block diagram
+
+```
+ IREF ─► bias ──VCASP, VREF──► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
+          └──IFLOOR──┐     ┌─────┘IRING
+                     ▼     ▼
+                     ring ──RING──► schmitt ──CK──► div2 ──► CLKOUT
+                     ▲  └─VBP,VBN──┘                 │
+                     └──────────── ENQ ◄─────────────┘◄── EN
+```
+
+- **bias** (ip/bias.spice): IREF into an NMOS diode; VCASP for vtoi's cascodes, VREF for vtoi's clamp, and a
+  floor current IFLOOR (about 0.4 nA) into the ring. Always on.
+- **vtoi** (ip/vtoi.spice): VCTRL to current through a source-degenerated NMOS follower over res_high_po,
+  a PMOS mirror of 8 units scaled by RANGE to 8, 12, 18 or 27 units (steps of x1.5), and a clamp that
+  keeps the clock running with VCTRL at VDD. Always on.
+- **ring** (ip/ring.spice, drawn): three current-starved stages at twice CLKOUT's frequency; the first is a
+  NAND with ENQ, which parks the ring in a known state. Its heads can carry three times its tails'
+  current, so the trips sit near VDD - |Vtp| and the frequency hardly follows VDD.
+- **schmitt** (ip/schmitt.spice): a replica of a ring stage with hysteresis, then a current-limited taper
+  and an unstarved output: full-swing CK.
+- **div2** (ip/div2.spice): master-slave toggle divider (50% duty from CK's rising edges), the EN latch and
+  the CLKOUT driver.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.71 | 1.80 | 1.89 | V | the benches feed it through 1 Ohm |
+| temperature | -40 | 27 | 105 | C | |
+| IREF | | 1.0 | | uA | a current into the IREF pin from a source referred to VDD; the benches put 50 MOhm beside it |
+| VCTRL, tuning range | 0.5 | | 1.1 | V | 1 to 4 MHz lies inside it at every corner after the range trim; the benches drive it through 10 kOhm |
+| VCTRL, allowed | 0 | | VDD | V | above 1.1 V the clock runs faster and divides by 2 (rows rails_*); at 0 V see "VCTRL" below |
+| CLKOUT load | | 100 | | fF | |
+| EN, RANGE1, RANGE0 | 0 | | VDD | V | CMOS levels; the benches drive them with 2 ns edges through 1 kOhm |
+
+The three corners at which every row is judged (signoff/loutick.limits.toml, locked):
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot | ff | 1.89 V | 105 C | low |
+
+Mismatch rows use 30 fixed-seed samples (mismatch_sigma at tt, the low-end rows at ff_hot). Seven
+crossings of these ranges (for example ss at 105 C, ff at -40 C, tt at -40 C) were run once outside CI on
+the schematic (`make crossings`, doc/crossings.md). The tune bench met every limit and margin there. At
+tt_cold and ss_cold_rclow the ring alone follows the supply by 14 to 18% (300 nA), over its share of the
+budget, and the whole clock's supply_pushing there read 19.2% and 14.4% against 12% on the previous
+circuit and was not rerun on this one (signoff/pending, crossing_supply_pushing): supply pushing is
+guaranteed at the three corners only.
+
+## Electrical characteristics
+
+Generated by `python3 -m loutick.datasheet table` from a signoff run's spec/values.csv; the limits are
+those of signoff/loutick.limits.toml (locked) and signoff/loutick.toml. "Trimmed code" is the RANGE code
+that loutick/trim.py picks at that corner: the lowest code with f(1.1 V) >= 4.4 MHz and f(0.5 V) <= 0.9
+MHz (row trim_code prints it).
+
+<!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
+
+Figures from `signoff run signoff/loutick.toml` on commit **ad8ed85** (CI: bash .ci/run on a clean clone, build/signoff/loutick/spec/values.csv; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+
+**Rows of the specification (locked, signoff/loutick.limits.toml)**
+
+| row | parameter | min | typ | max | unit | limit | view | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.375 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
+| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.5 | 100.5 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
+| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (ss_cold) | 0.1878 | 0.6412 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
+| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.519 (ss_cold) | 4.936 | 5.963 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
+| trim_code | RANGE code chosen by the trim (reported, not judged) | 1 (ff_hot) | 2 | 3 (ss_cold) |  | 0 to 3 | ring extracted, rest schematic | `tune` | reported (stretch) |
+| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 7.376 (tt) | 7.376 | 7.903 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
+| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.444 (ff_hot) | 10.44 | 10.44 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
+| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.76 (ss_cold) | 49.83 | 49.95 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
+| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.89 (ss_cold) | 49.93 | 49.98 (ff_hot) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
+| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.117 (ff_hot) | 3.655 | 3.655 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
+| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.5292 (ss_cold) | 0.5361 | 0.7274 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.0141 (ss_cold) | 0.0966 | 1.592 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
+| idd | supply current at 4 MHz, reference included, trimmed code | - | 6.958 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
+| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.03379 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | **not met**; listed in signoff/pending |
+| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | - | - | - | % | <= 3 | model | `model` | **not measured** in this run; listed in signoff/pending |
+| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | - | - | - | dBc/Hz | <= -105 | bench not built | `pnoise` | **not measured** in this run (stretch row: gates nothing) |
+
+**The project's own rows (signoff/loutick.toml: EN falling, power-up, IREF late, modes, low end, margins)**
+
+| row | parameter | min | typ | max | unit | limit | view | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| enfall_pulse | shortest whole CLKOUT high pulse after EN falls, times f, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (div2 alone, CK 8 MHz) | 0.4986 (ss_cold) | 0.4993 | 0.4996 (ff_hot) |  | >= 0.45 | schematic (div2) | `enfall` | met |
+| enfall_quiet | CLKOUT's highest level after its last high pulse, EN's fall swept across the CK fall that closes the EN latch: no runt | 0.021 (ss_cold) | 0.029 | 0.264 (ff_hot) | % | <= 10 | schematic (div2) | `enfall` | met |
+| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0363 (ss_cold) | 0.3842 | 0.3842 (tt) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.5818 (tt) | 0.5818 | 8.272 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 1.623 (ss_cold) | 2.55 | 4.767 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 5.711 (ss_cold) | 11.41 | 15.88 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4573 (ff_hot) | 0.4751 | 0.4897 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
+| rails_runs | least CLKOUT frequency over the four codes with VCTRL at VDD (R14): the clock runs (a stopped one reads 0); VCTRL above the 1.1 V top of the tuning range can only be faster than its 1 MHz bottom | 2.235 (ss_cold) | 3.661 | 6.219 (ff_hot) | MHz | >= 1 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_swing | least CLKOUT swing as a share of VDD over the four codes with VCTRL at VDD (R14) | 100.3 (ff_hot) | 100.5 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_ratio_min | least count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (counted over whole CLKOUT periods, so one missed CK edge in 20 periods reads 1.95) | 2 (all 3) | 2 | 2 (all 3) |  | >= 1.95 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_ratio_max | greatest count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (a stopped CLKOUT under a running CK reads far above) | 2 (all 3) | 2 | 2 (all 3) |  | <= 2.05 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_divide | CK rising edges off a divide by 2 over the whole CLKOUT periods of the window, worst of the four codes with VCTRL at VDD: one edge too many or too few reads 1, however many periods | 0 (all 3) | 0 | 0 (all 3) |  | <= 0.5 | ring extracted, rest schematic | `modes_rails` | met |
+| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.2559 (ss_cold) | 3.775 | 12.1 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
+| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.0933 (ff_hot) | 0.3257 | 1.555 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.3979 (ss_cold) | 1.23 | 1.23 (tt) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 6 (ss_cold) | 12 | 26 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 3 (ss_cold) | 6 | 13 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 1 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 1 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (ss_cold) | 0.1878 | 0.6412 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
+| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.519 (ss_cold) | 4.936 | 5.963 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
+| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.444 (ff_hot) | 10.44 | 10.44 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
+| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4429 (ff_hot) | 0.5485 | 0.6084 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
+
+View "ring extracted, rest schematic": the whole clock with the drawn ring's extracted netlist (layout/ring.py, Magic's capacitance extraction; signoff/loutick.toml gives the ring its layout key) and bias, vtoi, schmitt and div2 as schematic transistors with junction areas and wire estimates. signoff's values.csv calls this view "schematic", since four of the five blocks are.
+
+**Rows open in signoff/pending** (the project's list of rows not met or not measured, with figures, attempts and reasons, as it stands beside this table):
+
+- `model_agreement`: not measured: the Python model of f against VCTRL and code, and its bench, are not built (model_bench); the stretch row phase_noise is not measured either (pnoise_bench)
+- `mismatch_sigma`: 3.38% sigma/mean at tt on its 30 samples against 3% (signoff run of this circuit; 2.83% with 6 VBN decoupling units in place of 8, which move no threshold in the clock; with two devices more in the netlist the 30 samples are other draws, and a 30-sample sigma is good to about +-13%). The sum in quadrature of each device's sensitivity is 2.75% (doc/mismatch.md), over the 2.0% design budget that would hold the row on any draw; eight attempts recorded (doc/design-notes.md, mismatch): area on the PMOS stage switches, the largest terms, brought the supply pushing back
+- `ripple_ratio`: tt 3.61, ff_hot 11.68 against 1.5 (ss_cold 0.28, met): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 0.44 to 1.21% at the three corners, while the static change for +-30 mV is 0.33% at tt and 0.10% at ff_hot, under 3 times the runs' own period spread there (0.60% at tt); where static pushing is near zero no ring can meet a ratio to it. Three attempts (doc/design-notes.md, supply ripple): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled (kept for R15); what is left is each timing node's wiring to VSS and VBN's coupling from VDD through vtoi's output junctions
+- `lowend_ck_mismatch`: 1 CK edge (at least 6) in ff_hot mismatch sample 2 of 30 at the lowest tuned IRING (25.5 nA); the other 29 give 8 to 29. Three attempts (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
+- `lowend_clk_mismatch`: 1 CLKOUT edge (at least 3) in ff_hot mismatch sample 2 of 30, the same draw as lowend_ck_mismatch (CK stopped)
+- `pwrup_settle`: ff_hot 8.27% against 2% (tt 0.58%, ss_cold 0.73%): VBN's 4.2 pF decoupling, added for R15 (restart_pulse), gives VBN a time constant of microseconds at the 1 MHz point, and the start-up pull's leftover error decays too slowly. Three recorded attempts on the trade-off (doc/design-notes.md, restart): no decoupling 0.28% (restart_pulse 0.355 at ff_hot, missed), 4 units 4.2% (0.432), 8 units 8.3% (0.457, met); kept for the restart, which a converter makes at every light-load burst
+- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 2.55 us at tt, 1.62 us at ss_cold, 4.77 us at ff_hot against 1 us; no start-up pull fires when the supply is already up, so VBN and vtoi's mirror gate are charged by the reference's own currents (2.14 / 3.57 us at tt / ff_hot without VBN's decoupling, also missed); not attempted further
+- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival 11.4% at tt, 5.7% at ss_cold, 15.9% at ff_hot against 2% (same cause as irefl_edge)
+
+**Other open items in signoff/pending** (parts not built and the project's own figures not met):
+
+- `model_bench`: the model bench (block simulations -> model -> err_pct) and loutick/model.py are not built
+- `pnoise_bench`: the phase-noise estimate (.noise densities x simulated ISF, l100k_dbchz) is not built
+- `fault_circuit_2`: the second planted circuit fault (one that moves a figure of the model) is not built: the model is not built
+- `mismatch_budget`: the sum in quadrature of each device's one-sigma sensitivity is 2.75% against the 2.0% design budget (benches/blocks/sensitivity.py, doc/mismatch.md: the three PMOS stage switches 1.0 to 1.1% each, the NMOS diode 1.25%); eight attempts recorded (doc/design-notes.md, mismatch): larger switches brought supply pushing back (25 to 35%)
+- `ring_pushing_share`: ring alone 9.8% over 1.71 to 1.89 V at ss_cold, IRING 300 nA (benches/blocks/ring_alone.sp, schematic), over the plan's 6% share for the ring; the whole clock's supply_pushing is 3.03% at ss_cold against 12%
+- `crossing_supply_pushing`: ring alone 17.68% at tt_cold and 14.10% at ss_cold_rclow (300 nA, `make crossings` on this circuit, schematic) against its 6% share; the whole clock's supply_pushing there 19.18% and 14.41% against 12% on the previous circuit, not rerun (doc/crossings.md): the ring swings nearly rail to rail at those crossings and its trips no longer sit near VDD - |Vtp|; not attempted
+- `vctrl0`: VCTRL at 0 V, the clock on IFLOOR alone (`make vctrl0`, outside CI; 800 us a corner, code 00, this circuit): tt 5.07 kHz (3 whole periods), ss_cold no whole period, ff_hot no CLKOUT edge at all: IFLOOR (about 0.4 nA, bias block) is not enough against the ring's leakage at ff_hot, against the tens of kHz asked; not attempted on this circuit (design review R6)
+- `div2_budget`: div2 draws 1.60 uA at CK 8 MHz, tt, with the 100 fF load (benches/blocks/div2_clock.sp, schematic), over the plan's 1.5 uA; the whole clock's idd at 4 MHz is met
+- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks: restart_pulse 0.457 against 0.45 at ff_hot, margin_v0 0.443 V against the 0.42 V edge at ff_hot, lowend_ck 6 and lowend_clk 3 at ss_cold, exactly their minimums
+- `ci_wall_time`: CI takes about an hour against the 30 minutes aimed at: each whole-clock transient with the ring extracted takes 1.5 to 3 minutes on one core, and the command benches run about 110 of them (see the README, CI)
+
+<!-- END electrical characteristics -->
+
+## Typical curves
+
+Generated by `python3 -m loutick.datasheet plots`.
+
+<!-- BEGIN figures: written by `python3 -m loutick.datasheet plots`; do not edit by hand -->
+
+Plots from the signoff run of ad8ed85 (CI: bash .ci/run on a clean clone) and from `python3 -m loutick.datasheet sim`, which ran the few more whole-clock transients on that run's own netlists and model headers (transients 18; wall 361 s; ngspice CPU 698 s). View of every plot: the whole clock, ring extracted, rest schematic (the ring as the run's netlists hold it; bias, vtoi, schmitt and div2 schematic).
+
+**Tuning curves f(VCTRL) at each corner's trimmed code.** Run: tune bench of the signoff run of ad8ed85 (spec/tune/CORNER/command.log: 13 points, 50 mV apart, at the code its trim chose).
+
+![Tuning curves f(VCTRL) at each corner's trimmed code](ds_tuning.png)
+
+**Frequency against supply at the 2 MHz point.** Run: supply bench of the signoff run of ad8ed85 (1.71, 1.80, 1.89 V) and 12 runs of the sim step (1.74, 1.77, 1.83, 1.86 V at each corner, same code and VCTRL; build/ds_runs/supply.csv).
+
+![Frequency against supply at the 2 MHz point](ds_supply.png)
+
+**Start-up: CLKOUT after EN rises, tt.** Run: startup bench of the signoff run of ad8ed85 (spec/startup/tt/startup_*_start.dat, the EN-step run at the trimmed 1 MHz point).
+
+![Start-up: CLKOUT after EN rises, tt](ds_startup.png)
+
+**Supply current and duty against frequency, tt.** Run: 6 runs of the sim step at tt, trimmed code, VCTRL 0.6, 0.7, 0.8, 0.9, 1, 1.1 V (build/ds_runs/power.csv); the power bench's point and the tune bench's duty at the three corners, of the signoff run of ad8ed85.
+
+![Supply current and duty against frequency, tt](ds_duty_idd.png)
+
+**Mismatch spread of f, 30 samples, tt.** Run: clock bench of the signoff run of ad8ed85 (spec/clock/tt_sample_N/post.log, 30 fixed-seed samples, VCTRL 0.8 V, RANGE 01, untrimmed).
+
+![Mismatch spread of f, 30 samples, tt](ds_mismatch.png)
+
+**Model curves:** not drawn: the tuning plot shows transistor runs only.
+
+**Phase noise:** no estimate given; the plot is not made.
+
+<!-- END figures -->
+
+## Driving VCTRL, RANGE and EN
+
+### VCTRL
+
+- VCTRL is the gate of vtoi's follower and draws no DC current: a loop filter's capacitor can hold it.
+  The benches drive it through 10 kOhm.
+- Within 0.5 to 1.1 V, at the trimmed code, f rises monotonically with VCTRL; the tuning gain within 1 to
+  4 MHz lies between the kvco_min and kvco_max figures of the table (limits 2 and 16 MHz/V; the project's
+  margin row holds 14.4 MHz/V). The curve is a line above its intercept V0 (row margin_v0, 0.42 to 0.64 V
+  at every corner) and bends down toward V0: below about 0.6 V the frequency falls fast (see the tuning
+  plot). At ss_cold the tune bench reads 0 MHz from 0.5 to 0.6 V on its trimmed code (range_low: "0" at
+  ss_cold): fewer than two CLKOUT rises in its 8 us window, so under about 0.25 MHz. Whether the clock
+  still turns there was not measured; the lowend rows show that the ring, Schmitt and divider toggle at
+  the lowest current at which the tune bench reads a frequency, at every corner.
+- Above 1.1 V, up to VDD, vtoi's clamp holds the current: the clock keeps running and dividing by 2 on
+  every code (rows rails_runs, rails_swing, rails_ratio_min, rails_ratio_max, rails_divide, VCTRL = VDD,
+  four codes).
+- **Not guaranteed: VCTRL at 0 V.** With IRING nil only the floor current turns the ring. `make vctrl0`
+  (outside CI, schematic ring, code 00, 800 us a corner) read 5.07 kHz at tt, no whole period at ss_cold
+  and no CLKOUT edge at ff_hot (signoff/pending, vctrl0). A loop that starts from an empty filter must
+  not wait for CLKOUT to pull VCTRL up.
+
+### RANGE1, RANGE0
+
+- The code scales vtoi's output current by 8/8, 12/8, 18/8 or 27/8 (00, 01, 10, 11): steps of x1.5, a span
+  of x3.4, which covers the spread of f at a fixed code from ss_cold to ff_hot.
+- The part must be trimmed: the code that puts 1 to 4 MHz inside 0.5 to 1.1 V depends on the process and
+  temperature (row trim_code: one code at tt, the next up at ss_cold, the next down at ff_hot). A
+  frequency-locked loop with a digital trim search is planned around the IP; until then the integrator
+  applies the rule of loutick/trim.py (lowest code with f(1.1 V) >= 4.4 MHz and f(0.5 V) <= 0.9 MHz).
+- RANGE may be changed while the clock runs (the switches sit in vtoi's cascode legs, away from the
+  diode). **No bench checks a code change while running**: no row covers its step or the absence of a
+  glitch.
+
+### EN
+
+| mode | what happens | guaranteed by (rows) | status in the run of the table |
+|---|---|---|---|
+| EN rises (bias settled, EN low 10 us before) | the ring leaves its parked state from the levels it runs from: the first CLKOUT edge within a microsecond, the first pulses whole | startup_edge (first full-swing edge within 1 us), startup_settle (every period within 2% from 5 us on), restart_pulse (every pulse from the first edge on at least 0.45 / f) | met at the three corners (restart_pulse has under 10% margin at ff_hot: signoff/pending, margin_short) |
+| restart after a short or long rest | as above, after EN low for 20 ns, 200 ns and 2 us | restart_pulse | met |
+| EN falls | taken only between CLKOUT's fall and the next CK fall: the last high pulse is whole, CLKOUT then stays low, no runt | enfall_pulse, enfall_quiet (div2 alone, schematic, CK 8 MHz from a Schmitt-like driver, EN's fall in 0.1 ns steps across the deciding CK fall); in the whole clock, restart_pulse also holds the last high pulse before each of its three EN falls | met |
+| EN low | ring parked (its NAND output high), divider reset, CLKOUT low; bias and vtoi stay on, so the restart needs no bias settling | (the restart rows start from this state) | the standby current with EN low is not characterised by any row |
+| power-up with EN tied to VDD | VDD from 0 to its level in 10 us, IREF with it: a start-up pull in the ring brings VBN and VBP up | pwrup_edge (first edge within 1 us of VDD reaching 1.71 V), pwrup_settle (2% from 5 us on) | pwrup_edge met; **pwrup_settle not met at ff_hot** (signoff/pending) |
+| IREF arriving late | VDD settled and EN high, IREF arriving 5 us later | irefl_edge, irefl_settle (the startup rows' limits) | **not met at any corner** (signoff/pending): the start-up pull fires only with the supply's ramp |
+| supply ripple | 30 mV of 0.62 MHz on VDD | ripple_ratio (period spread under ripple at most 1.5 times the static change for +-30 mV); ripple_spread reports the spread itself | **ripple_ratio not met at tt and ff_hot** (signoff/pending) |
+
+What the integrator should do about the open rows, from what was run:
+
+- **Power-up with EN tied high (pwrup_settle, ff_hot).** The first edge comes in time at every corner, but
+  at ff_hot the frequency is still several percent off 5 us after VDD reaches 1.71 V: VBN's decoupling
+  (kept so that restarts give whole first pulses) settles slowly. Where the first microseconds' frequency
+  matters, hold EN low through power-up and raise it once the supply and IREF are settled: the startup
+  rows, met at every corner, start that way.
+- **IREF late (irefl_edge, irefl_settle).** Nothing kicks the bias when IREF arrives after the supply: the
+  first edge takes microseconds and the frequency is off by 5 to 16% 5 us later. Bring IREF up with or
+  before VDD, or keep EN low until IREF has been present; the benches that meet the start-up rows start
+  from a settled bias (IREF on from the operating point, EN low for 10 us). How long IREF must be present
+  before EN rises was not measured.
+- **Supply ripple (ripple_ratio).** In the run of the table, 30 mV of 0.62 MHz ripple spread the period
+  by about 1.2% at tt and 1.1% at ff_hot (row ripple_spread), several times the static change for +-30
+  mV there, which is nearly nil (row ripple_static). Filter VDD where the period's spread matters.
+- **Mismatch.** The untrimmed frequency's sigma over 30 samples exceeds 3% (row mismatch_sigma). A part's
+  own trim takes up its offset only in the code's x1.5 steps, inside the trim's 10% margins; no row runs
+  the trimmed tuning range over mismatch samples. At the lowest current the tune
+  bench uses (VCTRL 0.5 V, ff_hot), one mismatch sample of 30 stopped CK (rows lowend_ck_mismatch,
+  lowend_clk_mismatch): on such a part the clock can stop at the very bottom of the tuning range at
+  ff_hot, where f is under 1 MHz anyway.
+
+## Model
+
+<!-- BEGIN model: to be filled from loutick/model.py and its bench (the model bench); nothing below is a model figure yet -->
+**Placeholder: the model is not built.** This section will hold the model's equations (I1 from VCTRL
+through vtoi's fitted intercept and slope, IRING = w(code) I1 + IFLOOR, the ring's frequency per unit of
+current with its small-current and supply terms, f = f_CK / 2), its parameters per corner as the model
+bench fits them from block simulations at that corner, and its agreement with the transistors (row
+model_agreement, limit 3%, shown in the table as not measured). When the model's tuning curves per code
+are given to `python3 -m loutick.datasheet plots --model-csv FILE` (columns corner, code, vctrl_v,
+f_mhz; or `make datasheet MODEL_CSV=FILE`), the tuning plot draws the model at each corner's trimmed code
+dashed beside the transistor curve and the other codes at tt dotted, labelled model; until then it says
+"transistor runs only".
+<!-- END model -->
+
+## Phase noise
+
+<!-- BEGIN phase noise: to be filled from the pnoise bench (loutick/pnoise.py); nothing below is an estimate yet -->
+**Placeholder: the phase-noise estimate is not built.** The stretch row phase_noise (at most -105 dBc/Hz
+at 100 kHz from 2 MHz) will read an estimate from ngspice .noise densities and a simulated impulse
+sensitivity function, including the noise that reaches IRING from vtoi and bias; ngspice has no periodic
+noise analysis, so it is an estimate and will say what it leaves out. `python3 -m loutick.datasheet plots
+--pnoise-csv FILE` (columns corner, foff_hz, l_dbchz) draws doc/ds_pnoise.png from it.
+<!-- END phase noise -->
+
+## Layout
+
+Only the ring is drawn (layout/ring.py, gdstk; `make layout` writes build/ring/ring.gds). Bias, vtoi,
+schmitt and div2 are not drawn yet, so the IP's total area is not known.
+
+![ring layout](ring_layout.png)
+
+*The ring's layout (doc/ring_layout.png, `make ring-png`, from build/ring/ring.gds): the PMOS row (heads,
+the PMOS diode at its centre, a dummy at each end) under the VDD rail at the top; the switch block and
+the three timing MIMs in the middle; the NMOS row (tails, the NMOS diode and its copy at the centre) over
+the VSS rail at the bottom; the start-up MIM at the bottom left.*
+
+| figure | value | run |
+|---|---|---|
+| ring area | 1747.5 um2 (51.0 x 34.2 um) | `signoff run signoff/ring.toml -j 2 --out build/ringrun` on commit ad8ed85 (ring.area_um2), SIGNOFF PASS |
+| DRC | KLayout and Magic: clean | same run |
+| LVS | netgen: match against ip/ring.spice | same run |
+| extracted wiring | 155.6 fF in all (ring.wiring_fF) | same run |
+| ring frequency at IRING 350 nA, RING into the Schmitt (twice CLKOUT's) | 3.304 MHz tt, 2.508 MHz ss_cold, 5.968 MHz ff_hot, extracted (schematic 3.646, 2.858, 6.575) | same run (rows ring_f_*), schematic from signoff/ring.toml's comments |
+
+The drawn ring runs 9 to 12% slower than its schematic at a fixed current (3.7 to 4.6 fF of wiring on each
+timing node); the range trim and the tuning rows include it, since every whole-clock bench simulates the
+extracted ring.
+
+## Regenerating this page
+
+After a CI run (`signoff run signoff/loutick.toml` on a clean clone writes
+build/signoff/loutick/spec/values.csv), from the project's root:
+
+    python3 -m loutick.datasheet table --values build/signoff/loutick/spec/values.csv --commit <commit of that run>
+
+or `make datasheet-table DS_VALUES=<path to values.csv> DS_COMMIT=<commit>`. With the run's whole folder
+at hand (build/signoff/loutick), `make datasheet DS_RUN=<folder> DS_COMMIT=<commit>` also remakes the plots:
+it reads the tune, supply, startup and clock benches' logs and the startup waveform from that folder, and
+runs 18 more whole-clock transients (two at a time, about 6 minutes of wall time and 12 CPU-minutes
+here) on the folder's own netlists and model headers for the supply and the current plots. Neither is
+part of CI.
+
+The table's status column is signoff's verdict per row when the run's report.json lies beside its spec/
+folder (as in a whole run folder); with a values.csv alone it says only whether signoff/pending lists the
+row. When report.json is there, the script also compares the hashes of ip/*.spice and benches/*.sp that
+signoff recorded with the files of the tree, and stops if they differ: a table or a plot is never made
+from a run of another circuit.
