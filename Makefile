@@ -67,6 +67,7 @@ crossings:
 # signoff/loutick.toml` (CI writes build/signoff/loutick); DS_COMMIT the commit that run was made on.
 #   make datasheet-table   the electrical-characteristics table from DS_VALUES (no simulation)
 #   make datasheet         the table, 18 whole-clock transients on DS_RUN's netlists (two at a time), the plots
+# DS_SOURCE: words for where the run was made (for example "CI: bash .ci/run on a clean clone").
 # MODEL_CSV and PNOISE_CSV, when set, add the model's tuning curves and the phase-noise estimate.
 DS_RUN ?= build/signoff/loutick
 DS_VALUES ?= $(DS_RUN)/spec/values.csv
@@ -74,8 +75,10 @@ DS_COMMIT ?= $(shell git rev-parse --short HEAD)
 DS_OWN ?= build/ds_runs
 .PHONY: datasheet datasheet-table
 datasheet-table:
-	$(PYTHON) -m loutick.datasheet table --values $(DS_VALUES) --commit $(DS_COMMIT)
+	$(PYTHON) -m loutick.datasheet table --values $(DS_VALUES) --commit $(DS_COMMIT) \
+	  $(if $(DS_SOURCE),--source "$(DS_SOURCE)")
 datasheet: datasheet-table
 	$(PYTHON) -m loutick.datasheet sim --run $(DS_RUN) --out $(DS_OWN)
 	$(PYTHON) -m loutick.datasheet plots --run $(DS_RUN) --own $(DS_OWN) --commit $(DS_COMMIT) \
+	  $(if $(DS_SOURCE),--source "$(DS_SOURCE)") \
 	  $(if $(MODEL_CSV),--model-csv $(MODEL_CSV)) $(if $(PNOISE_CSV),--pnoise-csv $(PNOISE_CSV))

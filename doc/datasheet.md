@@ -94,7 +94,7 @@ MHz (row trim_code prints it).
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
 
-Figures from `signoff run signoff/loutick.toml` on commit **ad8ed85** (CI: bash .ci/run on a clean clone, build/signoff/loutick/spec/values.csv; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+Figures from `signoff run signoff/loutick.toml` on commit **ad8ed85** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
 
 **Rows of the specification (locked, signoff/loutick.limits.toml)**
 
@@ -330,12 +330,13 @@ build/signoff/loutick/spec/values.csv), from the project's root:
 
     python3 -m loutick.datasheet table --values build/signoff/loutick/spec/values.csv --commit <commit of that run>
 
-or `make datasheet-table DS_VALUES=<path to values.csv> DS_COMMIT=<commit>`. With the run's whole folder
-at hand (build/signoff/loutick), `make datasheet DS_RUN=<folder> DS_COMMIT=<commit>` also remakes the plots:
+or `make datasheet-table DS_VALUES=<path to values.csv> DS_COMMIT=<commit> DS_SOURCE="CI: bash .ci/run on a
+clean clone"`. With the run's whole folder at hand (build/signoff/loutick),
+`make datasheet DS_RUN=<folder> DS_COMMIT=<commit> DS_SOURCE="..."` also remakes the plots:
 it reads the tune, supply, startup and clock benches' logs and the startup waveform from that folder, and
-runs 18 more whole-clock transients (two at a time, about 6 minutes of wall time and 12 CPU-minutes
-here) on the folder's own netlists and model headers for the supply and the current plots. Neither is
-part of CI.
+runs 18 more whole-clock transients (two at a time: 6 to 8 minutes of wall time and 12 to 15 CPU-minutes
+on this machine, 30 to 76 s each) on the folder's own netlists and model headers for the supply and the
+current plots; two such runs gave the same figures to the last digit. Neither is part of CI.
 
 The table's status column is signoff's verdict per row when the run's report.json lies beside its spec/
 folder (as in a whole run folder); with a values.csv alone it says only whether signoff/pending lists the
