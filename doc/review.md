@@ -22,7 +22,7 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) |
 | R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point) | pwrup_edge 0.38 / 0.04 / 0.37 us; pwrup_settle 0.58 / 0.73 / **8.27%** at tt / ss_cold / ff_hot (ff_hot missed since VBN's decoupling for R15, listed); before the pull: first edge 15 us at tt |
 | R14 VCTRL at VDD on code 11 stopped the clock | clamp of I1 (ip/vtoi.spice XML*); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.23 / 6.22 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) |
-| R15 first high pulse after a restart short | VBN decoupled by 3.1 pF of NMOS gate (ip/vtoi.spice XMDN*; design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.475 / 0.490 / 0.457 (limit 0.45; without VBN's decoupling 0.408 / - / 0.355) |
+| R15 first high pulse after a restart short | VBN decoupled by 4.2 pF of NMOS gate (ip/vtoi.spice XMDN, 8 units; design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.475 / 0.490 / 0.457 (limit 0.45; without VBN's decoupling 0.408 / - / 0.355) |
 | R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 3.78 / 0.26 / 12.10 (**missed** at tt and ff_hot, listed); spread under ripple 1.23 / 0.40 / 1.13% against 3.94% at tt before the MIMs went to VDD (schematic) |
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.549 / 0.608 / 0.443 V (window 0.42 to 0.64); margin rows met |
 | R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`) | CI wall time: README, CI (about an hour, listed as ci_wall_time) |
