@@ -81,9 +81,11 @@ range_low (the lowend rows judge that the clock still runs at the lowest tuned c
 ring's DC behaviour did not change in this circuit (the timing MIMs' plate and VBN's decoupling move no
 operating point), so the cause found on the previous run holds: at 300 nA and 1.80 V the ring swings
 almost from rail to rail there, so its trips no longer sit near VDD - |Vtp|, and f falls as VDD rises.
-The whole clock's supply_pushing at those crossings was run on the previous circuit only (supply bench,
-`python3 -m loutick.benches supply --corner C`): **19.18% at tt_cold and 14.41% at ss_cold_rclow**
-against 12%; it was not rerun on this circuit. Both stand in signoff/pending (crossing_supply_pushing).
+The whole clock's supply_pushing at those crossings, rerun on this circuit after its unit groups became
+single instances (supply bench, `python3 -m loutick.benches supply --corner C`, schematic ring, outside
+signoff): **19.26% at tt_cold** (code 10, VCTRL 0.8202 V: 2.2068 / 1.9985 / 1.8219 MHz at 1.71 / 1.80 /
+1.89 V) and **12.60% at ss_cold_rclow** (code 01, 0.8426 V: 2.0765 / 1.9993 / 1.8245 MHz) against 12%;
+the previous circuit gave 19.18% and 14.41%. f falls as VDD rises at both, as the ring alone does. Both stand in signoff/pending (crossing_supply_pushing).
 
 Other observations (none is a miss): at the three cold crossings the clock stalls at the low end of
 VCTRL (f_lo 0), as before; the Schmitt's supply current at IRING 180 nA runs 0.19 to 0.71 uA (its
@@ -106,7 +108,7 @@ divides by exactly 2 with no runt and CLKOUT duty 49.87 to 49.98% at every cross
   at the crossings above), although ngspice completed every run. The figures in the tables come from each
   run.log.
 - Not part of the crossings: the startup, power, clock (swing), enfall and modes benches, mismatch, and
-  extracted views. The supply bench was run at tt_cold and ss_cold_rclow on the previous circuit only.
+  extracted views. The supply bench was run at tt_cold and ss_cold_rclow only (above).
 
 ## How the figures were made, and the wall time
 
