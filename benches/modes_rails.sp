@@ -13,8 +13,9 @@
 *   rails_ratio_min, rails_ratio_max   CK rising edges per CLKOUT period, counted between the first
 *                         and the last CLKOUT rise of the window (exactly 2 for a divider by 2)
 *   rails_edge_err        the worst count of CK edges off 2 per CLKOUT period over those periods (0)
-* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN and RANGE from sources
-* with 2 ns edges through 1 kOhm; IREF a 1 uA source with 50 MOhm beside it; CLKOUT into 100 fF.
+* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN from a source with 2 ns
+* edges and RANGE held at its code from the operating point on, each through 1 kOhm; IREF a 1 uA source
+* with 50 MOhm beside it; CLKOUT into 100 fF.
 * Numerics: reltol 1e-4 and a 1 ns maximum step, as every whole-circuit run (doc/design-notes.md).
 .include $ROOT/ip/loutick.spice
 * the run's code, RANGE1 RANGE0 (00 here; the others set by alterparam below)
@@ -23,9 +24,9 @@ VDDS vdds 0 {vdd}
 RVDD vdds vdd 1
 * VCTRL at VDD (the copy's own rail) through 10 kOhm
 RCTL vdd vctrl 10k
-VRG1 rg1_s 0 pwl(0 0 10n 0 12n {b1 * vdd})
+VRG1 rg1_s 0 {b1 * vdd}
 RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 pwl(0 0 10n 0 12n {b0 * vdd})
+VRG0 rg0_s 0 {b0 * vdd}
 RRG0 rg0_s range0 1k
 VEN en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 REN en_s en 1k

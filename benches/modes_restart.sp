@@ -14,8 +14,9 @@
 * and the first EN fall), and fails unless each of the 200 ns and 2 us rests did park the clock (ENQ
 * low, no CLKOUT rise while EN is low). The 20 ns pulse is reported, taken or not.
 * The stops print "simulation interrupted" in the log; that is the stop, not an error.
-* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN and RANGE from sources
-* with 2 ns edges through 1 kOhm; IREF a 1 uA source with 50 MOhm beside it; CLKOUT into 100 fF.
+* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN from a source with 2 ns
+* edges and RANGE held at its code from the operating point on, each through 1 kOhm; IREF a 1 uA source
+* with 50 MOhm beside it; CLKOUT into 100 fF.
 * Numerics: reltol 1e-4 and a 1 ns maximum step, as every whole-circuit run (doc/design-notes.md).
 .include $ROOT/ip/loutick.spice
 VDDS vdds 0 {vdd}
@@ -24,7 +25,7 @@ VCTL vctl_s 0 0.8
 RCTL vctl_s vctrl 10k
 VRG1 rg1_s 0 0
 RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 pwl(0 0 10n 0 12n {vdd})
+VRG0 rg0_s 0 {vdd}
 RRG0 rg0_s range0 1k
 VEN en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 REN en_s en 1k

@@ -22,8 +22,9 @@
 *                       too few phases (CLKOUT near a harmonic of it) fail the bench
 *   ripple_ratio        ripple_spread_pct / static_pct (1 when the ring follows the ripple as if slow)
 * and, as a note, the static runs' own period spread (the numerical floor of both figures).
-* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN and RANGE from sources
-* with 2 ns edges through 1 kOhm; IREF a 1 uA source with 50 MOhm beside it; CLKOUT into 100 fF.
+* Bench conventions (architecture): VDD through 1 Ohm; VCTRL through 10 kOhm; EN from a source with 2 ns
+* edges and RANGE held at its code from the operating point on, each through 1 kOhm; IREF a 1 uA source
+* with 50 MOhm beside it; CLKOUT into 100 fF.
 * Numerics: reltol 1e-4 and a 1 ns maximum step, as every whole-circuit run (doc/design-notes.md).
 .include $ROOT/ip/loutick.spice
 .param ripa=0.03 ripf=0.62e6
@@ -35,7 +36,7 @@ VCTL vctl_s 0 0.8
 RCTL vctl_s vctrl 10k
 VRG1 rg1_s 0 0
 RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 pwl(0 0 10n 0 12n {vdd})
+VRG0 rg0_s 0 {vdd}
 RRG0 rg0_s range0 1k
 VEN en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 REN en_s en 1k

@@ -11,7 +11,8 @@
 Every signoff command bench first trims the range code (loutick/trim.py: the architecture's rule) and
 prints the code it used (vctrl0 and iring, outside CI, run at fixed codes). Each figure comes from
 whole-circuit transients of ip/loutick.spice with the bench conventions of the architecture (VDD
-through 1 Ohm, VCTRL through 10 kOhm, EN and RANGE with 2 ns edges through 1 kOhm, IREF 1 uA with
+through 1 Ohm, VCTRL through 10 kOhm, EN with 2 ns edges and RANGE held at its code from the operating
+point on (set before the clock is enabled), each through 1 kOhm, IREF 1 uA with
 50 MOhm beside it, CLKOUT into 100 fF). A simulation that fails makes the bench
 exit non-zero. Benches share no results and write no cache: each trims for itself. Within one bench a
 run is not repeated: the tune sweep takes the trim's two runs at the chosen code (Bench.freq keeps the
@@ -58,9 +59,9 @@ VDDS vdds 0 {vdd}
 RVDD vdds vdd 1
 VCTL vctl_s 0 {vctrl}
 RCTL vctl_s vctrl 10k
-VRG1 rg1_s 0 pwl(0 0 10n 0 12n {b1 * vdd})
+VRG1 rg1_s 0 {b1 * vdd}
 RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 pwl(0 0 10n 0 12n {b0 * vdd})
+VRG0 rg0_s 0 {b0 * vdd}
 RRG0 rg0_s range0 1k
 VEN en_s 0 {en_wave}
 REN en_s en 1k
@@ -387,12 +388,9 @@ def bench_iring(b):
     env = spice.Environment(header=b.env.header, netlist=b.env.netlist, dir=b.env.dir,
                             corner=b.env.corner, vdd=b.env.vdd, temp=b.env.temp, top=top)
     for code in (0, 1, 2, 3):
-        # RANGE as DC levels (the bench fixture's RANGE ramps start at 0 V, which a DC sweep would read)
-        body = fixture(env.vdd, IRING_VCTRL[0], code, "0").replace(
-            f"pwl(0 0 10n 0 12n {((code >> 1) & 1) * env.vdd})", f"{((code >> 1) & 1) * env.vdd}").replace(
-            f"pwl(0 0 10n 0 12n {(code & 1) * env.vdd})", f"{(code & 1) * env.vdd}")
+        body = fixture(env.vdd, IRING_VCTRL[0], code, "0")
         if "pwl" in body:
-            raise RuntimeError("the probe's RANGE sources are not DC levels")
+            raise RuntimeError("the probe's sources are not DC levels")
         lo, hi = IRING_VCTRL[0], IRING_VCTRL[-1]
         r = spice.run(env, f"iring_{code:02b}", body, [f"dc VCTL {lo} {hi} 0.05"], ["i(v.xdut.vprb)"])
         for v, i in zip(r.t, r.v["i(v.xdut.vprb)"]):

@@ -164,6 +164,18 @@ about 3 pF of head gates on a PMOS diode of about 0.6 uS at 1 MHz, ff_hot, where
 5 us (startup bench: 1.7% error). Fix: the low end (VCTRL under 0.7 V) is read from 5 us after EN to
 13 us: 0.955 MHz (signoff run).
 
+**The benches stepped RANGE 10 ns into the run.** The bench fixture and the clock and modes decks
+started every run from the operating point at code 00 and stepped RANGE to its code at 10 ns, 0.5 us
+before EN: the code step kicks vtoi's mirror gate, which takes microseconds to recover, so the bias was
+not settled when EN rose and the first windows read fast (found by the model bench: tt, code 10, VCTRL
+0.7 V, 1.275 MHz read 2 to 6.5 us after EN against 1.224 MHz settled; clock deck at tt, schematic ring,
+code 01: 1.5131 MHz over 2.5 to 7 us and 1.5039 MHz over 8 to 14 us, still settling). Fix: RANGE is held
+at its code from the operating point on, as an integrator sets the code before enabling the clock
+(benches.fixture, clock.sp, modes_*.sp): the clock deck then reads 1.5010 and 1.5003 MHz over the same
+windows. The tune bench moved little (signoff sim tune, ring extracted: ss_cold v0 0.6084 -> 0.6144 V,
+f_hi 4.5188 -> 4.5095 MHz; ff_hot v0 0.4429 -> 0.4441 V, f_lo 0.6411 -> 0.6372 MHz). A RANGE change
+while the clock runs is not covered by a row (the datasheet says so).
+
 # Second circuit
 
 Figures are schematic. "fi" runs are the ring and the Schmitt fed IRING from a current source (CK
