@@ -91,7 +91,8 @@ NOTES = [
     " accumulated), supply and substrate noise, the IREF source's own noise (an ideal 1 uA here), and the"
     " loop filter's (the bench's VCTRL source resistance and IREF's 50 MOhm are printed, not summed)",
     "pnoise: flicker near the ISF's harmonics is taken at its density at the ring frequency (an upper bound);"
-    " the ISF is sampled at 12 phases of a near-rectangular shape (about +-0.5 dB on the ring's share)",
+    " the ISF is sampled at 12 phases of a near-rectangular shape (24 phases moved the ring devices' share"
+    " by 1.2 dB at tt, most of it in which phases count a head's noise)",
     "pnoise: L(fm) = S_f(fm)/(2 fm^2), narrow-band FM and the ISF's phase diffusion, valid where L << 0 dBc/Hz",
 ]
 
@@ -526,12 +527,23 @@ def mean_over_periods(t, v, falls):
     return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
 
 
+def _cpu_s():
+    """CPU seconds of the finished child processes (the ngspice runs) so far."""
+    u = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return u.ru_utime + u.ru_stime
+
+
 def bench_pnoise(b):
     env = b.env
     vdd = env.vdd
     print(*NOTES, sep="\n")
+    cpu = [_cpu_s()]
     code, results = b.trim()
+    cpu.append(_cpu_s())
+    n_trim = b.count
     vctrl, f_op = b.vctrl_for(F_CLK_MHZ, code, results)
+    cpu.append(_cpu_s())
+    n_vctrl = b.count - n_trim
     print(f"pnoise at {env.corner}: code {code:02b}, VCTRL {vctrl:.4f} V, CLKOUT {f_op:.4f} MHz (Bench.vctrl_for)")
     top = Path(env.dir) / "pnoise_top.spice"
     top.write_text(bench_top(Path(env.top).read_text()))
@@ -731,10 +743,12 @@ def bench_pnoise(b):
     pred = N_STAGES * (-(i_tail / iring) * m1_tail + (i_head / iring) * m1_head) / (2 * math.pi) / DIVIDE
     print(f"pnoise check: df/dI from the ISF's dc part {pred:.4g} Hz/A against {dfdi_n:.4g} Hz/A simulated "
           f"(tails {i_tail / iring:.2f} and heads {i_head / iring:.2f} of IRING)")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"pnoise: {ntran} transients of its own after the trim and vctrl_for ({b.count} of Bench)")
+    cpu.append(_cpu_s())
+    print(f"pnoise: ngspice CPU seconds: trim {cpu[1] - cpu[0]:.1f} ({n_trim} transients; none when another "
+          f"bench trimmed this corner first), vctrl_for {cpu[2] - cpu[1]:.1f} ({n_vctrl} transients), the "
+          f"estimate's own {cpu[3] - cpu[2]:.1f} ({ntran} transients and the .noise decks)")
     figure("transients", ntran + b.count, "{:.0f}")
-    figure("cpu_s", usage.ru_utime + usage.ru_stime, "{:.1f}")
+    figure("cpu_s", cpu[3] - cpu[0], "{:.1f}")
     figure("l100k_dbchz", l_dbc(total, FM), "{:.2f}")
 
 

@@ -90,7 +90,10 @@ project's own (signoff/loutick.toml: EN fall, power-up, modes, lowend and margin
 | margin_kvco_max | <= 14.4 MHz/V | 10.4387 MHz/V | tt | met |
 | margin_v0 | >= 0.42 and <= 0.64 V | 0.4429 V | ff_hot | met |
 
-phase_noise (a stretch row) is not measured: the estimate is not built. The trim (loutick/trim.py)
+phase_noise (a stretch row, goal -105 dBc/Hz) is an estimate from .noise densities and a simulated
+ISF (loutick/pnoise.py): L(100 kHz) at 2 MHz -87.8 / -91.0 / -85.7 dBc/Hz at tt / ss_cold / ff_hot, ring
+extracted (`signoff sim signoff/loutick.toml pnoise --corner C`, not yet from a whole signoff run;
+its parts in doc/design-notes.md, phase noise). The trim (loutick/trim.py)
 chose RANGE 10 at tt, 11 at ss_cold and 01 at ff_hot; the tuning line's intercept V0 (tune bench,
 v0_v) was 0.549, 0.608 and 0.443 V. Per corner (tt / ss_cold / ff_hot): ripple_ratio 3.78 / 0.26 /
 12.10 (static change for +-30 mV 0.33 / 1.55 / 0.09%, spread under ripple 1.23 / 0.40 / 1.13%);
@@ -143,7 +146,7 @@ running independent transients side by side.
 ip/ (blocks and the top cell), layout/ (ring.py draws the ring with gdstk, png.py its picture),
 benches/ (plain decks: clock, enfall, modes_restart, modes_rails, modes_ripple, lowend, ring_alone_row;
 benches/blocks/ block design decks and the sensitivity script), loutick/ (Python: ngspice runner,
-measure, trim, benches, tables, corners), signoff/ (loutick.toml for the whole clock, ring.toml for the
+measure, trim, benches, pnoise, tables, corners), signoff/ (loutick.toml for the whole clock, ring.toml for the
 drawn ring, the locked limits copy, pending), tests/ (pytest; cases/ written by tests/cases/make_cases.py;
 faults/ the planted faults), doc/ (design notes, review tables, mismatch, crossings, layout picture),
 Makefile, .ci/run.

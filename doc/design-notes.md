@@ -331,3 +331,79 @@ ring, and vtoi's resistor string went from 10 to 8 segments so that ss_cold's to
 margin. The stage units are grouped per stage (stage 1 mirrored against stage 3 about the diode, stage 2
 split on both sides) rather than one strict common centroid per group; the placement is not checked by a
 rule of the project's own.
+
+## phase noise (R22)
+
+**The estimate.** The pnoise bench (loutick/pnoise.py) estimates L(100 kHz) at a 2 MHz CLKOUT from
+ngspice .noise densities and an impulse sensitivity function (ISF) simulated in transient; ngspice has
+no periodic noise analysis, so it is an estimate and prints what it leaves out. At the trimmed code and
+the VCTRL for 2 MHz: a .noise of the parked clock (EN low) gives VBN's and VBP's noise by device; two
+transients with a small DC current pushed into VBN or VBP give df/dV, so the shared bias noise is
+frequency noise S_f = (df/dV)^2 S_V and L = S_f/(2 fm^2); twelve charges injected into RING, one every
+two ring periods at twelve phases, against a reference run give the ISF, through which the current noise
+of copies of a stage's tail and head at the running bias goes (white through its rms, flicker through
+its dc part). Runs `signoff sim signoff/loutick.toml pnoise --corner C --out build/pn_C` (ring
+extracted, the other blocks schematic), L(100 kHz) in dBc/Hz:
+
+| part | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| total, l100k_dbchz (stretch goal -105) | -87.82 | -91.04 | -85.67 |
+| IRING: vtoi and bias through VBN (mirrors first) | -96.32 | -96.98 | -96.79 |
+| ring's bias: its NMOS diode at VBN, VBP's own noise | -96.07 | -99.29 | -95.98 |
+| ring's starving devices, white, through the ISF | -89.50 | -93.59 | -86.58 |
+| ring's starving devices, flicker | -102.89 | -104.98 | -102.82 |
+| Schmitt and div2 devices at VBN | -134.96 | -140.87 | -127.66 |
+
+ISF of RING (12 phases): rms 2.91 / 2.84 / 2.35, dc -1.86 / -1.53 / -1.43, for qmax 31.4 / 46.6 /
+13.1 fC (RING 31.4 / 35.9 / 27.8 fF, measured by the charges' own voltage jumps, times a swing of 1.00 /
+1.30 / 0.47 V). The ISF is nearly a rectangle: about -4.5 over RING's slow, tail-limited fall (40% of a
+period), under 1 elsewhere. IRING's noise at 100 kHz, referred through VBN's DC conductance: 2.4e-25 /
+4.7e-25 / 6.4e-26 A^2/Hz, with df/dI 4.4 / 2.9 / 8.1 MHz/uA of CLKOUT. The parked VBN was within 0.6 mV
+of the running ring's mean at each corner; vtoi's poly resistors made 8.2 / 10.4 / 6.6% of VBN's noise
+at 100 kHz. ngspice CPU seconds (one core each, the machine shared with other runs): tt 226 for the
+bench's own 4 transients and .noise decks (158 in a quieter design run), 126 for vctrl_for's 3
+transients, 311 for the trim's 6; ff_hot 181, 78 (2 transients), 277 (4); ss_cold 562 in all (4, 3 and 8
+transients; the split was not printed then). The trim is shared with the other command benches of a
+signoff run at that corner (benches.TRIM_SHARED), so a whole run pays it once.
+
+**R22's premise does not hold on this circuit.** The review expected IRING's noise (vtoi's follower,
+resistor string and mirrors) to dominate at -80 to -90 dBc/Hz. Simulated, it is -96 to -97 dBc/Hz at
+each corner, 3 to 10 dB under the ring's own starving tails. The tails conduct IRING/2 all period (the
+heads' threefold current overrides them while RING rises), and RING's falling edge, slow and
+tail-limited, lasts about 40% of a period: each tail's white noise (0.34 pA/rtHz at tt) integrates over
+that edge. The stretch goal of -105 dBc/Hz is missed by 14 to 19 dB (signoff/pending). What would lower
+the ring's part: more charge per edge (more current into larger timing capacitors at the same frequency,
+or a larger swing), at a cost in the current budget; the shared part: more filtering at VBN (at a cost
+in settling, R13 and R15) and quieter vtoi mirrors. Not attempted.
+
+**No per-device densities.** The first .noise runs wrote only onoise_spectrum. Causes: the runner's
+`save` list, and a noise command without its points-per-summary count. Fix: `save all` before the noise
+analyses, the sweep's trailing 1; the bench checks that the devices' densities add up to the total
+within 2%, so a device missed fails it.
+
+**The noise analysis aborted.** "ac input not found": the noise input source (VCTRL's, and the replicas'
+drain sources) had no AC value. Fix: `ac 1` on them; the input-referred figure is not used.
+
+**Charges at a fixed period missed their phases.** Charges every (2 + 1/12) periods of the frequency
+that vctrl_for measured left a gap of 0.17 of a period in the ISF: the ring's period drifts from 237
+to 256 ns between 1.5 and 8 us after EN at tt, while VBN settles behind its 4.2 pF (R15). Fix: the
+reference transient runs first and the charges are placed on its own periods.
+
+**The node capacitance depended on which phases were sampled.** Read from the voltage difference at
+each pulse's end, RING's capacitance came out 20 fF with 12 phases and 11 fF with 24, since the earlier
+charges' time shift adds slope times shift to the difference. Fix: the jump across each pulse (31 fF at
+tt, whatever the phases).
+
+**The first edge after a charge is not settled.** It carried up to 5% more shift than the edges a period
+later. Fix: each window opens one ring period after its charge.
+
+**A fixed charge was twice as large, relatively, at ff_hot.** 0.25 fC was 0.8% of qmax at tt but 1.9% at
+ff_hot, where RING swings 0.47 V. Fix: the charge is 0.8% of 31 fF times the reference run's swing.
+
+Checks of the ISF's sampling at tt (the bench's own steps at the trim and VCTRL of the run above, before
+the pushes were read over 2.5 to 5 us and the charge scaled with the swing; a fixed 0.25 fC, totals
+-87.92 dBc/Hz): 24 phases -88.73 (most of the change in the head's share: which phases count a head's
+noise is judged from stage 3's input at each sample), 3 periods between charges -87.99, 0.125 fC
+-87.86, 0.5 fC -88.32. The ISF's dc part also predicts df/dI (a common current changes every node's
+charge rate): 2.9 / 4.2 / 9.6 MHz/uA against 4.4 / 2.9 / 8.1 simulated, within a factor of about
+1.5 and of the same sign.

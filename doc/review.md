@@ -29,4 +29,4 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
 | R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits | not built: the model is not built (signoff/pending) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
-| R22 the phase-noise estimate would leave out IRING's noise | the pnoise bench must include vtoi's and bias's noise into IRING | not built: the pnoise bench is not built (signoff/pending) |
+| R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (`signoff sim signoff/loutick.toml pnoise --corner C`): -87.8 / -91.0 / -85.7 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed); IRING's part -96.3 / -97.0 / -96.8 dBc/Hz, under the ring's own tails' white noise (-89.5 / -93.6 / -86.6): included, but it does not dominate (doc/design-notes.md, phase noise) |
