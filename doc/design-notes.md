@@ -356,8 +356,8 @@ extracted, the other blocks schematic), L(100 kHz) in dBc/Hz:
 
 ISF of RING (12 phases): rms 2.91 / 2.84 / 2.35, dc -1.86 / -1.53 / -1.43, for qmax 31.4 / 46.6 /
 13.1 fC (RING 31.4 / 35.9 / 27.8 fF, measured by the charges' own voltage jumps, times a swing of 1.00 /
-1.30 / 0.47 V). The ISF is nearly a rectangle: about -4.5 over RING's slow, tail-limited fall (40% of a
-period), under 1 elsewhere. IRING's noise at 100 kHz, referred through VBN's DC conductance: 2.4e-25 /
+1.30 / 0.47 V). The ISF is nearly a rectangle: about -4.5 at tt (-5.0 at ss_cold, -4.0 at ff_hot) over RING's
+slow, tail-limited fall (about 40% of a period), under about 1 away from its edges. IRING's noise at 100 kHz, referred through VBN's DC conductance: 2.4e-25 /
 4.7e-25 / 6.4e-26 A^2/Hz, with df/dI 4.4 / 2.9 / 8.1 MHz/uA of CLKOUT. The parked VBN was within 0.6 mV
 of the running ring's mean at each corner; vtoi's poly resistors made 8.2 / 10.4 / 6.6% of VBN's noise
 at 100 kHz. ngspice CPU seconds (one core each, the machine shared with other runs): tt 226 for the
