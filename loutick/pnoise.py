@@ -392,12 +392,12 @@ def _with_ports(body):
 
 
 def dc_fixture(vdd, vctrl, code):
-    """The bench fixture with EN low and RANGE at DC levels (an operating point reads a PWL at t = 0)."""
+    """The bench fixture with EN low (its RANGE sources are DC levels; an operating point would read a
+    PWL at t = 0, so none may be left)."""
     b1, b0 = (code >> 1) & 1, code & 1
     body = benches.fixture(vdd, vctrl, code, "0")
     for name, bit in (("VRG1 rg1_s 0", b1), ("VRG0 rg0_s 0", b0)):
-        body, n = re.subn(rf"^{name} pwl\(.*\)$", f"{name} {bit * vdd}", body, flags=re.M)
-        if n != 1:
+        if not re.search(rf"^{name} {bit * vdd}$", body, flags=re.M):
             raise PnoiseError(f"the fixture's {name.split()[0]} line is not as expected")
     if "pwl" in body.lower():
         raise PnoiseError("the DC fixture still holds a PWL source")
