@@ -62,3 +62,14 @@ ring-png: build/ring/ring.gds
 .PHONY: crossings
 crossings:
 	$(PYTHON) benches/blocks/crossings.py
+
+# Records too long for CI, from the model (outside CI): tuning curves for every code at the three corners
+# and the crossings, the trim rule applied to the model at each, f against temperature at tt, and the
+# fitted parameters, as CSV under build/model/ (loutick/modelrecords.py; every figure there is "model").
+# The model's parameters at each condition come from block runs at that condition on the extracted ring.
+.PHONY: model-records
+model-records: build/extracted/ring.spice
+	$(PYTHON) -m loutick.modelrecords --ring build/extracted/ring.spice --out build/model
+build/extracted/ring.spice: build/ring/ring.gds
+	signoff extract signoff/ring.toml ring
+	test -s $@

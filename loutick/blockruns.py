@@ -1,0 +1,211 @@
+"""The block simulations that loutick's model takes its parameters from (loutick/model.py).
+
+Two kinds, each run at the condition (corner, supply, temperature) that the model is wanted at, on the
+netlist signoff gives (the ring extracted):
+
+- vtoi_sweep: a .dc of the whole top cell with EN low and a 0 V probe in the ring's VBN lead (as
+  loutick.benches.probe_top and bench_iring), VCTRL swept from 0 V up, RANGE as DC levels, one run a
+  code. The probe reads IRING + IFLOOR, all that the ring's NMOS diode takes.
+- ring_runs: the ring, the Schmitt and div2 (CK's load, with CLKOUT into 100 fF) fed from a bench
+  current source into the ring's VBN port (as benches/lowend.sp feeds one current), several currents
+  and supplies in sequence in one ngspice run (alterparam, reset): copies side by side in one deck
+  cost many times more (four copies 233 s against 12 s for one, tt). Each run's CK frequency is read
+  over its last whole periods, after the ring has settled from EN's rise (three CK periods are
+  enough with a current source: there is no VBN decoupling here).
+
+Every run checks that it simulated what it is read as: each run's supply at the cell and its probe
+current are those asked (an alterparam that did not take would run another point unseen), CK makes
+enough whole periods in its window, and CLKOUT runs at half CK's frequency. A failure raises
+spice.SimError or measure.MeasureError.
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from loutick import benches, measure, spice
+
+CODES = (0, 1, 2, 3)
+VTOI_DC = (0.0, 1.3, 0.025)       # V: VCTRL from, to, step (0 V: the follower is off, the probe reads IFLOOR).
+# Under signoff's ngspice set-up each .dc point costs about 0.2 s (ff_hot); 25 mV steps put the
+# interpolated curve within 0.05% of a 10 mV sweep over 0.5 to 1.15 V (ff_hot and ss_cold, code 00).
+JOBS = 2                          # ngspice runs at once (the machine's cores are shared)
+
+T_EN = 0.5e-6                     # EN rises here (2 ns edge through 1 kOhm, as the benches)
+SETTLE_PERIODS = 3                # CK periods left for the ring to settle after EN
+MEASURE_PERIODS = 5               # CK periods read after that
+MIN_PERIODS = 4                   # fewer whole CK periods in the window is an error
+DIVIDE_TOL = 0.01                 # CLKOUT's frequency within 1% of half CK's
+SUPPLY_TOL = 2e-3                 # V: the cell's supply within 2 mV of the run's (1 Ohm drops microvolts)
+CURRENT_TOL = 1e-3                # the probe's mean current within 0.1% of the run's
+
+
+def _pool_map(fn, items, jobs=JOBS):
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(items)))) as pool:
+        return list(pool.map(fn, items))
+
+
+def _probe_env(env):
+    """env with the top cell replaced by a copy that has the 0 V probe in the ring's VBN lead."""
+    top = Path(env.dir) / "loutick_probe.spice"
+    Path(env.dir).mkdir(parents=True, exist_ok=True)
+    top.write_text(benches.probe_top(Path(env.top).read_text()))
+    return spice.Environment(header=env.header, netlist=env.netlist, dir=env.dir, corner=env.corner,
+                             vdd=env.vdd, temp=env.temp, seed=env.seed, top=top)
+
+
+def dc_range(body, vdd, code):
+    """The benches' fixture text with its RANGE ramps (0 V until 10 ns, the code's levels from 12 ns)
+    replaced by the code's DC levels: an operating point then sees the code it is given (the ramps
+    start at 0 V, which an operating point reads as code 00), and no code step kicks vtoi at 12 ns."""
+    for bit in ((code >> 1) & 1, code & 1):
+        ramp = f"pwl(0 0 10n 0 12n {bit * vdd})"
+        if ramp not in body:
+            raise spice.SimError("the benches' fixture no longer has the RANGE ramps this bench replaces")
+        body = body.replace(ramp, f"{bit * vdd}", 1)
+    return body
+
+
+def dc_fixture(vdd, vctrl, code):
+    """The benches' fixture with RANGE as DC levels and EN low, for vtoi's .dc."""
+    body = dc_range(benches.fixture(vdd, vctrl, code, "0"), vdd, code)
+    if "pwl" in body:
+        raise spice.SimError("the vtoi sweep's sources are not DC levels")
+    return body
+
+
+def clock_fixture(vdd, vctrl, code):
+    """The benches' fixture with RANGE as DC levels and EN's step at T_EN: the whole clock, for a
+    transient whose operating point is already at the code."""
+    body = dc_range(benches.fixture(vdd, vctrl, code, benches.en_step(T_EN, vdd)), vdd, code)
+    if body.count("pwl") != 1:
+        raise spice.SimError("the whole clock's sources other than EN are not DC levels")
+    return body
+
+
+@dataclass(frozen=True)
+class VtoiSweep:
+    vctrl: np.ndarray                 # V, increasing
+    i_vbn: dict                       # code -> A into the ring's VBN port (IRING + IFLOOR), EN low
+
+
+def vtoi_sweep(env, codes=CODES, name="vtoi", jobs=JOBS):
+    """IRING + IFLOOR against VCTRL for each code, EN low: one .dc a code, `jobs` at a time."""
+    penv = _probe_env(env)
+    lo, hi, step = VTOI_DC
+    vec = "i(v.xdut.vprb)"
+
+    def one(code):
+        r = spice.run(penv, f"{name}_{code:02b}", dc_fixture(penv.vdd, lo, code),
+                      [f"dc VCTL {lo} {hi} {step}"], [vec])
+        return r.t, r.v[vec]
+
+    runs = _pool_map(one, codes, jobs)
+    v0 = runs[0][0]
+    n = int(round((hi - lo) / step)) + 1
+    for code, (v, i) in zip(codes, runs):
+        if v.size != n or abs(v[0] - lo) > 1e-9 or abs(v[-1] - hi) > 1e-6:
+            raise spice.SimError(f"vtoi sweep, code {code:02b}: {v.size} points from {v[0]:g} to {v[-1]:g} V, "
+                                 f"expected {n} from {lo:g} to {hi:g} V")
+        if not np.allclose(v, v0):
+            raise spice.SimError("vtoi sweeps of different codes do not share their VCTRL points")
+        if np.any(i <= 0):
+            raise spice.SimError(f"vtoi sweep, code {code:02b}: the probe reads no current into VBN "
+                                 f"(least {i.min():.3g} A): is the probe in the ring's lead?")
+    return VtoiSweep(vctrl=np.asarray(v0, dtype=float), i_vbn={c: np.asarray(i, dtype=float)
+                                                               for c, (_, i) in zip(codes, runs)})
+
+
+@dataclass(frozen=True)
+class RingPoint:
+    i_a: float                        # A into VBN (bench current source)
+    vdd: float                        # V
+    f_ck_mhz: float                   # ring (CK) frequency over the window
+    f_clk_mhz: float                  # CLKOUT frequency over the same window
+    periods: int                      # whole CK periods read
+    window: tuple                     # (t0, t1) s
+
+
+RING_BODY = """
+.param ir={i0} vr={v0}
+VDDS vdds 0 {{vr}}
+RVDD vdds vdd 1
+IRNG vdd ibn {{ir}}
+VPRB ibn vbn 0
+VEN en_s 0 pwl(0 0 {ten} 0 {ten2} {{vr}})
+REN en_s en 1k
+XRING vbn enq ring vbp su vdd 0 ring
+XSCHM ring vbp vbn ck vdd 0 schmitt
+XDIV2 ck en clkout enq vdd 0 div2
+CL clkout 0 100f
+{options}
+"""
+RING_VECTORS = ["v(ck)", "v(clkout)", "v(vdd)", "i(vprb)"]
+
+
+def ring_plan(currents_a, f_guess_mhz, vdd):
+    """(current, vdd, tstop, window) for each current: the window holds MEASURE_PERIODS CK periods of
+    f_guess_mhz (one a current, MHz) after SETTLE_PERIODS of them from EN's rise."""
+    plan = []
+    for i, f in zip(currents_a, f_guess_mhz):
+        if not (i > 0 and f > 0):
+            raise ValueError(f"ring run at {i!r} A with a guessed {f!r} MHz: both must be positive")
+        per = 1e-6 / f
+        t0 = T_EN + SETTLE_PERIODS * per
+        t1 = t0 + MEASURE_PERIODS * per
+        tstop = math.ceil(t1 * 1e9) * 1e-9 + 1e-9      # whole ns, past the window's end
+        plan.append((float(i), float(vdd), tstop, (t0, t1)))
+    return plan
+
+
+def ring_runs(env, plan, name="ring"):
+    """Run the plan's points in sequence in one ngspice run; a RingPoint each, in the plan's order."""
+    if not plan:
+        raise ValueError("no ring runs planned")
+    folder = Path(env.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    dats = [folder / f"{name}_{k}.dat" for k in range(len(plan))]
+    for old in dats:
+        if old.exists():
+            old.unlink()
+    i0, v0 = plan[0][0], plan[0][1]
+    body = RING_BODY.format(i0=f"{i0:.6g}", v0=f"{v0:.6g}", ten=f"{T_EN:.6g}", ten2=f"{T_EN + 2e-9:.6g}",
+                            options=benches.OPTIONS)
+    control = []
+    vec = " ".join(RING_VECTORS)
+    for k, (i, v, tstop, _) in enumerate(plan):
+        if k:
+            control += [f"alterparam ir={i:.6g}", f"alterparam vr={v:.6g}", "reset"]
+        control += [f"tran 2n {round(tstop * 1e9)}n 0 {benches.TMAX}", f"wrdata {dats[k].name} {vec}"]
+    # the runner's own wrdata after these writes the last run once more, to <name>.dat
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"] + control
+    spice.run(env, name, body, control, RING_VECTORS)
+    points = []
+    for k, (i, v, tstop, (t0, t1)) in enumerate(plan):
+        t, w = spice.read_dat(dats[k], RING_VECTORS)
+        points.append(read_ring_point(t, w, i, v, (t0, t1), f"{name} run {k}"))
+    return points
+
+
+def read_ring_point(t, w, i, vdd, window, what="ring run"):
+    """A RingPoint from one run's waveforms (dict of RING_VECTORS), checked as the module says."""
+    t0, t1 = window
+    sup = measure.average_ua(t, w["v(vdd)"], t0, t1) * 1e-6
+    if abs(sup - vdd) > SUPPLY_TOL:
+        raise measure.MeasureError(f"{what}: the cell's supply is {sup:.4f} V, not the run's {vdd:.4f} V")
+    cur = measure.average_ua(t, w["i(vprb)"], t0, t1) * 1e-6
+    if abs(cur - i) > CURRENT_TOL * i:
+        raise measure.MeasureError(f"{what}: {cur * 1e9:.3f} nA into VBN, not the run's {i * 1e9:.3f} nA")
+    n = measure.periods(t, w["v(ck)"], vdd, t0, t1).size
+    if n < MIN_PERIODS:
+        raise measure.MeasureError(f"{what}: {n} whole CK periods in {t0 * 1e6:.3f} to {t1 * 1e6:.3f} us "
+                                   f"at {i * 1e9:.2f} nA, fewer than {MIN_PERIODS}")
+    f_ck = measure.frequency_mhz(t, w["v(ck)"], vdd, t0, t1)
+    f_clk = measure.frequency_mhz(t, w["v(clkout)"], vdd, t0, t1)
+    if not abs(f_clk - f_ck / 2) <= DIVIDE_TOL * f_ck / 2:
+        raise measure.MeasureError(f"{what}: CLKOUT {f_clk:.4f} MHz is not half of CK's {f_ck:.4f} MHz")
+    return RingPoint(i_a=float(i), vdd=float(vdd), f_ck_mhz=f_ck, f_clk_mhz=f_clk, periods=int(n),
+                     window=(t0, t1))

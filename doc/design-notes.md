@@ -331,3 +331,49 @@ ring, and vtoi's resistor string went from 10 to 8 segments so that ss_cold's to
 margin. The stage units are grouped per stage (stage 1 mirrored against stage 3 about the diode, stage 2
 split on both sides) rather than one strict common centroid per group; the placement is not checked by a
 rule of the project's own.
+
+## model (loutick/model.py, the model bench)
+
+The model (f = f_ck(w(code) I1(VCTRL) + IFLOOR) / 2, f_ck = K(I) I [1 + s (VDD - VDD0)]) takes its
+parameters from block runs at the corner (loutick/blockruns.py): vtoi's .dc of the top cell with EN low
+and a probe in the ring's VBN lead, and the ring with the Schmitt and div2 fed from a current source. The
+model bench (`signoff sim signoff/loutick.toml model --corner C`) compares it with whole-clock transients
+at the model's VCTRL for 1.0, 1.75, 2.5, 3.25 and 4.0 MHz at the trimmed code. What failed on the way:
+
+**The whole clock read 4% fast at the low end, from the fixture's code step.** First comparison at tt,
+code 10, VCTRL 0.7 V: the benches' fixture (loutick/benches.py) reads 1.2752 MHz over 2.5 to 7 us, while
+the same run settles at 1.2240 MHz by 12 to 16 us; the ring block at the probe's current gave 1.2157 MHz.
+Cause: the fixture's RANGE ramps at 10 to 12 ns put the operating point at code 00, and the code step
+kicks vtoi's mirror gate vgp_c 8.7 mV low (0.8285 V against 0.8372 V settled), which recovers over about
+6 us; I1 runs high meanwhile. At code 00 (no step) the same run settles within 3 us. Fix, in the model
+bench only: the whole clock with RANGE at DC from the start (blockruns.clock_fixture). The command benches
+that read codes other than 00 over 2.5 to 7 us (trim, tune, supply, power) carry this error; loutick/
+benches.py is not changed here.
+
+**After EN the clock relaxes for microseconds at ff_hot's low end.** With RANGE at DC, ff_hot, code 01,
+VCTRL 0.5539 V: CK periods 448 ns after EN, 511 ns settled, a time constant of about 2.3 us (VBN's 4.2 pF
+decoupling against the diode's gm at about 95 nA; the ring block without it settles in 3 periods):
+1.0112 MHz over 2.5 to 7 us and 0.9838 MHz over 5.5 to 13.5 us against 0.9782 MHz settled (+3.4% and
++0.6%). Fix: each
+point's window opens 7 us x (1 MHz / f) after EN (at least 2 us) and holds 3 CLKOUT periods (at least
+1.2 us); the ring block at the probe's current then gave 0.9776 MHz against 0.9782 (schematic blocks,
+extracted ring).
+
+**Ring copies side by side in one deck cost 20 times one.** Four ring + Schmitt + div2 copies at 100 to
+800 nA in one 6 us transient took 233 s against 12 s for one copy (tt). Fix: one copy, its runs in
+sequence in one ngspice run (alterparam, reset), each run sized to 3 settling and 5 measured CK periods.
+
+**A larger maximum step broke the divider.** Ring runs with a 5 ns maximum step (tt, 150 nA): CLKOUT
+toggled on every CK edge (1.5006 against 1.4994 MHz), the numerics failure already met in the whole clock
+(numerics, above). Fix: the benches' 1 ns maximum step; every ring run checks CLKOUT = CK / 2 within 1%.
+
+**The ring runs missed the low end at ff_hot.** The runs' currents are placed by the pilot run's K
+(frequency per unit current); with an 800 nA pilot at ff_hot (K 15.2 MHz/uA) the lowest run gave CK 2.11
+MHz, not 1.6, since K rises to 20.1 MHz/uA at 105 nA (the small-current term, -dlnK/dlnI = 0.137 at ff_hot
+against 0.042 at tt), and the 1 MHz point fell outside the model. Fix: a 400 nA pilot, and one more run at
+an end the runs miss, placed on the log-log line through the two nearest runs (modelbench.extend_current).
+
+**A .dc point costs 0.2 s under signoff's ngspice set-up.** vtoi's sweep of the top cell took 20 to 22 s a
+code at 10 mV steps under `signoff sim` against 4.6 s with ngspice's defaults (ff_hot, the same deck);
+signoff's .spiceinit sets ngbehavior=hsa. Fix: 25 mV steps, whose monotone cubic in ln I stays within
+0.05% of the 10 mV sweep over 0.5 to 1.15 V (ff_hot, ss_cold).
