@@ -58,14 +58,11 @@ def _probe_env(env):
 
 
 def dc_range(body, vdd, code):
-    """The benches' fixture text with its RANGE ramps (0 V until 10 ns, the code's levels from 12 ns)
-    replaced by the code's DC levels: an operating point then sees the code it is given (the ramps
-    start at 0 V, which an operating point reads as code 00), and no code step kicks vtoi at 12 ns."""
-    for bit in ((code >> 1) & 1, code & 1):
-        ramp = f"pwl(0 0 10n 0 12n {bit * vdd})"
-        if ramp not in body:
-            raise spice.SimError("the benches' fixture no longer has the RANGE ramps this bench replaces")
-        body = body.replace(ramp, f"{bit * vdd}", 1)
+    """The benches' fixture text, checked to hold RANGE at the code's DC levels from the operating point
+    on (an operating point then sees the code it is given, and no code step kicks vtoi)."""
+    for name, bit in (("VRG1 rg1_s 0", (code >> 1) & 1), ("VRG0 rg0_s 0", code & 1)):
+        if f"\n{name} {bit * vdd}\n" not in f"\n{body}\n":
+            raise spice.SimError(f"the benches' fixture does not hold {name.split()[0]} at the code's DC level")
     return body
 
 

@@ -375,14 +375,14 @@ class Model:
         """The trim rule (loutick/trim.py) applied to the model: (code, {code: (f_hi, f_lo)}, bounds)."""
         bounds = {}
 
-        def simulate(code):
-            f_hi, f_lo, bound = self.trim_pair(code)
+        def simulate_lo(code):
+            _, f_lo, bound = self.trim_pair(code)
             bounds[code] = bound
             if bound and f_lo > trim.GUARD_LO_MHZ:
                 raise ModelError(f"code {code:02b}: f(0.5 V) is only known to be under {f_lo:.3f} MHz, "
                                  "above the trim's 0.9 MHz: the ring runs do not go low enough")
-            return f_hi, f_lo
-        code, results = trim.trim(simulate)
+            return f_lo
+        code, results = trim.trim(lambda c: self.trim_pair(c)[0], simulate_lo)
         return code, results, bounds
 
     def figures(self, f_ref_mhz=2.0):

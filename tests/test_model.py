@@ -187,7 +187,7 @@ def test_figures_carry_the_fit():
 def test_trim_rule_applied_to_the_model():
     m = make_model()
     code, res, bounds = m.trim()
-    assert code == trim.choose_code(res)
+    assert code == trim.choose_code({c: p for c, p in res.items() if p[1] is not None})
     f_hi, f_lo = res[code]
     assert f_hi >= trim.GUARD_HI_MHZ and f_lo <= trim.GUARD_LO_MHZ
     assert all(res[c][0] < trim.GUARD_HI_MHZ for c in res if c < code)
@@ -237,9 +237,11 @@ def test_dc_range_puts_range0_high_for_code_01():
     assert "pwl" in lines["VEN"]
 
 
-def test_dc_range_fails_when_the_fixture_has_no_ramps():
-    with pytest.raises(Exception, match="RANGE ramps"):
-        blockruns.dc_range("VRG1 rg1_s 0 0\n", 1.8, 2)
+def test_dc_range_fails_when_the_fixture_does_not_hold_the_code():
+    with pytest.raises(Exception, match="DC level"):
+        blockruns.dc_range("VRG1 rg1_s 0 0\nVRG0 rg0_s 0 0\n", 1.8, 2)
+    with pytest.raises(Exception, match="DC level"):
+        blockruns.dc_range("VRG1 rg1_s 0 pwl(0 0 10n 0 12n 1.8)\nVRG0 rg0_s 0 0\n", 1.8, 2)
 
 
 def test_clock_window_scales_with_frequency():
