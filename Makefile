@@ -3,6 +3,7 @@
 #   make clock    the main job: the whole clock at the typical corner (frequency, duty, supply current)
 #   make test     pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
 #   make corners  each block's design decks at the three corners (outside CI)
+#   make model-records  the model's records: tuning curves, trim, temperature (outside CI, build/model/)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

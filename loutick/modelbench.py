@@ -112,15 +112,16 @@ def extend_current(points, f_want=None, i_want=None):
 
 
 def block_model(env, span=RING_SPAN, n=N_RING, codes=model.CODES, log=print, prefix="",
-                need=NEED_F_CK, need_i=None):
+                need=NEED_F_CK, need_i=None, jobs=2):
     """Run the block simulations at env and build the model. vtoi's sweeps (one at a time) run beside
     the ring's pilot, so that two ngspice runs at most run at once; then the main ring runs. span is
     the CK span (MHz) of the main runs, or a function of (vtoi sweep, pilot K) that gives it. need:
     the CK span (MHz, either end may be None) the runs must cover, and need_i a function of the vtoi
     sweep that gives the currents (A, lo and hi, either None) they must cover: an end that the main
     runs miss (K at the ends differs from the pilot's) gets one more run there, up to EXTEND_TRIES
-    times. Returns (model, counts)."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    times. With jobs=1 every run is in sequence (for callers that run two of these at once).
+    Returns (model, counts)."""
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         fv = pool.submit(blockruns.vtoi_sweep, env, codes, f"{prefix}vtoi", 1)
         fp = pool.submit(pilot, env, f"{prefix}ring_pilot")
         sweep = fv.result()

@@ -25,6 +25,7 @@ import argparse
 import csv
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,7 +36,7 @@ VCTRL_GRID = np.round(np.arange(0.5, 1.1 + 1e-9, 0.025), 4)
 CK_LO = 1.2                   # MHz: the least CK of the ring runs (CLKOUT 0.6 MHz)
 CK_HI_MARGIN = 1.3            # the most: 30% over code 11's CK at 1.1 V, as the pilot's K puts it
 CK_HI_MAX = 40.0              # MHz
-N_RING_RECORDS = 7
+N_RING_RECORDS = 5
 TEMPS = (-40, -15, 10, 27, 50, 75, 105)   # C, at tt
 T_REF = 27
 F_TEMP_MHZ = 2.0              # CLKOUT at T_REF that sets the temperature record's VCTRL
@@ -160,17 +161,24 @@ def main(argv=None):
             if c not in corners.CORNERS:
                 raise KeyError(f"unknown condition {c!r}")
         tuning, trims, params, models = [], [], [], {}
-        for cond in conds:
+
+        def build(cond):
+            # one condition's runs in sequence; two conditions at once (two ngspice runs at most)
             env = environment(netlist, out / "runs" / cond, cond)
             m, _ = modelbench.block_model(env, span=tuning_span, n=N_RING_RECORDS, log=quiet,
-                                          need=(CK_LO, None), need_i=lambda sw: (None, top_current(sw)))
-            models[cond] = m
-            tuning += tuning_rows(cond, m)
-            code, rows = trim_rows(cond, m)
-            trims += rows
-            params.append(param_row(cond, env.temp, m))
-            print(f"records: {cond}: model trim code {code:02b}; ring runs {m.ring.span()[0] * 1e9:.1f} to "
-                  f"{m.ring.span()[1] * 1e9:.1f} nA; {time.time() - start:.0f} s", flush=True)
+                                          need=(CK_LO, None), need_i=lambda sw: (None, top_current(sw)),
+                                          jobs=1)
+            print(f"records: {cond}: ring runs {m.ring.span()[0] * 1e9:.1f} to {m.ring.span()[1] * 1e9:.1f} nA; "
+                  f"{time.time() - start:.0f} s", flush=True)
+            return m
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for cond, m in zip(conds, pool.map(build, conds)):
+                models[cond] = m
+                tuning += tuning_rows(cond, m)
+                code, rows = trim_rows(cond, m)
+                trims += rows
+                params.append(param_row(cond, corners.CORNERS[cond][2], m))
+                print(f"records: {cond}: model trim code {code:02b}", flush=True)
         write_csv(out / "tuning.csv", tuning)
         write_csv(out / "trim.csv", trims)
         if "tt" in models:
@@ -190,32 +198,36 @@ def main(argv=None):
 def temperature_rows(netlist, out, m_tt, params, log, start):
     code, _, _ = m_tt.trim()
     v = m_tt.vctrl_for(F_TEMP_MHZ, code)
-    rows = []
-    for temp in TEMPS:
+    def build(temp):
         if temp == corners.CORNERS["tt"][2]:
-            m = m_tt
-        else:
-            env = environment(netlist, out / "runs" / f"tt_{temp}C", "tt", temp=temp)
+            return m_tt
+        env = environment(netlist, out / "runs" / f"tt_{temp}C", "tt", temp=temp)
 
-            def span(sweep, k, v=v, code=code):
-                i = float(np.interp(v, sweep.vctrl, sweep.i_vbn[code]))
-                # around the CK the pilot's K predicts, and over CK 4 MHz (the figures' reference)
-                f = k * i * 1e6
-                return (min(TEMP_SPAN[0] * f, 0.9 * modelbench.SUPPLY_F_CK),
-                        max(TEMP_SPAN[1] * f, 1.1 * modelbench.SUPPLY_F_CK))
-            def need_i(sweep, v=v, code=code):
-                i = float(np.interp(v, sweep.vctrl, sweep.i_vbn[code]))
-                return 0.98 * i, 1.02 * i
-            m, _ = modelbench.block_model(env, span=span, n=N_RING_TEMP, codes=(0, code), log=log,
-                                          prefix="t_", need=(0.95 * modelbench.SUPPLY_F_CK,
-                                                             1.05 * modelbench.SUPPLY_F_CK), need_i=need_i)
-            params.append(param_row(f"tt_{temp}C", temp, m))
-        i = m.iring(v, code)
-        rows.append({"temp_c": temp, "code": f"{code:02b}", "vctrl_v": f"{v:.4f}",
-                     "iring_na": f"{i * 1e9:.4f}", "k_mhz_per_ua": f"{m.ring.k_mhz_per_ua(i):.5f}",
-                     "f_mhz": f"{m.f_mhz(v, code):.5f}", "source": SOURCE})
-        print(f"records: tt at {temp} C: {rows[-1]['f_mhz']} MHz at VCTRL {v:.4f} V, code {code:02b}; "
-              f"{time.time() - start:.0f} s", flush=True)
+        def span(sweep, k):
+            # around the CK the pilot's K predicts, and over CK 4 MHz (the figures' reference)
+            f = k * float(np.interp(v, sweep.vctrl, sweep.i_vbn[code])) * 1e6
+            return (min(TEMP_SPAN[0] * f, 0.9 * modelbench.SUPPLY_F_CK),
+                    max(TEMP_SPAN[1] * f, 1.1 * modelbench.SUPPLY_F_CK))
+
+        def need_i(sweep):
+            i = float(np.interp(v, sweep.vctrl, sweep.i_vbn[code]))
+            return 0.98 * i, 1.02 * i
+        m, _ = modelbench.block_model(env, span=span, n=N_RING_TEMP, codes=(0, code), log=log, prefix="t_",
+                                      need=(0.95 * modelbench.SUPPLY_F_CK, 1.05 * modelbench.SUPPLY_F_CK),
+                                      need_i=need_i, jobs=1)
+        return m
+
+    rows = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for temp, m in zip(TEMPS, pool.map(build, TEMPS)):
+            if m is not m_tt:
+                params.append(param_row(f"tt_{temp}C", temp, m))
+            i = m.iring(v, code)
+            rows.append({"temp_c": temp, "code": f"{code:02b}", "vctrl_v": f"{v:.4f}",
+                         "iring_na": f"{i * 1e9:.4f}", "k_mhz_per_ua": f"{m.ring.k_mhz_per_ua(i):.5f}",
+                         "f_mhz": f"{m.f_mhz(v, code):.5f}", "source": SOURCE})
+            print(f"records: tt at {temp} C: {rows[-1]['f_mhz']} MHz at VCTRL {v:.4f} V, code {code:02b}; "
+                  f"{time.time() - start:.0f} s", flush=True)
     return rows
 
 

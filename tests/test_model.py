@@ -272,7 +272,7 @@ def test_ring_point_reads_ck_and_checks_the_divide():
     with pytest.raises(ValueError, match="nA into VBN"):
         blockruns.read_ring_point(t, w, 3e-7, 1.8, (1e-6, 3.9e-6))   # another run's current
     with pytest.raises(ValueError, match="whole CK periods"):
-        blockruns.read_ring_point(t, w, 4e-7, 1.8, (1e-6, 1.8e-6))   # too short a window
+        blockruns.read_ring_point(t, w, 4e-7, 1.8, (1e-6, 1.6e-6))   # too short a window
 
 
 def test_ring_plan_windows_and_targets():
@@ -294,3 +294,16 @@ def test_extend_current_follows_the_log_log_line_at_either_end():
     assert modelbench.extend_current(pts, f_want=1.0) == pytest.approx((1 / 20) ** (1 / 0.9) * 1e-6, rel=1e-9)
     assert modelbench.extend_current(pts, f_want=10.0) == pytest.approx((10 / 20) ** (1 / 0.9) * 1e-6, rel=1e-9)
     assert modelbench.extend_current(pts, i_want=3e-7) == 3e-7
+
+
+def test_a_late_start_is_read_after_it_settles_or_flagged():
+    t, ck = square(4.0, 6e-6)
+    _, clk = square(2.0, 6e-6)
+    ck[t < 2.4e-6] = 0.0
+    clk[t < 2.4e-6] = 0.0
+    w = {"v(ck)": ck, "v(clkout)": clk, "v(vdd)": np.full(t.size, 1.8), "i(vprb)": np.full(t.size, 4e-7)}
+    with pytest.raises(blockruns.LateStart):
+        blockruns.read_ring_point(t, w, 4e-7, 1.8, (1.25e-6, 2.85e-6))
+    p = blockruns.read_ring_point(t, w, 4e-7, 1.8, (1.25e-6, 5.9e-6))
+    assert p.window[0] > 2.4e-6 + 3 * 0.25e-6 - 1e-9       # read from CK's third rise after its start
+    assert p.f_ck_mhz == pytest.approx(4.0, rel=1e-3)

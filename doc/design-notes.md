@@ -377,3 +377,16 @@ an end the runs miss, placed on the log-log line through the two nearest runs (m
 code at 10 mV steps under `signoff sim` against 4.6 s with ngspice's defaults (ff_hot, the same deck);
 signoff's .spiceinit sets ngbehavior=hsa. Fix: 25 mV steps, whose monotone cubic in ln I stays within
 0.05% of the 10 mV sweep over 0.5 to 1.15 V (ff_hot, ss_cold).
+
+**A ring run started 1.9 us late.** `make model-records`, ff_hot, the supply run at 1.71 V and 239 nA
+(ngspice's default set-up; the run before it in the same ngspice run was at 2.25 uA): CK's first edge came
+1.9 us after EN, and its window held 2 periods. Fix: CK is read from its third rising edge after EN on,
+and a run with fewer than 3 whole periods there is run once more, 3 us longer (blockruns.ring_runs).
+
+Result (`signoff sim signoff/loutick.toml model --corner C --out build/sim_model_C`, this circuit: model
+against whole-clock transients with the ring extracted and the other blocks schematic): err_pct 0.497%
+at tt (code 10), 0.280% at ss_cold (code 11), 1.449% at ff_hot (code 01, at its 1 MHz point, where the
+whole clock reads 1.0147 MHz against the model's 1.0000). The fitted vtoi slope 0.8738 / 0.8477 / 0.8968
+uA/V and V0 0.586 / 0.641 / 0.529 V; K 9.34 / 7.07 / 18.26 MHz/uA at CLKOUT 2 MHz, small-current term
+0.042 / 0.033 / 0.137, ring supply term -23.2 / -18.5 / -2.4 %/V; the code weights 1.5000, 2.2499,
+3.3748 at every corner (1.5, 2.25, 3.375 by unit count).

@@ -27,6 +27,6 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.549 / 0.608 / 0.443 V (window 0.42 to 0.64); margin rows met |
 | R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`) | CI wall time: README, CI (about an hour, listed as ci_wall_time) |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
-| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits | not built: the model is not built (signoff/pending) |
+| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; in a scratch copy with the patch: 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads 0.492% (met): the model refits from the patched vtoi |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
 | R22 the phase-noise estimate would leave out IRING's noise | the pnoise bench must include vtoi's and bias's noise into IRING | not built: the pnoise bench is not built (signoff/pending) |
