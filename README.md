@@ -54,43 +54,8 @@ row's worst over the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.7
 high; ff_hot: ff, 1.89 V, 105 C, res and cap low); the corner is named. The rows from enfall_pulse on are the
 project's own (signoff/loutick.toml: EN fall, power-up, modes, lowend and margin rows).
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| function_typ | >= 1.0 and <= 4.0 MHz | 1.3752 MHz | tt | met |
-| function_swing | >= 90 % | 100.334 % | ff_hot | met |
-| range_low | <= 1.0 MHz | 0.6412 MHz | ff_hot | met |
-| range_high | >= 4.0 MHz | 4.5188 MHz | ss_cold | met |
-| kvco_min | >= 2.0 MHz/V | 7.3756 MHz/V | tt | met |
-| kvco_max | <= 16.0 MHz/V | 10.4387 MHz/V | tt | met |
-| duty_min | >= 48.0 % | 49.759 % | ss_cold | met |
-| duty_max | <= 52.0 % | 49.977 % | ff_hot | met |
-| supply_pushing | <= 12.0 % | 3.655 % | tt | met |
-| startup_edge | <= 1.0 us | 0.7274 us | ff_hot | met |
-| startup_settle | <= 2.0 % | 1.592 % | ff_hot | met |
-| idd | <= 9.0 uA | 6.9584 uA | tt | met |
-| mismatch_sigma | <= 0.03 | 0.03378504 | tt, sigma/mean of 30 samples | **missed** |
-| model_agreement | <= 3.0 % | - | - | not built |
-| enfall_pulse | >= 0.45 | 0.4986 | ss_cold | met |
-| enfall_quiet | <= 10.0 % | 0.264 % | ff_hot | met |
-| pwrup_edge | <= 1.0 us | 0.3842 us | tt | met |
-| pwrup_settle | <= 2.0 % | 8.2722 % | ff_hot | **missed** |
-| irefl_edge | <= 1.0 us | 4.7674 us | ff_hot | **missed** |
-| irefl_settle | <= 2.0 % | 15.8837 % | ff_hot | **missed** |
-| restart_pulse | >= 0.45 | 0.4573 | ff_hot | met |
-| rails_runs | >= 1.0 MHz | 2.2348 MHz | ss_cold | met |
-| rails_swing | >= 90 % | 100.324 % | ff_hot | met |
-| rails_ratio_min | >= 1.95 | 2 | tt | met |
-| rails_ratio_max | <= 2.05 | 2 | tt | met |
-| rails_divide | <= 0.5 | 0 | tt | met |
-| ripple_ratio | <= 1.5 | 12.0973 | ff_hot | **missed** |
-| lowend_ck | >= 6 | 6 | ss_cold | met |
-| lowend_clk | >= 3 | 3 | ss_cold | met |
-| lowend_ck_mismatch | >= 6 | 1 | ff_hot sample 2 | **missed** |
-| lowend_clk_mismatch | >= 3 | 1 | ff_hot sample 2 | **missed** |
-| margin_f_lo | <= 0.9 MHz | 0.6412 MHz | ff_hot | met |
-| margin_f_hi | >= 4.4 MHz | 4.5188 MHz | ss_cold | met |
-| margin_kvco_max | <= 14.4 MHz/V | 10.4387 MHz/V | tt | met |
-| margin_v0 | >= 0.42 and <= 0.64 V | 0.4429 V | ff_hot | met |
+<!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
+<!-- END electrical characteristics -->
 
 phase_noise (a stretch row, goal -105 dBc/Hz) is an estimate from .noise densities and a simulated
 ISF (loutick/pnoise.py): L(100 kHz) at 2 MHz -87.8 / -91.0 / -85.7 dBc/Hz at tt / ss_cold / ff_hot, ring

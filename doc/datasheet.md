@@ -277,26 +277,66 @@ What the integrator should do about the open rows, from what was run:
 
 ## Model
 
-<!-- BEGIN model: to be filled from loutick/model.py and its bench (the model bench); nothing below is a model figure yet -->
-**Placeholder: the model is not built.** This section will hold the model's equations (I1 from VCTRL
-through vtoi's fitted intercept and slope, IRING = w(code) I1 + IFLOOR, the ring's frequency per unit of
-current with its small-current and supply terms, f = f_CK / 2), its parameters per corner as the model
-bench fits them from block simulations at that corner, and its agreement with the transistors (row
-model_agreement, limit 3%, shown in the table as not measured). When the model's tuning curves per code
-are given to `python3 -m loutick.datasheet plots --model-csv FILE` (columns corner, code, vctrl_v,
-f_mhz; or `make datasheet MODEL_CSV=FILE`), the tuning plot draws the model at each corner's trimmed code
-dashed beside the transistor curve and the other codes at tt dotted, labelled model; until then it says
-"transistor runs only".
+<!-- BEGIN model: from loutick/model.py and the model bench (loutick/modelbench.py); every figure here is "model" unless it says otherwise -->
+The model (loutick/model.py) is four equations, each with its parameters from block simulations that the
+model bench runs at the same corner (vtoi's .dc of the top cell with EN low, per code; the ring with the
+Schmitt and div2, drawn ring extracted, fed from a current source at several currents and at 1.71 and
+1.89 V), never from the whole-clock figures it is compared with:
+
+    I1(VCTRL) = G (VCTRL - V0)              vtoi's unit current, its line fitted over 0.8 to 1.1 V
+    IRING     = w(code) I1(VCTRL) + IFLOOR  w = 1, 1.5, 2.25, 3.375 for codes 00 to 11 by design
+    f_CK      = K(I) I [1 + s (VDD - 1.80 V)]  K(I) interpolated in ln I between the ring runs
+    f         = f_CK / 2                    div2, 50% duty
+
+Parameters per corner (`signoff sim signoff/loutick.toml model --corner C`, this circuit; model bench):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trimmed code (transistor trim) | 10 | 11 | 01 |
+| V0, vtoi's intercept (V) | 0.586 | 0.641 | 0.529 |
+| G, vtoi's slope (uA/V) | 0.874 | 0.848 | 0.897 |
+| R = 1/G (kOhm) | 1144 | 1180 | 1115 |
+| IFLOOR (nA) | 0.41 | 0.24 | 0.69 |
+| w(01), w(10), w(11) | 1.500, 2.250, 3.375 | 1.500, 2.250, 3.375 | 1.500, 2.250, 3.375 |
+| IRING for 2 MHz at CLKOUT (nA) | 428 | 566 | 219 |
+| K at that current (MHz of CK per uA) | 9.34 | 7.07 | 18.25 |
+| small-current term, -dlnK/dlnI | 0.042 | 0.033 | 0.137 |
+| supply term s (% of f_CK per V) | -23.2 | -18.5 | -2.5 |
+| **err_pct**, model against the whole clock (transistors, ring extracted), 1 to 4 MHz, 5 VCTRL points | **0.48** | **0.27** | **1.44** |
+
+model_agreement (at most 3% at each corner) is met at all three corners in these runs. The row
+model_vtoi_slope holds G at tt within +-5% of 0.874 uA/V: circuit fault 2 (tests/faults/
+vtoi_string_segment.patch, one resistor segment of eight left open) moves G to 0.963 uA/V, which the model
+follows and model_agreement cannot see, and that row catches it. Records too long for CI (tuning curves for
+every code at the corners and crossings, f against temperature, the code search a frequency-locked loop
+would make) come from the model: `make model-records` writes them under build/model/, each labelled model.
+The model also carries the phase-noise estimate's figures as plain fields (model.Noise), for the loop.
 <!-- END model -->
 
 ## Phase noise
 
-<!-- BEGIN phase noise: to be filled from the pnoise bench (loutick/pnoise.py); nothing below is an estimate yet -->
-**Placeholder: the phase-noise estimate is not built.** The stretch row phase_noise (at most -105 dBc/Hz
-at 100 kHz from 2 MHz) will read an estimate from ngspice .noise densities and a simulated impulse
-sensitivity function, including the noise that reaches IRING from vtoi and bias; ngspice has no periodic
-noise analysis, so it is an estimate and will say what it leaves out. `python3 -m loutick.datasheet plots
---pnoise-csv FILE` (columns corner, foff_hz, l_dbchz) draws doc/ds_pnoise.png from it.
+<!-- BEGIN phase noise: from the pnoise bench (loutick/pnoise.py); every figure here is an estimate -->
+The stretch row phase_noise (at most -105 dBc/Hz at 100 kHz from 2 MHz) reads an **estimate**: ngspice has
+no periodic noise analysis, so the pnoise bench takes .noise densities at the circuit's operating points
+(the parked clock's VBN and VBP, and copies of a stage's starving devices at the running ring's bias) and
+an impulse sensitivity function simulated by injecting small charges into RING at 12 phases in transient.
+At the trimmed code and the VCTRL for 2 MHz, ring extracted (`signoff sim signoff/loutick.toml pnoise
+--corner C`; tt on this circuit, ss_cold and ff_hot before the blocks' equal units became single instances,
+the same circuit):
+
+| part of L(100 kHz), dBc/Hz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| **total, l100k_dbchz** | **-87.99** | **-91.04** | **-85.67** |
+| IRING's noise from vtoi and bias, through VBN | -96.06 | -96.98 | -96.79 |
+| the ring's bias diodes (VBN, VBP) | -96.55 | -99.29 | -95.98 |
+| the ring's starving devices, white, through the ISF's rms | -89.68 | -93.59 | -86.58 |
+| the ring's starving devices, flicker, through the ISF's dc part | -103.62 | -104.98 | -102.82 |
+
+The goal is missed by 14 to 19 dB; the ring's own tails dominate (their white noise integrates over RING's
+slow, tail-limited fall, about 40% of a period). Left out: the switches' own noise, the Schmitt's and
+div2's noise beyond their share at VBN, supply and substrate noise, IREF's own noise (an ideal source in
+the bench) and the loop filter's; cyclostationary effects are only approximated (doc/design-notes.md,
+phase noise).
 <!-- END phase noise -->
 
 ## Layout
