@@ -5,16 +5,16 @@ whole clock (row model_agreement: model.err_pct).
     python3 -m loutick.modelbench --corner tt      # while designing: a local run folder (schematic ring)
 
 At the corner signoff runs it at:
-1. the trim (loutick/trim.py, shared with the other command benches of the run): the trimmed code;
+1. the trim (loutick/trim.py; each command bench trims for itself): the trimmed code;
 2. the block runs (loutick/blockruns.py), the model's only source of parameters: vtoi's .dc per code,
    and the ring with the Schmitt and div2 fed from a current source: a pilot run at PILOT_A, then
    N_RING runs whose currents put CK over RING_SPAN by the pilot's frequency per unit current, and two
    runs at 1.71 and 1.89 V for the supply term, all in one ngspice run;
 3. the model's VCTRL for each of F_POINTS at the trimmed code, and a whole-clock transient at each: the
-   benches' fixture (loutick/benches.py) with RANGE as DC levels from the start. The fixture's RANGE
-   ramps at 10 to 12 ns are left out on purpose: a code step kicks vtoi's mirror gate, which takes
-   microseconds to recover (tt, code 10, VCTRL 0.7 V: 1.275 MHz read 2 to 6.5 us after EN against
-   1.224 MHz settled), and the model is of the settled clock. CLKOUT's frequency is read over a
+   benches' fixture (loutick/benches.py), which holds RANGE at its code from the operating point on
+   (checked: a code step kicks vtoi's mirror gate, which takes microseconds to recover, tt, code 10,
+   VCTRL 0.7 V: 1.275 MHz read 2 to 6.5 us after EN against 1.224 MHz settled, and the model is of the
+   settled clock). CLKOUT's frequency is read over a
    window that opens SETTLE_1MHZ x (1 MHz / f) after EN (at least SETTLE_MIN): after a rest, VBN's
    decoupling relaxes with a time constant that grows as the current falls (ff_hot, 1 MHz: CK periods
    448 ns after EN, 511 ns settled, about 2.3 us time constant), and it holds WINDOW_PERIODS CLKOUT

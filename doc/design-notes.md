@@ -475,10 +475,9 @@ code 10, VCTRL 0.7 V: the benches' fixture (loutick/benches.py) reads 1.2752 MHz
 the same run settles at 1.2240 MHz by 12 to 16 us; the ring block at the probe's current gave 1.2157 MHz.
 Cause: the fixture's RANGE ramps at 10 to 12 ns put the operating point at code 00, and the code step
 kicks vtoi's mirror gate vgp_c 8.7 mV low (0.8285 V against 0.8372 V settled), which recovers over about
-6 us; I1 runs high meanwhile. At code 00 (no step) the same run settles within 3 us. Fix, in the model
-bench only: the whole clock with RANGE at DC from the start (blockruns.clock_fixture). The command benches
-that read codes other than 00 over 2.5 to 7 us (trim, tune, supply, power) carry this error; loutick/
-benches.py is not changed here.
+6 us; I1 runs high meanwhile. At code 00 (no step) the same run settles within 3 us. Fix: the whole clock
+with RANGE at DC from the start, first in the model bench and then in every bench (measurement windows,
+above: the benches held RANGE from the operating point on).
 
 **After EN the clock relaxes for microseconds at ff_hot's low end.** With RANGE at DC, ff_hot, code 01,
 VCTRL 0.5539 V: CK periods 448 ns after EN, 511 ns settled, a time constant of about 2.3 us (VBN's 4.2 pF
