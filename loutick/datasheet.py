@@ -916,7 +916,9 @@ def plot_pnoise(pnoise_csv, label, path):
 def run_view(run, own):
     """The view of the plots: how the run's netlists (and the sim step's runs) hold the ring. Every
     bench folder that holds a cells.spice, and the sim step's CSVs, must agree."""
-    views = {ring_view(p.read_text(errors="replace")) for p in sorted(Path(run).glob("*/*/cells.spice"))}
+    # a bench whose cells hold no ring (enfall: div2 alone) has no view of it
+    texts = [p.read_text(errors="replace") for p in sorted(Path(run).glob("*/*/cells.spice"))]
+    views = {ring_view(t) for t in texts if any(ln.lower().startswith(".subckt ring ") for ln in t.splitlines())}
     for name in ("power.csv", "supply.csv"):
         views |= {r["ring"] for r in read_csv_rows(Path(own) / name, ["ring"])}
     if not views:

@@ -45,29 +45,100 @@ doc/mismatch.md and the crossings in doc/crossings.md. The ring's layout:
 
 ## Results
 
-From `signoff run signoff/loutick.toml` on this commit's circuit (run folder build/signoff/loutick,
-spec/table.md and spec/values.csv; the CI run on a clean clone gives the same figures, fixed seeds). In
-every whole-clock row the **ring is extracted** (layout/ring.py, Magic's capacitance extraction) and
-bias, vtoi, schmitt and div2 are **schematic** transistors with junction areas and wire estimates;
-signoff's table calls that view "schematic" because four of the five blocks are. Each figure is the
-row's worst over the corners it is judged at (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, res and cap
-high; ff_hot: ff, 1.89 V, 105 C, res and cap low); the corner is named. The rows from enfall_pulse on are the
-project's own (signoff/loutick.toml: EN fall, power-up, modes, lowend and margin rows).
+From `bash .ci/run` on a clean clone of commit f564de7 (the circuit and benches of this commit; the table
+below is written by `python3 -m loutick.datasheet table` from that run's spec/values.csv and checks that
+the run's netlists and decks match this tree). In every whole-clock row the **ring is extracted**
+(layout/ring.py, Magic's capacitance extraction) and bias, vtoi, schmitt and div2 are **schematic**
+transistors with junction areas and wire estimates; signoff's own table calls that view "schematic"
+because four of the five blocks are. Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and
+cap high), ff_hot (ff, 1.89 V, 105 C, res and cap low). model rows are the model's (loutick/model.py)
+against the transistors; phase_noise is an estimate.
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
+
+Figures from `signoff run signoff/loutick.toml` on commit **f564de7** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+
+**Rows of the specification (locked, signoff/loutick.limits.toml)**
+
+| row | parameter | min | typ | max | unit | limit | view | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.36 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
+| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.4 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
+| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
+| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
+| trim_code | RANGE code chosen by the trim (reported, not judged) | 1 (ff_hot) | 2 | 3 (ss_cold) |  | 0 to 3 | ring extracted, rest schematic | `tune` | reported (stretch) |
+| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 7.015 (tt) | 7.015 | 8.107 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
+| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
+| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.88 (ss_cold) | 49.94 | 49.95 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
+| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.95 (ss_cold) | 49.96 | 49.98 (ff_hot) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
+| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.13 (ff_hot) | 3.595 | 3.595 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
+| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.5138 (tt) | 0.5138 | 0.6423 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.006 (ss_cold) | 0.0721 | 1.296 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
+| idd | supply current at 4 MHz, reference included, trimmed code | - | 6.988 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
+| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.02938 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | met |
+| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | 0.271 (ss_cold) | 0.48 | 1.439 (ff_hot) | % | <= 3 | model | `model` | met |
+| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | -90.56 (ss_cold) | -87.99 | -85.54 (ff_hot) | dBc/Hz | <= -105 | estimate (.noise x ISF), ring extracted, rest schematic | `pnoise` | reported (stretch) |
+
+**The project's own rows (signoff/loutick.toml: EN falling, power-up, IREF late, modes, low end, margins)**
+
+| row | parameter | min | typ | max | unit | limit | view | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| enfall_pulse | shortest whole CLKOUT high pulse after EN falls, times f, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (div2 alone, CK 8 MHz) | 0.4986 (ss_cold) | 0.4993 | 0.4996 (ff_hot) |  | >= 0.45 | schematic (div2) | `enfall` | met |
+| enfall_quiet | CLKOUT's highest level after its last high pulse, EN's fall swept across the CK fall that closes the EN latch: no runt | 0.021 (ss_cold) | 0.029 | 0.264 (ff_hot) | % | <= 10 | schematic (div2) | `enfall` | met |
+| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0336 (ss_cold) | 0.3574 | 0.3606 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.5391 (tt) | 0.5391 | 8.038 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 1.603 (ss_cold) | 2.536 | 4.736 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 5.259 (ss_cold) | 10.98 | 16.11 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4505 (ff_hot) | 0.4681 | 0.4895 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
+| rails_runs | least CLKOUT frequency over the four codes with VCTRL at VDD (R14): the clock runs (a stopped one reads 0); VCTRL above the 1.1 V top of the tuning range can only be faster than its 1 MHz bottom | 2.235 (ss_cold) | 3.661 | 6.219 (ff_hot) | MHz | >= 1 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_swing | least CLKOUT swing as a share of VDD over the four codes with VCTRL at VDD (R14) | 100.3 (ff_hot) | 100.5 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_ratio_min | least count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (counted over whole CLKOUT periods, so one missed CK edge in 20 periods reads 1.95) | 2 (all 3) | 2 | 2 (all 3) |  | >= 1.95 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_ratio_max | greatest count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (a stopped CLKOUT under a running CK reads far above) | 2 (all 3) | 2 | 2 (all 3) |  | <= 2.05 | ring extracted, rest schematic | `modes_rails` | met |
+| rails_divide | CK rising edges off a divide by 2 over the whole CLKOUT periods of the window, worst of the four codes with VCTRL at VDD: one edge too many or too few reads 1, however many periods | 0 (all 3) | 0 | 0 (all 3) |  | <= 0.5 | ring extracted, rest schematic | `modes_rails` | met |
+| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.261 (ss_cold) | 3.328 | 11.88 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
+| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.0961 (ff_hot) | 0.3192 | 1.553 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.4054 (ss_cold) | 1.062 | 1.142 (ff_hot) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 6 (ss_cold) | 12 | 26 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 3 (ss_cold) | 6 | 13 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 3 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 2 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
+| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
+| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
+| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4441 (ff_hot) | 0.5526 | 0.6144 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
+| model_vtoi_slope | model: vtoi's fitted slope dI1/dVCTRL over 0.8 to 1.1 V (block .dc of the top cell, code 00), within +-5% of its nominal 0.8738 uA/V | - | 0.8738 | - | uA/V | 0.83 to 0.917 | model | `model` | met |
+
+View "ring extracted, rest schematic": the whole clock with the drawn ring's extracted netlist (layout/ring.py, Magic's capacitance extraction; signoff/loutick.toml gives the ring its layout key) and bias, vtoi, schmitt and div2 as schematic transistors with junction areas and wire estimates. signoff's values.csv calls this view "schematic", since four of the five blocks are.
+
+**Rows open in signoff/pending** (the project's list of rows not met or not measured, with figures, attempts and reasons, as it stands beside this table):
+
+- `ripple_ratio`: tt 3.33, ff_hot 11.89 against 1.5 (ss_cold 0.26, met; CI run, `bash .ci/run` on a clean clone of f564de7): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 1.06, 0.41 and 1.14% at tt, ss_cold and ff_hot, while the static change for +-30 mV is 0.32, 1.55 and 0.10%, at tt under 3 times the runs' own period spread; where static pushing is near zero no ring can meet a ratio to it. Three attempts (doc/design-notes.md, supply ripple): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled (kept for R15); what is left is each timing node's wiring to VSS and VBN's coupling from VDD through vtoi's output junctions
+- `lowend_ck_mismatch`: 3 CK edges (at least 6) in ff_hot mismatch sample 2 of 30 at 25.5 nA; the other 29 give 24 to 29 (CI run, `bash .ci/run` on a clean clone of f564de7). 25.5 nA was the tune bench's lowest reading point (tt, 0.5 V, code 10) before the benches held RANGE from the operating point on; tt now reads 0 MHz there, and the lowest current at which the tune bench reads a frequency is 54.9 nA (ff_hot, 0.5 V, code 01; 58.1 nA at tt, 0.55 V; 58.8 nA at ss_cold, 0.6 V; `python3 -m loutick.benches iring --corner C`), where sample 2 gives 53 CK edges and 27 CLKOUT edges (`signoff sim signoff/loutick.toml lowend --corner ff_hot --samples 2 --at ilow=54.92n`). The deck keeps 25.5 nA, below every corner's lowest tuned current. Three attempts at 25.5 nA (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
+- `lowend_clk_mismatch`: 2 CLKOUT edges (at least 3) in ff_hot mismatch sample 2 of 30 at 25.5 nA, the same draw as lowend_ck_mismatch (CK nearly stopped); the other 29 give 12 to 15 (CI run, `bash .ci/run` on a clean clone of f564de7); 27 at 54.9 nA (see lowend_ck_mismatch)
+- `pwrup_settle`: ff_hot 8.04% against 2% (tt 0.54%, ss_cold 0.72%; CI run, `bash .ci/run` on a clean clone of f564de7): VBN's 4.2 pF decoupling, added for R15 (restart_pulse), gives VBN a time constant of microseconds at the 1 MHz point, and the start-up pull's leftover error decays too slowly. Three recorded attempts on the trade-off (doc/design-notes.md, restart): no decoupling 0.28% (restart_pulse 0.355 at ff_hot, missed), 4 units 4.2% (0.432), 8 units 8.3% (0.457, met); kept for the restart, which a converter makes at every light-load burst
+- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 2.54 us at tt, 1.60 us at ss_cold, 4.74 us at ff_hot against 1 us (CI run, `bash .ci/run` on a clean clone of f564de7): no start-up pull fires when the supply is already up. Three recorded attempts (doc/design-notes.md, IREF late): a kick of the start-up pull when IREF arrives, through a 10x10, 6x6 or 4x4 um MIM: first edge 0.97 / 1.10 / 1.09 us at tt and 1.29 / 0.63 / 0.63 us at ff_hot (schematic), but the settling error at 5 us grew (tt 12.6 / 6.9 / 6.6%, ff_hot 49.8 / 20.3 / 21.5%), so none is kept: every disturbance of VBN decays on the time constant of its 4.2 pF decoupling (R15), several microseconds at the 1 MHz point; out of reach until restarts stop kicking VBN at the source and the decoupling goes
+- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival 11.0% at tt, 5.3% at ss_cold, 16.1% at ff_hot against 2% (CI run, `bash .ci/run` on a clean clone of f564de7); same cause and the same three attempts as irefl_edge
+
+**Other open items in signoff/pending** (parts not built and the project's own figures not met):
+
+- `phase_noise_goal`: stretch row phase_noise (printed, gates nothing) missed: L(100 kHz) at 2 MHz -87.99 / -90.56 / -85.54 dBc/Hz at tt / ss_cold / ff_hot against -105 (CI run, `bash .ci/run` on a clean clone of f564de7; pnoise bench, ring extracted; an estimate from .noise densities and a simulated ISF). The ring's own starving tails dominate (white noise through the ISF: -89.7 / -93.8 / -86.3), IRING's noise from vtoi and bias is -96.1 / -95.6 / -97.3 (doc/design-notes.md, phase noise); not attempted
+- `mismatch_budget`: the sum in quadrature of each device's one-sigma sensitivity is 2.75% against the 2.0% design budget (benches/blocks/sensitivity.py, doc/mismatch.md: the three PMOS stage switches 1.0 to 1.1% each, the NMOS diode 1.25%); eight attempts recorded (doc/design-notes.md, mismatch): larger switches brought supply pushing back (25 to 35%)
+- `ring_pushing_share`: ring alone 9.8% over 1.71 to 1.89 V at ss_cold, IRING 300 nA (benches/blocks/ring_alone.sp, schematic), over the plan's 6% share for the ring; the whole clock's supply_pushing is 3.03% at ss_cold against 12%
+- `crossing_supply_pushing`: the whole clock's supply pushing at two crossings, 19.26% at tt_cold and 12.60% at ss_cold_rclow against 12% (supply bench, `python3 -m loutick.benches supply --corner C`, this circuit, schematic ring; doc/crossings.md); the ring alone pushes 17.68% and 14.10% there at 300 nA against its 6% share: it swings nearly rail to rail when cold and its trips no longer sit near VDD - |Vtp|, so f falls as VDD rises; not attempted
+- `vctrl0`: VCTRL at 0 V, the clock on IFLOOR alone (`make vctrl0`, outside CI; 800 us a corner, code 00, this circuit): tt 5.07 kHz (3 whole periods), ss_cold no whole period, ff_hot no CLKOUT edge at all: IFLOOR (about 0.4 nA, bias block) is not enough against the ring's leakage at ff_hot, against the tens of kHz asked; not attempted on this circuit (design review R6)
+- `div2_budget`: div2 draws 1.60 uA at CK 8 MHz, tt, with the 100 fF load (benches/blocks/div2_clock.sp, schematic), over the plan's 1.5 uA; the whole clock's idd at 4 MHz is met
+- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks (CI run, `bash .ci/run` on a clean clone of f564de7): mismatch_sigma 2.94% against 3% (a new draw of the 30 samples when the unit groups became single instances; 3.38% on the previous draw; the sum of sensitivities is 2.75%, mismatch_budget), restart_pulse 0.4505 against 0.45 at ff_hot, margin_v0 0.444 V against the 0.42 V edge at ff_hot, lowend_ck 6 and lowend_clk 3 at ss_cold, exactly their minimums
+
 <!-- END electrical characteristics -->
 
-phase_noise (a stretch row, goal -105 dBc/Hz) is an estimate from .noise densities and a simulated
-ISF (loutick/pnoise.py): L(100 kHz) at 2 MHz -87.8 / -91.0 / -85.7 dBc/Hz at tt / ss_cold / ff_hot, ring
-extracted (`signoff sim signoff/loutick.toml pnoise --corner C`, not yet from a whole signoff run;
-its parts in doc/design-notes.md, phase noise). The trim (loutick/trim.py)
-chose RANGE 10 at tt, 11 at ss_cold and 01 at ff_hot; the tuning line's intercept V0 (tune bench,
-v0_v) was 0.549, 0.608 and 0.443 V. Per corner (tt / ss_cold / ff_hot): ripple_ratio 3.78 / 0.26 /
-12.10 (static change for +-30 mV 0.33 / 1.55 / 0.09%, spread under ripple 1.23 / 0.40 / 1.13%);
-restart_pulse 0.475 / 0.490 / 0.457; pwrup_settle 0.58 / 0.73 / 8.27%; lowend CK edges 12 / 6 / 26.
-CLKOUT at VCTRL 0.8 V, RANGE 01, tt: 1.375 MHz with the ring extracted, 1.513 MHz with its schematic
-(`signoff sim signoff/loutick.toml clock --corner tt --schematic --samples 0`). A swing over 100% is
-CLKOUT's overshoot beyond the rails into 100 fF, (max - min)/VDD of the samples.
+In that run: the trim chose RANGE 10 at tt, 11 at ss_cold and 01 at ff_hot; the model agrees with the
+transistors within 0.48 / 0.27 / 1.44% (model_agreement, limit 3%); the phase-noise estimate gives
+-87.99 / -90.56 / -85.54 dBc/Hz at 100 kHz from 2 MHz (stretch goal -105, missed; its parts in
+doc/design-notes.md, phase noise); mismatch_sigma is 2.94% on its 30 samples (limit 3%, met with little
+to spare: the sum of the devices' sensitivities is 2.75%, doc/mismatch.md). CLKOUT at VCTRL 0.8 V,
+RANGE 01, tt: 1.360 MHz with the ring extracted. Missed rows (pwrup_settle and the IREF-late rows at
+ff_hot, ripple_ratio, one lowend mismatch draw) are in signoff/pending with their attempts. A swing over
+100% is CLKOUT's overshoot beyond the rails into 100 fF, (max - min)/VDD of the samples.
 
 The drawn ring alone (`signoff run signoff/ring.toml`): **SIGNOFF PASS**. DRC (KLayout and Magic), LVS
 (netgen, 46 devices), capacitance extraction (156 fF of wiring) and its rows at IRING 350 nA with RING
@@ -98,22 +169,24 @@ delay tables (build/tables/) that the sizes were read from.
 
 ## CI
 
-`bash .ci/run` on a clean clone with an empty HOME (commit 4d9bb0f, the circuit of this commit): 49.5
-minutes of wall time (310 CPU-minutes on 8 cores). signoff/loutick.toml: **SIGNOFF OPEN**, every
-failing row listed in signoff/pending, faults passed (vtoi_clamp_gate caught by function_typ). That run
-failed on signoff/ring.toml's three ring rows: their windows were centred on the ring's schematic
-frequency with the earlier one-stage Schmitt replica on RING; recentred on the schematic run with the
-current Schmitt (3.646, 2.858, 6.575 MHz), `signoff run signoff/ring.toml` gives SIGNOFF PASS. CI's wall
-time is over the 30 minutes aimed at (signoff/pending, ci_wall_time): about 110 whole-clock transients
-of 1.5 to 3 minutes each on one core, the command benches' share cut by trimming once a corner and
-running independent transients side by side.
+`bash .ci/run` on a clean clone of f564de7 with an empty HOME: exit 0, **1642 s of wall time** (27.4
+minutes; 177 CPU-minutes on 8 cores). pytest: 387 passed (388 on this commit). signoff/loutick.toml: **SIGNOFF OPEN**, 30 of
+36 rows met and every failing row listed in signoff/pending; faults passed (vtoi_clamp_gate caught by
+function_typ, vtoi_string_segment by model_vtoi_slope). signoff/ring.toml: **SIGNOFF PASS**. Transients:
+command benches tune 15 / 16 / 15 (tt / ss_cold / ff_hot), supply 10 / 9 / 8, startup 11 / 12 / 11,
+power 7 (tt), model and pnoise a trim, their own block runs and five and four whole-clock points a
+corner; plain decks clock 33 (3 + 30 samples), lowend 33, enfall 3 (31 div2 copies each), modes_rails
+12, modes_ripple 9, modes_restart 3; two faults (the clock deck and the model bench at tt); ring.toml 3.
+Each command bench trims for itself (no results shared between benches), simulating f(0.5 V) only where
+it can change the code; the blocks' equal parallel units are single instances with mult and m, which
+halved a whole-clock transient's time (doc/design-notes.md, numerics).
 
 ## Layout of the project
 
 ip/ (blocks and the top cell), layout/ (ring.py draws the ring with gdstk, png.py its picture),
 benches/ (plain decks: clock, enfall, modes_restart, modes_rails, modes_ripple, lowend, ring_alone_row;
 benches/blocks/ block design decks and the sensitivity script), loutick/ (Python: ngspice runner,
-measure, trim, benches, pnoise, tables, corners), signoff/ (loutick.toml for the whole clock, ring.toml for the
+measure, trim, benches, model, modelbench, blockruns, modelrecords, pnoise, datasheet, tables, corners), signoff/ (loutick.toml for the whole clock, ring.toml for the
 drawn ring, the locked limits copy, pending), tests/ (pytest; cases/ written by tests/cases/make_cases.py;
 faults/ the planted faults), doc/ (design notes, review tables, mismatch, crossings, layout picture),
 Makefile, .ci/run.

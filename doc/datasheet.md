@@ -94,28 +94,28 @@ MHz (row trim_code prints it).
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
 
-Figures from `signoff run signoff/loutick.toml` on commit **ad8ed85** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+Figures from `signoff run signoff/loutick.toml` on commit **f564de7** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
 
 **Rows of the specification (locked, signoff/loutick.limits.toml)**
 
 | row | parameter | min | typ | max | unit | limit | view | bench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.375 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
-| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.5 | 100.5 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
-| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (ss_cold) | 0.1878 | 0.6412 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
-| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.519 (ss_cold) | 4.936 | 5.963 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
+| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.36 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
+| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.4 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
+| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
+| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
 | trim_code | RANGE code chosen by the trim (reported, not judged) | 1 (ff_hot) | 2 | 3 (ss_cold) |  | 0 to 3 | ring extracted, rest schematic | `tune` | reported (stretch) |
-| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 7.376 (tt) | 7.376 | 7.903 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
-| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.444 (ff_hot) | 10.44 | 10.44 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
-| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.76 (ss_cold) | 49.83 | 49.95 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
-| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.89 (ss_cold) | 49.93 | 49.98 (ff_hot) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
-| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.117 (ff_hot) | 3.655 | 3.655 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
-| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.5292 (ss_cold) | 0.5361 | 0.7274 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
-| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.0141 (ss_cold) | 0.0966 | 1.592 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
-| idd | supply current at 4 MHz, reference included, trimmed code | - | 6.958 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
-| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.03379 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | **not met**; listed in signoff/pending |
-| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | - | - | - | % | <= 3 | model | `model` | **not measured** in this run; listed in signoff/pending |
-| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | - | - | - | dBc/Hz | <= -105 | bench not built | `pnoise` | **not measured** in this run (stretch row: gates nothing) |
+| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 7.015 (tt) | 7.015 | 8.107 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
+| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
+| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.88 (ss_cold) | 49.94 | 49.95 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
+| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.95 (ss_cold) | 49.96 | 49.98 (ff_hot) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
+| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.13 (ff_hot) | 3.595 | 3.595 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
+| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.5138 (tt) | 0.5138 | 0.6423 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.006 (ss_cold) | 0.0721 | 1.296 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
+| idd | supply current at 4 MHz, reference included, trimmed code | - | 6.988 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
+| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.02938 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | met |
+| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | 0.271 (ss_cold) | 0.48 | 1.439 (ff_hot) | % | <= 3 | model | `model` | met |
+| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | -90.56 (ss_cold) | -87.99 | -85.54 (ff_hot) | dBc/Hz | <= -105 | estimate (.noise x ISF), ring extracted, rest schematic | `pnoise` | reported (stretch) |
 
 **The project's own rows (signoff/loutick.toml: EN falling, power-up, IREF late, modes, low end, margins)**
 
@@ -123,53 +123,49 @@ Figures from `signoff run signoff/loutick.toml` on commit **ad8ed85** (CI: bash 
 |---|---|---|---|---|---|---|---|---|---|
 | enfall_pulse | shortest whole CLKOUT high pulse after EN falls, times f, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (div2 alone, CK 8 MHz) | 0.4986 (ss_cold) | 0.4993 | 0.4996 (ff_hot) |  | >= 0.45 | schematic (div2) | `enfall` | met |
 | enfall_quiet | CLKOUT's highest level after its last high pulse, EN's fall swept across the CK fall that closes the EN latch: no runt | 0.021 (ss_cold) | 0.029 | 0.264 (ff_hot) | % | <= 10 | schematic (div2) | `enfall` | met |
-| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0363 (ss_cold) | 0.3842 | 0.3842 (tt) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
-| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.5818 (tt) | 0.5818 | 8.272 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 1.623 (ss_cold) | 2.55 | 4.767 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 5.711 (ss_cold) | 11.41 | 15.88 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4573 (ff_hot) | 0.4751 | 0.4897 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
+| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0336 (ss_cold) | 0.3574 | 0.3606 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.5391 (tt) | 0.5391 | 8.038 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 1.603 (ss_cold) | 2.536 | 4.736 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 5.259 (ss_cold) | 10.98 | 16.11 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4505 (ff_hot) | 0.4681 | 0.4895 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
 | rails_runs | least CLKOUT frequency over the four codes with VCTRL at VDD (R14): the clock runs (a stopped one reads 0); VCTRL above the 1.1 V top of the tuning range can only be faster than its 1 MHz bottom | 2.235 (ss_cold) | 3.661 | 6.219 (ff_hot) | MHz | >= 1 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_swing | least CLKOUT swing as a share of VDD over the four codes with VCTRL at VDD (R14) | 100.3 (ff_hot) | 100.5 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_ratio_min | least count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (counted over whole CLKOUT periods, so one missed CK edge in 20 periods reads 1.95) | 2 (all 3) | 2 | 2 (all 3) |  | >= 1.95 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_ratio_max | greatest count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (a stopped CLKOUT under a running CK reads far above) | 2 (all 3) | 2 | 2 (all 3) |  | <= 2.05 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_divide | CK rising edges off a divide by 2 over the whole CLKOUT periods of the window, worst of the four codes with VCTRL at VDD: one edge too many or too few reads 1, however many periods | 0 (all 3) | 0 | 0 (all 3) |  | <= 0.5 | ring extracted, rest schematic | `modes_rails` | met |
-| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.2559 (ss_cold) | 3.775 | 12.1 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
-| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.0933 (ff_hot) | 0.3257 | 1.555 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
-| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.3979 (ss_cold) | 1.23 | 1.23 (tt) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.261 (ss_cold) | 3.328 | 11.88 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
+| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.0961 (ff_hot) | 0.3192 | 1.553 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.4054 (ss_cold) | 1.062 | 1.142 (ff_hot) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
 | lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 6 (ss_cold) | 12 | 26 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
 | lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 3 (ss_cold) | 6 | 13 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
-| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 1 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
-| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 1 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
-| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (ss_cold) | 0.1878 | 0.6412 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
-| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.519 (ss_cold) | 4.936 | 5.963 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
-| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.444 (ff_hot) | 10.44 | 10.44 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
-| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4429 (ff_hot) | 0.5485 | 0.6084 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
+| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 3 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 2 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
+| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
+| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
+| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4441 (ff_hot) | 0.5526 | 0.6144 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
+| model_vtoi_slope | model: vtoi's fitted slope dI1/dVCTRL over 0.8 to 1.1 V (block .dc of the top cell, code 00), within +-5% of its nominal 0.8738 uA/V | - | 0.8738 | - | uA/V | 0.83 to 0.917 | model | `model` | met |
 
 View "ring extracted, rest schematic": the whole clock with the drawn ring's extracted netlist (layout/ring.py, Magic's capacitance extraction; signoff/loutick.toml gives the ring its layout key) and bias, vtoi, schmitt and div2 as schematic transistors with junction areas and wire estimates. signoff's values.csv calls this view "schematic", since four of the five blocks are.
 
 **Rows open in signoff/pending** (the project's list of rows not met or not measured, with figures, attempts and reasons, as it stands beside this table):
 
-- `model_agreement`: not measured: the Python model of f against VCTRL and code, and its bench, are not built (model_bench); the stretch row phase_noise is not measured either (pnoise_bench)
-- `mismatch_sigma`: 3.38% sigma/mean at tt on its 30 samples against 3% (signoff run of this circuit; 2.83% with 6 VBN decoupling units in place of 8, which move no threshold in the clock; with two devices more in the netlist the 30 samples are other draws, and a 30-sample sigma is good to about +-13%). The sum in quadrature of each device's sensitivity is 2.75% (doc/mismatch.md), over the 2.0% design budget that would hold the row on any draw; eight attempts recorded (doc/design-notes.md, mismatch): area on the PMOS stage switches, the largest terms, brought the supply pushing back
-- `ripple_ratio`: tt 3.61, ff_hot 11.68 against 1.5 (ss_cold 0.28, met): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 0.44 to 1.21% at the three corners, while the static change for +-30 mV is 0.33% at tt and 0.10% at ff_hot, under 3 times the runs' own period spread there (0.60% at tt); where static pushing is near zero no ring can meet a ratio to it. Three attempts (doc/design-notes.md, supply ripple): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled (kept for R15); what is left is each timing node's wiring to VSS and VBN's coupling from VDD through vtoi's output junctions
-- `lowend_ck_mismatch`: 1 CK edge (at least 6) in ff_hot mismatch sample 2 of 30 at the lowest tuned IRING (25.5 nA); the other 29 give 8 to 29. Three attempts (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
-- `lowend_clk_mismatch`: 1 CLKOUT edge (at least 3) in ff_hot mismatch sample 2 of 30, the same draw as lowend_ck_mismatch (CK stopped)
-- `pwrup_settle`: ff_hot 8.27% against 2% (tt 0.58%, ss_cold 0.73%): VBN's 4.2 pF decoupling, added for R15 (restart_pulse), gives VBN a time constant of microseconds at the 1 MHz point, and the start-up pull's leftover error decays too slowly. Three recorded attempts on the trade-off (doc/design-notes.md, restart): no decoupling 0.28% (restart_pulse 0.355 at ff_hot, missed), 4 units 4.2% (0.432), 8 units 8.3% (0.457, met); kept for the restart, which a converter makes at every light-load burst
-- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 2.55 us at tt, 1.62 us at ss_cold, 4.77 us at ff_hot against 1 us; no start-up pull fires when the supply is already up, so VBN and vtoi's mirror gate are charged by the reference's own currents (2.14 / 3.57 us at tt / ff_hot without VBN's decoupling, also missed); not attempted further
-- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival 11.4% at tt, 5.7% at ss_cold, 15.9% at ff_hot against 2% (same cause as irefl_edge)
+- `ripple_ratio`: tt 3.33, ff_hot 11.89 against 1.5 (ss_cold 0.26, met; CI run, `bash .ci/run` on a clean clone of f564de7): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 1.06, 0.41 and 1.14% at tt, ss_cold and ff_hot, while the static change for +-30 mV is 0.32, 1.55 and 0.10%, at tt under 3 times the runs' own period spread; where static pushing is near zero no ring can meet a ratio to it. Three attempts (doc/design-notes.md, supply ripple): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled (kept for R15); what is left is each timing node's wiring to VSS and VBN's coupling from VDD through vtoi's output junctions
+- `lowend_ck_mismatch`: 3 CK edges (at least 6) in ff_hot mismatch sample 2 of 30 at 25.5 nA; the other 29 give 24 to 29 (CI run, `bash .ci/run` on a clean clone of f564de7). 25.5 nA was the tune bench's lowest reading point (tt, 0.5 V, code 10) before the benches held RANGE from the operating point on; tt now reads 0 MHz there, and the lowest current at which the tune bench reads a frequency is 54.9 nA (ff_hot, 0.5 V, code 01; 58.1 nA at tt, 0.55 V; 58.8 nA at ss_cold, 0.6 V; `python3 -m loutick.benches iring --corner C`), where sample 2 gives 53 CK edges and 27 CLKOUT edges (`signoff sim signoff/loutick.toml lowend --corner ff_hot --samples 2 --at ilow=54.92n`). The deck keeps 25.5 nA, below every corner's lowest tuned current. Three attempts at 25.5 nA (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
+- `lowend_clk_mismatch`: 2 CLKOUT edges (at least 3) in ff_hot mismatch sample 2 of 30 at 25.5 nA, the same draw as lowend_ck_mismatch (CK nearly stopped); the other 29 give 12 to 15 (CI run, `bash .ci/run` on a clean clone of f564de7); 27 at 54.9 nA (see lowend_ck_mismatch)
+- `pwrup_settle`: ff_hot 8.04% against 2% (tt 0.54%, ss_cold 0.72%; CI run, `bash .ci/run` on a clean clone of f564de7): VBN's 4.2 pF decoupling, added for R15 (restart_pulse), gives VBN a time constant of microseconds at the 1 MHz point, and the start-up pull's leftover error decays too slowly. Three recorded attempts on the trade-off (doc/design-notes.md, restart): no decoupling 0.28% (restart_pulse 0.355 at ff_hot, missed), 4 units 4.2% (0.432), 8 units 8.3% (0.457, met); kept for the restart, which a converter makes at every light-load burst
+- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 2.54 us at tt, 1.60 us at ss_cold, 4.74 us at ff_hot against 1 us (CI run, `bash .ci/run` on a clean clone of f564de7): no start-up pull fires when the supply is already up. Three recorded attempts (doc/design-notes.md, IREF late): a kick of the start-up pull when IREF arrives, through a 10x10, 6x6 or 4x4 um MIM: first edge 0.97 / 1.10 / 1.09 us at tt and 1.29 / 0.63 / 0.63 us at ff_hot (schematic), but the settling error at 5 us grew (tt 12.6 / 6.9 / 6.6%, ff_hot 49.8 / 20.3 / 21.5%), so none is kept: every disturbance of VBN decays on the time constant of its 4.2 pF decoupling (R15), several microseconds at the 1 MHz point; out of reach until restarts stop kicking VBN at the source and the decoupling goes
+- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival 11.0% at tt, 5.3% at ss_cold, 16.1% at ff_hot against 2% (CI run, `bash .ci/run` on a clean clone of f564de7); same cause and the same three attempts as irefl_edge
 
 **Other open items in signoff/pending** (parts not built and the project's own figures not met):
 
-- `model_bench`: the model bench (block simulations -> model -> err_pct) and loutick/model.py are not built
-- `pnoise_bench`: the phase-noise estimate (.noise densities x simulated ISF, l100k_dbchz) is not built
-- `fault_circuit_2`: the second planted circuit fault (one that moves a figure of the model) is not built: the model is not built
+- `phase_noise_goal`: stretch row phase_noise (printed, gates nothing) missed: L(100 kHz) at 2 MHz -87.99 / -90.56 / -85.54 dBc/Hz at tt / ss_cold / ff_hot against -105 (CI run, `bash .ci/run` on a clean clone of f564de7; pnoise bench, ring extracted; an estimate from .noise densities and a simulated ISF). The ring's own starving tails dominate (white noise through the ISF: -89.7 / -93.8 / -86.3), IRING's noise from vtoi and bias is -96.1 / -95.6 / -97.3 (doc/design-notes.md, phase noise); not attempted
 - `mismatch_budget`: the sum in quadrature of each device's one-sigma sensitivity is 2.75% against the 2.0% design budget (benches/blocks/sensitivity.py, doc/mismatch.md: the three PMOS stage switches 1.0 to 1.1% each, the NMOS diode 1.25%); eight attempts recorded (doc/design-notes.md, mismatch): larger switches brought supply pushing back (25 to 35%)
 - `ring_pushing_share`: ring alone 9.8% over 1.71 to 1.89 V at ss_cold, IRING 300 nA (benches/blocks/ring_alone.sp, schematic), over the plan's 6% share for the ring; the whole clock's supply_pushing is 3.03% at ss_cold against 12%
-- `crossing_supply_pushing`: ring alone 17.68% at tt_cold and 14.10% at ss_cold_rclow (300 nA, `make crossings` on this circuit, schematic) against its 6% share; the whole clock's supply_pushing there 19.18% and 14.41% against 12% on the previous circuit, not rerun (doc/crossings.md): the ring swings nearly rail to rail at those crossings and its trips no longer sit near VDD - |Vtp|; not attempted
+- `crossing_supply_pushing`: the whole clock's supply pushing at two crossings, 19.26% at tt_cold and 12.60% at ss_cold_rclow against 12% (supply bench, `python3 -m loutick.benches supply --corner C`, this circuit, schematic ring; doc/crossings.md); the ring alone pushes 17.68% and 14.10% there at 300 nA against its 6% share: it swings nearly rail to rail when cold and its trips no longer sit near VDD - |Vtp|, so f falls as VDD rises; not attempted
 - `vctrl0`: VCTRL at 0 V, the clock on IFLOOR alone (`make vctrl0`, outside CI; 800 us a corner, code 00, this circuit): tt 5.07 kHz (3 whole periods), ss_cold no whole period, ff_hot no CLKOUT edge at all: IFLOOR (about 0.4 nA, bias block) is not enough against the ring's leakage at ff_hot, against the tens of kHz asked; not attempted on this circuit (design review R6)
 - `div2_budget`: div2 draws 1.60 uA at CK 8 MHz, tt, with the 100 fF load (benches/blocks/div2_clock.sp, schematic), over the plan's 1.5 uA; the whole clock's idd at 4 MHz is met
-- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks: restart_pulse 0.457 against 0.45 at ff_hot, margin_v0 0.443 V against the 0.42 V edge at ff_hot, lowend_ck 6 and lowend_clk 3 at ss_cold, exactly their minimums
-- `ci_wall_time`: CI takes about an hour against the 30 minutes aimed at: each whole-clock transient with the ring extracted takes 1.5 to 3 minutes on one core, and the command benches run about 110 of them (see the README, CI)
+- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks (CI run, `bash .ci/run` on a clean clone of f564de7): mismatch_sigma 2.94% against 3% (a new draw of the 30 samples when the unit groups became single instances; 3.38% on the previous draw; the sum of sensitivities is 2.75%, mismatch_budget), restart_pulse 0.4505 against 0.45 at ff_hot, margin_v0 0.444 V against the 0.42 V edge at ff_hot, lowend_ck 6 and lowend_clk 3 at ss_cold, exactly their minimums
 
 <!-- END electrical characteristics -->
 
@@ -179,31 +175,31 @@ Generated by `python3 -m loutick.datasheet plots`.
 
 <!-- BEGIN figures: written by `python3 -m loutick.datasheet plots`; do not edit by hand -->
 
-Plots from the signoff run of ad8ed85 (CI: bash .ci/run on a clean clone) and from `python3 -m loutick.datasheet sim`, which ran the few more whole-clock transients on that run's own netlists and model headers (transients 18; wall 361 s; ngspice CPU 698 s). View of every plot: the whole clock, ring extracted, rest schematic (the ring as the run's netlists hold it; bias, vtoi, schmitt and div2 schematic).
+Plots from the signoff run of f564de7 (CI: bash .ci/run on a clean clone) and from `python3 -m loutick.datasheet sim`, which ran the few more whole-clock transients on that run's own netlists and model headers (transients 18; wall 179 s; ngspice CPU 346 s). View of every plot: the whole clock, ring extracted, rest schematic (the ring as the run's netlists hold it; bias, vtoi, schmitt and div2 schematic).
 
-**Tuning curves f(VCTRL) at each corner's trimmed code.** Run: tune bench of the signoff run of ad8ed85 (spec/tune/CORNER/command.log: 13 points, 50 mV apart, at the code its trim chose).
+**Tuning curves f(VCTRL) at each corner's trimmed code.** Run: tune bench of the signoff run of f564de7 (spec/tune/CORNER/command.log: 13 points, 50 mV apart, at the code its trim chose).
 
 ![Tuning curves f(VCTRL) at each corner's trimmed code](ds_tuning.png)
 
-**Frequency against supply at the 2 MHz point.** Run: supply bench of the signoff run of ad8ed85 (1.71, 1.80, 1.89 V) and 12 runs of the sim step (1.74, 1.77, 1.83, 1.86 V at each corner, same code and VCTRL; build/ds_runs/supply.csv).
+**Frequency against supply at the 2 MHz point.** Run: supply bench of the signoff run of f564de7 (1.71, 1.80, 1.89 V) and 12 runs of the sim step (1.74, 1.77, 1.83, 1.86 V at each corner, same code and VCTRL; build/ds_runs/supply.csv).
 
 ![Frequency against supply at the 2 MHz point](ds_supply.png)
 
-**Start-up: CLKOUT after EN rises, tt.** Run: startup bench of the signoff run of ad8ed85 (spec/startup/tt/startup_*_start.dat, the EN-step run at the trimmed 1 MHz point).
+**Start-up: CLKOUT after EN rises, tt.** Run: startup bench of the signoff run of f564de7 (spec/startup/tt/startup_*_start.dat, the EN-step run at the trimmed 1 MHz point).
 
 ![Start-up: CLKOUT after EN rises, tt](ds_startup.png)
 
-**Supply current and duty against frequency, tt.** Run: 6 runs of the sim step at tt, trimmed code, VCTRL 0.6, 0.7, 0.8, 0.9, 1, 1.1 V (build/ds_runs/power.csv); the power bench's point and the tune bench's duty at the three corners, of the signoff run of ad8ed85.
+**Supply current and duty against frequency, tt.** Run: 6 runs of the sim step at tt, trimmed code, VCTRL 0.6, 0.7, 0.8, 0.9, 1, 1.1 V (build/ds_runs/power.csv); the power bench's point and the tune bench's duty at the three corners, of the signoff run of f564de7.
 
 ![Supply current and duty against frequency, tt](ds_duty_idd.png)
 
-**Mismatch spread of f, 30 samples, tt.** Run: clock bench of the signoff run of ad8ed85 (spec/clock/tt_sample_N/post.log, 30 fixed-seed samples, VCTRL 0.8 V, RANGE 01, untrimmed).
+**Mismatch spread of f, 30 samples, tt.** Run: clock bench of the signoff run of f564de7 (spec/clock/tt_sample_N/post.log, 30 fixed-seed samples, VCTRL 0.8 V, RANGE 01, untrimmed).
 
 ![Mismatch spread of f, 30 samples, tt](ds_mismatch.png)
 
-**Model curves:** not drawn: the tuning plot shows transistor runs only.
+**Model curves:** drawn dashed from `build/ds_in/model_tuning.csv` (model).
 
-**Phase noise:** no estimate given; the plot is not made.
+**Phase noise:** ![phase-noise estimate](ds_pnoise.png) an estimate from .noise densities and a simulated ISF (`build/ds_in/pnoise.csv`).
 
 <!-- END figures -->
 
@@ -288,7 +284,8 @@ Schmitt and div2, drawn ring extracted, fed from a current source at several cur
     f_CK      = K(I) I [1 + s (VDD - 1.80 V)]  K(I) interpolated in ln I between the ring runs
     f         = f_CK / 2                    div2, 50% duty
 
-Parameters per corner (`signoff sim signoff/loutick.toml model --corner C`, this circuit; model bench):
+Parameters per corner (the model bench in the CI run of f564de7; the same figures from `signoff sim
+signoff/loutick.toml model --corner C` on this commit):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -320,19 +317,18 @@ The stretch row phase_noise (at most -105 dBc/Hz at 100 kHz from 2 MHz) reads an
 no periodic noise analysis, so the pnoise bench takes .noise densities at the circuit's operating points
 (the parked clock's VBN and VBP, and copies of a stage's starving devices at the running ring's bias) and
 an impulse sensitivity function simulated by injecting small charges into RING at 12 phases in transient.
-At the trimmed code and the VCTRL for 2 MHz, ring extracted (`signoff sim signoff/loutick.toml pnoise
---corner C`; tt on this circuit, ss_cold and ff_hot before the blocks' equal units became single instances,
-the same circuit):
+At the trimmed code and the VCTRL for 2 MHz, ring extracted (the pnoise bench in the CI run of
+f564de7, `bash .ci/run` on a clean clone):
 
 | part of L(100 kHz), dBc/Hz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| **total, l100k_dbchz** | **-87.99** | **-91.04** | **-85.67** |
-| IRING's noise from vtoi and bias, through VBN | -96.06 | -96.98 | -96.79 |
-| the ring's bias diodes (VBN, VBP) | -96.55 | -99.29 | -95.98 |
-| the ring's starving devices, white, through the ISF's rms | -89.68 | -93.59 | -86.58 |
-| the ring's starving devices, flicker, through the ISF's dc part | -103.62 | -104.98 | -102.82 |
+| **total, l100k_dbchz** | **-87.99** | **-90.56** | **-85.54** |
+| IRING's noise from vtoi and bias, through VBN | -96.06 | -95.60 | -97.26 |
+| the ring's bias diodes (VBN, VBP) | -96.55 | -97.95 | -96.51 |
+| the ring's starving devices, white, through the ISF's rms | -89.68 | -93.82 | -86.33 |
+| the ring's starving devices, flicker, through the ISF's dc part | -103.62 | -105.38 | -102.81 |
 
-The goal is missed by 14 to 19 dB; the ring's own tails dominate (their white noise integrates over RING's
+The goal is missed by 14.4 to 19.5 dB; the ring's own tails dominate (their white noise integrates over RING's
 slow, tail-limited fall, about 40% of a period). Left out: the switches' own noise, the Schmitt's and
 div2's noise beyond their share at VBN, supply and substrate noise, IREF's own noise (an ideal source in
 the bench) and the loop filter's; cyclostationary effects are only approximated (doc/design-notes.md,
