@@ -197,9 +197,9 @@ Plots from the signoff run of f564de7 (CI: bash .ci/run on a clean clone) and fr
 
 ![Mismatch spread of f, 30 samples, tt](ds_mismatch.png)
 
-**Model curves:** drawn dashed from `build/ds_in/model_tuning.csv` (model).
+**Model curves:** drawn dashed on the tuning plot, labelled model: the model's f(VCTRL) at each corner's trimmed code, from `make model-records` (build/model/tuning.csv, the model's parameters from block runs at each corner, on this circuit's netlists before its equal units became single instances, the same currents), columns renamed for the plot (build/ds_in/model_tuning.csv).
 
-**Phase noise:** ![phase-noise estimate](ds_pnoise.png) an estimate from .noise densities and a simulated ISF (`build/ds_in/pnoise.csv`).
+**Phase noise:** ![phase-noise estimate](ds_pnoise.png) an estimate from .noise densities and a simulated ISF: the pnoise bench's l100k_dbchz at the three corners in the CI run of f564de7 (one point a corner, at 100 kHz only; build/ds_in/pnoise.csv holds those three figures).
 
 <!-- END figures -->
 
