@@ -17,7 +17,7 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R7 vtoi slope not set by R alone | R from vtoi_dc.sp's simulated slope; kvco rows and the margin rows | kvco 7.38 to 10.44 MHz/V over the corners (limits 2 and 16; margin 14.4) |
 | R8 a mismatch draw stopped CK at ff_hot, low end | Schmitt: B's tail 8 units, replica A four ring stages wide (ip/schmitt.spice; design notes, Schmitt); lowend rows (benches/lowend.sp): ring, Schmitt and div2 at the lowest tuned IRING, nominal at every corner and 30 mismatch samples at ff_hot | nominal: CK edges 12 / 6 / 26 at tt / ss_cold / ff_hot (at least 6); 30 samples at ff_hot: 29 toggle, sample 2 gives 1 CK edge (**missed**, listed; 14 of 30 stopped with the first circuit's Schmitt, 5 with B's tail alone) |
 | R9 no margin at the low end, f's spread used the code span | code ladder of x1.5 steps, span x3.4 (ip/vtoi.spice); margin rows margin_f_lo, margin_f_hi, margin_kvco_max on the tune bench | f(0.5 V) 0.188 / 0 / 0.641 MHz (margin 0.9), f(1.1 V) 4.936 / 4.519 / 5.963 MHz (margin 4.4), kvco_max 10.44 (margin 14.4): margin rows met at the three corners and the tune bench at the seven crossings (doc/crossings.md) |
-| R10 mismatch_sigma missed by design | 4-unit ring diode; vtoi in equal units; benches/blocks/sensitivity.py and doc/mismatch.md; mismatch_sigma (30 samples) | sensitivity sum 2.75% (doc/mismatch.md), over the 2.0% design budget (listed); mismatch_sigma 3.38% on this circuit's 30 samples (**missed**, listed), 2.83% on the draw before VBN's decoupling grew from 6 to 8 units |
+| R10 mismatch_sigma missed by design | 4-unit ring diode; vtoi in equal units; benches/blocks/sensitivity.py and doc/mismatch.md; mismatch_sigma (30 samples) | sensitivity sum 2.75% (doc/mismatch.md), over the 2.0% design budget (listed, mismatch_budget); mismatch_sigma 2.94% on its 30 samples (CI run of f564de7; met, with less than the 10% margin: margin_short), a new draw when the equal units became single instances; 3.38% on the previous draw (missed) |
 | R11 range weights drift | every vtoi group a count of one unit (ip/vtoi.spice); vtoi_dc.sp at three corners | 26.997 to 26.999 for 27 units against 8 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V (vtoi_dc.sp) |
 | R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) |
 | R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point) | pwrup_edge 0.38 / 0.04 / 0.37 us; pwrup_settle 0.58 / 0.73 / **8.27%** at tt / ss_cold / ff_hot (ff_hot missed since VBN's decoupling for R15, listed); before the pull: first edge 15 us at tt |
@@ -25,8 +25,8 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R15 first high pulse after a restart short | VBN decoupled by 4.2 pF of NMOS gate (ip/vtoi.spice XMDN, 8 units; design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.475 / 0.490 / 0.457 (limit 0.45; without VBN's decoupling 0.408 / - / 0.355) |
 | R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 3.78 / 0.26 / 12.10 (**missed** at tt and ff_hot, listed); spread under ripple 1.23 / 0.40 / 1.13% against 3.94% at tt before the MIMs went to VDD (schematic) |
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.549 / 0.608 / 0.443 V (window 0.42 to 0.64); margin rows met |
-| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`) | CI wall time: README, CI (about an hour, listed as ci_wall_time) |
+| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of f564de7: 1642 s (27.4 min) on a clean clone, against 30 minutes (the 20 aimed at is not reached: README, CI) |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
-| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; in a scratch copy with the patch: 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads 0.492% (met): the model refits from the patched vtoi |
+| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; in a scratch copy with the patch: 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads 0.492% (met): the model refits from the patched vtoi; CI run of f564de7: faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
-| R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (`signoff sim signoff/loutick.toml pnoise --corner C`): -87.8 / -91.0 / -85.7 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed); IRING's part -96.3 / -97.0 / -96.8 dBc/Hz, under the ring's own tails' white noise (-89.5 / -93.6 / -86.6): included, but it does not dominate (doc/design-notes.md, phase noise) |
+| R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of f564de7): -87.99 / -90.56 / -85.54 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal); IRING's part -96.1 / -95.6 / -97.3 dBc/Hz, under the ring's own tails' white noise (-89.7 / -93.8 / -86.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
