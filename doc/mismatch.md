@@ -85,11 +85,13 @@ second circuit: the whole-clock method read about 0.3% of numerical noise).
 
 ## The row
 
-`signoff run signoff/loutick.toml`, ring extracted: mismatch_sigma **3.38%** on this circuit's 30
-samples (missed, listed in signoff/pending), and 2.83% on the circuit one step before, whose VBN
-decoupling had 6 units in place of 8. The decoupling moves no threshold in the clock, but with two
-devices more in the netlist the 30 samples are other draws; the two figures differ by about what a
-30-sample sigma is good to (+-13%). Before the ring was drawn and the resistor string went from 10 to
-8 segments: 2.96% (`signoff sim signoff/loutick.toml clock --corner tt --samples 30`). The sensitivity
+CI run of f564de7 (`bash .ci/run` on a clean clone), ring extracted: mismatch_sigma **2.94%** on its 30
+samples (met, by 2%: less than the design rule's 10% margin, listed under margin_short). The circuit is
+the one that gave **3.38%** (missed) before its equal parallel units became single instances with mult
+and m: the same currents, but fewer instances draw fewer numbers, so the 30 samples are other draws
+(2.99% on the first run after that change, before the benches held RANGE from the operating point on).
+Earlier: 2.83% on the circuit one step before, whose VBN decoupling had 6 units in place of 8; 2.96%
+before the ring was drawn and the resistor string went from 10 to 8 segments. These differ by about what
+a 30-sample sigma is good to (+-13%). The sensitivity
 sum, 2.75%, says where a design draw lands on average; the 2.0% budget is what would hold the row on
 any draw, and it is not met.
