@@ -204,8 +204,8 @@ def bench_model(b):
     spice.figure("err_pct", model.err_pct(f_model, f_tr), "{:.3f}")
     for name, value in m.figures().items():
         spice.figure(name, value, "{:.6g}")
-    print(f"model: runs at {env.corner}: trim {n_trim} whole-clock transients ({c1 - c0:.1f} CPU s; 0 when "
-          f"read from another bench's trim), block runs {counts['dc']} .dc and {counts['ring_transients']} "
+    print(f"model: runs at {env.corner}: trim {n_trim} whole-clock transients ({c1 - c0:.1f} CPU s; each "
+          f"command bench trims for itself), block runs {counts['dc']} .dc and {counts['ring_transients']} "
           f"ring transients ({c2 - c1:.1f} CPU s), {len(F_POINTS)} whole-clock transients ({c3 - c2:.1f} "
           f"CPU s); {c3 - c0:.1f} CPU s and {time.time() - t_start:.0f} s in all")
 
