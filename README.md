@@ -170,7 +170,8 @@ delay tables (build/tables/) that the sizes were read from.
 ## CI
 
 `bash .ci/run` on a clean clone of f564de7 with an empty HOME: exit 0, **1642 s of wall time** (27.4
-minutes; 177 CPU-minutes on 8 cores). pytest: 387 passed (388 on this commit). signoff/loutick.toml: **SIGNOFF OPEN**, 30 of
+minutes; 177 CPU-minutes on 8 cores); rerun on 281225f (wording of the model bench's output and docs
+changed since): exit 0, 1500 s (25.0 minutes, 170 CPU-minutes), every figure in values.csv the same. pytest: 387 passed (388 on this commit). signoff/loutick.toml: **SIGNOFF OPEN**, 30 of
 36 rows met and every failing row listed in signoff/pending; faults passed (vtoi_clamp_gate caught by
 function_typ, vtoi_string_segment by model_vtoi_slope). signoff/ring.toml: **SIGNOFF PASS**. Transients:
 command benches tune 15 / 16 / 15 (tt / ss_cold / ff_hot), supply 10 / 9 / 8, startup 11 / 12 / 11,
