@@ -33,7 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loutick import benches, measure, spice
+from loutick import benches, blockruns, measure, spice
 
 F_CLK_MHZ = 2.0          # CLKOUT frequency of the row
 FM = 100e3               # Hz, the row's offset
@@ -392,15 +392,9 @@ def _with_ports(body):
 
 
 def dc_fixture(vdd, vctrl, code):
-    """The bench fixture with EN low (its RANGE sources are DC levels; an operating point would read a
-    PWL at t = 0, so none may be left)."""
-    b1, b0 = (code >> 1) & 1, code & 1
-    body = benches.fixture(vdd, vctrl, code, "0")
-    for name, bit in (("VRG1 rg1_s 0", b1), ("VRG0 rg0_s 0", b0)):
-        if not re.search(rf"^{name} {bit * vdd}$", body, flags=re.M):
-            raise PnoiseError(f"the fixture's {name.split()[0]} line is not as expected")
-    if "pwl" in body.lower():
-        raise PnoiseError("the DC fixture still holds a PWL source")
+    """The bench fixture with EN low and RANGE at the code's DC levels, checked to hold no PWL (an
+    operating point would read one at t = 0): blockruns.dc_fixture, the vtoi sweep's fixture."""
+    body = blockruns.dc_fixture(vdd, vctrl, code)
     # VCTRL's source carries the .noise input's AC unit (the input-referred figure is not used)
     body, n = re.subn(r"^(VCTL vctl_s 0 \S+)$", r"\1 ac 1", body, flags=re.M)
     if n != 1:
