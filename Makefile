@@ -46,6 +46,12 @@ clean:
 vctrl0:
 	@for c in tt ss_cold ff_hot; do echo "== vctrl0 $$c"; $(PYTHON) -m loutick.benches vctrl0 --corner $$c || exit 1; done
 
+# Each block's supply current at the trimmed 4 MHz point against the plan's budgets, outside CI (one trim
+# and one whole-clock transient a corner)
+.PHONY: budgets
+budgets:
+	@for c in tt ss_cold ff_hot; do echo "== budget $$c"; $(PYTHON) -m loutick.benches budget --corner $$c || exit 1; done
+
 # The ring's layout (layout/ring.py, gdstk): build/ring/ring.gds, signed off by signoff/ring.toml; `make all`
 # builds it. `make ring-png` draws doc/ring_layout.png with KLayout's Python, $(PYTHON_EXE) (outside CI).
 PYTHON_EXE ?= python3

@@ -2,8 +2,20 @@
 *
 * Ports: RING  the ring's third node (partial swing; narrowest at ff_hot at the lowest tuned IRING,
 *              1.56 to 1.85 V: a lowend run, mismatch sample 4, traced with ring and Schmitt nodes)
-*        VBP, VBN  the ring's diode gates: the input branch is a replica of a ring stage
+*        VBP   the ring's PMOS diode gate: the replica's heads, and the gate of the Schmitt's own NMOS bias
+*        VBN   the ring's NMOS diode gate: only the gate of XMNP, which adds diode current to VBP
 *        CK    full-swing, non-inverting copy of RING to div2; high while the ring is parked
+*
+* Bias of its own (design review R15, R13): the Schmitt's 18 NMOS tail units swing with every edge (B's
+* tail drain from 0 to a volt), and on the ring's VBN those kicks lowered VBN's running mean against its
+* level at rest, so the first periods after a rest ran fast (restart_min_xf 0.380 at ff_hot with no
+* decoupling on VBN). VBN was then decoupled by 4.2 pF, whose time constant held power-up settling at
+* 8% (ff_hot). Here the tails sit on vbns, a diode of the Schmitt's own fed by a PMOS copy from VBP,
+* so their kicks never reach the ring's VBN and VBN needs no decoupling (restart 0.4585 at ff_hot,
+* power-up settling 0.55%; modes_restart and startup, ring extracted; design notes, restart).
+* The replica's heads hang 24 units of gate on VBP (45 with the ring's); its single diode unit at IRING/4
+* gave VBP a time constant of microseconds, so after IREF arrived late the period drifted for over
+* 10 us. XMNP/XMPP add two diode units to VBP (three in all): design notes, IREF late.
 *
 * Stages (design review R3: only the input and hysteresis branch is starved; the taper limits crowbar):
 *   A   replica of a ring stage, four times over (24 PMOS head units, 4 switch pairs, 8 NMOS tail
@@ -35,6 +47,19 @@
 * it are not matched to each other, which nothing here needs; groups are matched to each other by their
 * own draws. Written so, a whole-clock transient takes about half the time (doc/design-notes.md, numerics).
 .subckt schmitt RING VBP VBN CK VDD VSS
+* --- bias of its own: a PMOS copy of 2 units from VBP (IRING/4 a unit, as the ring's heads' unit) into an
+* NMOS diode of 2 units, so vbns sits at VBN's current density and the tails below carry what they would on
+* VBN. Two units, not one: vbns' gm against its 18 tail units' kicks (one unit: restart 0.4559 against
+* 0.4585 at ff_hot). Its mismatch moves A's trip only by a few mV (A's switch pairs, tens of mV, set it)
+* and never the period, which the ring sets.
+XMPB vbns VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMNB vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+* --- VBP's speed: 2 NMOS units from VBN (IRING/2) into 2 PMOS diode units on VBP, beside the ring's one:
+* VBP's gm three times, for the replica's 24 head units that this block hangs on it. IREF late (tt /
+* ff_hot, ring extracted): worst period error from 5 us after IREF arrives 27.5 / 6.3% with the ring's
+* diode alone, 1.0 / 1.4% with these (design notes, IREF late)
+XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMPP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * --- A: replica of a ring stage four times over, so its trip is the ring's with half the
 * mismatch spread of one stage (design review R8): at ff_hot, at the lowest tuned IRING (25.5 nA), the
 * ring swings only 1.56 to 1.85 V and A's PMOS switch sees about 40 mV of VSG at RING's top. With one
@@ -50,13 +75,13 @@ XMH sp VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMPI A RING sp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 XMNI A RING sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 * tail: 8 NMOS units (W=1 L=8 each, as the ring's tails)
-XMT sn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMT sn vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 * --- hysteresis: 2 tail units (a quarter of A's tail, as the first circuit's half unit against 2),
 * switched in by B (two minimum switches). 50% more tail put the lower trip under the ring's first
 * swings after EN at ff_hot, so CK waited 0.7 us for the ring's swing to grow (startup, ff_hot, first
 * circuit: first edge 1.15 us)
 XMNF sn B snf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-XMTC snf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMTC snf vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 * --- B: PMOS switch against an 8-unit tail, as A's (design review R8): at ff_hot, at
 * the lowest tuned IRING (25.5 nA), the ring swings only 1.61 to 1.86 V and A is high for a short part of
 * each period; with a 2-unit tail B fell only to 0.86 V in that time, C never switched and CK stopped in
@@ -67,7 +92,7 @@ XMTC snf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=
 * |Vgs| = 70 mV, ff_hot, matched the 80 nA tail and held B at 0.96 V (design-notes, Schmitt)
 XMP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 B A sb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT2 sb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMT2 sb vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 * --- C: current-limited inverter, L = 0.5 (taper's long-L stage)
 XMP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,4 +107,5 @@ CWSP sp VSS 2f ; wire estimate
 CWSN sn VSS 2f ; wire estimate
 CWSNF snf VSS 2f ; wire estimate
 CWSB sb VSS 2f ; wire estimate
+CWBN vbns VSS 2f ; wire estimate
 .ends schmitt

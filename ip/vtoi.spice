@@ -86,17 +86,10 @@ XN3A s3b RANGE1 n3  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XN3B n3  RANGE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3A s3b RANGE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3B s3b RANGE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- VBN decoupling (design review R15): NMOS gate capacitance on the output (the ring's NMOS diode
-* gate, VBN), 8 units W=10 L=8 (640 um2; 0.52 pF a unit at 0.6 V, tt, by an ac run). The ring's and the
-* Schmitt's tail drains swing every edge and kick VBN through the tails' gates; the diode's exponential
-* turns those kicks into a lower mean VBN while running than at rest, so after a rest the first periods
-* run fast while VBN relaxes. Decoupling shrinks the kicks and so the offset: restart_min_xf (ring
-* extracted) with 0, 4, 8 units: tt 0.408, 0.449, 0.475; ff_hot 0.355, 0.432, 0.457 (10 units 0.464).
-* Its price: VBN's time constant C/gm at the 1 MHz point grows to microseconds, and power-up with EN
-* tied high at ff_hot settles later: pwrup_settle 0.28, 4.2, 8.3% with 0, 4, 8 units (limit 2%; listed
-* in signoff/pending; design notes, restart). Held against VSS, as the tails' gates are: a PMOS gate to
-* VDD would carry supply ripple into VBN.
-XMDN VSS IRING VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
+* --- no decoupling on IRING (VBN): 8 NMOS gate units (4.2 pF) once held VBN's running mean against the
+* kicks of the Schmitt's tails (R15), but set VBN's time constant to microseconds at the 1 MHz point,
+* and power-up with EN tied high settled to 8% at ff_hot (limit 2%). The Schmitt's tails now sit on a
+* diode of their own (ip/schmitt.spice), and VBN needs none (design notes, restart).
 * --- wire estimates
 CWVS vs    VSS 2f ; wire estimate
 CWRB rb    VSS 2f ; wire estimate

@@ -7,6 +7,7 @@
     python3 -m loutick.benches modes_restart-post            # and so on for each plain deck's post step
     python3 -m loutick.benches vctrl0 --corner tt            # outside CI (make vctrl0): VCTRL at 0 V
     python3 -m loutick.benches iring --corner ff_hot         # outside CI: IRING at VCTRL 0.5 V (lowend)
+    python3 -m loutick.benches budget --corner tt            # outside CI (make budgets): block currents at 4 MHz
 
 Every signoff command bench first trims the range code (loutick/trim.py: the architecture's rule) and
 prints the code it used (vctrl0 and iring, outside CI, run at fixed codes). Each figure comes from
@@ -220,28 +221,35 @@ def bench_startup(b):
     t_en, t_end = 10e-6, 22e-6   # EN low for 10 us, then the step; 12 us after it (7 periods at 1 MHz after 5 us)
     # three independent runs at the same trimmed 1 MHz point, side by side: the EN step; power-up with EN
     # tied to VDD (design review R13); IREF arriving late (VDD settled, EN high, IREF from IREF_LATE on)
-    runs = {"start": lambda: b.clock(v, code, tstop=t_end, en=en_step(t_en, vdd), tag="_start"),
-            "pwrup": lambda: b.run_body(fixture_powerup(vdd, v, code), PWRUP_RAMP * V_UP / vdd + T_JUDGE, "_pwrup"),
-            "irefl": lambda: b.run_body(fixture_iref_late(vdd, v, code), IREF_LATE + T_JUDGE, "_irefl")}
+    # Each run goes on T_REF past its window, so that settling is judged against the settled frequency
+    runs = {"start": lambda: b.clock(v, code, tstop=t_end + T_REF, en=en_step(t_en, vdd), tag="_start"),
+            "pwrup": lambda: b.run_body(fixture_powerup(vdd, v, code),
+                                        PWRUP_RAMP * V_UP / vdd + T_JUDGE + T_REF, "_pwrup"),
+            "irefl": lambda: b.run_body(fixture_iref_late(vdd, v, code), IREF_LATE + T_JUDGE + T_REF, "_irefl")}
     r = dict(zip(runs, b.parallel(lambda k: runs[k](), runs)))
     clk = r["start"].v["v(clkout)"]
     print(f"first_edge_us = {measure.first_edge_us(r['start'].t, clk, vdd, t_en, t_end):.4f}")
-    print(f"settle_err_pct = {measure.settle_err_pct(r['start'].t, clk, vdd, t_en, t_end):.4f}")
+    print(f"settle_err_pct = {measure.settle_err_pct(r['start'].t, clk, vdd, t_en, t_end + T_REF):.4f}")
     edge, settle = powerup_figures(r["pwrup"].t, r["pwrup"].v["v(clkout)"], vdd)
     print(f"pwrup_edge_us = {edge:.4f}")
     print(f"pwrup_settle_pct = {settle:.4f}")
     t, clk = r["irefl"].t, r["irefl"].v["v(clkout)"]
     print(f"irefl_edge_us = {measure.first_edge_us(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE):.4f}")
-    print(f"irefl_settle_pct = {measure.settle_err_pct(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE):.4f}")
+    print(f"irefl_settle_pct = {measure.settle_err_pct(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE + T_REF):.4f}")
 
 
 # Power-up (R13): VDD ramps from 0 to the corner's supply in PWRUP_RAMP; IREF (a current source from the
 # block that makes it) ramps with VDD, and EN is tied to VDD through 1 kOhm. Time is counted from the
 # instant VDD reaches V_UP, the specification's lowest supply. T_JUDGE: the start-up window of the
-# startup rows (first edge, then every period from 5 us on, 7 periods at 1 MHz).
+# startup rows (first edge, then every period from 5 us on, 7 periods at 1 MHz). T_REF: each run goes on
+# that much longer, and every period from 5 us on is judged against the last four periods of the whole run,
+# the settled frequency. Judged against the last four periods of the window itself, IREF arriving late read
+# 1.4% at ff_hot while those periods were still 3.4% off the frequency the clock settled to 15 us later
+# (design notes, IREF late).
 PWRUP_RAMP = 10e-6
 V_UP = 1.71
 T_JUDGE = 12e-6
+T_REF = 15e-6
 IREF_LATE = 5e-6     # IREF arrives 5 us after VDD and EN (a 100 ns ramp centred here)
 
 
@@ -268,7 +276,12 @@ CL clkout 0 100f
 
 
 def fixture_iref_late(vdd, vctrl, code):
-    """VDD settled and EN tied high from the start; IREF's 1 uA arrives at IREF_LATE."""
+    """VDD settled and EN tied high from the start; IREF's 1 uA arrives at IREF_LATE.
+
+    Before IREF arrives the ring runs slowly on what IREF's 50 MOhm lets through. Its operating point with
+    EN high is the ring's unstable equilibrium (all three nodes at one level, 1.28 V at tt), and a transient
+    without noise stays on it, so the ring would sit there until IREF's step disturbed it. .ic starts RING
+    at VDD, as after any high phase, so the ring runs from the start as a real one, started by noise, does."""
     b1, b0 = (code >> 1) & 1, code & 1
     return f"""
 VDDS vdds 0 {vdd}
@@ -284,6 +297,7 @@ IREF vdd iref pwl(0 0 {(IREF_LATE - 50e-9):.6g} 0 {(IREF_LATE + 50e-9):.6g} 1u)
 RIREF vdd iref 50Meg
 XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
 CL clkout 0 100f
+.ic v(xdut.ring)={vdd}
 {OPTIONS}
 """
 
@@ -294,7 +308,7 @@ def powerup_figures(t, clk, vdd):
     t_up = PWRUP_RAMP * V_UP / vdd
     t_end = t_up + T_JUDGE
     return (measure.first_edge_us(t, clk, vdd, t_up, t_end),
-            measure.settle_err_pct(t, clk, vdd, t_up, t_end))
+            measure.settle_err_pct(t, clk, vdd, t_up, t_end + T_REF))
 
 
 def bench_power(b):
@@ -396,6 +410,56 @@ def bench_iring(b):
         for v, i in zip(r.t, r.v["i(v.xdut.vprb)"]):
             print(f"iring at {env.corner}, code {code:02b}, VCTRL {v:.2f} V: {i * 1e9:.3f} nA")
 
+
+
+# The plan's supply-current budgets at 4 MHz, tt (architecture, blocks), in uA; the ring's is at its 8 MHz,
+# which is CLKOUT's 4 MHz. IREF's 1 uA is the bias block's input and is counted apart.
+BUDGET_UA = {"bias": 0.5, "vtoi": 1.6, "ring": 2.0, "schmitt": 0.8, "div2": 1.7}
+BUDGET_BLOCKS = {"XBIAS": "bias", "XVTOI": "vtoi", "XRING": "ring", "XSCHM": "schmitt", "XDIV2": "div2"}
+
+
+def budget_top(text):
+    """The top cell with each block's VDD port on a 0 V source of its own (VPBIAS .. VPDIV2), so that each
+    block's supply current can be read. Every one of the five instance lines must name VDD once."""
+    lines = text.splitlines()
+    seen = set()
+    for k, ln in enumerate(lines):
+        parts = ln.split()
+        if not parts or parts[0].upper() not in BUDGET_BLOCKS:
+            continue
+        block = BUDGET_BLOCKS[parts[0].upper()]
+        if block in seen or parts.count("VDD") != 1:
+            raise RuntimeError(f"{parts[0]}: expected one instance naming VDD once")
+        seen.add(block)
+        parts[parts.index("VDD")] = f"vdd_{block}"
+        lines[k] = " ".join(parts) + f"\nVP{block.upper()} VDD vdd_{block} 0"
+    if seen != set(BUDGET_UA):
+        raise RuntimeError(f"the top cell lacks {sorted(set(BUDGET_UA) - seen)}")
+    return "\n".join(lines) + "\n"
+
+
+def bench_budget(b):
+    """Outside CI (`make budgets`): each block's supply current at the trimmed 4 MHz point, averaged over
+    whole CLKOUT periods, against the plan's budgets; with the pin's total (IREF included)."""
+    code, results = b.trim()
+    v, _ = b.vctrl_for(4.0, code, results)
+    top = b.env.dir / "loutick_budget.spice"
+    top.write_text(budget_top(b.env.top.read_text()))
+    env = spice.Environment(header=b.env.header, netlist=b.env.netlist, dir=b.env.dir,
+                            corner=b.env.corner, vdd=b.env.vdd, temp=b.env.temp, top=top)
+    probes = [f"i(v.xdut.vp{k})" for k in BUDGET_UA]
+    r = Bench(env, "budget").clock(v, code, tstop=T1, tag="_split", vectors=["v(clkout)", "i(vdds)"] + probes)
+    clk = r.v["v(clkout)"]
+    edges = measure.crossings(r.t, clk, env.vdd / 2, "rise")
+    edges = edges[edges >= T0]
+    if len(edges) < 11:
+        raise RuntimeError(f"only {len(edges)} rising edges after {T0 * 1e6} us: fewer than 10 periods to average")
+    print(f"budget at {env.corner}: code {code:02b}, VCTRL {v:.4f} V, "
+          f"{measure.frequency_mhz(r.t, clk, env.vdd, T0, T1):.4f} MHz")
+    for k, p in zip(BUDGET_UA, probes):
+        i = measure.average_ua(r.t, r.v[p], edges[0], edges[-1])
+        print(f"{k}_ua = {i:.4f}   (budget {BUDGET_UA[k]} uA: {'within' if i <= BUDGET_UA[k] else 'OVER'})")
+    print(f"idd_ua = {-measure.average_ua(r.t, r.v['i(vdds)'], edges[0], edges[-1]):.4f}")
 
 # -- enfall: EN falling across the CK fall that closes the EN latch (design review R12) -------------
 # benches/enfall.sp: div2 copies c00 .. c30, EN's 50% point at ENFALL_T0 + ENFALL_STEP*k (k = 0 .. 30),
@@ -723,7 +787,7 @@ POSTS = {"clock-post": clock_post, "enfall-post": enfall_post, "modes_restart-po
          "modes_rails-post": modes_rails_post, "modes_ripple-post": modes_ripple_post,
          "lowend-post": lowend_post}
 BENCHES = {"clock": bench_clock, "tune": bench_tune, "supply": bench_supply, "startup": bench_startup,
-           "power": bench_power, "vctrl0": bench_vctrl0, "iring": bench_iring}
+           "power": bench_power, "vctrl0": bench_vctrl0, "iring": bench_iring, "budget": bench_budget}
 
 
 def main(argv=None):

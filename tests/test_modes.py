@@ -1,6 +1,7 @@
 """Known-answer tests of the modes, lowend and power-up measurements (loutick.measure, loutick.benches)
 on the waveforms that tests/cases/make_cases.py writes."""
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -425,7 +426,7 @@ def test_lowend_short_data_fails(tmp_path, capsys):
 
 def _powerup_wave(vdd, first_after_up):
     t_up = benches.PWRUP_RAMP * benches.V_UP / vdd
-    t = np.arange(0, t_up + benches.T_JUDGE + 1e-6, 2e-9)
+    t = np.arange(0, t_up + benches.T_JUDGE + benches.T_REF + 1e-6, 2e-9)
     v = np.zeros_like(t)
     v[(t > 2e-6) & (t < 2.3e-6)] = vdd                      # a pulse before VDD is up: not counted
     r = t_up + first_after_up
@@ -445,7 +446,7 @@ def test_powerup_counts_from_vdd_at_1v71(vdd):
 
 
 def test_powerup_flat_fails_its_rows():
-    t = np.arange(0, 25e-6, 10e-9)
+    t = np.arange(0, 40e-6, 10e-9)
     edge, settle = benches.powerup_figures(t, np.zeros_like(t), 1.8)
     assert edge > 1.0 and settle > 2.0
 
@@ -464,6 +465,18 @@ def test_probe_top_splits_only_the_ring_port():
         benches.probe_top(text.replace("XRING", "XRONG"))
 
 
+def test_budget_top_splits_each_blocks_supply():
+    text = (Path(benches.__file__).resolve().parent.parent / "ip" / "loutick.spice").read_text()
+    out = benches.budget_top(text)
+    for block in benches.BUDGET_UA:
+        assert f"VP{block.upper()} VDD vdd_{block} 0" in out
+    assert "XSCHM ring vbp vbn ck vdd_schmitt VSS schmitt" in out
+    with pytest.raises(RuntimeError):
+        benches.budget_top(text.replace("XDIV2", "XDIVX"))           # a block missing
+    with pytest.raises(RuntimeError):
+        benches.budget_top(text.replace("ck VDD VSS schmitt", "ck vddx VSS schmitt"))
+
+
 def test_powerup_and_iref_late_fixtures():
     up = benches.fixture_powerup(1.8, 0.7, 2)
     assert "VDDS vdds 0 pwl(0 0 1e-05 1.8)" in up
@@ -473,3 +486,4 @@ def test_powerup_and_iref_late_fixtures():
     late = benches.fixture_iref_late(1.71, 0.7, 1)
     assert "VDDS vdds 0 1.71" in late and "REN vdd en 1k" in late
     assert "pwl(0 0 4.95e-06 0 5.05e-06 1u)" in late
+    assert ".ic v(xdut.ring)=1.71" in late                             # the ring starts off its equilibrium

@@ -221,6 +221,18 @@ between runs. Fix: vtoi's part by operating points (dIRING/IRING, times d ln f /
 and the Schmitt's at that IRING in a transient of the two blocks with a 0.5 ns step over 30 to 40
 periods, each device at +-2 sigma (central difference). The three stages then agree within 0.1%.
 
+**mismatch_sigma is met or missed by the draw.** The 30 fixed-seed samples draw every device in netlist
+order, so a netlist that adds or removes a device draws anew for every device after it. Three draws of
+this circuit: 3.38% (each unit its own instance), 2.94% (equal units as one instance with mult; CI run
+of f564de7), 3.59% (VBN's decoupling removed, the Schmitt's own bias added; `signoff sim
+signoff/loutick.toml clock --corner tt`, ring extracted). None of these changes moves a device that
+sets the period by more than a few hundredths of a percent (doc/mismatch.md: the Schmitt's devices
+0.15% in all), so the three are draws of one spread: mean 3.30%, against the 2.75% sum of
+sensitivities. A 30-sample sigma is good to about 13%, and these three lie within that of 3.3%. The
+design's sigma is at the limit, not 10% under it, and one draw of three met it; listed in
+signoff/pending (mismatch_sigma, mismatch_budget). The way down is the ring's PMOS switches (1.8% of the
+2.75%), whose larger sizes brought supply pushing back in the eight attempts above.
+
 ## start-up (R13)
 
 **No clock for 14 us after power-up.** Power-up at tt (second circuit before the fix): VBN 0.04 V when
@@ -353,6 +365,28 @@ row was chosen; pwrup_settle at ff_hot is listed in signoff/pending. What would 
 its source (the Schmitt's tails on a VBN copy of their own, or cascoded tails whose drains do not enter
 triode), so that VBN needs no decoupling; not attempted in this circuit.
 
+**Fixed at the source: the Schmitt's tails on a diode of their own.** To find which kicks mattered, the
+restart deck was run at ff_hot (ring extracted, `signoff sim signoff/loutick.toml modes_restart --corner
+ff_hot --samples 0`) with VBN's decoupling removed and the Schmitt's bias gates driven by ideal copies
+(a unity voltage source from VBN, or from VBN and VBP): no decoupling 0.380; B's tail alone on the
+copy 0.377; every Schmitt tail on the copy 0.4655; tails and heads on copies 0.4683. So the kicks that
+matter are those of the Schmitt's replica and hysteresis tails (10 units, with B's 8 rail-to-rail ones
+18 of the 31 unit gates on VBN), not the ring's own six. Built: a PMOS copy of 2 units from VBP into an
+NMOS diode of 2 units (vbns) inside the Schmitt, its 18 tail units on vbns, and VBN's decoupling gone.
+restart_min_xf 0.4876 at tt and 0.4585 at ff_hot (one-unit diode: 0.4870 / 0.4559); power-up with EN
+tied high (startup bench): pwrup_settle 0.11% at tt and 0.55% at ff_hot, against 0.54 / 8.04% with the
+decoupling (CI run of f564de7). With VBP's two extra diode units (IREF late, below) the restart reads
+0.4887 / 0.4558 and power-up 0.06 / 0.40%. What is left of the first pulse's shortfall at ff_hot
+(0.4558, the first pulse after the start and after the 2 us rest; 0.498 after the 20 ns pulse) comes with
+long rests only, so it is a level that relaxes during a rest: the ring's own six tails on VBN are the
+one kick left. Price: the copy carries IRING/2 (about 0.43 uA at 4 MHz, tt).
+
+**Supply ripple without the decoupling.** modes_ripple, ring extracted, `signoff sim ... modes_ripple
+--corner C --samples 0`: spread 2.05% at tt and 1.34% at ff_hot (ratio 6.0 and 11.4) against 1.06 and
+1.14% with it: VBN's decoupling had halved VBN's share of VDD's ripple (design notes, supply ripple).
+Kept: the rows that the decoupling cost (pwrup_settle and the restart's margin) are met now, and
+ripple_ratio was missed with it too.
+
 ## IREF late (irefl rows, open)
 
 **IREF arriving 5 us late leaves the clock slow to start and to settle.** With VDD up and EN high, no
@@ -376,6 +410,58 @@ larger error at 5 us, and no size meets both rows. What stands in the way is the
 holds pwrup_settle at ff_hot (restart, above): every disturbance of VBN decays on C/gm, several
 microseconds at the 1 MHz point. Both close only when restarts no longer kick VBN at the source (the
 Schmitt's tails on a bias line of their own, or cascoded tails), so that VBN needs no decoupling.
+
+**With VBN undecoupled (the Schmitt's own bias, restart above), VBP and vtoi's mirror gate set the
+settling.** A probe of the startup bench's IREF-late run (tt, ring extracted, VBN, VBP, vgp_c and the
+Schmitt's vbns traced) read: VBN settled within about 1 us of IREF's arrival; VBP still moving 10 us
+later (0.848 V before IREF, 0.811 at 10 us, 0.778 at 17 us), and the period running fast at first (0.63
+us at 9 to 10 us against 1.0 us settled): with the heads weak the ring's swing is small and its period
+short. VBP carries 45 PMOS unit gates (the ring's 18 heads and the Schmitt replica's 24) on one diode
+unit at IRING/4: a time constant of about 3 us. The run also showed that the bench started the ring
+on its unstable equilibrium: with EN high from the operating point, all three ring nodes sat at 1.280 V
+for the whole 5 us before IREF arrived, and the transient, which has no noise, never left it (the
+first edge then waited for IREF's step to disturb it). Fixes:
+1. The bench: `.ic v(xdut.ring)=VDD` in the IREF-late fixture, so the ring runs on what IREF's 50 MOhm
+   lets through (at tt a CLKOUT rise 1.27 us into the run), as a real ring, started by noise, would.
+2. The bench: every start-up figure (EN step, power-up, IREF late) is judged against the frequency the
+   clock settles to, the last four periods of a run 15 us longer than the window. Judged against the
+   window's own last four periods, IREF late at ff_hot read 1.41% while those periods (0.94 to 0.96 us)
+   were still 3 to 5% off the 0.993 us that the clock reached 15 us later.
+3. The circuit: two more PMOS diode units on VBP, fed by 2 NMOS units from VBN, in the Schmitt, which
+   hangs the 24 head units on VBP (ip/schmitt.spice). VBP's gm is three times as large.
+Probe runs (the bench's IREF-late deck with the circuit edited in its netlist, ring extracted, run to 35
+us; first edge, then the worst period error from 5 us after IREF arrives against the last four periods
+before 32 us): tt, the ring's one VBP diode unit 0.55 us / 22% (judged on the 17 us window); three units
+0.55 us / 1.32%; with the kick below as well 1.84 us / 1.69%. ff_hot: three units 0.11 us / 6.21%;
+four 1.19 us / 4.36%; five 1.20 us / 2.85%; three units and the Schmitt replica's 24 heads at W=1 L=4
+(a quarter of their gate) 1.27 us / 3.59%; three units with the IREF-arrival kick of the attempts above
+(4 x 4 and 6 x 6 um MIM) 1.15 us / 6.29% and 1.14 us / 6.07%: the pull on vgp_c through XMKV is too weak
+to move it. Kept: three units (each further pair costs IRING/4, about 0.21 uA at 4 MHz, tt, with idd at
+7.91 uA against 9, and five units still miss); the replica's heads stay the ring's unit, so that its trip
+stays the ring's. The startup bench (`signoff sim signoff/loutick.toml startup --corner C --samples 0`, ring
+extracted) with three units: irefl_edge 0.553 us / irefl_settle 1.34% at tt (met); 1.206 us / 6.28%
+at ff_hot (missed). The edge there depends on where in its slow pre-IREF period the ring is when IREF
+arrives (0.11 us in the probe, 1.21 us in the bench at a VCTRL 0.1% apart).
+What is left at ff_hot is vtoi's mirror gate vgp_c: 43 PMOS units W=2 L=8 (about 4.5 pF) on the 8-unit
+diode at I1 (about 73 nA at the 1 MHz point, gm about 1.8 uS): a time constant of about 2.5 us, and
+vgp_c still moved 0.9 mV (2.5% of IRING) between 14 and 17 us. Halving the mirror's gate area would
+halve it and raise vtoi's mismatch share by the square root of two (doc/mismatch.md, 1.07% now), with
+mismatch_sigma already missed; a buffered mirror gate (a follower driving the 35 output gates) would
+not, and is not built.
+
+## block budgets (architecture, blocks)
+
+**The Schmitt draws three times its budget.** `make budgets` (loutick.benches budget: each block's VDD
+on a 0 V source of its own, whole clock at the trimmed 4 MHz point, schematic ring, averaged over whole
+CLKOUT periods), tt: bias 0.34 uA (budget 0.5 beyond IREF), vtoi 1.09 (1.6), ring 1.23 (2.0 at an
+8 MHz ring), Schmitt 2.08 (0.8), div2 1.58 (1.7); idd 7.34 uA with IREF (schematic ring; 7.91 uA in the
+power bench with the ring extracted, where the trim needs more VCTRL). The same split with the ring
+extracted (the power bench's deck at 3.99 MHz, a scratch copy of its top): bias 0.34, vtoi 1.22, ring
+1.42, Schmitt 2.32, div2 1.59 uA. Cause: the replica A is four ring stages wide (R8, the lowend rows),
+so its tail carries 2 IRING whenever RING is high, and B's 8-unit tail as much while B falls; the
+Schmitt's own bias (restart, above) adds IRING/2 in its diode and IRING/2 on VBP. The budget of 0.8 uA
+was set for a one-stage replica. The whole clock's idd is met with 12% to spare; listed in
+signoff/pending (schmitt_budget). div2's 1.59 uA is inside its 1.7 uA with 6% to spare.
 
 ## layout
 

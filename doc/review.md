@@ -20,10 +20,10 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R10 mismatch_sigma missed by design | 4-unit ring diode; vtoi in equal units; benches/blocks/sensitivity.py and doc/mismatch.md; mismatch_sigma (30 samples) | sensitivity sum 2.75% (doc/mismatch.md), over the 2.0% design budget (listed, mismatch_budget); mismatch_sigma 2.94% on its 30 samples (CI run of f564de7; met, with less than the 10% margin: margin_short), a new draw when the equal units became single instances; 3.38% on the previous draw (missed) |
 | R11 range weights drift | every vtoi group a count of one unit (ip/vtoi.spice); vtoi_dc.sp at three corners | 26.997 to 26.999 for 27 units against 8 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V (vtoi_dc.sp) |
 | R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) (CI run of f564de7) |
-| R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point) | pwrup_edge 0.36 / 0.03 / 0.36 us; pwrup_settle 0.54 / 0.72 / **8.04%** at tt / ss_cold / ff_hot (CI run of f564de7) (ff_hot missed since VBN's decoupling for R15, listed); before the pull: first edge 15 us at tt |
+| R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point; settling judged against the frequency 15 us after the window) | pwrup_edge 0.20 / - / 0.79 us; pwrup_settle 0.06 / - / 0.40% at tt / - / ff_hot (startup, `signoff sim --samples 0`, ring extracted, this circuit: VBN undecoupled, the Schmitt on its own bias); 8.04% at ff_hot while VBN was decoupled (CI run of f564de7); before the pull: first edge 15 us at tt |
 | R14 VCTRL at VDD on code 11 stopped the clock | clamp of I1 (ip/vtoi.spice XML*); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.23 / 6.22 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) (CI run of f564de7) |
-| R15 first high pulse after a restart short | VBN decoupled by 4.2 pF of NMOS gate (ip/vtoi.spice XMDN, 8 units; design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.468 / 0.490 / 0.4505 (CI run of f564de7) (limit 0.45; met with 0.1% to spare at ff_hot, margin_short; without VBN's decoupling 0.408 / - / 0.355) |
-| R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 3.33 / 0.26 / 11.89 (**missed** at tt and ff_hot, listed); spread under ripple 1.06 / 0.41 / 1.14% (CI run of f564de7) against 3.94% at tt before the MIMs went to VDD (schematic) |
+| R15 first high pulse after a restart short | the Schmitt's 18 tail units on an NMOS diode of its own fed from VBP (ip/schmitt.spice XMPB, XMNB), so their kicks leave the ring's VBN, which needs no decoupling (design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.4887 / - / 0.4558 at tt / - / ff_hot (modes_restart, `signoff sim --samples 0`, ring extracted, this circuit; limit 0.45, less than 10% to spare at ff_hot, margin_short); VBN decoupled by 4.2 pF instead: 0.468 / 0.490 / 0.4505 (CI run of f564de7); neither: 0.408 / - / 0.380 |
+| R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 6.01 / - / 11.40 at tt / - / ff_hot (**missed**, listed; modes_ripple, `signoff sim --samples 0`, ring extracted, this circuit); spread under ripple 2.05 / - / 1.34%; 1.06 / 0.41 / 1.14% while VBN was decoupled (CI run of f564de7), 3.94% at tt before the MIMs went to VDD (schematic) |
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.553 / 0.614 / 0.444 V (window 0.42 to 0.64) (CI run of f564de7); margin rows met |
 | R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of f564de7: 1642 s (27.4 min) on a clean clone, 1500 s (25.0 min) on 281225f, against 30 minutes (the 20 aimed at is not reached: README, CI) |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
