@@ -11,7 +11,7 @@ netlist signoff gives (the ring extracted):
   and supplies in sequence in one ngspice run (alterparam, reset): copies side by side in one deck
   cost many times more (four copies 233 s against 12 s for one, tt). Each run's CK frequency is read
   over its last whole periods, after the ring has settled from EN's rise (three CK periods are
-  enough with a current source: there is no VBN decoupling here).
+  enough with a current source, which holds VBN by itself).
 
 Every run checks that it simulated what it is read as: each run's supply at the cell and its probe
 current are those asked (an alterparam that did not take would run another point unseen), CK makes

@@ -15,10 +15,10 @@ At the corner signoff runs it at:
    (checked: a code step kicks vtoi's mirror gate, which takes microseconds to recover, tt, code 10,
    VCTRL 0.7 V: 1.275 MHz read 2 to 6.5 us after EN against 1.224 MHz settled, and the model is of the
    settled clock). CLKOUT's frequency is read over a
-   window that opens SETTLE_1MHZ x (1 MHz / f) after EN (at least SETTLE_MIN): after a rest, VBN's
-   decoupling relaxes with a time constant that grows as the current falls (ff_hot, 1 MHz: CK periods
-   448 ns after EN, 511 ns settled, about 2.3 us time constant), and it holds WINDOW_PERIODS CLKOUT
-   periods (at least WINDOW_MIN).
+   window that opens SETTLE_1MHZ x (1 MHz / f) after EN (at least SETTLE_MIN): after a rest the bias
+   relaxes with a time constant that grows as the current falls (ff_hot, 1 MHz, while VBN was decoupled
+   by 4.2 pF: CK periods 448 ns after EN, 511 ns settled, about 2.3 us; the decoupling is gone and the
+   window was kept), and it holds WINDOW_PERIODS CLKOUT periods (at least WINDOW_MIN).
 
 It prints `code = N`, err_pct (the largest |f_model - f_transistors| / f_transistors over the points, in
 %) and the model's fitted figures (model.Model.figures), each as a `name = value` line, with a line per
