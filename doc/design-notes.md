@@ -231,7 +231,15 @@ sets the period by more than a few hundredths of a percent (doc/mismatch.md: the
 sensitivities. A 30-sample sigma is good to about 13%, and these three lie within that of 3.3%. The
 design's sigma is at the limit, not 10% under it, and one draw of three met it; listed in
 signoff/pending (mismatch_sigma, mismatch_budget). The way down is the ring's PMOS switches (1.8% of the
-2.75%), whose larger sizes brought supply pushing back in the eight attempts above.
+2.75%), whose larger sizes brought supply pushing back in the eight attempts above. Attempt 8's switch
+(W=0.84 L=0.15 for the four PMOS stage switches and the Schmitt replica's, so that its trip stays the
+ring's) was rerun on this circuit's mismatch, paired: the same 30 draws (no device added, so the draw
+order holds), schematic ring, `signoff sim signoff/loutick.toml clock --corner tt --schematic`: 2.83%
+with the minimum switches, 2.50% with W=0.84 (f 1.504 -> 1.609 MHz untrimmed). A 12% cut, at the price
+of attempt 8's cold pushing (ring alone 14% at ss_cold against 9.8%), a redrawn ring, and V0 lower at
+ff_hot, where margin_v0 has 0.024 V to spare: not kept. Robustly under 3% needs the diode, the tails and
+vtoi's mirror cut as well (together 1.9% of the 2.75%), each by area at the same current, each with the
+settling time that its larger gates bring (IREF late, above).
 
 ## start-up (R13)
 
