@@ -12,11 +12,14 @@
 * over 90% of VDD from 1 to 40 us: ck_toggles and clk_toggles.
 * Numerics: reltol 1e-4 and a 1 ns maximum step, as every whole-circuit run (doc/design-notes.md).
 * ring, schmitt and div2 come from signoff (the cells of signoff/loutick.toml)
-* ilow: the tune bench's sweep (signoff sim tune, ring extracted) read its lowest frequencies at
-* VCTRL 0.5 V on code 10 at tt (0.186 MHz), 0.6 V on code 11 at ss_cold (0.2275 MHz; 0.5 and 0.55 V read
-* none) and 0.5 V on code 00 at ff_hot (0.509 MHz). `python3 -m loutick.benches iring --corner C` (the
-* current into the ring's VBN port, IRING + IFLOOR, EN low) gave 25.5 nA at tt, 58.8 nA at ss_cold and
-* 36.8 nA at ff_hot there: the least, 25.5 nA, is ilow. Re-derive it when vtoi, the ring or the trim change.
+* ilow: first derived when the benches stepped RANGE 10 ns into each run: the tune bench then read its
+* lowest frequency at tt at VCTRL 0.5 V on code 10 (0.186 MHz), where `python3 -m loutick.benches iring
+* --corner tt` (the current into the ring's VBN port, IRING + IFLOOR, EN low) gives 25.5 nA; 58.8 nA at
+* ss_cold (0.6 V, code 11) and 36.8 nA at ff_hot (0.5 V, code 00) were larger. With RANGE held from the
+* operating point on, tt reads 0 MHz at 0.5 V, and the least current at which the tune bench now reads a
+* frequency is 54.9 nA (ff_hot, 0.5 V, code 01; 58.1 nA at tt, 0.55 V; 58.8 nA at ss_cold, 0.6 V). The deck
+* keeps 25.5 nA, under every corner's lowest tuned current, so its rows ask more than that current would
+* (signoff/pending gives both figures). Re-derive it when vtoi, the ring or the trim change.
 .param ilow=25.5n
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 1
