@@ -52,8 +52,8 @@ TMAX = "1n"
 JOBS = 2
 
 
-def fixture(vdd, vctrl, code, en_wave):
-    """The bench's sources and the top cell, as SPICE lines."""
+def settled_sources(vdd, vctrl, code):
+    """VDD, VCTRL and RANGE at their levels from the operating point on, as SPICE lines."""
     b1, b0 = (code >> 1) & 1, code & 1
     return f"""
 VDDS vdds 0 {vdd}
@@ -63,7 +63,12 @@ RCTL vctl_s vctrl 10k
 VRG1 rg1_s 0 {b1 * vdd}
 RRG1 rg1_s range1 1k
 VRG0 rg0_s 0 {b0 * vdd}
-RRG0 rg0_s range0 1k
+RRG0 rg0_s range0 1k"""
+
+
+def fixture(vdd, vctrl, code, en_wave):
+    """The bench's sources and the top cell, as SPICE lines."""
+    return settled_sources(vdd, vctrl, code) + f"""
 VEN en_s 0 {en_wave}
 REN en_s en 1k
 IREF vdd iref 1u
@@ -282,16 +287,7 @@ def fixture_iref_late(vdd, vctrl, code):
     EN high is the ring's unstable equilibrium (all three nodes at one level, 1.28 V at tt), and a transient
     without noise stays on it, so the ring would sit there until IREF's step disturbed it. .ic starts RING
     at VDD, as after any high phase, so the ring runs from the start as a real one, started by noise, does."""
-    b1, b0 = (code >> 1) & 1, code & 1
-    return f"""
-VDDS vdds 0 {vdd}
-RVDD vdds vdd 1
-VCTL vctl_s 0 {vctrl}
-RCTL vctl_s vctrl 10k
-VRG1 rg1_s 0 {b1 * vdd}
-RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 {b0 * vdd}
-RRG0 rg0_s range0 1k
+    return settled_sources(vdd, vctrl, code) + f"""
 REN vdd en 1k
 IREF vdd iref pwl(0 0 {(IREF_LATE - 50e-9):.6g} 0 {(IREF_LATE + 50e-9):.6g} 1u)
 RIREF vdd iref 50Meg
