@@ -45,15 +45,16 @@ def _pair(t, v, tname="t", vname="v"):
     return t, v
 
 
-def _number(x, name, positive=False):
+def _number(x, name, positive=False, error=MeasureError):
+    """x as a finite float (and positive, if asked), or `error` naming it; loutick.model passes its own."""
     try:
         x = float(x)
     except (TypeError, ValueError):
-        raise MeasureError(f"{name}: not a number ({x!r})") from None
+        raise error(f"{name}: not a number ({x!r})") from None
     if not np.isfinite(x):
-        raise MeasureError(f"{name}: not finite ({x!r})")
+        raise error(f"{name}: not finite ({x!r})")
     if positive and x <= 0:
-        raise MeasureError(f"{name}: must be positive, got {x!r}")
+        raise error(f"{name}: must be positive, got {x!r}")
     return x
 
 

@@ -37,7 +37,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from loutick import trim
+from loutick import measure, trim
 
 CODES = (0, 1, 2, 3)             # RANGE1:RANGE0, 00 slowest
 DIVIDE = 2                       # CLKOUT = CK / 2 (div2)
@@ -66,15 +66,7 @@ def _array(x, name, positive=False):
 
 
 def _number(x, name, positive=False):
-    try:
-        v = float(x)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name}: not a number ({x!r})") from None
-    if not math.isfinite(v):
-        raise ModelError(f"{name}: not finite ({x!r})")
-    if positive and v <= 0:
-        raise ModelError(f"{name}: must be positive, got {x!r}")
-    return v
+    return measure._number(x, name, positive, error=ModelError)
 
 
 def _increasing(a, name):
