@@ -20,7 +20,10 @@ central difference). A group of n equal devices shares |df/f| of one device time
 Run: `python3 benches/blocks/sensitivity.py --jobs 3` on ip/ as it stood before three later changes
 (ring schematic): the Schmitt's replica A grew to four ring stages in parallel (R8; its share, 0.15%
 here, was not rerun), the timing MIMs were returned to VDD (R16) and VBN was decoupled (R15). The last
-two move no device's threshold; the table was not rerun after them. IRING =
+two move no device's threshold; the table was not rerun after them. Later still, VBN's decoupling went
+and the Schmitt got a bias of its own (a 2-unit PMOS copy from VBP into a 2-unit NMOS diode for its
+tails, and 2 more PMOS diode units on VBP fed by 2 NMOS units from VBN): these set only the Schmitt's
+trip and the heads' current, whose shares here are 0.15% and under 0.03%; not rerun. IRING =
 283.5 nA at the mismatch row's point, CK 3.22 MHz, d ln f / d ln IRING = 0.934.
 
 | block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |
@@ -95,3 +98,10 @@ before the ring was drawn and the resistor string went from 10 to 8 segments. Th
 a 30-sample sigma is good to (+-13%). The sensitivity
 sum, 2.75%, says where a design draw lands on average; the 2.0% budget is what would hold the row on
 any draw, and it is not met.
+
+After the Schmitt's own bias and VBN's decoupling went (3 devices fewer in vtoi's netlist and 4 more in
+the Schmitt's, so another draw): **3.59%** (missed; `signoff sim signoff/loutick.toml clock --corner tt`,
+ring extracted, before the CI run of this circuit). The three draws of this circuit read 3.38, 2.94 and
+3.59%: mean 3.30%, about 20% over the sensitivity sum, which counts threshold offsets only. The row is
+listed in signoff/pending (design notes, mismatch (R10): a paired rerun with PMOS switches twice as wide,
+2.83 -> 2.50% on the schematic ring's draw).
