@@ -99,7 +99,7 @@ a 30-sample sigma is good to (+-13%). The sensitivity
 sum, 2.75%, says where a design draw lands on average; the 2.0% budget is what would hold the row on
 any draw, and it is not met.
 
-After the Schmitt's own bias and VBN's decoupling went (3 devices fewer in vtoi's netlist and 4 more in
+After the Schmitt's own bias and VBN's decoupling went (one instance fewer in vtoi's netlist, 4 more in
 the Schmitt's, so another draw): **3.59%** (missed; `signoff sim signoff/loutick.toml clock --corner tt`,
 ring extracted, before the CI run of this circuit). The three draws of this circuit read 3.38, 2.94 and
 3.59%: mean 3.30%, about 20% over the sensitivity sum, which counts threshold offsets only. The row is
