@@ -454,7 +454,8 @@ def bench_budget(b):
           f"{measure.frequency_mhz(r.t, clk, env.vdd, T0, T1):.4f} MHz")
     for k, p in zip(BUDGET_UA, probes):
         i = measure.average_ua(r.t, r.v[p], edges[0], edges[-1])
-        print(f"{k}_ua = {i:.4f}   (budget {BUDGET_UA[k]} uA: {'within' if i <= BUDGET_UA[k] else 'OVER'})")
+        verdict = ("within" if i <= BUDGET_UA[k] else "OVER") if env.corner == "tt" else "set at tt only"
+        print(f"{k}_ua = {i:.4f}   (budget {BUDGET_UA[k]} uA at tt: {verdict})")
     print(f"idd_ua = {-measure.average_ua(r.t, r.v['i(vdds)'], edges[0], edges[-1]):.4f}")
 
 # -- enfall: EN falling across the CK fall that closes the EN latch (design review R12) -------------
