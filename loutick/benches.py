@@ -348,9 +348,11 @@ def clock_post(run_dir, vdd):
 
 # -- outside CI ---------------------------------------------------------------------------------------
 VCTRL0_CODE = 0            # IRING is nil at VCTRL 0 V whatever the code: only the floor current runs
-VCTRL0_TSTOP = 800e-6      # 300 us showed one 84 us high pulse at tt (about 6 kHz): 4 periods or more
+# 450 us: the slowest corner, ss_cold, turns at 15.1 kHz on the floor current (periods of 66 us;
+# ip/bias.spice, make vctrl0), so the 400 us after VCTRL0_T0 hold 5 whole periods (tt 12)
+VCTRL0_TSTOP = 450e-6
 VCTRL0_T0 = 50e-6
-VCTRL0_TIMEOUT = 3600      # s: an 800 us whole-circuit run at a 1 ns maximum step, about 16 minutes
+VCTRL0_TIMEOUT = 3600      # s: a 450 us whole-circuit run at a 1 ns maximum step, 7 to 10 minutes
 
 
 def bench_vctrl0(b):
@@ -386,6 +388,22 @@ def probe_top(text):
         raise RuntimeError(f"XRING's first port is {parts[1]!r}, not vbn")
     parts[1] = "vbn_ring"
     lines[hits[0]] = " ".join(parts) + "\nVPRB vbn vbn_ring 0"
+    return "\n".join(lines) + "\n"
+
+
+def floor_probe_top(text):
+    """probe_top's cell with a second 0 V source, VPFL, in bias's IFLOOR port (XBIAS's third port, on
+    vbn): its current is the floor alone, so that a sweep reads IRING and IFLOOR apart."""
+    text = probe_top(text)
+    lines = text.splitlines()
+    hits = [k for k, ln in enumerate(lines) if ln.split() and ln.split()[0].upper() == "XBIAS"]
+    if len(hits) != 1:
+        raise RuntimeError(f"the top cell has {len(hits)} XBIAS lines, expected one")
+    parts = lines[hits[0]].split()
+    if len(parts) < 4 or parts[3].lower() != "vbn":
+        raise RuntimeError(f"XBIAS's third port is {parts[3] if len(parts) > 3 else None!r}, not vbn")
+    parts[3] = "vbn_floor"
+    lines[hits[0]] = " ".join(parts) + "\nVPFL vbn_floor vbn 0"
     return "\n".join(lines) + "\n"
 
 

@@ -5,7 +5,9 @@ netlist signoff gives (the ring extracted):
 
 - vtoi_sweep: a .dc of the whole top cell with EN low and a 0 V probe in the ring's VBN lead (as
   loutick.benches.probe_top and bench_iring), VCTRL swept from 0 V up, RANGE as DC levels, one run a
-  code. The probe reads IRING + IFLOOR, all that the ring's NMOS diode takes.
+  code. The probe reads IRING + IFLOOR, all that the ring's NMOS diode takes; a second 0 V probe in
+  bias's IFLOOR lead (loutick.benches.floor_probe_top) reads the floor alone, which yields to the current
+  into VBN (ip/bias.spice).
 - ring_runs: the ring, the Schmitt and div2 (CK's load, with CLKOUT into 100 fF) fed from a bench
   current source into the ring's VBN port (as benches/lowend.sp feeds one current), several currents
   and supplies in sequence in one ngspice run (alterparam, reset): copies side by side in one deck
@@ -49,11 +51,13 @@ def _pool_map(fn, items, jobs=JOBS):
         return list(pool.map(fn, items))
 
 
-def _probe_env(env):
-    """env with the top cell replaced by a copy that has the 0 V probe in the ring's VBN lead."""
-    top = Path(env.dir) / "loutick_probe.spice"
+def _probe_env(env, floor=False):
+    """env with the top cell replaced by a copy that has the 0 V probe in the ring's VBN lead (and, with
+    floor, a second one in bias's IFLOOR lead)."""
+    top = Path(env.dir) / ("loutick_probe_floor.spice" if floor else "loutick_probe.spice")
     Path(env.dir).mkdir(parents=True, exist_ok=True)
-    top.write_text(benches.probe_top(Path(env.top).read_text()))
+    make = benches.floor_probe_top if floor else benches.probe_top
+    top.write_text(make(Path(env.top).read_text()))
     return spice.Environment(header=env.header, netlist=env.netlist, dir=env.dir, corner=env.corner,
                              vdd=env.vdd, temp=env.temp, seed=env.seed, top=top)
 
@@ -88,23 +92,28 @@ def clock_fixture(vdd, vctrl, code):
 class VtoiSweep:
     vctrl: np.ndarray                 # V, increasing
     i_vbn: dict                       # code -> A into the ring's VBN port (IRING + IFLOOR), EN low
+    i_floor: dict = None              # code -> A of it from bias's IFLOOR lead (the floor alone)
 
 
 def vtoi_sweep(env, codes=CODES, name="vtoi", jobs=JOBS):
-    """IRING + IFLOOR against VCTRL for each code, EN low: one .dc a code, `jobs` at a time."""
-    penv = _probe_env(env)
+    """IRING + IFLOOR, and IFLOOR alone, against VCTRL for each code, EN low: one .dc a code, `jobs` at a
+    time."""
+    penv = _probe_env(env, floor=True)
     lo, hi, step = VTOI_DC
-    vec = "i(v.xdut.vprb)"
+    vec, vfl = "i(v.xdut.vprb)", "i(v.xdut.vpfl)"
 
     def one(code):
         r = spice.run(penv, f"{name}_{code:02b}", dc_fixture(penv.vdd, lo, code),
-                      [f"dc VCTL {lo} {hi} {step}"], [vec])
-        return r.t, r.v[vec]
+                      [f"dc VCTL {lo} {hi} {step}"], [vec, vfl])
+        return r.t, r.v[vec], r.v[vfl]
 
     runs = _pool_map(one, codes, jobs)
     v0 = runs[0][0]
     n = int(round((hi - lo) / step)) + 1
-    for code, (v, i) in zip(codes, runs):
+    for code, (v, i, fl) in zip(codes, runs):
+        if np.any(fl < -1e-12) or np.any(fl > i):
+            raise spice.SimError(f"vtoi sweep, code {code:02b}: the floor probe reads {fl.min():.3g} to "
+                                 f"{fl.max():.3g} A, outside 0 to the whole current into VBN")
         if v.size != n or abs(v[0] - lo) > 1e-9 or abs(v[-1] - hi) > 1e-6:
             raise spice.SimError(f"vtoi sweep, code {code:02b}: {v.size} points from {v[0]:g} to {v[-1]:g} V, "
                                  f"expected {n} from {lo:g} to {hi:g} V")
@@ -113,8 +122,9 @@ def vtoi_sweep(env, codes=CODES, name="vtoi", jobs=JOBS):
         if np.any(i <= 0):
             raise spice.SimError(f"vtoi sweep, code {code:02b}: the probe reads no current into VBN "
                                  f"(least {i.min():.3g} A): is the probe in the ring's lead?")
-    return VtoiSweep(vctrl=np.asarray(v0, dtype=float), i_vbn={c: np.asarray(i, dtype=float)
-                                                               for c, (_, i) in zip(codes, runs)})
+    return VtoiSweep(vctrl=np.asarray(v0, dtype=float),
+                     i_vbn={c: np.asarray(i, dtype=float) for c, (_, i, _f) in zip(codes, runs)},
+                     i_floor={c: np.clip(np.asarray(f, dtype=float), 0.0, None) for c, (_, _i, f) in zip(codes, runs)})
 
 
 @dataclass(frozen=True)

@@ -9,10 +9,15 @@ with:
                    units over its 8 diode units) less the floor, read from vtoi's simulated curve (a .dc of
                    the top cell with EN low). Its line I1 = G (VCTRL - V0), fitted over VFIT, gives the
                    figures V0, G and R = 1/G (R = n Rstring: the follower's slope with body effect).
-    IRING        = w(code) I1(VCTRL) + IFLOOR
+    IRING        = w(code) I1(VCTRL) + IFLOOR(IRING)
                    w: the group currents per code over code 00's (8, 12, 18, 27 units: 1, 1.5, 2.25,
-                   3.375 by design), least squares over the sweep; IFLOOR: bias's floor current, the
-                   current into VBN at VCTRL 0 V, code 00 (the follower is off there).
+                   3.375 by design), least squares over the sweep; IFLOOR: bias's floor current, which
+                   yields to the current into VBN (ip/bias.spice: a quarter of VBN's current is taken out
+                   of it). The sweep reads it in its own lead (a second 0 V probe, in bias's IFLOOR port),
+                   and IFLOOR(I) is code 00's floor against its whole current into VBN, so IRING is the
+                   root of I = w I1 + IFLOOR(I) (IFLOOR falls as I rises: one root). Given only the
+                   currents into VBN, IFLOOR is a constant, the current at VCTRL 0 V, code 00 (the
+                   follower is off there), as for a floor that does not yield.
     f_ck         = K(I) I [1 + s (VDD - VDD0)]
                    the ring with the Schmitt (CK = the ring's frequency), fed I = IRING at VBN. K(I), the
                    frequency per unit current, is read from ring runs at several currents at VDD0 and
@@ -96,12 +101,14 @@ def fit_line(v, i, lo=VFIT[0], hi=VFIT[1]):
     return float(-c / g), float(g)
 
 
-def code_weights(vctrl, i_vbn, w_min=W_MIN_A):
+def code_weights(vctrl, i_vbn, w_min=W_MIN_A, i_floor=None):
     """({code: w}, {code: floor}) from the currents into VBN per code over a common VCTRL sweep.
 
-    Each code's floor is its current at the sweep's first point (VCTRL 0 V, the follower off); w is the
-    least-squares ratio of its current above that floor to code 00's, over the points where code 00's
-    is at least w_min above its floor. Code 00 is the unit (w = 1) and must be there.
+    Each code's floor is its current at the sweep's first point (VCTRL 0 V, the follower off), or, with
+    i_floor (the floor's own current per code and point), that current point by point; w is the
+    least-squares ratio of its current above its floor to code 00's, over the points where code 00's is
+    at least w_min above its floor. Code 00 is the unit (w = 1) and must be there. The floors returned
+    are those at the sweep's first point.
     """
     v = _array(vctrl, "vctrl")
     _increasing(v, "vctrl")
@@ -110,7 +117,8 @@ def code_weights(vctrl, i_vbn, w_min=W_MIN_A):
     base = _array(i_vbn[0], "code 00 current", positive=True)
     if base.size != v.size:
         raise ModelError(f"code 00: {base.size} currents for {v.size} VCTRL points")
-    i1 = base - base[0]
+    fl = _floor_of(i_floor, 0, base) if i_floor is not None else np.full(base.size, base[0])
+    i1 = base - fl
     sel = i1 >= w_min
     if np.count_nonzero(sel) < 3:
         raise ModelError(f"code 00's current rises {w_min * 1e9:g} nA above its floor at fewer than three "
@@ -121,26 +129,48 @@ def code_weights(vctrl, i_vbn, w_min=W_MIN_A):
         c = _array(cur, f"code {code:02b} current", positive=True)
         if c.size != v.size:
             raise ModelError(f"code {code:02b}: {c.size} currents for {v.size} VCTRL points")
-        floors[code] = float(c[0])
-        weights[code] = float(np.dot(c[sel] - c[0], i1[sel]) / np.dot(i1[sel], i1[sel]))
+        cf = _floor_of(i_floor, code, c) if i_floor is not None else np.full(c.size, c[0])
+        floors[code] = float(cf[0])
+        weights[code] = float(np.dot(c[sel] - cf[sel], i1[sel]) / np.dot(i1[sel], i1[sel]))
         if not weights[code] > 0:
             raise ModelError(f"code {code:02b}: weight {weights[code]!r} is not positive")
     return weights, floors
 
 
-class Vtoi:
-    """I1(VCTRL) and IRING = w(code) I1 + IFLOOR from vtoi's sweep (currents into VBN per code, A)."""
+def _floor_of(i_floor, code, total):
+    """The floor's current for a code, checked against that code's current into VBN."""
+    if code not in i_floor:
+        raise ModelError(f"code {code:02b}: no floor current")
+    f = _array(i_floor[code], f"code {code:02b} floor current")
+    if f.size != total.size:
+        raise ModelError(f"code {code:02b}: {f.size} floor currents for {total.size} points")
+    if np.any(f < 0) or np.any(f > total):
+        raise ModelError(f"code {code:02b}: the floor current is negative or above the whole current into VBN")
+    return f
 
-    def __init__(self, vctrl, i_vbn, vfit=VFIT):
+
+class Vtoi:
+    """I1(VCTRL) and IRING = w(code) I1 + IFLOOR(IRING) from vtoi's sweep (currents into VBN per code, A;
+    with i_floor, the floor's own current per code, A, and without it a constant floor)."""
+
+    def __init__(self, vctrl, i_vbn, vfit=VFIT, i_floor=None):
         self.vctrl = _array(vctrl, "vctrl")
         _increasing(self.vctrl, "vctrl")
-        self.weights, self.floors = code_weights(self.vctrl, i_vbn)
+        self.weights, self.floors = code_weights(self.vctrl, i_vbn, i_floor=i_floor)
         self.i00 = _array(i_vbn[0], "code 00 current", positive=True)
-        self.ifloor = float(self.i00[0])
-        self.v0, self.slope = fit_line(self.vctrl, self.i00 - self.ifloor, *vfit)
+        self.fl00 = (_floor_of(i_floor, 0, self.i00) if i_floor is not None
+                     else np.full(self.i00.size, self.i00[0]))
+        self.ifloor = float(self.fl00[0])
+        self.v0, self.slope = fit_line(self.vctrl, self.i00 - self.fl00, *vfit)
         self.vfit = tuple(vfit)
         # the simulated curve, monotone cubic in ln I (exact for the exponential foot, smooth above it)
         self._ln_i00 = PchipInterpolator(self.vctrl, np.log(self.i00), extrapolate=False)
+        # the floor against code 00's whole current into VBN (which rises with VCTRL), held at its ends
+        self._fl_i = (self.i00, self.fl00)
+
+    def floor_at(self, i_total):
+        """IFLOOR (A) when the whole current into VBN is i_total (A): code 00's floor at that current."""
+        return float(np.interp(i_total, *self._fl_i))
 
     @property
     def r_ohm(self):
@@ -156,15 +186,22 @@ class Vtoi:
         return min(max(v, lo), hi)
 
     def i1(self, vctrl):
-        """vtoi's unit current (A) at VCTRL: code 00's current into VBN less the floor."""
-        return max(float(np.exp(self._ln_i00(self._v(vctrl)))) - self.ifloor, 0.0)
+        """vtoi's unit current (A) at VCTRL: code 00's current into VBN less its floor there."""
+        v = self._v(vctrl)
+        return max(float(np.exp(self._ln_i00(v))) - float(np.interp(v, self.vctrl, self.fl00)), 0.0)
 
     def iring(self, vctrl, code):
-        """IRING + IFLOOR (A), all the current into the ring's VBN port: w(code) I1 + IFLOOR."""
+        """IRING + IFLOOR (A), all the current into the ring's VBN port: the root I of
+        I = w(code) I1 + IFLOOR(I)."""
         code = _code(code)
         if code not in self.weights:
             raise ModelError(f"code {code:02b} was not swept")
-        return self.weights[code] * self.i1(vctrl) + self.ifloor
+        base = self.weights[code] * self.i1(vctrl)
+        lo, hi = base + self.fl00.min(), base + self.fl00.max()
+        if hi - lo <= 1e-6 * max(hi, 1e-15):
+            return lo
+        # I - base - IFLOOR(I) rises with I (IFLOOR does not rise): one root between lo and hi
+        return float(brentq(lambda i: i - base - self.floor_at(i), lo, hi, xtol=1e-18, rtol=1e-12))
 
 
 class Ring:

@@ -97,7 +97,7 @@ def fit_model(sweep, ring_points, vdd, label=""):
             raise model.ModelError(f"{len(supply)} supply runs, expected 2")
     s = model.supply_term([(p.vdd, p.i_a, p.f_ck_mhz) for p in supply], ring)
     ring = model.Ring(ring.i_a, ring.f_ck, vdd, s)
-    return model.Model(model.Vtoi(sweep.vctrl, sweep.i_vbn), ring, label=label)
+    return model.Model(model.Vtoi(sweep.vctrl, sweep.i_vbn, i_floor=sweep.i_floor), ring, label=label)
 
 
 def extend_current(points, f_want=None, i_want=None):

@@ -309,3 +309,51 @@ def test_a_late_start_is_read_after_it_settles_or_flagged():
     p = blockruns.read_ring_point(t, w, 4e-7, 1.8, (1.25e-6, 5.9e-6))
     assert p.window[0] > 2.4e-6 + 3 * 0.25e-6 - 1e-9       # read from CK's third rise after its start
     assert p.f_ck_mhz == pytest.approx(4.0, rel=1e-3)
+
+
+# -- a floor that yields to the current into VBN ---------------------------------------------------
+
+def yielding_sweep(f0=15e-9, take=0.25, gain=1.2):
+    """Synthetic vtoi and bias: IFLOOR = gain max(f0 - take I, 0), with I the whole current into VBN
+    (ip/bias.spice's floor: a quarter of VBN's current taken out of it, the rest times 6/5). Each code's
+    I solves I = w I1 + IFLOOR(I), in closed form on the floor's sloped part."""
+    v, cur = sweep(floor=0.0)
+    tot, flr = {}, {}
+    for c, iring in cur.items():
+        i = (iring + gain * f0) / (1 + gain * take)
+        i = np.where(gain * (f0 - take * i) > 0, i, iring)
+        tot[c], flr[c] = i, i - iring
+    return v, tot, flr
+
+
+def test_a_yielding_floor_keeps_the_unit_and_the_weights():
+    v, tot, flr = yielding_sweep()
+    vt = model.Vtoi(v, tot, i_floor=flr)
+    assert vt.ifloor == pytest.approx(1.2 * 15e-9 / 1.3, rel=1e-9)        # VCTRL 0 V: I1 nil
+    assert vt.weights[3] == pytest.approx(3.375, rel=1e-6)
+    assert vt.weights[1] == pytest.approx(1.5, rel=1e-6)
+    for code in (0, 1, 2, 3):
+        for k in (0, 40, 55, 70, 100, 130):
+            assert vt.iring(v[k], code) == pytest.approx(tot[code][k], rel=1e-6, abs=1e-13)
+
+
+def test_a_yielding_floor_read_as_a_constant_misses():
+    # the constant floor (the current at VCTRL 0 V) counted again where the floor has gone: the wrong answer
+    v, tot, flr = yielding_sweep()
+    const, probed = model.Vtoi(v, tot), model.Vtoi(v, tot, i_floor=flr)
+    ks = range(45, 80)                                   # about 40 to 450 nA into VBN on code 01
+    worst = max(abs(const.iring(v[k], 1) / tot[1][k] - 1) for k in ks)
+    assert worst > 0.03
+    # the floor is read against code 00's sweep points: linear between them, so near its kink (where it
+    # has gone) the root is off by a fraction of a percent
+    assert max(abs(probed.iring(v[k], 1) / tot[1][k] - 1) for k in ks) < 0.005
+
+
+def test_floor_current_checks():
+    v, tot, flr = yielding_sweep()
+    with pytest.raises(model.ModelError):
+        model.Vtoi(v, tot, i_floor={c: flr[c] for c in (1, 2, 3)})          # code 00's floor missing
+    with pytest.raises(model.ModelError):
+        model.Vtoi(v, tot, i_floor={**flr, 2: flr[2][:-1]})                  # a short floor sweep
+    with pytest.raises(model.ModelError):
+        model.Vtoi(v, tot, i_floor={**flr, 0: tot[0] * 2})                   # floor above the whole

@@ -465,6 +465,15 @@ def test_probe_top_splits_only_the_ring_port():
         benches.probe_top(text.replace("XRING", "XRONG"))
 
 
+def test_floor_probe_top_splits_the_ring_port_and_the_floor_lead():
+    text = (Path(benches.__file__).resolve().parent.parent / "ip" / "loutick.spice").read_text()
+    out = benches.floor_probe_top(text)
+    assert "VPRB vbn vbn_ring 0" in out and "VPFL vbn_floor vbn 0" in out
+    assert "XBIAS IREF vcasp vbn_floor VDD VSS bias" in out
+    with pytest.raises(RuntimeError):
+        benches.floor_probe_top(text.replace("XBIAS IREF vcasp vbn", "XBIAS IREF vcasp vbx"))
+
+
 def test_budget_top_splits_each_blocks_supply():
     text = (Path(benches.__file__).resolve().parent.parent / "ip" / "loutick.spice").read_text()
     out = benches.budget_top(text)
