@@ -41,10 +41,13 @@ clean:
 	rm -rf build
 
 # VCTRL at 0 V (an empty loop filter), outside CI: the whole clock on the floor current alone, one code,
-# 800 us a corner (about 800 000 time points, some 16 minutes each); prints f_khz and swing_pct
+# 450 us a corner (7 to 10 minutes each, the three side by side); prints f_khz and swing_pct
 .PHONY: vctrl0
 vctrl0:
-	@for c in tt ss_cold ff_hot; do echo "== vctrl0 $$c"; $(PYTHON) -m loutick.benches vctrl0 --corner $$c || exit 1; done
+	@mkdir -p build; for c in tt ss_cold ff_hot; do \
+	  ( $(PYTHON) -m loutick.benches vctrl0 --corner $$c > build/vctrl0_$$c.log 2>&1; echo $$? > build/vctrl0_$$c.rc ) & done; wait; \
+	  st=0; for c in tt ss_cold ff_hot; do echo "== vctrl0 $$c"; cat build/vctrl0_$$c.log; \
+	  [ "$$(cat build/vctrl0_$$c.rc)" = 0 ] || st=1; done; exit $$st
 
 # Each block's supply current at the trimmed 4 MHz point against the plan's budgets, outside CI (one trim
 # and one whole-clock transient a corner)

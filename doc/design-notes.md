@@ -273,14 +273,36 @@ below that current and holds I1 above it. IRING at VCTRL 1.8 V / 1.1 V (vtoi_dc.
 
 ## VCTRL at 0 V (R6)
 
-**The floor current does not keep the clock turning at every corner.** `make vctrl0` (the whole clock
-at VCTRL 0 V, code 00, 800 us a corner, schematic ring; this circuit, run 14:38 to 15:50 UTC): tt
-5.07 kHz (three whole periods, high and low pulses 97 to 100 us), ss_cold no whole period, ff_hot no
-CLKOUT edge. With IRING nil, only the bias block's floor current (about 0.4 nA) runs the ring, and at
-ff_hot the ring's own leakage takes it. (The three ran side by side with CI on the same machine and
-needed 72 minutes, past the bench's 60-minute time-out: its Python side was stopped, the ngspice runs
-finished, and their CLKOUT was read with the bench's own measure calls.) Listed in signoff/pending (vctrl0); a larger floor would move
-f(0.5 V) at ff_hot, whose margin row (0.9 MHz) reads 0.641 MHz.
+**The floor current did not keep the clock turning at every corner.** `make vctrl0` (the whole clock at
+VCTRL 0 V, code 00, 800 us a corner, schematic ring; the first floor, a constant 0.4 nA): tt 5.07 kHz
+(three whole periods), ss_cold no whole period, ff_hot no CLKOUT edge. Cause: at ff_hot a minimum PMOS
+stage switch (W=0.42 L=0.15) with its gate at its source leaks 1.8 to 7.3 nA (VSD 0.4 to 1.9 V; a .dc
+of the device), more than a tail (IRING/2) carries at a few nA: a stage whose input is high cannot pull
+its output down. The ring, Schmitt and div2 on a current source into VBN (ff_hot, 5 ns step) stood
+still from 2 to 6 nA; at 8 nA the ring swung 0.1 V but Schmitt stage A stayed above B's trip; CK toggled
+from 9 nA, 420 kHz at 10 nA. tt turns at 1 nA (CK 21 kHz). So ff_hot needs 9 nA or more, about 9% of
+its 1 MHz current, and no constant floor within the plan's 2% turns the ring there. Attempts (the
+vctrl0 bench's code on each netlist, schematic ring, 150 to 400 us; IFLOOR at VCTRL 0 V from a .dc of
+the top cell with EN low; tt / ss_cold / ff_hot):
+1. A constant floor of counted mirrors, 3.93 / 3.64 / 4.23 nA: CLKOUT 32.8 kHz, 14.6 kHz, no edge. Not
+   kept.
+2. Attempt 1 plus two off copies of the ring's PMOS switch into VBN (the floor grows where the leakage
+   does): 3.95 / 3.65 / 15.0 nA; 32.9, 14.6, 260.7 kHz (one copy, 9.7 nA: ff_hot 200.7 kHz). The copies
+   add 11 nA at the 1 MHz point too: ff_hot tune bench (ring extracted) v0_v 0.4441 -> 0.4243 V
+   (window edge 0.42 V), f_lo_mhz 0.6372 -> 0.7564. Not kept.
+3. The counted 3.7 nA and the copies' leakage summed in one node, from which one unit of the ring's NMOS
+   diode, gated by VBN, takes a quarter of VBN's current; the rest times 6/5 is IFLOOR, gone once IRING
+   + IFLOOR passes about 15 nA at tt and 60 nA at ff_hot: 4.05 / 3.80 / 15.6 nA at 0 V. 450 us runs:
+   33.49 kHz (12 periods), 15.12 (5), 268.7 (107); ring extracted 30.68, 14.43, 234.6. ff_hot tune
+   (ring extracted): code 01, f_lo_mhz 0.6497, v0_v 0.4446; restart_pulse 0.4511 (0.4505 before). Kept.
+   The model took IFLOOR as the constant read at VCTRL 0 V and so counted at the 1 MHz point a floor that
+   had gone: model_agreement 6.19% at ff_hot (model bench). Fix: the model's vtoi sweep reads the floor in
+   its own lead (a 0 V probe in bias's IFLOOR port) and the model solves IRING = w I1 + IFLOOR(IRING)
+   (loutick/model.py; tests/test_model.py has the known answers of a yielding floor).
+These three ran on the circuit before the Schmitt's own bias; the figures on this circuit are in
+doc/datasheet.md (VCTRL at 0 V) with their run. At ff_hot the floor at 0 V is about 15% of the 1 MHz
+current, over the plan's 2%, which was set so that f(0.5 V) stays far below 1 MHz: at 0.5 V the floor
+adds 2 nA (f_lo_mhz 0.6497 against 0.9), and at the 1 MHz point nothing.
 
 ## vtoi range weights (R11)
 
