@@ -336,7 +336,7 @@ def iring_part(block, inst):
             return "vtoi_follower"
         if re.fullmatch(r"xr\d+", inst):
             return "vtoi_resistors"
-        if re.fullmatch(r"xm(d|dc|o|c|s)\d+", inst):
+        if re.fullmatch(r"xm(d|dc|o|c|s)\d*", inst):   # the diode XMD and its cascodes XMDC have no digit
             return "vtoi_mirrors"
         if inst.startswith("xml"):
             return "vtoi_clamp"

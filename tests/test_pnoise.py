@@ -239,6 +239,9 @@ def test_noise_table_gives_device_totals_only(tmp_path):
     assert pnoise.iring_part("xvtoi", "xr7") == "vtoi_resistors"
     assert pnoise.iring_part("xvtoi", "xm1") == "vtoi_follower"
     assert pnoise.iring_part("xbias", "xmn0c") == "bias_iref_diode"
+    assert pnoise.iring_part("xvtoi", "xmd") == "vtoi_mirrors"               # the 8-unit diode, one instance
+    assert pnoise.iring_part("xvtoi", "xmdc") == "vtoi_mirrors"
+    assert pnoise.iring_part("xvtoi", "xmkv") == "vtoi_other"
     assert pnoise.iring_part("xring", "x12") is None
 
 

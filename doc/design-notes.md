@@ -544,7 +544,36 @@ tail-limited, lasts about 40% of a period: each tail's white noise (0.34 pA/rtHz
 that edge. The stretch goal of -105 dBc/Hz is missed by 14 to 19 dB (signoff/pending). What would lower
 the ring's part: more charge per edge (more current into larger timing capacitors at the same frequency,
 or a larger swing), at a cost in the current budget; the shared part: more filtering at VBN (at a cost
-in settling, R13 and R15) and quieter vtoi mirrors. Not attempted.
+in settling, R13 and R15) and quieter vtoi mirrors. Attempts: next paragraph.
+
+**Attempts on the stretch row** (from 9e01eca). Baseline, ring extracted (`signoff sim signoff/loutick.toml
+pnoise --corner tt --samples 0 -j 1`): -87.99 dBc/Hz, IRING 428 nA, 4.23 uA at 2 MHz. Attempts are scratch
+schematics (`--schematic`) against the unchanged schematic: -88.44 / -89.76 / -85.16 at tt / ss_cold /
+ff_hot, 4.03 uA. Supply: the power bench's measure at the bench's VCTRL and code.
+*Reach.* A starving unit at 107 nA makes 1.71 x 2qI of white noise at W=1 L=8 and 1.78 x at W=4 (tt,
+.noise), so size does not matter. Through the ISF, L = N Γrms² kn q κ² fring²/(4π² It fm² D²), with It =
+IRING/2, kn 1.71, κ = It/(qmax fring) = 1.70, Γrms 2.76, N 3 and D 2, which gives the bench's -90.7 tail
+part. So at a fixed f, with the timing capacitance scaled, L goes as 1/I. The swing cancels (qmax = It/κf),
+though a swing that shrinks on a fixed C cuts the current: ff_hot, at 0.53 V, is worst. Since Γrms² ∝ N^-3
+and κ ∝ N, L at a fixed supply current grows as N, so three stages are best. Measured: 0.95 dB less
+per dB of IRING. -105 needs 17 dB (19.5 at ff_hot), about 50 x the current: IRING near 20 uA and some
+55 uA at 2 MHz (model, slopes extrapolated) against 9 uA at 4 MHz. The thermal-noise bound of a ring oscillator taken
+here, (16kT/3P)(f0/Δf)², is a figure of merit (L - 20 log(f0/Δf) + 10 log(P/1 mW)) of -166.6 dBc/Hz. The
+clock is at -135.2, and -105 at 16.2 uW needs -148.9. Of the 31 dB gap, about 15 come from shot noise over a 1 V swing rather than kT/C (kn ΔV/2VT). About
+10.5 come from current that never moves timing charge (3CΔVf = 0.38 of 4.23 uA), and 2.6 from a swing of
+1.0 V out of 1.8.
+*Attempts, tt, L / IRING / supply:* (1) timing MIMs x2: -91.49 / 837 nA / 5.32 uA; the trim takes code 11,
+whose f(1.1 V) is 3.74 MHz, so range_high is lost. (2) x4: 2 MHz is out of reach (1.62 MHz at code 11).
+With vtoi's outputs doubled: -95.01 / 1885 / 7.75, f(1.1 V) 3.19 MHz. (3) starving units W=0.42 L=20: tail
+noise 1.05 x 2qI and flicker -3 dB, but Γrms 3.07 gives -89.42 / 337 / 3.97. (4) NMOS source degeneration,
+about 0.12 V (5,400 um of 0.35 um res_high_po): -96.11 / 306 / 3.97, with tails at 0.36 x 2qI. VBN's
+resistance goes from 146 to 642 kOhm, so its pole drops 4.4 x. That filters IRING's part (-100.6) but
+slows settling. In tune and startup (tt, schematic), kvco_max is 21.3 MHz/V (before: 11.9), pwrup_settle
+12.1% (1.47%) and irefl_settle 29.4% (6.9%). At ss_cold / ff_hot it gives -94.14 / -89.45. (4) with the
+PMOS heads also degenerated (7,800 um): -95.38 / -97.24 / -90.31, with the same price. (4) plus (1) or (2)
+does not add (-94.66 and -93.91): the resistors, scaled down with the current, raise VBN's pole, and their
+headroom costs swing. None is kept. The row is out of reach at this current; reaching it needs another
+circuit, not these trims.
 
 **No per-device densities.** The first .noise runs wrote only onoise_spectrum. Causes: the runner's
 `save` list, and a noise command without its points-per-summary count. Fix: `save all` before the noise
