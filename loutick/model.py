@@ -200,8 +200,14 @@ class Vtoi:
         lo, hi = base + self.fl00.min(), base + self.fl00.max()
         if hi - lo <= 1e-6 * max(hi, 1e-15):
             return lo
-        # I - base - IFLOOR(I) rises with I (IFLOOR does not rise): one root between lo and hi
-        return float(brentq(lambda i: i - base - self.floor_at(i), lo, hi, xtol=1e-18, rtol=1e-12))
+        # I - base - IFLOOR(I) rises with I (IFLOOR does not rise): one root between lo and hi; at either
+        # end it may already be zero to rounding (where the floor has gone, IFLOOR(lo) is its least value)
+        g = lambda i: i - base - self.floor_at(i)
+        if g(lo) >= 0:
+            return lo
+        if g(hi) <= 0:
+            return hi
+        return float(brentq(g, lo, hi, xtol=1e-18, rtol=1e-12))
 
 
 class Ring:
