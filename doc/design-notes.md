@@ -299,7 +299,7 @@ the top cell with EN low; tt / ss_cold / ff_hot):
    had gone: model_agreement 6.19% at ff_hot (model bench). Fix: the model's vtoi sweep reads the floor in
    its own lead (a 0 V probe in bias's IFLOOR port) and the model solves IRING = w I1 + IFLOOR(IRING)
    (loutick/model.py; tests/test_model.py has the known answers of a yielding floor).
-These three ran on the circuit before the Schmitt's own bias. On this circuit, `make vctrl0` (its three
+These three ran on the circuit before the Schmitt's own bias. On this circuit, `python3 -m loutick.benches vctrl0 --corner C` (what `make vctrl0` runs, the three
 corners side by side, schematic ring, 450 us, 00:17 to 00:40 UTC on 2026-12-26): CLKOUT 33.48 kHz at tt
 (12 whole periods from 50 us), 14.94 kHz at ss_cold (5), 279.5 kHz at ff_hot (110), full swing at each;
 the model bench reads the floor at VCTRL 0 V as 4.03 / 3.77 / 15.48 nA. At ff_hot the floor at 0 V is about 15% of the 1 MHz
