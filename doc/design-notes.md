@@ -29,6 +29,55 @@ at ss_cold and 1.04% at ff_hot (signoff run).
 tt) held a plain inverter in crowbar for most of each period. This is design review R3, confirmed in
 ring_alone.sp. Fix: RING drives only the Schmitt's replica input stage.
 
+**Supply pushing when cold.** The ring alone (ring_alone.sp, 300 nA, schematic, `bash
+benches/blocks/run.sh benches/blocks/ring_alone.sp C`) pushes 17.68% at tt_cold, 14.10% at
+ss_cold_rclow and 9.75% at ss_cold, f falling as VDD rises (tt 2.39%, ff_hot 0.35%); at 600 nA also
+13.2% at tt and 19.1% at ff_cold (the same deck run to 24 us at 120, 300 and 600 nA). The whole clock
+(supply bench, schematic ring, `python3 -m loutick.benches supply --corner C`): 18.33% at tt_cold,
+13.21% at ss_cold_rclow, 5.48% at ss_cold, 4.26% at tt. Cause, from node and device-current traces of
+that circuit at 300 nA, tt_cold, 1.71 against 1.89 V: the high level (1.70 / 1.88 V) and the trip of a
+falling input (0.85 / 1.03 V, VDD - 0.86 V) follow VDD, so the slow edge's travel is 0.84 V at both, yet it
+took 80.5 against 88.9 ns. The difference is at its start: 8 ns after the input crossed VDD - 0.86 V
+the output was 0.25 V down at 1.71 V and 0.15 V down at 1.89 V. While the NMOS switch is off, its
+tail drains sn, the tail drain, to VSS (0.00 V at both supplies when cold). At the next turn-on sn is
+refilled to the input minus Vtn (0.84 / 1.01 V). The refill starts where the NMOS switch begins to
+conduct, at an input fixed against VSS (30 nA at 0.60 V at both supplies), and the PMOS switch stops
+at VDD - 0.74 V. Both switches conduct over a 0.37 V window at 1.71 V and a 0.54 V window at 1.89 V.
+The wider the window, the more of the refill the head pays in place of the output (sn 0.12 / 0.31 V
+as the input crosses VDD - 0.86 V). The output's low level then stays at 0.41 / 0.45 V, and the fast
+edge travels 0.14 V further. The period goes from 295 to 351 ns: +21.5 ns on the slow edges and
++34 ns on the fast ones (at ss_cold_rclow, all on the slow edges). At tt, sn is not drained fully
+(0.03 / 0.11 V), the NMOS switch's turn-on follows VDD (0.63 / 0.80 V) and the window stays at
+0.51 V.
+Attempts, ring alone at 300 nA, tt_cold / ss_cold_rclow / ss_cold / tt / ff_hot:
+1. heads 6 times the tails (NMOS copy 2 units): 16.9 / 14.0 / 8.9 / 2.5 / 0.3%, ring current +9%.
+2. NMOS switches L = 0.5: 16.7 / 14.2 / 9.7 / 3.3 / 0.2%.
+3. a clamp of the swing, an NMOS follower from VDD (gate at VDD) on each timing node, L = 0.15, 1 and
+   4: the ring stops when cold. VDD - Vgs of the follower lies above the trip VDD - |Vtp|.
+4. timing MIMs to VSS: 17.66% at tt_cold, 9.74% at ss_cold. A static supply does not see the return.
+5. tail on the output, NMOS switch at VSS (sn then swings 0.1 V, no refill), all three stages:
+   +9.5 / +9.3 / +8.8 / +4.7 / +0.7%, f now rising with VDD. The nodes fall nearly to VSS when cold
+   (0.07 V at tt_cold, 1.71 V), and f drops 15% at ff_hot and 38% at ss_cold.
+6. that order in one stage only: 7.3 to 7.6 / 3.2 to 3.7 / 3.1 to 3.4 / 0.3 to 0.4 / 0.4 to 0.5%.
+7. a cascode at VBN between switch and tails, W = 2 to 8, L = 0.15: tt_cold +2.4, +0.3, -1.8, -4.0,
+   -8.9% for W = 2, 3, 4, 5, 8 (W = 16 fell into a small-swing mode). W = 4: 1.8 / 0.7 / 0.5 / 1.6 /
+   2.1%, but the ring's f(ff_hot)/f(ss_cold) grows from 2.49 to 3.62.
+8. the order of 5 in stages 2 and 3, stage 1 (the Schmitt replica's twin) as before: +1.7 / +3.3 /
+   +2.7 / +2.9 / +0.7%, and under 3.4% at all ten corners and crossings at 120, 300 and 600 nA.
+   The two signs offset. Whole clock: 2.30% at tt_cold, 2.77% at ss_cold_rclow, 2.24% at ss_cold,
+   2.32% at tt. Not kept: f at a given IRING falls 11% at tt, 27% at ss_cold and 9% at ff_hot. The
+   top code at ss_cold then gives 3.30 MHz at 1.1 V against 5.30 (whole clock, schematic;
+   range_high lost), and tt, tt_cold and ss_cold_rclow move to code 11. The ring's mismatch sum rises
+   from 2.87 to 3.09% (sensitivity.py's method, tt, 283.5 nA, with the Schmitt of 9e01eca: stage-2 and
+   stage-3 PMOS switches 0.97 and 0.94 to 1.34 and 1.20%). idd at 4 MHz, tt: 7.92 against 7.34 uA.
+   The change also needs a layout change: tails draining into n2 and RING, and two switches at VSS,
+   which the switch block does not reach. With a 2-unit NMOS diode (the tails and the heads at twice
+   their current per IRING) the top code comes back: 5.96 MHz at ss_cold, and 0.815 MHz at 0.5 V on
+   code 00 at ff_hot. The price is about 1.4 times the diode's mismatch share (the square root of its
+   area; not run).
+Both rows stay listed in signoff/pending. What is left is a trade between supply rejection and the
+ring's corner spread (R9) and mismatch (R10), made when the ring's layout is next redrawn.
+
 ## vtoi
 
 **Off switches leaked about 40 nA at ff_hot.** Range switches of L = 0.15 left the off groups conducting
