@@ -45,7 +45,9 @@ The ports of `loutick` (ip/loutick.spice), in its port order:
 ```
 
 - **bias** (ip/bias.spice): IREF into an NMOS diode; VCASP for vtoi's cascodes, VREF for vtoi's clamp, and a
-  floor current IFLOOR (about 0.4 nA) into the ring. Always on.
+  floor current IFLOOR into the ring, which keeps it turning with VCTRL at 0 V: about 4 nA at tt and
+  ss_cold, 15 nA at ff_hot (it copies the leakage of the ring's switches), and it yields to IRING, so at
+  the 1 MHz point it is nil. Always on.
 - **vtoi** (ip/vtoi.spice): VCTRL to current through a source-degenerated NMOS follower over res_high_po,
   a PMOS mirror of 8 units scaled by RANGE to 8, 12, 18 or 27 units (steps of x1.5), and a clamp that
   keeps the clock running with VCTRL at VDD. Always on.
@@ -53,7 +55,8 @@ The ports of `loutick` (ip/loutick.spice), in its port order:
   NAND with ENQ, which parks the ring in a known state. Its heads can carry three times its tails'
   current, so the trips sit near VDD - |Vtp| and the frequency hardly follows VDD.
 - **schmitt** (ip/schmitt.spice): a replica of a ring stage with hysteresis, then a current-limited taper
-  and an unstarved output: full-swing CK.
+  and an unstarved output: full-swing CK. Its tails sit on an NMOS diode of its own, fed from VBP, so
+  their switching does not disturb the ring's VBN; it adds diode current to VBP for VBP's settling.
 - **div2** (ip/div2.spice): master-slave toggle divider (50% duty from CK's rising edges), the EN latch and
   the CLKOUT driver.
 
@@ -220,10 +223,11 @@ Plots from the signoff run of f564de7 (CI: bash .ci/run on a clean clone) and fr
 - Above 1.1 V, up to VDD, vtoi's clamp holds the current: the clock keeps running and dividing by 2 on
   every code (rows rails_runs, rails_swing, rails_ratio_min, rails_ratio_max, rails_divide, VCTRL = VDD,
   four codes).
-- **Not guaranteed: VCTRL at 0 V.** With IRING nil only the floor current turns the ring. `make vctrl0`
-  (outside CI, schematic ring, code 00, 800 us a corner) read 5.07 kHz at tt, no whole period at ss_cold
-  and no CLKOUT edge at ff_hot (signoff/pending, vctrl0). A loop that starts from an empty filter must
-  not wait for CLKOUT to pull VCTRL up.
+- **VCTRL at 0 V** (an empty loop filter): with IRING nil the floor current turns the ring. `make vctrl0`
+  (outside CI and not a row; schematic ring, code 00, 450 us a corner, this circuit) read CLKOUT at 33.48
+  kHz at tt, 14.94 kHz at ss_cold and 279.5 kHz at ff_hot, full swing, 50% duty (design notes, VCTRL at
+  0 V). A loop that starts from an empty filter sees CLKOUT running, slowly; the floor at ff_hot is
+  above the plan's 2% of the 1 MHz current at VCTRL 0 V only (signoff/pending, ifloor_budget).
 
 ### RANGE1, RANGE0
 
@@ -280,7 +284,9 @@ Schmitt and div2, drawn ring extracted, fed from a current source at several cur
 1.89 V), never from the whole-clock figures it is compared with:
 
     I1(VCTRL) = G (VCTRL - V0)              vtoi's unit current, its line fitted over 0.8 to 1.1 V
-    IRING     = w(code) I1(VCTRL) + IFLOOR  w = 1, 1.5, 2.25, 3.375 for codes 00 to 11 by design
+    IRING     = w(code) I1(VCTRL) + IFLOOR(IRING)
+                                            w = 1, 1.5, 2.25, 3.375 for codes 00 to 11 by design; IFLOOR,
+                                            read in its own lead, yields to IRING: IRING is the root
     f_CK      = K(I) I [1 + s (VDD - 1.80 V)]  K(I) interpolated in ln I between the ring runs
     f         = f_CK / 2                    div2, 50% duty
 
