@@ -278,8 +278,9 @@ signoff/loutick.toml clock --corner tt`, ring extracted). None of these changes 
 sets the period by more than a few hundredths of a percent (doc/mismatch.md: the Schmitt's devices
 0.15% in all), so the three are draws of one spread: mean 3.30%, against the 2.75% sum of
 sensitivities. A 30-sample sigma is good to about 13%, and these three lie within that of 3.3%. The
-design's sigma is at the limit, not 10% under it, and one draw of three met it; listed in
-signoff/pending (mismatch_sigma, mismatch_budget). The way down is the ring's PMOS switches (1.8% of the
+design's sigma is at the limit, not 10% under it, and one draw of three met it. A fourth draw, after
+the bias block's new floor devices: 2.68% (CI run of 1b1c44d, met); mean of four 3.15%. Listed in
+signoff/pending as mismatch_budget. The way down is the ring's PMOS switches (1.8% of the
 2.75%), whose larger sizes brought supply pushing back in the eight attempts above. Attempt 8's switch
 (W=0.84 L=0.15 for the four PMOS stage switches and the Schmitt replica's, so that its trip stays the
 ring's) was rerun on this circuit's mismatch, paired: the same 30 draws (no device added, so the draw

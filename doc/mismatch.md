@@ -102,6 +102,9 @@ any draw, and it is not met.
 After the Schmitt's own bias and VBN's decoupling went (one instance fewer in vtoi's netlist, 4 more in
 the Schmitt's, so another draw): **3.59%** (missed; `signoff sim signoff/loutick.toml clock --corner tt`,
 ring extracted, before the CI run of this circuit). The three draws of this circuit read 3.38, 2.94 and
-3.59%: mean 3.30%, about 20% over the sensitivity sum, which counts threshold offsets only. The row is
-listed in signoff/pending (design notes, mismatch (R10): a paired rerun with PMOS switches twice as wide,
-2.83 -> 2.50% on the schematic ring's draw).
+3.59%: mean 3.30%, about 20% over the sensitivity sum, which counts threshold offsets only. A fourth,
+after the floor current of VCTRL at 0 V added devices to the bias block (the first in the netlist):
+**2.68%** (CI run of 1b1c44d, `bash .ci/run` on a clean clone; met, 10.8% to spare). Mean of the four,
+3.15%. The row is
+met or missed by the draw; signoff/pending lists mismatch_budget (design notes, mismatch (R10): a paired
+rerun with PMOS switches twice as wide, 2.83 -> 2.50% on the schematic ring's draw).
