@@ -52,7 +52,15 @@ without running anything.
 
 ## Summary
 
-Every figure below comes from one `make crossings` run of this circuit (the Schmitt's replica four
+**Not rerun on the present circuit.** Two changes came after this run: the Schmitt's tails on a diode of
+their own with VBN no longer decoupled (restart, R15), and the floor current that copies the switches'
+leakage and yields to IRING (VCTRL at 0 V, R6). Neither moves the ring, vtoi or div2 decks above (the
+block decks hold the Schmitt only in schmitt_ring, whose replica and taper are the same); the tune figures
+would move with them. The whole clock's supply pushing at tt_cold, ss_cold_rclow, ss_cold and tt was
+rerun with the Schmitt's own bias (design notes, ring, supply pushing when cold: 18.33, 13.21, 5.48 and
+4.26%, schematic ring).
+
+Every figure below comes from one `make crossings` run of the earlier circuit (the Schmitt's replica four
 stages wide, the timing MIMs to VDD, VBN decoupled by 8 NMOS units), 13:36 to 15:10 UTC on 2026-12-25:
 **5655 s (94 min) of wall time**, beside other simulations on the same 8 cores. It exited non-zero for
 the ring_alone and schmitt_ring jobs named under "What was not run" (failed window measures, not failed

@@ -97,28 +97,28 @@ MHz (row trim_code prints it).
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
 
-Figures from `signoff run signoff/loutick.toml` on commit **f564de7** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+Figures from `signoff run signoff/loutick.toml` on commit **1b1c44d** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
 
 **Rows of the specification (locked, signoff/loutick.limits.toml)**
 
 | row | parameter | min | typ | max | unit | limit | view | bench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.36 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
-| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.4 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
-| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
-| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
+| function_typ | CLKOUT frequency at VCTRL 0.8 V, RANGE 01, untrimmed, typical corner | - | 1.362 | - | MHz | 1 to 4 | ring extracted, rest schematic | `clock` | met |
+| function_swing | CLKOUT swing as a share of VDD at VCTRL 0.8 V, RANGE 01, untrimmed | 100.3 (ff_hot) | 100.5 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `clock` | met |
+| range_low | CLKOUT frequency at VCTRL 0.5 V, trimmed code | 0 (tt) | 0 | 0.6463 (ff_hot) | MHz | <= 1 | ring extracted, rest schematic | `tune` | met |
+| range_high | CLKOUT frequency at VCTRL 1.1 V, trimmed code | 4.532 (ss_cold) | 4.884 | 5.901 (ff_hot) | MHz | >= 4 | ring extracted, rest schematic | `tune` | met |
 | trim_code | RANGE code chosen by the trim (reported, not judged) | 1 (ff_hot) | 2 | 3 (ss_cold) |  | 0 to 3 | ring extracted, rest schematic | `tune` | reported (stretch) |
-| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 7.015 (tt) | 7.015 | 8.107 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
-| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
-| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.88 (ss_cold) | 49.94 | 49.95 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
-| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.95 (ss_cold) | 49.96 | 49.98 (ff_hot) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
-| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.13 (ff_hot) | 3.595 | 3.595 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
-| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.5138 (tt) | 0.5138 | 0.6423 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
-| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.006 (ss_cold) | 0.0721 | 1.296 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
-| idd | supply current at 4 MHz, reference included, trimmed code | - | 6.988 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
-| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.02938 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | met |
-| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | 0.271 (ss_cold) | 0.48 | 1.439 (ff_hot) | % | <= 3 | model | `model` | met |
-| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | -90.56 (ss_cold) | -87.99 | -85.54 (ff_hot) | dBc/Hz | <= -105 | estimate (.noise x ISF), ring extracted, rest schematic | `pnoise` | reported (stretch) |
+| kvco_min | least tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 6.947 (tt) | 6.947 | 8.156 (ss_cold) | MHz/V | >= 2 | ring extracted, rest schematic | `tune` | met |
+| kvco_max | greatest tuning gain where CLKOUT lies within 1 to 4 MHz, trimmed code | 9.416 (ff_hot) | 10.37 | 10.37 (tt) | MHz/V | <= 16 | ring extracted, rest schematic | `tune` | met |
+| duty_min | least CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.88 (ss_cold) | 49.93 | 49.96 (ff_hot) | % | >= 48 | ring extracted, rest schematic | `tune` | met |
+| duty_max | greatest CLKOUT duty cycle over the 1 to 4 MHz range, trimmed code | 49.96 (ss_cold) | 49.99 | 49.99 (tt) | % | <= 52 | ring extracted, rest schematic | `tune` | met |
+| supply_pushing | frequency spread over VDD 1.71 to 1.89 V at fixed VCTRL and code near 2 MHz | 0.299 (ff_hot) | 3.545 | 3.545 (tt) | % | <= 12 | ring extracted, rest schematic | `supply` | met |
+| startup_edge | enable rise to the first full-swing CLKOUT edge, at 1 MHz, trimmed code | 0.484 (tt) | 0.484 | 0.6246 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| startup_settle | worst frequency error of any CLKOUT period after 5 us from enable, at 1 MHz, trimmed code | 0.0046 (ss_cold) | 0.0484 | 0.3943 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
+| idd | supply current at 4 MHz, reference included, trimmed code | - | 7.882 | - | uA | <= 9 | ring extracted, rest schematic | `power` | met |
+| mismatch_sigma | relative sigma of the untrimmed frequency at VCTRL 0.8 V, RANGE 01, 30 fixed-seed samples | - | 0.02675 (tt, sigma/mean of 30 samples) | - |  | <= 0.03 | ring extracted, rest schematic | `clock` | met |
+| model_agreement | largest error of the model's frequency against the transistors, 1 to 4 MHz, trimmed code | 0.153 (ss_cold) | 0.384 | 0.77 (ff_hot) | % | <= 3 | model | `model` | met |
+| phase_noise | phase noise at 100 kHz from a 2 MHz CLKOUT, estimated from .noise densities and a simulated ISF | -90.23 (ss_cold) | -88.29 | -85.64 (ff_hot) | dBc/Hz | <= -105 | estimate (.noise x ISF), ring extracted, rest schematic | `pnoise` | reported (stretch) |
 
 **The project's own rows (signoff/loutick.toml: EN falling, power-up, IREF late, modes, low end, margins)**
 
@@ -126,49 +126,48 @@ Figures from `signoff run signoff/loutick.toml` on commit **f564de7** (CI: bash 
 |---|---|---|---|---|---|---|---|---|---|
 | enfall_pulse | shortest whole CLKOUT high pulse after EN falls, times f, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (div2 alone, CK 8 MHz) | 0.4986 (ss_cold) | 0.4993 | 0.4996 (ff_hot) |  | >= 0.45 | schematic (div2) | `enfall` | met |
 | enfall_quiet | CLKOUT's highest level after its last high pulse, EN's fall swept across the CK fall that closes the EN latch: no runt | 0.021 (ss_cold) | 0.029 | 0.264 (ff_hot) | % | <= 10 | schematic (div2) | `enfall` | met |
-| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0336 (ss_cold) | 0.3574 | 0.3606 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
-| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.5391 (tt) | 0.5391 | 8.038 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 1.603 (ss_cold) | 2.536 | 4.736 (ff_hot) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 5.259 (ss_cold) | 10.98 | 16.11 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
-| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4505 (ff_hot) | 0.4681 | 0.4895 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
-| rails_runs | least CLKOUT frequency over the four codes with VCTRL at VDD (R14): the clock runs (a stopped one reads 0); VCTRL above the 1.1 V top of the tuning range can only be faster than its 1 MHz bottom | 2.235 (ss_cold) | 3.661 | 6.219 (ff_hot) | MHz | >= 1 | ring extracted, rest schematic | `modes_rails` | met |
+| pwrup_edge | VDD ramping from 0 to the corner's supply in 10 us with EN tied to it and IREF following it: time from VDD at 1.71 V to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.0827 (ff_hot) | 0.1213 | 0.5046 (ss_cold) | us | <= 1 | ring extracted, rest schematic | `startup` | met |
+| pwrup_settle | worst frequency error of any CLKOUT period from 5 us after VDD reaches 1.71 V, power-up with EN tied to VDD, 1 MHz point, trimmed code | 0.0407 (tt) | 0.0407 | 0.3061 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | met |
+| irefl_edge | VDD settled and EN high, IREF arriving 5 us late: time from IREF's arrival to the first full-swing CLKOUT edge, 1 MHz point, trimmed code | 0.5538 (tt) | 0.5538 | 1.481 (ss_cold) | us | <= 1 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| irefl_settle | worst frequency error of any CLKOUT period from 5 us after IREF arrives late, VDD settled, EN high, 1 MHz point, trimmed code | 1.356 (tt) | 1.356 | 4.961 (ff_hot) | % | <= 2 | ring extracted, rest schematic | `startup` | **not met**; listed in signoff/pending |
+| restart_pulse | shortest CLKOUT pulse, high or low, from the first edge after each EN rise on, times f: start, a 20 ns EN low pulse, 200 ns and 2 us rests (R15) | 0.4544 (ff_hot) | 0.4876 | 0.4981 (ss_cold) |  | >= 0.45 | ring extracted, rest schematic | `modes_restart` | met |
+| rails_runs | least CLKOUT frequency over the four codes with VCTRL at VDD (R14): the clock runs (a stopped one reads 0); VCTRL above the 1.1 V top of the tuning range can only be faster than its 1 MHz bottom | 2.242 (ss_cold) | 3.658 | 6.168 (ff_hot) | MHz | >= 1 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_swing | least CLKOUT swing as a share of VDD over the four codes with VCTRL at VDD (R14) | 100.3 (ff_hot) | 100.5 | 100.6 (ss_cold) | % | >= 90 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_ratio_min | least count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (counted over whole CLKOUT periods, so one missed CK edge in 20 periods reads 1.95) | 2 (all 3) | 2 | 2 (all 3) |  | >= 1.95 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_ratio_max | greatest count of CK rising edges per CLKOUT period, four codes, VCTRL at VDD: 2 for a divider by 2 (a stopped CLKOUT under a running CK reads far above) | 2 (all 3) | 2 | 2 (all 3) |  | <= 2.05 | ring extracted, rest schematic | `modes_rails` | met |
 | rails_divide | CK rising edges off a divide by 2 over the whole CLKOUT periods of the window, worst of the four codes with VCTRL at VDD: one edge too many or too few reads 1, however many periods | 0 (all 3) | 0 | 0 (all 3) |  | <= 0.5 | ring extracted, rest schematic | `modes_rails` | met |
-| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.261 (ss_cold) | 3.328 | 11.88 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
-| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.0961 (ff_hot) | 0.3192 | 1.553 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
-| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.4054 (ss_cold) | 1.062 | 1.142 (ff_hot) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
-| lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 6 (ss_cold) | 12 | 26 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
-| lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 3 (ss_cold) | 6 | 13 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
-| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 3 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
-| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 2 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
-| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (tt) | 0 | 0.6372 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
-| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.51 (ss_cold) | 4.89 | 5.935 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
-| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.437 (ff_hot) | 10.46 | 10.46 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
-| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4441 (ff_hot) | 0.5526 | 0.6144 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
+| ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 0.536 (ss_cold) | 6.074 | 11.81 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
+| ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.1166 (ff_hot) | 0.3388 | 1.737 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| ripple_spread | CLKOUT period spread under 30 mV of 0.62 MHz supply ripple, the ratio's numerator (reported) | 0.9311 (ss_cold) | 2.058 | 2.058 (tt) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
+| lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 7 (ss_cold) | 11 | 26 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 4 (ss_cold) | 6 | 13 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
+| lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 0 (ff_hot sample 2) | - | 29 (ff_hot sample 5) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| lowend_clk_mismatch | full-swing CLKOUT rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 0 (ff_hot sample 2) | - | 15 (ff_hot sample 5) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | **not met**; listed in signoff/pending |
+| margin_f_lo | CLKOUT frequency at VCTRL 0.5 V, trimmed code, with 10% margin under range_low's 1 MHz | 0 (tt) | 0 | 0.6463 (ff_hot) | MHz | <= 0.9 | ring extracted, rest schematic | `tune` | met |
+| margin_f_hi | CLKOUT frequency at VCTRL 1.1 V, trimmed code, with 10% margin over range_high's 4 MHz | 4.532 (ss_cold) | 4.884 | 5.901 (ff_hot) | MHz | >= 4.4 | ring extracted, rest schematic | `tune` | met |
+| margin_kvco_max | greatest tuning gain within 1 to 4 MHz, trimmed code, with 10% margin under kvco_max's 16 MHz/V | 9.416 (ff_hot) | 10.37 | 10.37 (tt) | MHz/V | <= 14.4 | ring extracted, rest schematic | `tune` | met |
+| margin_v0 | intercept V0 of the line through the 1 and 4 MHz points, trimmed code: the window in which a x1.5 code step keeps both 10% margins | 0.4448 (ff_hot) | 0.5527 | 0.6151 (ss_cold) | V | 0.42 to 0.64 | ring extracted, rest schematic | `tune` | met |
 | model_vtoi_slope | model: vtoi's fitted slope dI1/dVCTRL over 0.8 to 1.1 V (block .dc of the top cell, code 00), within +-5% of its nominal 0.8738 uA/V | - | 0.8738 | - | uA/V | 0.83 to 0.917 | model | `model` | met |
 
 View "ring extracted, rest schematic": the whole clock with the drawn ring's extracted netlist (layout/ring.py, Magic's capacitance extraction; signoff/loutick.toml gives the ring its layout key) and bias, vtoi, schmitt and div2 as schematic transistors with junction areas and wire estimates. signoff's values.csv calls this view "schematic", since four of the five blocks are.
 
 **Rows open in signoff/pending** (the project's list of rows not met or not measured, with figures, attempts and reasons, as it stands beside this table):
 
-- `ripple_ratio`: tt 3.33, ff_hot 11.89 against 1.5 (ss_cold 0.26, met; CI run, `bash .ci/run` on a clean clone of f564de7): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 1.06, 0.41 and 1.14% at tt, ss_cold and ff_hot, while the static change for +-30 mV is 0.32, 1.55 and 0.10%, at tt under 3 times the runs' own period spread; where static pushing is near zero no ring can meet a ratio to it. Three attempts (doc/design-notes.md, supply ripple): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled (kept for R15); what is left is each timing node's wiring to VSS and VBN's coupling from VDD through vtoi's output junctions
-- `lowend_ck_mismatch`: 3 CK edges (at least 6) in ff_hot mismatch sample 2 of 30 at 25.5 nA; the other 29 give 24 to 29 (CI run, `bash .ci/run` on a clean clone of f564de7). 25.5 nA was the tune bench's lowest reading point (tt, 0.5 V, code 10) before the benches held RANGE from the operating point on; tt now reads 0 MHz there, and the lowest current at which the tune bench reads a frequency is 54.9 nA (ff_hot, 0.5 V, code 01; 58.1 nA at tt, 0.55 V; 58.8 nA at ss_cold, 0.6 V; `python3 -m loutick.benches iring --corner C`), where sample 2 gives 53 CK edges and 27 CLKOUT edges (`signoff sim signoff/loutick.toml lowend --corner ff_hot --samples 2 --at ilow=54.92n`). The deck keeps 25.5 nA, below every corner's lowest tuned current. Three attempts at 25.5 nA (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
-- `lowend_clk_mismatch`: 2 CLKOUT edges (at least 3) in ff_hot mismatch sample 2 of 30 at 25.5 nA, the same draw as lowend_ck_mismatch (CK nearly stopped); the other 29 give 12 to 15 (CI run, `bash .ci/run` on a clean clone of f564de7); 27 at 54.9 nA (see lowend_ck_mismatch)
-- `pwrup_settle`: ff_hot 8.04% against 2% (tt 0.54%, ss_cold 0.72%; CI run, `bash .ci/run` on a clean clone of f564de7): VBN's 4.2 pF decoupling, added for R15 (restart_pulse), gives VBN a time constant of microseconds at the 1 MHz point, and the start-up pull's leftover error decays too slowly. Three recorded attempts on the trade-off (doc/design-notes.md, restart): no decoupling 0.28% (restart_pulse 0.355 at ff_hot, missed), 4 units 4.2% (0.432), 8 units 8.3% (0.457, met); kept for the restart, which a converter makes at every light-load burst
-- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 2.54 us at tt, 1.60 us at ss_cold, 4.74 us at ff_hot against 1 us (CI run, `bash .ci/run` on a clean clone of f564de7): no start-up pull fires when the supply is already up. Three recorded attempts (doc/design-notes.md, IREF late): a kick of the start-up pull when IREF arrives, through a 10x10, 6x6 or 4x4 um MIM: first edge 0.97 / 1.10 / 1.09 us at tt and 1.29 / 0.63 / 0.63 us at ff_hot (schematic), but the settling error at 5 us grew (tt 12.6 / 6.9 / 6.6%, ff_hot 49.8 / 20.3 / 21.5%), so none is kept: every disturbance of VBN decays on the time constant of its 4.2 pF decoupling (R15), several microseconds at the 1 MHz point; out of reach until restarts stop kicking VBN at the source and the decoupling goes
-- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival 11.0% at tt, 5.3% at ss_cold, 16.1% at ff_hot against 2% (CI run, `bash .ci/run` on a clean clone of f564de7); same cause and the same three attempts as irefl_edge
+- `ripple_ratio`: tt 6.07, ff_hot 11.81 against 1.5 (ss_cold 0.54, met; CI run, `bash .ci/run` on a clean clone of 1b1c44d): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 2.06, 0.93 and 1.38% at tt, ss_cold and ff_hot, while the static change for +-30 mV is 0.34, 1.74 and 0.12%, at tt under 3 times the runs' own period spread; where static pushing is near zero no ring can meet a ratio to it. Four attempts (doc/design-notes.md, supply ripple and restart): timing MIMs to VDD (tt spread 3.94 -> 1.43%, schematic, kept), the start-up MIM to VSS (1.13%, not kept: the start-up pull needs it), VBN decoupled by 4.2 pF (1.06% at tt in the CI run of f564de7), and without it (2.06%, kept: the decoupling held pwrup_settle at 8% and the IREF-late rows out of reach); what is left is VBN's coupling from VDD through the start-up node SU and vtoi's output junctions, against a diode of tens of uS
+- `lowend_ck_mismatch`: 0 CK edges (at least 6) in ff_hot mismatch sample 2 of 30 at 25.5 nA; the other 29 give 23 to 29 (CI run, `bash .ci/run` on a clean clone of 1b1c44d). 25.5 nA was the tune bench's lowest reading point (tt, 0.5 V, code 10) before the benches held RANGE from the operating point on; the lowest current at which the tune bench now reads a frequency is 54.9 nA (ff_hot, 0.5 V, code 01; `python3 -m loutick.benches iring --corner C`, on the circuit before the Schmitt's own bias), where sample 2 gave 53 CK edges and 27 CLKOUT edges on that circuit. The deck keeps 25.5 nA, below every corner's lowest tuned current. Three attempts at 25.5 nA (doc/design-notes.md, Schmitt): B's tail 8 units (14 of 30 samples stopped -> 5), A's tail 4 units (stopped the nominal circuit, not kept), A four ring stages wide (5 -> 1, kept); the ring swings under 0.3 V there, and A's trip against RING's top is a mismatch of one minimum PMOS switch pair against another
+- `lowend_clk_mismatch`: 0 CLKOUT edges (at least 3) in ff_hot mismatch sample 2 of 30 at 25.5 nA, the same draw as lowend_ck_mismatch (CK stopped); the other 29 give 12 to 15 (CI run, `bash .ci/run` on a clean clone of 1b1c44d); see lowend_ck_mismatch for 54.9 nA
+- `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 1.481 us at ss_cold against 1 us; 0.554 us at tt and 0.769 us at ff_hot, met (CI run, `bash .ci/run` on a clean clone of 1b1c44d). The edge depends on where in its slow period before IREF (on IREF's 50 MOhm leak) the ring is when IREF arrives: at ff_hot 1.206 us in a run at a VCTRL 0.1% away, 0.11 us in a probe. Attempts (doc/design-notes.md, IREF late): three sizes of an IREF-arrival kick of the start-up pull (first edge earlier, settling worse, not kept), VBP's diode three times as strong (kept), five times (1.20 us at ff_hot), the Schmitt's heads at a quarter of the gate (1.27 us); what is left is vtoi's mirror gate vgp_c, 43 unit gates on the 8-unit diode, a time constant of microseconds at the 1 MHz point
+- `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival, against the frequency settled 15 us after the window, 4.96% at ff_hot against 2%; 1.36% at tt and 1.91% at ss_cold, met (CI run, `bash .ci/run` on a clean clone of 1b1c44d). The same attempts as irefl_edge: VBP's diode five times as strong gave 2.85% at ff_hot (probe), and what is left is vgp_c's time constant of about 2.5 us at ff_hot; halving the mirror's gate area would raise vtoi's mismatch share by the square root of two, with mismatch_sigma met by 11% on one draw and missed on two of four (mismatch_budget)
 
 **Other open items in signoff/pending** (parts not built and the project's own figures not met):
 
-- `phase_noise_goal`: stretch row phase_noise (printed, gates nothing) missed: L(100 kHz) at 2 MHz -87.99 / -90.56 / -85.54 dBc/Hz at tt / ss_cold / ff_hot against -105 (CI run, `bash .ci/run` on a clean clone of f564de7; pnoise bench, ring extracted; an estimate from .noise densities and a simulated ISF). The ring's own starving tails dominate (white noise through the ISF: -89.7 / -93.8 / -86.3), IRING's noise from vtoi and bias is -96.1 / -95.6 / -97.3 (doc/design-notes.md, phase noise); not attempted
-- `mismatch_budget`: the sum in quadrature of each device's one-sigma sensitivity is 2.75% against the 2.0% design budget (benches/blocks/sensitivity.py, doc/mismatch.md: the three PMOS stage switches 1.0 to 1.1% each, the NMOS diode 1.25%); eight attempts recorded (doc/design-notes.md, mismatch): larger switches brought supply pushing back (25 to 35%)
-- `ring_pushing_share`: ring alone 9.8% over 1.71 to 1.89 V at ss_cold, IRING 300 nA (benches/blocks/ring_alone.sp, schematic), over the plan's 6% share for the ring; the whole clock's supply_pushing is 3.03% at ss_cold against 12%
-- `crossing_supply_pushing`: the whole clock's supply pushing at two crossings, 19.26% at tt_cold and 12.60% at ss_cold_rclow against 12% (supply bench, `python3 -m loutick.benches supply --corner C`, this circuit, schematic ring; doc/crossings.md); the ring alone pushes 17.68% and 14.10% there at 300 nA against its 6% share: it swings nearly rail to rail when cold and its trips no longer sit near VDD - |Vtp|, so f falls as VDD rises; not attempted
-- `vctrl0`: VCTRL at 0 V, the clock on IFLOOR alone (`make vctrl0`, outside CI; 800 us a corner, code 00, this circuit): tt 5.07 kHz (3 whole periods), ss_cold no whole period, ff_hot no CLKOUT edge at all: IFLOOR (about 0.4 nA, bias block) is not enough against the ring's leakage at ff_hot, against the tens of kHz asked; not attempted on this circuit (design review R6)
-- `div2_budget`: div2 draws 1.60 uA at CK 8 MHz, tt, with the 100 fF load (benches/blocks/div2_clock.sp, schematic), over the plan's 1.5 uA; the whole clock's idd at 4 MHz is met
-- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks (CI run, `bash .ci/run` on a clean clone of f564de7): mismatch_sigma 2.94% against 3% (a new draw of the 30 samples when the unit groups became single instances; 3.38% on the previous draw; the sum of sensitivities is 2.75%, mismatch_budget), restart_pulse 0.4505 against 0.45 at ff_hot, margin_v0 0.444 V against the 0.42 V edge at ff_hot, lowend_ck 6 and lowend_clk 3 at ss_cold, exactly their minimums
+- `phase_noise_goal`: stretch row phase_noise (printed, gates nothing) missed: L(100 kHz) at 2 MHz -88.29 / -90.23 / -85.64 dBc/Hz at tt / ss_cold / ff_hot against -105 (CI run, `bash .ci/run` on a clean clone of 1b1c44d; pnoise bench, ring extracted; an estimate from .noise densities and a simulated ISF; -87.99 / -90.56 / -85.54 in the CI run of f564de7, before the Schmitt's own bias). Best of the recorded attempts (doc/design-notes.md, phase noise, attempts on the stretch row; schematic, `signoff sim signoff/loutick.toml pnoise --corner C --schematic` on scratch circuits from 9e01eca): -96.11 / -94.14 / -89.45 with the starving NMOS units source-degenerated (unchanged schematic -88.44 / -89.76 / -85.16), at the price of kvco_max 21.3 MHz/V and pwrup_settle 12.1% at tt; timing MIMs x2 -91.49 at 5.3 uA, x4 with vtoi's outputs x2 -95.01 at 7.8 uA (both lose range_high); starving units W=0.42 L=20 -89.42. Out of reach at this current: the tails' white noise is near 2qI whatever their size, so at a fixed f L goes as 1/I, the swing cancels and more stages only cost current; -105 needs about 50 times the current (IRING near 20 uA, some 55 uA at 2 MHz), 31 dB from a ring oscillator's thermal bound (16kT/3P)
+- `mismatch_budget`: the sum in quadrature of each device's one-sigma sensitivity is 2.75% against the 2.0% design budget (benches/blocks/sensitivity.py, doc/mismatch.md: the three PMOS stage switches 1.0 to 1.1% each, the NMOS diode 1.25%); mismatch_sigma's 30 samples are drawn anew whenever a netlist change moves the draw order, and four draws of this circuit read 3.38, 2.94, 3.59 and 2.68% (the last the CI run of 1b1c44d, met): mean 3.15%, so the row is met or missed by the draw. Nine attempts recorded (doc/design-notes.md, mismatch): larger switches brought supply pushing back (25 to 35%); PMOS switches at W=0.84, paired draws, 2.83 -> 2.50% (schematic), not kept for the cold pushing, the redrawn ring and margin_v0
+- `ring_pushing_share`: ring alone 9.75% over 1.71 to 1.89 V at ss_cold, IRING 300 nA, over the plan's 6% share (17.68% tt_cold, 14.10% ss_cold_rclow, 2.39% tt, 0.35% ff_hot; benches/blocks/ring_alone.sp, schematic, ip/ring.spice as on ca01137); f falls as VDD rises. Cause (doc/design-notes.md, ring, supply pushing when cold): when cold each stage's tail drain is drained to VSS while its NMOS switch is off, and its refill at turn-on starts at a fixed input (0.60 V) while the PMOS switch stops at VDD - 0.74 V, so the higher VDD, the more of the refill the head pays and the less the output: the slow edge starts later (8 ns in: 0.25 V down at 1.71 V, 0.15 V at 1.89 V). Eight attempts recorded there: heads 6x (16.87% tt_cold), NMOS switches L = 0.5 (16.69%), a follower clamp from VDD (ring stops), MIMs to VSS (17.66%), tail on the output with the switch at VSS in all stages (+9.49%) or one (7.3 to 7.6%), a cascode at VBN (1.78% at W = 4 but ss_cold 23% slower and a knife edge in W), and that order in stages 2 and 3: best, 1.66 / 3.33 / 2.74 / 2.87 / 0.72% at tt_cold / ss_cold_rclow / ss_cold / tt / ff_hot, under 3.4% at all ten corners at 120 to 600 nA; not kept: it needs a layout change, slows the ring 27% at ss_cold (whole clock's top code 3.30 MHz at 1.1 V against 5.30, range_high lost) and raises the ring's mismatch sum from 2.87 to 3.09% (sensitivity.py's method, with the Schmitt of 9e01eca)
+- `crossing_supply_pushing`: the whole clock's supply pushing 18.33% at tt_cold (code 10) and 13.21% at ss_cold_rclow (code 01) against 12%; 5.48% at ss_cold, 4.26% at tt (supply bench, `python3 -m loutick.benches supply --corner C`, schematic ring, on ca01137); the ring alone gives 17.68% and 14.10% there at 300 nA (ring_pushing_share, same cause). With the best attempt (stages 2 and 3 with the tail on the output, the NMOS switch at VSS): 2.30% at tt_cold, 2.77% at ss_cold_rclow, 2.24% at ss_cold, 2.32% at tt, each at code 11 (same bench and folder, schematic); not kept, for the range, mismatch and layout costs in ring_pushing_share. Within reach only if the ring's redrawn layout pays for it in the corner spread (R9: a 2-unit NMOS diode gives back ss_cold's top code, 5.96 MHz, with 0.815 MHz at 0.5 V on code 00 at ff_hot) and in mismatch (R10)
+- `ifloor_budget`: IFLOOR at VCTRL 0 V is 15.5 nA at ff_hot, about 15% of the 1 MHz point's current against the plan's 2% (4.03 nA at tt, 3.77 at ss_cold; model bench ifloor_na, ring extracted, this circuit): at ff_hot the ring's minimum PMOS switches leak 1.8 to 7.3 nA and the clock stands still under 9 nA, so the floor copies that leakage; it yields to IRING (a quarter of VBN's current is taken out of it) and is nil at the 1 MHz point, 2 nA at VCTRL 0.5 V (f_lo_mhz 0.650 at ff_hot against 0.9, `signoff sim signoff/loutick.toml tune --corner ff_hot --samples 0`, the circuit before the Schmitt's own bias). With it the clock turns at VCTRL 0 V: `make vctrl0` (schematic ring, 450 us) 33.48 kHz at tt, 14.94 at ss_cold, 279.5 at ff_hot (doc/design-notes.md, VCTRL at 0 V)
+- `schmitt_budget`: the Schmitt draws 2.08 uA at the trimmed 4 MHz point at tt against the plan's 0.8 uA (`make budgets`, schematic ring; 2.32 uA with the ring extracted, a scratch split of the power bench's deck): the replica four ring stages wide (R8, the lowend rows) carries 2 IRING, and its own bias (R15, R13, IREF late) IRING more; the whole clock's idd is 7.88 uA against 9 (CI run, `bash .ci/run` on a clean clone of 1b1c44d)
+- `margin_short`: rows met with less than the 10% of their limit to spare that the design rule asks (CI run, `bash .ci/run` on a clean clone of 1b1c44d): restart_pulse 0.4544 against 0.45 at ff_hot, margin_v0 0.4448 V against the 0.42 V edge at ff_hot, irefl_settle 1.91% against 2% at ss_cold; div2's 1.58 uA against its 1.7 uA budget (`make budgets`, tt, schematic ring)
 
 <!-- END electrical characteristics -->
 
@@ -249,31 +248,29 @@ Plots from the signoff run of f564de7 (CI: bash .ci/run on a clean clone) and fr
 | restart after a short or long rest | as above, after EN low for 20 ns, 200 ns and 2 us | restart_pulse | met |
 | EN falls | taken only between CLKOUT's fall and the next CK fall: the last high pulse is whole, CLKOUT then stays low, no runt | enfall_pulse, enfall_quiet (div2 alone, schematic, CK 8 MHz from a Schmitt-like driver, EN's fall in 0.1 ns steps across the deciding CK fall); in the whole clock, restart_pulse also holds the last high pulse before each of its three EN falls | met |
 | EN low | ring parked (its NAND output high), divider reset, CLKOUT low; bias and vtoi stay on, so the restart needs no bias settling | (the restart rows start from this state) | the standby current with EN low is not characterised by any row |
-| power-up with EN tied to VDD | VDD from 0 to its level in 10 us, IREF with it: a start-up pull in the ring brings VBN and VBP up | pwrup_edge (first edge within 1 us of VDD reaching 1.71 V), pwrup_settle (2% from 5 us on) | pwrup_edge met; **pwrup_settle not met at ff_hot** (signoff/pending) |
-| IREF arriving late | VDD settled and EN high, IREF arriving 5 us later | irefl_edge, irefl_settle (the startup rows' limits) | **not met at any corner** (signoff/pending): the start-up pull fires only with the supply's ramp |
+| power-up with EN tied to VDD | VDD from 0 to its level in 10 us, IREF with it: a start-up pull in the ring brings VBN and VBP up | pwrup_edge (first edge within 1 us of VDD reaching 1.71 V), pwrup_settle (2% from 5 us on, against the frequency settled 15 us later) | met at the three corners |
+| IREF arriving late | VDD settled and EN high, the ring running slowly on IREF's leak, IREF arriving 5 us later | irefl_edge, irefl_settle (the startup rows' limits) | met at tt; **irefl_edge not met at ss_cold, irefl_settle not met at ff_hot** (signoff/pending) |
 | supply ripple | 30 mV of 0.62 MHz on VDD | ripple_ratio (period spread under ripple at most 1.5 times the static change for +-30 mV); ripple_spread reports the spread itself | **ripple_ratio not met at tt and ff_hot** (signoff/pending) |
 
 What the integrator should do about the open rows, from what was run:
 
-- **Power-up with EN tied high (pwrup_settle, ff_hot).** The first edge comes in time at every corner, but
-  at ff_hot the frequency is still several percent off 5 us after VDD reaches 1.71 V: VBN's decoupling
-  (kept so that restarts give whole first pulses) settles slowly. Where the first microseconds' frequency
-  matters, hold EN low through power-up and raise it once the supply and IREF are settled: the startup
-  rows, met at every corner, start that way.
-- **IREF late (irefl_edge, irefl_settle).** Nothing kicks the bias when IREF arrives after the supply: the
-  first edge takes microseconds and the frequency is off by 5 to 16% 5 us later. Bring IREF up with or
-  before VDD, or keep EN low until IREF has been present; the benches that meet the start-up rows start
-  from a settled bias (IREF on from the operating point, EN low for 10 us). How long IREF must be present
-  before EN rises was not measured.
+- **IREF late (irefl_edge at ss_cold, irefl_settle at ff_hot).** Before IREF arrives the clock runs slowly
+  on what IREF's source leaks (the bench's 50 MOhm); when IREF arrives vtoi's mirror gate settles on a
+  time constant of about 2.5 us at ff_hot's 1 MHz point, so 5 us later the frequency is still 5% off
+  there, and at ss_cold the first edge after IREF's arrival came 1.48 us later. Bring IREF up with or
+  before VDD (power-up with IREF following VDD meets its rows at every corner), or keep EN low until IREF
+  has been present for about 10 us; the startup rows, met at every corner, start from a settled bias.
 - **Supply ripple (ripple_ratio).** In the run of the table, 30 mV of 0.62 MHz ripple spread the period
-  by about 1.2% at tt and 1.1% at ff_hot (row ripple_spread), several times the static change for +-30
+  by about 2.1% at tt and 1.4% at ff_hot (row ripple_spread), several times the static change for +-30
   mV there, which is nearly nil (row ripple_static). Filter VDD where the period's spread matters.
-- **Mismatch.** The untrimmed frequency's sigma over 30 samples exceeds 3% (row mismatch_sigma). A part's
-  own trim takes up its offset only in the code's x1.5 steps, inside the trim's 10% margins; no row runs
-  the trimmed tuning range over mismatch samples. At the lowest current the tune
-  bench uses (VCTRL 0.5 V, ff_hot), one mismatch sample of 30 stopped CK (rows lowend_ck_mismatch,
-  lowend_clk_mismatch): on such a part the clock can stop at the very bottom of the tuning range at
-  ff_hot, where f is under 1 MHz anyway.
+- **Mismatch.** The untrimmed frequency's sigma over 30 samples is 2.68% in the run of the table (row
+  mismatch_sigma, at most 3%), but other draws of 30 samples of this circuit read 2.94 to 3.59%
+  (doc/mismatch.md): plan for about 3.2%. A part's own trim takes up its offset only in the code's x1.5
+  steps, inside the trim's 10% margins; no row runs the trimmed tuning range over mismatch samples. At
+  25.5 nA into VBN, under the lowest current at which the tune bench reads a frequency (about 55 nA),
+  one mismatch sample of 30 stopped CK at ff_hot (rows lowend_ck_mismatch, lowend_clk_mismatch): on such
+  a part the clock can stop at the very bottom of the tuning range at ff_hot, where f is under 1 MHz
+  anyway.
 
 ## Model
 
@@ -290,7 +287,7 @@ Schmitt and div2, drawn ring extracted, fed from a current source at several cur
     f_CK      = K(I) I [1 + s (VDD - 1.80 V)]  K(I) interpolated in ln I between the ring runs
     f         = f_CK / 2                    div2, 50% duty
 
-Parameters per corner (the model bench in the CI run of f564de7; the same figures from `signoff sim
+Parameters per corner (the model bench in the CI run of 1b1c44d; the same figures from `signoff sim
 signoff/loutick.toml model --corner C` on this commit):
 
 | parameter | tt | ss_cold | ff_hot |
@@ -299,13 +296,13 @@ signoff/loutick.toml model --corner C` on this commit):
 | V0, vtoi's intercept (V) | 0.586 | 0.641 | 0.529 |
 | G, vtoi's slope (uA/V) | 0.874 | 0.848 | 0.897 |
 | R = 1/G (kOhm) | 1144 | 1180 | 1115 |
-| IFLOOR (nA) | 0.41 | 0.24 | 0.69 |
+| IFLOOR at VCTRL 0 V (nA; it yields to IRING) | 4.03 | 3.77 | 15.48 |
 | w(01), w(10), w(11) | 1.500, 2.250, 3.375 | 1.500, 2.250, 3.375 | 1.500, 2.250, 3.375 |
-| IRING for 2 MHz at CLKOUT (nA) | 428 | 566 | 219 |
-| K at that current (MHz of CK per uA) | 9.34 | 7.07 | 18.25 |
-| small-current term, -dlnK/dlnI | 0.042 | 0.033 | 0.137 |
-| supply term s (% of f_CK per V) | -23.2 | -18.5 | -2.5 |
-| **err_pct**, model against the whole clock (transistors, ring extracted), 1 to 4 MHz, 5 VCTRL points | **0.48** | **0.27** | **1.44** |
+| IRING for 2 MHz at CLKOUT (nA) | 427 | 563 | 221 |
+| K at that current (MHz of CK per uA) | 9.37 | 7.10 | 18.11 |
+| small-current term, -dlnK/dlnI | 0.053 | 0.031 | 0.139 |
+| supply term s (% of f_CK per V) | -20.8 | -21.1 | -2.8 |
+| **err_pct**, model against the whole clock (transistors, ring extracted), 1 to 4 MHz, 5 VCTRL points | **0.38** | **0.15** | **0.77** |
 
 model_agreement (at most 3% at each corner) is met at all three corners in these runs. The row
 model_vtoi_slope holds G at tt within +-5% of 0.874 uA/V: circuit fault 2 (tests/faults/
@@ -324,17 +321,18 @@ no periodic noise analysis, so the pnoise bench takes .noise densities at the ci
 (the parked clock's VBN and VBP, and copies of a stage's starving devices at the running ring's bias) and
 an impulse sensitivity function simulated by injecting small charges into RING at 12 phases in transient.
 At the trimmed code and the VCTRL for 2 MHz, ring extracted (the pnoise bench in the CI run of
-f564de7, `bash .ci/run` on a clean clone):
+1b1c44d, `bash .ci/run` on a clean clone):
 
 | part of L(100 kHz), dBc/Hz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| **total, l100k_dbchz** | **-87.99** | **-90.56** | **-85.54** |
-| IRING's noise from vtoi and bias, through VBN | -96.06 | -95.60 | -97.26 |
-| the ring's bias diodes (VBN, VBP) | -96.55 | -97.95 | -96.51 |
-| the ring's starving devices, white, through the ISF's rms | -89.68 | -93.82 | -86.33 |
-| the ring's starving devices, flicker, through the ISF's dc part | -103.62 | -105.38 | -102.81 |
+| **total, l100k_dbchz** | **-88.29** | **-90.23** | **-85.64** |
+| IRING's noise from vtoi and bias, through VBN | -95.06 | -94.99 | -94.20 |
+| the ring's bias diodes (VBN, VBP) | -95.56 | -97.34 | -93.51 |
+| the ring's starving devices, white, through the ISF's rms | -90.68 | -93.78 | -87.31 |
+| the ring's starving devices, flicker, through the ISF's dc part | -104.17 | -105.31 | -103.68 |
 
-The goal is missed by 14.4 to 19.5 dB; the ring's own tails dominate (their white noise integrates over RING's
+The goal is missed by 14.8 to 19.4 dB (attempts on it, and why it is out of reach at this current:
+doc/design-notes.md, phase noise); the ring's own tails dominate (their white noise integrates over RING's
 slow, tail-limited fall, about 40% of a period). Left out: the switches' own noise, the Schmitt's and
 div2's noise beyond their share at VBN, supply and substrate noise, IREF's own noise (an ideal source in
 the bench) and the loop filter's; cyclostationary effects are only approximated (doc/design-notes.md,

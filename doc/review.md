@@ -8,25 +8,25 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 
 | finding | covered by | result |
 |---|---|---|
-| R1 trim rule chose the fastest code | tests/test_trim.py (known answers: all-zero f(0.5 V), a code that only the margin rejects, no code that works, both orders); every command bench prints its code | tests pass; codes chosen (CI run of f564de7): 10 at tt, 11 at ss_cold, 01 at ff_hot |
-| R2 nothing rejected the supply | the ring's technique (ip/ring.spice header); benches/blocks/ring_alone.sp; supply_pushing at every corner | ring alone 1.71 to 1.89 V at 120 / 300 nA: tt 0.6 / 1.6%, ff_hot about 1%, ss_cold 9.8% (300 nA; over the plan's 6% ring share, listed); whole clock supply_pushing 3.60 / 3.17 / 0.13% at tt / ss_cold / ff_hot (limit 12%) (CI run of f564de7); cold crossings missed (doc/crossings.md, listed) |
-| R3 Schmitt crowbar and slow CK | starved replica input, current-limited taper (ip/schmitt.spice, unchanged); idd row | idd at 4 MHz, tt: 6.99 uA (limit 9) (CI run of f564de7) |
-| R4 EN gated the bias | bias and vtoi have no EN pin; startup rows with EN low 10 us before the step | startup_edge 0.51 / 0.53 / 0.64 us, startup_settle 0.07 / 0.01 / 1.30% (tt / ss_cold / ff_hot) (CI run of f564de7) |
+| R1 trim rule chose the fastest code | tests/test_trim.py (known answers: all-zero f(0.5 V), a code that only the margin rejects, no code that works, both orders); every command bench prints its code | tests pass; codes chosen (CI run of 1b1c44d): 10 at tt, 11 at ss_cold, 01 at ff_hot |
+| R2 nothing rejected the supply | the ring's technique (ip/ring.spice header); benches/blocks/ring_alone.sp; supply_pushing at every corner | ring alone 1.71 to 1.89 V at 300 nA: tt 2.39%, ff_hot 0.35%, ss_cold 9.75% (over the plan's 6% ring share, listed; doc/design-notes.md, ring, supply pushing when cold: eight attempts); whole clock supply_pushing 3.55 / 3.39 / 0.30% at tt / ss_cold / ff_hot (limit 12%) (CI run of 1b1c44d); cold crossings missed (doc/crossings.md, listed) |
+| R3 Schmitt crowbar and slow CK | starved replica input, current-limited taper (ip/schmitt.spice); idd row; `make budgets` (each block's current at 4 MHz) | idd at 4 MHz, tt: 7.88 uA (limit 9) (CI run of 1b1c44d); the Schmitt alone 2.08 uA against its 0.8 uA budget (`make budgets`, listed as schmitt_budget) |
+| R4 EN gated the bias | bias and vtoi have no EN pin; startup rows with EN low 10 us before the step | startup_edge 0.48 / 0.51 / 0.62 us, startup_settle 0.05 / 0.00 / 0.39% (tt / ss_cold / ff_hot; settling against the frequency 15 us after the window) (CI run of 1b1c44d) |
 | R5 a start-up that never came would pass | loutick/measure.py: no full-swing edge prints the window's length, too few edges 100%; tests/test_measure.py | tests pass |
-| R6 EN runt, stalled ring below V0 | EN latch open only while master and slave read 0 (ip/div2.spice); IFLOOR; enfall rows; lowend rows; `make vctrl0` | enfall met (R12); lowend nominal met at every corner (R8); VCTRL 0 V: doc/design-notes.md, VCTRL at 0 V |
-| R7 vtoi slope not set by R alone | R from vtoi_dc.sp's simulated slope; kvco rows and the margin rows | kvco 7.01 to 10.46 MHz/V over the corners (limits 2 and 16; margin 14.4) (CI run of f564de7) |
-| R8 a mismatch draw stopped CK at ff_hot, low end | Schmitt: B's tail 8 units, replica A four ring stages wide (ip/schmitt.spice; design notes, Schmitt); lowend rows (benches/lowend.sp): ring, Schmitt and div2 at the lowest tuned IRING, nominal at every corner and 30 mismatch samples at ff_hot | nominal: CK edges 12 / 6 / 26 at tt / ss_cold / ff_hot (at least 6) (CI run of f564de7); 30 samples at ff_hot, 25.5 nA: 29 toggle, sample 2 gives 3 CK edges (**missed**, listed; 53 at 54.9 nA, the lowest current at which the tune bench now reads a frequency; 14 of 30 stopped with the first circuit's Schmitt, 5 with B's tail alone) |
-| R9 no margin at the low end, f's spread used the code span | code ladder of x1.5 steps, span x3.4 (ip/vtoi.spice); margin rows margin_f_lo, margin_f_hi, margin_kvco_max on the tune bench | f(0.5 V) 0 / 0 / 0.637 MHz (margin 0.9), f(1.1 V) 4.890 / 4.510 / 5.935 MHz (margin 4.4), kvco_max 10.46 (margin 14.4) (CI run of f564de7): margin rows met at the three corners and the tune bench at the seven crossings (doc/crossings.md) |
-| R10 mismatch_sigma missed by design | 4-unit ring diode; vtoi in equal units; benches/blocks/sensitivity.py and doc/mismatch.md; mismatch_sigma (30 samples) | sensitivity sum 2.75% (doc/mismatch.md), over the 2.0% design budget (listed, mismatch_budget); mismatch_sigma 2.94% on its 30 samples (CI run of f564de7; met, with less than the 10% margin: margin_short), a new draw when the equal units became single instances; 3.38% on the previous draw (missed) |
+| R6 EN runt, stalled ring below V0 | EN latch open only while master and slave read 0 (ip/div2.spice); IFLOOR; enfall rows; lowend rows; `make vctrl0` | enfall met (R12); lowend nominal met at every corner (R8); VCTRL 0 V (`make vctrl0`, outside CI, schematic ring): CLKOUT 33.48 / 14.94 / 279.5 kHz at tt / ss_cold / ff_hot on a floor that copies the switches' leakage and yields to IRING (doc/design-notes.md, VCTRL at 0 V; its 15.5 nA at ff_hot at VCTRL 0 V is listed as ifloor_budget) |
+| R7 vtoi slope not set by R alone | R from vtoi_dc.sp's simulated slope; kvco rows and the margin rows | kvco 6.95 to 10.37 MHz/V over the corners (limits 2 and 16; margin 14.4) (CI run of 1b1c44d) |
+| R8 a mismatch draw stopped CK at ff_hot, low end | Schmitt: B's tail 8 units, replica A four ring stages wide (ip/schmitt.spice; design notes, Schmitt); lowend rows (benches/lowend.sp): ring, Schmitt and div2 at the lowest tuned IRING, nominal at every corner and 30 mismatch samples at ff_hot | nominal: CK edges 11 / 7 / 26 at tt / ss_cold / ff_hot (at least 6) (CI run of 1b1c44d); 30 samples at ff_hot, 25.5 nA: 29 toggle, sample 2 gives no CK edge (**missed**, listed; 53 CK edges at 54.9 nA on the circuit before the Schmitt's own bias, the lowest current at which the tune bench reads a frequency; 14 of 30 stopped with the first circuit's Schmitt, 5 with B's tail alone) |
+| R9 no margin at the low end, f's spread used the code span | code ladder of x1.5 steps, span x3.4 (ip/vtoi.spice); margin rows margin_f_lo, margin_f_hi, margin_kvco_max on the tune bench | f(0.5 V) 0 / 0 / 0.646 MHz (margin 0.9), f(1.1 V) 4.884 / 4.532 / 5.901 MHz (margin 4.4), kvco_max 10.37 (margin 14.4) (CI run of 1b1c44d): margin rows met at the three corners; the tune bench at the seven crossings on an earlier circuit (doc/crossings.md) |
+| R10 mismatch_sigma missed by design | 4-unit ring diode; vtoi in equal units; benches/blocks/sensitivity.py and doc/mismatch.md; mismatch_sigma (30 samples) | sensitivity sum 2.75% (doc/mismatch.md), over the 2.0% design budget (listed, mismatch_budget); mismatch_sigma 2.68% on its 30 samples (CI run of 1b1c44d), met with 10.8% to spare; four draws of this circuit (each netlist change draws anew) read 3.38, 2.94, 3.59 and 2.68%, mean 3.15% |
 | R11 range weights drift | every vtoi group a count of one unit (ip/vtoi.spice); vtoi_dc.sp at three corners | 26.997 to 26.999 for 27 units against 8 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V (vtoi_dc.sp) |
-| R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) (CI run of f564de7) |
-| R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point; settling judged against the frequency 15 us after the window) | pwrup_edge 0.20 / - / 0.79 us; pwrup_settle 0.06 / - / 0.40% at tt / - / ff_hot (startup, `signoff sim --samples 0`, ring extracted, this circuit: VBN undecoupled, the Schmitt on its own bias); 8.04% at ff_hot while VBN was decoupled (CI run of f564de7); before the pull: first edge 15 us at tt |
-| R14 VCTRL at VDD on code 11 stopped the clock | clamp of I1 (ip/vtoi.spice XML*); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.23 / 6.22 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) (CI run of f564de7) |
-| R15 first high pulse after a restart short | the Schmitt's 18 tail units on an NMOS diode of its own fed from VBP (ip/schmitt.spice XMPB, XMNB), so their kicks leave the ring's VBN, which needs no decoupling (design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.4887 / - / 0.4558 at tt / - / ff_hot (modes_restart, `signoff sim --samples 0`, ring extracted, this circuit; limit 0.45, less than 10% to spare at ff_hot, margin_short); VBN decoupled by 4.2 pF instead: 0.468 / 0.490 / 0.4505 (CI run of f564de7); neither: 0.408 / - / 0.380 |
-| R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 6.01 / - / 11.40 at tt / - / ff_hot (**missed**, listed; modes_ripple, `signoff sim --samples 0`, ring extracted, this circuit); spread under ripple 2.05 / - / 1.34%; 1.06 / 0.41 / 1.14% while VBN was decoupled (CI run of f564de7), 3.94% at tt before the MIMs went to VDD (schematic) |
-| R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.553 / 0.614 / 0.444 V (window 0.42 to 0.64) (CI run of f564de7); margin rows met |
-| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of f564de7: 1642 s (27.4 min) on a clean clone, 1500 s (25.0 min) on 281225f, against 30 minutes (the 20 aimed at is not reached: README, CI) |
+| R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) (CI run of 1b1c44d) |
+| R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point; settling judged against the frequency 15 us after the window) | pwrup_edge 0.12 / 0.50 / 0.08 us; pwrup_settle 0.04 / 0.07 / 0.31% at tt / ss_cold / ff_hot (CI run of 1b1c44d); 8.04% at ff_hot while VBN was decoupled (CI run of f564de7); before the pull: first edge 15 us at tt |
+| R14 VCTRL at VDD on code 11 stopped the clock | clamp of I1 (ip/vtoi.spice XML*); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.24 / 6.17 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) (CI run of 1b1c44d) |
+| R15 first high pulse after a restart short | the Schmitt's 18 tail units on an NMOS diode of its own fed from VBP (ip/schmitt.spice XMPB, XMNB), so their kicks leave the ring's VBN, which needs no decoupling (design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.4876 / 0.4981 / 0.4544 at tt / ss_cold / ff_hot (CI run of 1b1c44d) (limit 0.45; less than 10% to spare at ff_hot, margin_short); VBN decoupled by 4.2 pF instead: 0.468 / 0.490 / 0.4505 (CI run of f564de7); neither: 0.408 / - / 0.380 |
+| R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 6.07 / 0.54 / 11.81 (**missed** at tt and ff_hot, listed); spread under ripple 2.06 / 0.93 / 1.38% (CI run of 1b1c44d); 1.06 / 0.41 / 1.14% while VBN was decoupled (CI run of f564de7), 3.94% at tt before the MIMs went to VDD (schematic) |
+| R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.553 / 0.615 / 0.445 V (window 0.42 to 0.64) (CI run of 1b1c44d); margin rows met |
+| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of 1b1c44d: 1615 s (26.9 min) on a clean clone, against 30 minutes (the 20 aimed at is not reached: README, CI); f564de7 1642 s, 281225f 1500 s |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
-| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; in a scratch copy with the patch: 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads 0.492% (met): the model refits from the patched vtoi; CI run of f564de7: faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
+| R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; with the patch 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads about 0.5% (met): the model refits from the patched vtoi; (CI run of 1b1c44d): faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
-| R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of f564de7): -87.99 / -90.56 / -85.54 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal); IRING's part -96.1 / -95.6 / -97.3 dBc/Hz, under the ring's own tails' white noise (-89.7 / -93.8 / -86.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
+| R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of 1b1c44d): -88.29 / -90.23 / -85.64 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal, with its attempts and why it is out of reach at this current); IRING's part -95.1 / -95.0 / -94.2 dBc/Hz, under the ring's own tails' white noise (-90.7 / -93.8 / -87.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
