@@ -54,9 +54,8 @@ without running anything.
 
 **Not rerun on the present circuit.** Two changes came after this run: the Schmitt's tails on a diode of
 their own with VBN no longer decoupled (restart, R15), and the floor current that copies the switches'
-leakage and yields to IRING (VCTRL at 0 V, R6). Neither moves the ring, vtoi or div2 decks above (the
-block decks hold the Schmitt only in schmitt_ring, whose replica and taper are the same); the tune figures
-would move with them. The whole clock's supply pushing at tt_cold, ss_cold_rclow, ss_cold and tt was
+leakage and yields to IRING (VCTRL at 0 V, R6). ring_alone and div2_clock hold neither changed block;
+vtoi_dc (with bias) and schmitt_ring (with the Schmitt) do, and were not rerun, nor was the tune bench. The whole clock's supply pushing at tt_cold, ss_cold_rclow, ss_cold and tt was
 rerun with the Schmitt's own bias (design notes, ring, supply pushing when cold: 18.33, 13.21, 5.48 and
 4.26%, schematic ring).
 
