@@ -113,10 +113,15 @@ def trim_rows(cond, m):
     rows = []
     for c in sorted(results):
         f_hi, f_lo = results[c]
-        rule = ("guard (4.4 / 0.9 MHz)" if trim.meets_guard(f_hi, f_lo)
-                else "limits (4.0 / 1.0 MHz)" if trim.meets_limits(f_hi, f_lo) else "neither")
+        if f_lo is None:
+            # the trim reads f(0.5 V) only where it can change the code (loutick/trim.py)
+            rule, lo = "not judged: f(0.5 V) not needed", "not evaluated"
+        else:
+            rule = ("guard (4.4 / 0.9 MHz)" if trim.meets_guard(f_hi, f_lo)
+                    else "limits (4.0 / 1.0 MHz)" if trim.meets_limits(f_hi, f_lo) else "neither")
+            lo = ("<" if bounds.get(c) else "") + f"{f_lo:.5f}"
         rows.append({"condition": cond, "code": f"{c:02b}", "f_hi_mhz": f"{f_hi:.5f}",
-                     "f_lo_mhz": ("<" if bounds[c] else "") + f"{f_lo:.5f}", "meets": rule,
+                     "f_lo_mhz": lo, "meets": rule,
                      "chosen": "yes" if c == code else "", "source": SOURCE})
     return code, rows
 
