@@ -199,11 +199,19 @@ Plots from the signoff run of 1b1c44d (CI: bash .ci/run on a clean clone) and fr
 
 ![Mismatch spread of f, 30 samples, tt](ds_mismatch.png)
 
-**Model curves:** not drawn: the tuning plot shows transistor runs only.
+**Model curves:** drawn dashed from `build/ds_in/model.csv` (model).
 
-**Phase noise:** no estimate given; the plot is not made.
+**Phase noise:** ![phase-noise estimate](ds_pnoise.png) an estimate from .noise densities and a simulated ISF (`build/ds_in/pnoise.csv`).
 
 <!-- END figures -->
+
+Inputs of the two curves above: build/ds_in/model.csv is the tt, ss_cold and ff_hot rows of
+build/model/tuning.csv from `python3 -m loutick.modelrecords --conditions tt,ss_cold,ff_hot` (model, its
+parameters from block runs on this circuit with the ring extracted; 272 s), with the code as an integer;
+build/ds_in/pnoise.csv holds the three l100k_dbchz figures of the CI run of 1b1c44d (one point a corner,
+at 100 kHz only). `make model-records` over all ten conditions stopped at a crossing on this circuit (the
+ring's frequency against its current fell from 6.732 to 6.709 MHz between two ring runs near 2 uA, which
+the model refuses; design notes, model).
 
 ## Driving VCTRL, RANGE and EN
 

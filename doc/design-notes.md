@@ -716,3 +716,12 @@ whole clock reads 1.0147 MHz against the model's 1.0000). The fitted vtoi slope 
 uA/V and V0 0.586 / 0.641 / 0.529 V; K 9.34 / 7.07 / 18.26 MHz/uA at CLKOUT 2 MHz, small-current term
 0.042 / 0.033 / 0.137, ring supply term -23.2 / -18.5 / -2.4 %/V; the code weights 1.5000, 2.2499,
 3.3748 at every corner (1.5, 2.25, 3.375 by unit count).
+
+**The records stopped at a crossing.** `make model-records` on the circuit with the Schmitt's own bias
+and the yielding floor (01:26 to 01:40 UTC, 2026-12-26) built tt, ss_cold, ff_hot, ss_hot, ff_cold,
+ss_cold_rclow and ff_hot_rchigh, then stopped: at one of the remaining crossings (tt_cold, tt_hot,
+ff_hot_lowv) the ring runs' CK frequency fell from 6.732 to 6.709 MHz between two neighbouring currents
+near 2 uA, and the model's ring refuses a K(I) I that does not rise. Not traced: whether a ring run read
+a short window there or the ring's top end really bends. The three corners ran alone (`--conditions
+tt,ss_cold,ff_hot`, 272 s) for the datasheet's tuning plot. The records' trim rows now write "not
+evaluated" for codes whose f(0.5 V) the trim did not need (they raised a KeyError before).
