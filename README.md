@@ -171,18 +171,23 @@ delay tables (build/tables/) that the sizes were read from.
 
 ## CI
 
-`bash .ci/run` on a clean clone of f564de7 with an empty HOME: exit 0, **1642 s of wall time** (27.4
-minutes; 177 CPU-minutes on 8 cores); rerun on 281225f (wording of the model bench's output and docs
-changed since): exit 0, 1500 s (25.0 minutes, 170 CPU-minutes), every figure in values.csv the same. pytest: 387 passed (388 on this commit). signoff/loutick.toml: **SIGNOFF OPEN**, 30 of
-36 rows met and every failing row listed in signoff/pending; faults passed (vtoi_clamp_gate caught by
-function_typ, vtoi_string_segment by model_vtoi_slope). signoff/ring.toml: **SIGNOFF PASS**. Transients:
-command benches tune 15 / 16 / 15 (tt / ss_cold / ff_hot), supply 10 / 9 / 8, startup 11 / 12 / 11,
-power 7 (tt), model and pnoise a trim, their own block runs and five and four whole-clock points a
-corner; plain decks clock 33 (3 + 30 samples), lowend 33, enfall 3 (31 div2 copies each), modes_rails
-12, modes_ripple 9, modes_restart 3; two faults (the clock deck and the model bench at tt); ring.toml 3.
-Each command bench trims for itself (no results shared between benches), simulating f(0.5 V) only where
-it can change the code; the blocks' equal parallel units are single instances with mult and m, which
-halved a whole-clock transient's time (doc/design-notes.md, numerics).
+`bash .ci/run` on a clean clone of f040c49 with an empty HOME: exit 0, **1787 s of wall time** (29.8
+minutes, with a 10-minute model-records run and the datasheet's 18 transients on the same 8 cores). The
+run before it, on 1b1c44d (the same circuit and benches), took 1615 s and exited non-zero: signoff fails a
+pending row under which nothing fails, and mismatch_sigma, listed then after a draw of 3.59%, read 2.68%
+on that netlist's draw (doc/mismatch.md); the row left signoff/pending and the two runs' values.csv are
+the same in every row and sample. pytest: 393 passed. signoff/loutick.toml: **SIGNOFF OPEN**, 31 of 36
+rows met and every failing row listed in signoff/pending; faults passed (vtoi_clamp_gate caught by
+function_typ, vtoi_string_segment by model_vtoi_slope). signoff/ring.toml: **SIGNOFF PASS** (its layout
+fault caught by LVS). Transients: command benches tune 15 / 16 / 15 (tt / ss_cold / ff_hot), supply 10 /
+9 / 8, startup 11 / 12 / 11 (each start-up run goes on 15 us past its window, so that settling is judged
+against the settled frequency), power 7 (tt), model 11 / 12 / 11 and pnoise 12 / 13 / 10 (each with
+their own block runs); plain decks clock 33 (3 + 30 samples), lowend 33, enfall 3 (31 div2 copies each),
+modes_rails 12, modes_ripple 9, modes_restart 3; two faults (the clock deck and the model bench at tt);
+ring.toml 3. Each command bench trims for itself (no results shared between benches), simulating
+f(0.5 V) only where it can change the code; the blocks' equal parallel units are single instances with
+mult and m (doc/design-notes.md, numerics). The 30 minutes hold with little to spare, and the 20 aimed
+at are not reached.
 
 ## Layout of the project
 
