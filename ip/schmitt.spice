@@ -11,8 +11,8 @@
 * level at rest, so the first periods after a rest ran fast (restart_min_xf 0.380 at ff_hot with no
 * decoupling on VBN). VBN was then decoupled by 4.2 pF, whose time constant held power-up settling at
 * 8% (ff_hot). Here the tails sit on vbns, a diode of the Schmitt's own fed by a PMOS copy from VBP,
-* so their kicks never reach the ring's VBN and VBN needs no decoupling (restart 0.4585 at ff_hot,
-* power-up settling 0.55%; modes_restart and startup, ring extracted; design notes, restart).
+* so their kicks never reach the ring's VBN and VBN needs no decoupling (restart_pulse 0.4544 and
+* pwrup_settle 0.31% at ff_hot, CI run of 1b1c44d, ring extracted; design notes, restart).
 * The replica's heads hang 24 units of gate on VBP (45 with the ring's); its single diode unit at IRING/4
 * gave VBP a time constant of microseconds, so after IREF arrived late the period drifted for over
 * 10 us. XMNP/XMPP add two diode units to VBP (three in all): design notes, IREF late.
@@ -55,9 +55,10 @@
 XMPB vbns VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMNB vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 * --- VBP's speed: 2 NMOS units from VBN (IRING/2) into 2 PMOS diode units on VBP, beside the ring's one:
-* VBP's gm three times, for the replica's 24 head units that this block hangs on it. IREF late (tt /
-* ff_hot, ring extracted): worst period error from 5 us after IREF arrives 27.5 / 6.3% with the ring's
-* diode alone, 1.0 / 1.4% with these (design notes, IREF late)
+* VBP's gm three times, for the replica's 24 head units that this block hangs on it. IREF late, worst
+* period error from 5 us after IREF arrives against the settled frequency (probe runs, ring extracted):
+* tt 22% with the ring's diode alone, 1.3% with these; ff_hot 6.2% with these, 2.9% with four, where
+* vtoi's mirror gate is what is left (CI run of 1b1c44d: 1.36 / 1.91 / 4.96%; design notes, IREF late)
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XMPP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * --- A: replica of a ring stage four times over, so its trip is the ring's with half the
