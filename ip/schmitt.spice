@@ -57,8 +57,9 @@ XMNB vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 * --- VBP's speed: 2 NMOS units from VBN (IRING/2) into 2 PMOS diode units on VBP, beside the ring's one:
 * VBP's gm three times, for the replica's 24 head units that this block hangs on it. IREF late, worst
 * period error from 5 us after IREF arrives against the settled frequency (probe runs, ring extracted):
-* tt 22% with the ring's diode alone, 1.3% with these; ff_hot 6.2% with these, 2.9% with four, where
-* vtoi's mirror gate is what is left (CI run of 1b1c44d: 1.36 / 1.91 / 4.96%; design notes, IREF late)
+* tt 1.3% with these (22% with the ring's diode alone, judged on the window's own end); ff_hot 6.2% with
+* these, 2.9% with four more, where vtoi's mirror gate is what is left (CI run of 1b1c44d: 1.36 /
+* 1.91 / 4.96% at tt / ss_cold / ff_hot; design notes, IREF late)
 XMNP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XMPP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * --- A: replica of a ring stage four times over, so its trip is the ring's with half the
