@@ -48,7 +48,7 @@ doc/mismatch.md and the crossings in doc/crossings.md. The ring's layout:
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 1b1c44d (the circuit and benches of this commit; the table
+From `bash .ci/run` on a clean clone of commit 8b9c5f1 (the circuit and benches of this commit; the table
 below is written by `python3 -m loutick.datasheet table` from that run's spec/values.csv and checks that
 the run's netlists and decks match this tree). In every whole-clock row the **ring is extracted**
 (layout/ring.py, Magic's capacitance extraction) and bias, vtoi, schmitt and div2 are **schematic**
@@ -59,7 +59,7 @@ against the transistors; phase_noise is an estimate.
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
 
-Figures from `signoff run signoff/loutick.toml` on commit **1b1c44d** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+Figures from `signoff run signoff/loutick.toml` on commit **8b9c5f1** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
 
 **Rows of the specification (locked, signoff/loutick.limits.toml)**
 
@@ -171,8 +171,10 @@ delay tables (build/tables/) that the sizes were read from.
 
 ## CI
 
-`bash .ci/run` on a clean clone of f040c49 with an empty HOME: exit 0, **1787 s of wall time** (29.8
-minutes, with a 10-minute model-records run and the datasheet's 18 transients on the same 8 cores). The
+`bash .ci/run` on a clean clone of 8b9c5f1 with an empty HOME: exit 0, **1614 s of wall time** (26.9
+minutes, nothing else running), values.csv the same as below in every row and sample. On f040c49: exit
+0, 1787 s (29.8 minutes, with a 10-minute model-records run and the datasheet's 18 transients on the
+same 8 cores). The
 run before it, on 1b1c44d (the same circuit and benches), took 1615 s and exited non-zero: signoff fails a
 pending row under which nothing fails, and mismatch_sigma, listed then after a draw of 3.59%, read 2.68%
 on that netlist's draw (doc/mismatch.md); the row left signoff/pending and the two runs' values.csv are

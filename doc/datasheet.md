@@ -97,7 +97,7 @@ MHz (row trim_code prints it).
 
 <!-- BEGIN electrical characteristics: written by `python3 -m loutick.datasheet table`; do not edit by hand -->
 
-Figures from `signoff run signoff/loutick.toml` on commit **1b1c44d** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
+Figures from `signoff run signoff/loutick.toml` on commit **8b9c5f1** (CI: bash .ci/run on a clean clone; the run's 12 netlist and bench files match this tree). Min and max are the least and greatest over the corners the row is judged at (or over its mismatch samples), each with where it was read; typ is the tt figure. Status: signoff's verdict per row (report.json).
 
 **Rows of the specification (locked, signoff/loutick.limits.toml)**
 
