@@ -25,7 +25,7 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R15 first high pulse after a restart short | the Schmitt's 18 tail units on an NMOS diode of its own fed from VBP (ip/schmitt.spice XMPB, XMNB), so their kicks leave the ring's VBN, which needs no decoupling (design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.4876 / 0.4981 / 0.4544 at tt / ss_cold / ff_hot (CI run of 1b1c44d) (limit 0.45; less than 10% to spare at ff_hot, margin_short); VBN decoupled by 4.2 pF instead: 0.468 / 0.490 / 0.4505 (CI run of f564de7); neither: 0.408 / - / 0.380 |
 | R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 6.07 / 0.54 / 11.81 (**missed** at tt and ff_hot, listed); spread under ripple 2.06 / 0.93 / 1.38% (CI run of 1b1c44d); 1.06 / 0.41 / 1.14% while VBN was decoupled (CI run of f564de7), 3.94% at tt before the MIMs went to VDD (schematic) |
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.553 / 0.615 / 0.445 V (window 0.42 to 0.64) (CI run of 1b1c44d); margin rows met |
-| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of 1b1c44d: 1615 s (26.9 min) on a clean clone, against 30 minutes (the 20 aimed at is not reached: README, CI); f564de7 1642 s, 281225f 1500 s |
+| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of 8b9c5f1: 1614 s (26.9 min) on a clean clone with nothing else running, 1b1c44d 1615 s, f040c49 1787 s (beside other runs), against 30 minutes (the 20 aimed at is not reached: README, CI); f564de7 1642 s, 281225f 1500 s |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
 | R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; with the patch 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads about 0.5% (met): the model refits from the patched vtoi; (CI run of 1b1c44d): faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
