@@ -20,6 +20,7 @@ run is not repeated: the tune sweep takes the trim's two runs at the chosen code
 bench's own results by their stimulus and window).
 """
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -413,8 +414,7 @@ def bench_iring(b):
     current), for benches/lowend.sp's source."""
     top = b.env.dir / "loutick_probe.spice"
     top.write_text(probe_top(b.env.top.read_text()))
-    env = spice.Environment(header=b.env.header, netlist=b.env.netlist, dir=b.env.dir,
-                            corner=b.env.corner, vdd=b.env.vdd, temp=b.env.temp, top=top)
+    env = dataclasses.replace(b.env, top=top)
     for code in (0, 1, 2, 3):
         body = fixture(env.vdd, IRING_VCTRL[0], code, "0")
         if "pwl" in body:
@@ -459,8 +459,7 @@ def bench_budget(b):
     v, _ = b.vctrl_for(4.0, code, results)
     top = b.env.dir / "loutick_budget.spice"
     top.write_text(budget_top(b.env.top.read_text()))
-    env = spice.Environment(header=b.env.header, netlist=b.env.netlist, dir=b.env.dir,
-                            corner=b.env.corner, vdd=b.env.vdd, temp=b.env.temp, top=top)
+    env = dataclasses.replace(b.env, top=top)
     probes = [f"i(v.xdut.vp{k})" for k in BUDGET_UA]
     r = Bench(env, "budget").clock(v, code, tstop=T1, tag="_split", vectors=["v(clkout)", "i(vdds)"] + probes)
     clk = r.v["v(clkout)"]

@@ -21,6 +21,7 @@ enough whole periods in its window, and CLKOUT runs at half CK's frequency. A fa
 spice.SimError or measure.MeasureError.
 """
 import math
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
@@ -51,15 +52,13 @@ def _pool_map(fn, items, jobs=JOBS):
         return list(pool.map(fn, items))
 
 
-def _probe_env(env, floor=False):
-    """env with the top cell replaced by a copy that has the 0 V probe in the ring's VBN lead (and, with
-    floor, a second one in bias's IFLOOR lead)."""
-    top = Path(env.dir) / ("loutick_probe_floor.spice" if floor else "loutick_probe.spice")
+def _probe_env(env):
+    """env with the top cell replaced by a copy that has 0 V probes in the ring's VBN lead and in bias's
+    IFLOOR lead (benches.floor_probe_top)."""
+    top = Path(env.dir) / "loutick_probe_floor.spice"
     Path(env.dir).mkdir(parents=True, exist_ok=True)
-    make = benches.floor_probe_top if floor else benches.probe_top
-    top.write_text(make(Path(env.top).read_text()))
-    return spice.Environment(header=env.header, netlist=env.netlist, dir=env.dir, corner=env.corner,
-                             vdd=env.vdd, temp=env.temp, seed=env.seed, top=top)
+    top.write_text(benches.floor_probe_top(Path(env.top).read_text()))
+    return dataclasses.replace(env, top=top)
 
 
 def dc_range(body, vdd, code):
@@ -98,7 +97,7 @@ class VtoiSweep:
 def vtoi_sweep(env, codes=CODES, name="vtoi", jobs=JOBS):
     """IRING + IFLOOR, and IFLOOR alone, against VCTRL for each code, EN low: one .dc a code, `jobs` at a
     time."""
-    penv = _probe_env(env, floor=True)
+    penv = _probe_env(env)
     lo, hi, step = VTOI_DC
     vec, vfl = "i(v.xdut.vprb)", "i(v.xdut.vpfl)"
 

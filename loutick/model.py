@@ -117,7 +117,7 @@ def code_weights(vctrl, i_vbn, w_min=W_MIN_A, i_floor=None):
     base = _array(i_vbn[0], "code 00 current", positive=True)
     if base.size != v.size:
         raise ModelError(f"code 00: {base.size} currents for {v.size} VCTRL points")
-    fl = _floor_of(i_floor, 0, base) if i_floor is not None else np.full(base.size, base[0])
+    fl = _floor_of(i_floor, 0, base)
     i1 = base - fl
     sel = i1 >= w_min
     if np.count_nonzero(sel) < 3:
@@ -129,7 +129,7 @@ def code_weights(vctrl, i_vbn, w_min=W_MIN_A, i_floor=None):
         c = _array(cur, f"code {code:02b} current", positive=True)
         if c.size != v.size:
             raise ModelError(f"code {code:02b}: {c.size} currents for {v.size} VCTRL points")
-        cf = _floor_of(i_floor, code, c) if i_floor is not None else np.full(c.size, c[0])
+        cf = _floor_of(i_floor, code, c)
         floors[code] = float(cf[0])
         weights[code] = float(np.dot(c[sel] - cf[sel], i1[sel]) / np.dot(i1[sel], i1[sel]))
         if not weights[code] > 0:
@@ -138,7 +138,10 @@ def code_weights(vctrl, i_vbn, w_min=W_MIN_A, i_floor=None):
 
 
 def _floor_of(i_floor, code, total):
-    """The floor's current for a code, checked against that code's current into VBN."""
+    """The floor's current for a code, checked against that code's current into VBN; without i_floor, a
+    constant: that code's current at the sweep's first point (VCTRL 0 V, the follower off)."""
+    if i_floor is None:
+        return np.full(total.size, total[0])
     if code not in i_floor:
         raise ModelError(f"code {code:02b}: no floor current")
     f = _array(i_floor[code], f"code {code:02b} floor current")
@@ -158,8 +161,7 @@ class Vtoi:
         _increasing(self.vctrl, "vctrl")
         self.weights, self.floors = code_weights(self.vctrl, i_vbn, i_floor=i_floor)
         self.i00 = _array(i_vbn[0], "code 00 current", positive=True)
-        self.fl00 = (_floor_of(i_floor, 0, self.i00) if i_floor is not None
-                     else np.full(self.i00.size, self.i00[0]))
+        self.fl00 = _floor_of(i_floor, 0, self.i00)
         self.ifloor = float(self.fl00[0])
         self.v0, self.slope = fit_line(self.vctrl, self.i00 - self.fl00, *vfit)
         self.vfit = tuple(vfit)
