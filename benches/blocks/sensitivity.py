@@ -8,14 +8,20 @@ The mismatch row's point is tt, VCTRL 0.8 V, RANGE 01. The frequency is split in
   series with its gate) gives its one-sigma df/f as a central difference. d ln f / d ln IRING comes
   from the same deck at IRING x 0.95 and x 1.05.
 A group of n independent equal devices (one representative perturbed) shares |df/f| x sqrt(n); the
-groups are summed in quadrature. The tables printed are doc/mismatch.md's. A whole-clock run of
-each draw was tried first and read its own numerical noise (about 0.3% between runs), so equal
-devices in equal stages came out with different signs.
+groups are summed in quadrature. An instance written with mult=N m=N is N equal units with one mismatch
+draw, scaled by 1/sqrt(N) in the kit's model: its gate is perturbed by sigma_VT(unit)/sqrt(N), which gives
+that group's share directly (n = 1 in GROUPS).
+--ring-alone measures the ring's share without the Schmitt: the ring fed IRING from a source, RING loaded
+by one ring-stage PMOS switch's gate (the stand-in of benches/blocks/ring_alone.sp), f read on RING at the
+middle of its swing; only the ring's groups are run then (IRING still comes from vtoi's operating point).
+The tables printed are doc/mismatch.md's. A whole-clock run of each draw was tried first and read its
+own numerical noise (about 0.3% between runs), so equal devices in equal stages came out with different
+signs.
 
 sigma_VT from sky130_fd_pr's models (libs.tech/combined/continuous/models_fet.spice, models_global.spice):
   nfet_01v8: 3.356 mV um / sqrt(W L) x (0.008*8/L + 0.992)(0.035*7/W + 0.965)(0.001*56/(W L) + 0.999)
   pfet_01v8: 5.856 mV um / sqrt(W L)
-Run: python3 benches/blocks/sensitivity.py [--jobs 3]
+Run: python3 benches/blocks/sensitivity.py [--jobs 2] [--ring-alone]
 """
 import argparse
 import concurrent.futures as cf
@@ -34,14 +40,14 @@ GROUPS = [
     ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
     ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
     ("vtoi", "XMLA", 4, "clamp units"),
-    ("ring", "XMNDA", 4, "NMOS diode units"), ("ring", "XMNC", 1, "NMOS copy"),
-    ("ring", "XMPD", 1, "PMOS diode"),
-    ("ring", "XMH0A", 6, "stage-1 heads"), ("ring", "XMH1A", 6, "stage-2 heads"), ("ring", "XMH2A", 6, "stage-3 heads"),
-    ("ring", "XMT0A", 2, "stage-1 tails"), ("ring", "XMT1A", 2, "stage-2 tails"), ("ring", "XMT2A", 2, "stage-3 tails"),
-    ("ring", "XMPA0", 1, "stage-1 PMOS switch"), ("ring", "XMNA0", 1, "stage-1 NMOS switch"),
-    ("ring", "XMNE0", 1, "stage-1 ENQ NMOS"), ("ring", "XMP1", 1, "stage-2 PMOS switch"),
-    ("ring", "XMN1", 1, "stage-2 NMOS switch"), ("ring", "XMP2", 1, "stage-3 PMOS switch"),
-    ("ring", "XMN2", 1, "stage-3 NMOS switch"),
+    # ring (third circuit): each group is one instance with mult (one draw), so n = 1
+    ("ring", "XMND", 1, "NMOS diode"), ("ring", "XMNC", 1, "NMOS copy"), ("ring", "XMPD", 1, "PMOS diode"),
+    ("ring", "XMH0", 1, "stage-1 heads"), ("ring", "XMH1", 1, "stage-2 heads"), ("ring", "XMH2", 1, "stage-3 heads"),
+    ("ring", "XMT0", 1, "stage-1 tails"), ("ring", "XMT1", 1, "stage-2 tails"), ("ring", "XMT2", 1, "stage-3 tails"),
+    ("ring", "XMS0", 1, "stage-1 PMOS switch"), ("ring", "XMS1", 1, "stage-2 PMOS switch"),
+    ("ring", "XMS2", 1, "stage-3 PMOS switch"), ("ring", "XMEP", 1, "stage-1 ENQ PMOS"),
+    ("ring", "XMEN", 1, "stage-1 ENQ NMOS"),
+    ("ring", "XMCL0", 1, "stage-1 clamp"), ("ring", "XMCL1", 1, "stage-2 clamp"), ("ring", "XMCL2", 1, "stage-3 clamp"),
     ("schmitt", "XMHA", 6, "replica heads"), ("schmitt", "XMPI", 1, "replica PMOS switch"),
     ("schmitt", "XMNI", 1, "replica NMOS switch"), ("schmitt", "XMTA", 2, "replica tails"),
 ]
@@ -56,14 +62,15 @@ def sigma_vt(kind, w, l):
 
 
 def device(block, inst):
-    """(kind, W, L) of an instance in ip/<block>.spice."""
+    """(kind, W, L, mult) of an instance in ip/<block>.spice (mult 1 when not written)."""
     for line in (spice.ROOT / "ip" / f"{block}.spice").read_text().splitlines():
         p = line.split()
         if p and p[0] == inst:
             kind = "nfet" if "nfet_01v8" in line else "pfet"
             w = float(re.search(r"\bW=([\d.]+)", line).group(1))
             l = float(re.search(r"\bL=([\d.]+)", line).group(1))
-            return kind, w, l
+            m = re.search(r"\bmult=(\d+)", line)
+            return kind, w, l, int(m.group(1)) if m else 1
     raise SystemExit(f"{inst} is not in ip/{block}.spice")
 
 
@@ -137,24 +144,53 @@ CCK ck 0 10f
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
 
 
+def fring_alone(tag, i_ring, block=None, inst=None, dv=0.0):
+    """Ring frequency (MHz) of the ring alone fed i_ring, read on RING over 30 to 40 periods."""
+    folder = run_dir(tag)
+    cells = folder / "cells.spice"
+    cells.write_text(perturbed("ring", *((inst, dv) if block == "ring" else (None, 0))))
+    env = spice.Environment.local("tt", netlist=cells, dir=folder, top=folder / "no_top.spice")
+    body = f"""VDD vdd 0 {env.vdd}
+VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
+REN en_s en 1k
+IR vdd vbn {i_ring}
+XR vbn en ring vbp su vdd 0 ring
+XLD vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.option reltol=1e-4
+"""
+    r = spice.run(env, "tran", body, ["tran 0.5n 20u 0 0.5n"], ["v(ring)"])
+    v = r.v["v(ring)"]
+    late = r.t > 3e-6
+    level = 0.5 * (v[late].max() + v[late].min())
+    edges = measure.crossings(r.t, v, level, "rise")
+    edges = edges[edges > 3e-6][:41]
+    if len(edges) < 31:
+        raise spice.SimError(f"{tag}: only {len(edges)} RING rises after 3 us, fewer than 30 periods")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--ring-alone", action="store_true",
+                    help="the ring alone, f on RING; only the ring's groups")
     a = ap.parse_args()
+    groups = [g for g in GROUPS if g[0] == "ring" or not a.ring_alone]
+    freq = fring_alone if a.ring_alone else fring
     i0 = iring("i_nominal")
     with cf.ThreadPoolExecutor(a.jobs) as ex:
-        f0 = ex.submit(fring, "f_nominal", i0)
-        fup = ex.submit(fring, "f_iup", i0 * 1.05)
-        fdn = ex.submit(fring, "f_idn", i0 * 0.95)
+        f0 = ex.submit(freq, "f_nominal", i0)
+        fup = ex.submit(freq, "f_iup", i0 * 1.05)
+        fdn = ex.submit(freq, "f_idn", i0 * 0.95)
         jobs = {}
-        for b, i, n, role in GROUPS:
-            kind, w, l = device(b, i)
-            sg = sigma_vt(kind, w, l)
+        for b, i, n, role in groups:
+            kind, w, l, mult = device(b, i)
+            sg = sigma_vt(kind, w, l) / math.sqrt(mult)
             if b == "vtoi":
                 jobs[(b, i)] = (ex.submit(iring, f"{b}_{i}", b, i, sg), None, n, role, kind, w, l, sg)
             else:
-                jobs[(b, i)] = (ex.submit(fring, f"{b}_{i}_p", i0, b, i, 2 * sg),
-                                ex.submit(fring, f"{b}_{i}_m", i0, b, i, -2 * sg), n, role, kind, w, l, sg)
+                jobs[(b, i)] = (ex.submit(freq, f"{b}_{i}_p", i0, b, i, 2 * sg),
+                                ex.submit(freq, f"{b}_{i}_m", i0, b, i, -2 * sg), n, role, kind, w, l, sg)
         f0 = f0.result()
         slope = math.log(fup.result() / fdn.result()) / math.log(1.05 / 0.95)
         rows = []
@@ -164,13 +200,15 @@ def main():
             else:
                 d = 100 * (j1.result() - j2.result()) / f0 / 4
             rows.append((b, role, i, n, kind, w, l, sg, d, abs(d) * math.sqrt(n)))
-    print(f"IRING = {i0 * 1e9:.2f} nA (tt, VCTRL 0.8 V, RANGE 01); ring and Schmitt at that IRING: "
-          f"f(CK) = {f0:.4f} MHz; d ln f / d ln IRING = {slope:.3f}\n")
+    what = "the ring alone at that IRING: f(RING)" if a.ring_alone else "ring and Schmitt at that IRING: f(CK)"
+    print(f"IRING = {i0 * 1e9:.2f} nA (tt, VCTRL 0.8 V, RANGE 01); {what} = {f0:.4f} MHz; "
+          f"d ln f / d ln IRING = {slope:.3f}\n")
+    print("sigma_VT is the instance's: the unit's over sqrt(mult)\n")
     print("| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |")
     print("|---|---|---|---|---|---|---|---|")
     for b, role, i, n, kind, w, l, sg, d, g in rows:
         print(f"| {b} | {role} | {i} | {n} | {kind} {w:g}/{l:g} | {sg * 1e3:.2f} | {d:+.3f} | {g:.3f} |")
-    for blk in ("vtoi", "ring", "schmitt"):
+    for blk in sorted({r[0] for r in rows}):
         tot = math.sqrt(sum(r[9] ** 2 for r in rows if r[0] == blk))
         print(f"\n{blk}: {tot:.2f} % in quadrature")
     print(f"\ntotal: {math.sqrt(sum(r[9] ** 2 for r in rows)):.2f} % in quadrature")

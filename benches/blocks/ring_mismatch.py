@@ -1,0 +1,66 @@
+"""Design script (outside CI): the ring alone's frequency spread over fixed-seed mismatch samples.
+
+Each sample is one ngspice run of ip/ring.spice alone with the kit's mismatch on (MC_MM_SWITCH=1, the
+header of loutick.corners.header(corner, mismatch=True, seed=N)), seeds 1 to N: IRING from a source into
+VBN, RING loaded by one ring-stage PMOS switch's gate (as benches/blocks/ring_alone.sp), f read on RING at
+the middle of its swing over 20 periods from 3 us. The default point is the mismatch row's: tt, IRING
+283.5 nA (vtoi's output at VCTRL 0.8 V, RANGE 01; benches/blocks/sensitivity.py). This is the check
+beside the sensitivity sum; 30 samples give sigma to about 13% (one sigma).
+Run: python3 benches/blocks/ring_mismatch.py [--samples 30] [--corner tt] [--iring 283.5e-9] [--jobs 2]
+"""
+import argparse
+import concurrent.futures as cf
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from loutick import measure, spice  # noqa: E402
+
+
+def sample(corner, seed, i_ring):
+    folder = spice.ROOT / "build" / "runs" / f"ring_mm_{corner}_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "no_top.spice").write_text("* the ring is instantiated by the deck itself\n")
+    cells = folder / "cells.spice"
+    cells.write_text((spice.ROOT / "ip" / "ring.spice").read_text())
+    env = spice.Environment.local(corner, netlist=cells, dir=folder, top=folder / "no_top.spice",
+                                  mismatch=True, seed=seed)
+    body = f"""VDD vdd 0 {env.vdd}
+VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
+REN en_s en 1k
+IR vdd vbn {i_ring}
+XR vbn en ring vbp su vdd 0 ring
+XLD vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.option reltol=1e-4
+"""
+    r = spice.run(env, "tran", body, ["tran 1n 12u 0 1n"], ["v(ring)"])
+    v = r.v["v(ring)"]
+    late = r.t > 3e-6
+    level = 0.5 * (v[late].max() + v[late].min())
+    edges = measure.crossings(r.t, v, level, "rise")
+    edges = edges[edges > 3e-6][:21]
+    if len(edges) < 21:
+        raise spice.SimError(f"seed {seed}: only {len(edges)} RING rises after 3 us, fewer than 21")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--samples", type=int, default=30)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--iring", type=float, default=283.5e-9)
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args()
+    seeds = range(1, a.samples + 1)
+    with cf.ThreadPoolExecutor(a.jobs) as ex:
+        f = np.array(list(ex.map(lambda s: sample(a.corner, s, a.iring), seeds)))
+    print(f"ring alone, {a.corner}, IRING {a.iring * 1e9:.1f} nA, seeds 1 to {a.samples}")
+    print("f_mhz = " + " ".join(f"{x:.4f}" for x in f))
+    print(f"mean_mhz = {f.mean():.4f}")
+    print(f"sigma_pct = {100 * f.std(ddof=1) / f.mean():.3f}")
+
+
+if __name__ == "__main__":
+    main()

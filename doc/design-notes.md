@@ -725,3 +725,117 @@ near 2 uA, and the model's ring refuses a K(I) I that does not rise. Not traced:
 a short window there or the ring's top end really bends. The three corners ran alone (`--conditions
 tt,ss_cold,ff_hot`, 272 s) for the datasheet's tuning plot. The records' trim rows now write "not
 evaluated" for codes whose f(0.5 V) the trim did not need (they raised a KeyError before).
+
+# Third circuit
+
+Figures are schematic (ip/ring.spice with its wire estimates; nothing here is drawn or extracted), ring
+alone: IRING from a current source into VBN, RING loaded by one ring-stage PMOS switch's gate (the
+stand-in for the Schmitt's input). "ring_alone" is `bash benches/blocks/run.sh
+benches/blocks/ring_alone.sp C` (IRING 120 and 300 nA, VDD 1.71, 1.80, 1.89 V; its table over all ten
+conditions is `python3 benches/blocks/ring_table.py`), "ring_range" the same at the corner's own VDD
+from 4 nA to 1.4 uA (benches/blocks/ring_range.sp), "sensitivity" `python3
+benches/blocks/sensitivity.py --ring-alone` (tt, 283.5 nA), "30 samples" `python3
+benches/blocks/ring_mismatch.py` (tt, 283.5 nA, seeds 1 to 30). Runs marked scratch were one-off decks
+on a copy of the netlist, not kept in the project. The Schmitt, div2, vtoi and bias were not simulated
+with this ring; no whole-clock bench was run.
+
+## ring (R23)
+
+The stage: a head of 6 PMOS units (1.5 IRING) through a PMOS switch W=1 L=0.5 into the node; the tail
+(2 NMOS units, IRING/2) always on from the node to VSS; a PMOS diode clamp W=0.42 L=4 from VDD on each node
+(low level VDD - Vcl); a 1.8 x 1.8 um MIM from each node to VDD. Stage 1 is the NAND: ENQ's PMOS beside
+the switch (parked n1 held at VDD through the head) and ENQ's NMOS under the tail. No NMOS switch.
+
+**The review's stage pushed 1.13 / 1.39% with the second circuit's NMOS unit, all from the tails.**
+ring_alone at tt with W=1 L=8 units (4-unit diode, 2-unit tails): 1.13% at 300 nA, 1.39% at 120 nA, f
+rising with VDD. Cause: a tail's drain is a ring node, which rides with VDD, and a W=1 L=8 unit's current
+follows its drain by 4.3 to 6.8% per volt (benches/blocks/tail_rout.sp, tt, 150 and 35 nA a unit).
+Scratch runs at tt, 300 nA, VBN and VBP held by ideal sources: 1.19%; with the three tails replaced by
+ideal current sources: 0.000% (the stage itself, switch, clamp, MIM and head, brings in no VDD); with the
+tails ideal and the real diode, copy and PMOS diode: 0.05%. Fix: the tails' output conductance.
+1. W=1 at L=16 and L=20 (every NMOS unit, ratios kept): 0.99 / 1.21% and 0.97 / 1.16% at tt. A W=1 L=20
+   unit still follows its drain by 3.0 to 5.1% per volt. Not kept.
+2. Tails W=2.5 L=20 (more current per unit), and the copy alone at L=20: 1.36 / 1.47% and 1.14 / 1.39%.
+   Not kept.
+3. Narrow long units: W=0.42 L=20 follows its drain by 0.5 to 0.8% per volt, W=0.5 L=20 by 1.0 to 1.8%
+   (tail_rout.sp; the kit's narrow-width output-conductance term, continuous in W from 0.42 to 1). W=0.42
+   L=20 stopped ngspice at ss ("Eta0 is negative", BSIM4 parameter check, fatal); W=0.5 L=20 passes at
+   every corner. Kept: W=0.5 L=20 for the diode, the copy and the tails.
+4. With a 6-unit diode (tails at IRING/3, W=1 L=8): 1.24 / 1.49% at tt, f per IRING 30% lower. Not kept.
+5. A clamp at L=2 or L=1 (its gate capacitance is part of the node's 20 fF; MIM 1.0 / 1.8 / 2.5 um gave
+   4.20 / 3.04 / 2.22 MHz at 300 nA, tt, about 10 fF besides the MIM): L=1 ran 34% faster per IRING but
+   the high level dropped to 0.15 V below VDD (the clamp conducts there). Kept: L=4, the review's.
+
+**Kept: NMOS unit W=0.5 L=20, diode 4 units, copy 1, tails 2 a stage.** ring_alone over the ten
+conditions (ring_table.py), pushing = 100 (fmax - fmin) / f(1.80 V) over 1.71, 1.80, 1.89 V:
+
+| condition | f 120 nA MHz | pushing 120 nA % | f 300 nA MHz | pushing 300 nA % | Vcl 300 nA V |
+|---|---|---|---|---|---|
+| tt | 1.318 | 0.46 | 3.050 | 0.41 | 1.089 |
+| ss_cold | 1.026 | 0.49 | 2.419 | 0.46 | 1.186 |
+| ff_hot | 1.773 | 0.42 | 3.986 | 0.37 | 0.966 |
+| ss_hot | 1.363 | 0.36 | 3.093 | 0.33 | 1.012 |
+| ff_cold | 1.316 | 0.61 | 3.088 | 0.52 | 1.146 |
+| ff_hot_lowv | 1.773 | 0.42 | 3.986 | 0.37 | 0.966 |
+| ss_cold_rclow | 1.238 | 0.52 | 2.913 | 0.50 | 1.186 |
+| ff_hot_rchigh | 1.466 | 0.41 | 3.312 | 0.34 | 0.967 |
+| tt_cold | 1.163 | 0.56 | 2.737 | 0.49 | 1.166 |
+| tt_hot | 1.557 | 0.40 | 3.518 | 0.35 | 0.989 |
+
+Worst 0.61% (ff_cold, 120 nA) against the ring's 3% share. The deck sweeps VDD itself, so ff_hot_lowv
+reads as ff_hot. f per IRING from ss_cold to ff_hot: x1.65 at 300 nA, x1.73 at 120 nA (x2.49 for the
+second circuit's stage).
+
+ring_range at the corner's VDD: f(RING) MHz / K = f/IRING in MHz per uA / the ring's own VDD current in uA
+(IRING not counted; 1.75 IRING by construction) / Vcl and VDD - high level in V:
+
+| IRING | tt | ss_cold | ff_hot | tt_cold |
+|---|---|---|---|---|
+| 4 nA | 0.0590 / 14.7 / 0.007 / 0.79, 0.017 | 0.0420 / 10.5 / 0.007 / 0.93, 0.016 | 0.0883 / 22.1 / 0.007 / 0.63, 0.021 | 0.0485 / 12.1 / 0.007 / 0.91, 0.017 |
+| 15 nA | 0.197 / 13.1 / 0.027 / 0.87, 0.020 | 0.145 / 9.66 / 0.027 / 0.99, 0.019 | 0.283 / 18.9 / 0.027 / 0.72, 0.024 | 0.166 / 11.1 / 0.027 / 0.98, 0.020 |
+| 40 nA | 0.481 / 12.0 / 0.071 / 0.93, 0.024 | 0.364 / 9.09 / 0.071 / 1.04, 0.023 | 0.672 / 16.8 / 0.072 / 0.79, 0.027 | 0.416 / 10.4 / 0.071 / 1.03, 0.023 |
+| 120 nA | 1.318 / 11.0 / 0.212 / 1.00, 0.031 | 1.023 / 8.53 / 0.211 / 1.11, 0.029 | 1.776 / 14.8 / 0.213 / 0.88, 0.034 | 1.163 / 9.70 / 0.212 / 1.09, 0.029 |
+| 350 nA | 3.509 / 10.0 / 0.615 / 1.11, 0.043 | 2.785 / 7.96 / 0.614 / 1.20, 0.039 | 4.571 / 13.1 / 0.617 / 0.98, 0.046 | 3.157 / 9.02 / 0.615 / 1.18, 0.039 |
+| 700 nA | 6.560 / 9.37 / 1.227 / 1.19, 0.054 | 5.277 / 7.54 / 1.224 / 1.29, 0.050 | 8.361 / 11.9 / 1.228 / 1.07, 0.058 | 5.977 / 8.54 / 1.227 / 1.26, 0.049 |
+| 1.4 uA | 12.07 / 8.62 / 2.445 / 1.31, 0.071 | 9.758 / 6.97 / 2.438 / 1.39, 0.066 | 15.06 / 10.8 / 2.441 / 1.18, 0.075 | 11.15 / 7.96 / 2.446 / 1.37, 0.064 |
+
+At 350 nA against the second circuit's stage (ring_alone_row.sp's reading through the Schmitt, schematic):
+tt 3.51 against 3.65 MHz, ss_cold 2.79 against 2.86, ff_hot 4.57 against 6.58. ff_hot's K falls 30%:
+the swing no longer shrinks with |Vtp| when hot (R9), so vtoi's code span has less spread to cover, but
+ff_hot needs more IRING for 4 MHz (about 0.67 uA for an 8 MHz ring, interpolated in ring_range). Ring budget at an
+8 MHz ring, tt: IRING about 0.88 uA, the ring's own VDD current about 1.55 uA (interpolated between 700 nA
+and 1.4 uA), against 2.0. The ring runs at full swing at 4 and 15 nA at every condition (the floor at
+VCTRL 0 V) and at 40 nA at ff_hot (0.79 V of swing). The other conditions (ss_hot, ff_cold,
+ff_hot_lowv, ss_cold_rclow, ff_hot_rchigh, tt_hot) were run too: K at 350 nA 10.1, 10.2, 13.0, 9.57,
+10.9, 11.5.
+
+Parked (benches/blocks/ring_park.sp, 120 nA, ENQ low, operating point): n1 at VDD, RING 22 to 23 mV below
+VDD, n2 at VDD - 1.006 V (tt) / 0.885 V (ff_hot), the clamp's level. The first whole period after ENQ
+rises is 3.1% (tt) and 6.4% (ff_hot) longer than the 10th: parked, n2 sits at the clamp's full level,
+lower than where a running node turns, so its first rise is longer. A long first period does not cut a
+CLKOUT pulse; not yet run in the whole clock's startup and restart rows.
+
+**Mismatch.** sensitivity (tt, 283.5 nA, f(RING) 2.898 MHz, d ln f / d ln IRING 0.913): NMOS diode 0.78%,
+tails 0.38 / 0.38 / 0.41%, PMOS switches 0.27 / 0.22 / 0.23%, PMOS diode 0.11%, copy 0.09%, clamps 0.03
+to 0.04%, heads 0.015% each, ENQ's devices under 0.001%: 1.13% in quadrature, against 1.4% (2.53% for the
+second circuit's ring through the Schmitt). 30 samples: sigma 1.22% (mean 2.896 MHz).
+Not kept, an option: every NMOS unit as two W=0.5 L=20 in series (L = 40): sensitivity 0.71% (diode 0.38
+and 0.19% for its two devices), pushing 0.28 to 0.41% at tt, ss_cold, ff_hot and tt_cold, f within 1%
+of the kept circuit; but twice the gate area on VBN (22 x 10 um2), whose settling after a code step or
+power-up (VBN's capacitance over the diode's gm) it would slow; that settling was not simulated.
+A 8-unit diode with 4-unit tails and 2-unit copy, stacked: 0.68%, four times the kept gate area.
+
+**Left for the blocks around the ring** (files of the other blocks, not changed here):
+- ip/bias.spice sizes IFLOOR's steal (IST) as one W=1 L=8 unit on VBN, "a quarter of what VBN carries",
+  and its leakage copies (ILK) as the second circuit's minimum PMOS switch. With the diode now 4 units of
+  W=0.5 L=20, a W=1 L=8 device on VBN carries a different share (not simulated), so the floor at VCTRL 0 V
+  changes; and the ring alone now turns at 4 nA at ff_hot (ring_range), so the leakage copies may no
+  longer be needed.
+- ip/schmitt.spice's XMNP and XMNB/XMPB take units of W=1 L=8 on VBN as IRING/4 a unit: the ring's NMOS
+  unit is now W=0.5 L=20 (IRING/4 a unit); the PMOS unit (W=2 L=8 on VBP,
+  IRING/4) is unchanged.
+- layout/ring.py and signoff/ring.toml draw and judge the second circuit's ring: LVS against this
+  netlist fails until the ring is redrawn, and signoff/loutick.toml's layout key makes the whole-clock
+  benches run the old extracted ring. Its wire estimates leave this netlist once it is drawn.
+- benches/blocks/sensitivity.py's vtoi and Schmitt GROUPS name instances that are no longer in those
+  netlists (XMD0, XMO00, XMHA, XMTA, ...): the script stops there unless run with --ring-alone.

@@ -108,3 +108,26 @@ after the floor current of VCTRL at 0 V added devices to the bias block (the fir
 3.15%. The row is
 met or missed by the draw; signoff/pending lists mismatch_budget (design notes, mismatch (R10): a paired
 rerun with PMOS switches twice as wide, 2.83 -> 2.50% on the schematic ring's draw).
+
+## Third circuit: the ring alone
+
+Run: `python3 benches/blocks/sensitivity.py --ring-alone` (the ring alone fed IRING = 283.52 nA, the
+mismatch row's point from vtoi's operating point; f read on RING, 2.898 MHz; d ln f / d ln IRING 0.913;
+schematic ring with wire estimates). Each group is one instance with mult=N m=N, perturbed by
+sigma_VT(unit)/sqrt(N), so its df/f is the group's share.
+
+| group | instance | device (unit) | sigma_VT mV | group share % |
+|---|---|---|---|---|
+| NMOS diode | XMND | nfet 0.5/20 x4 | 0.77 | 0.782 |
+| NMOS copy | XMNC | nfet 0.5/20 | 1.54 | 0.088 |
+| PMOS diode | XMPD | pfet 2/8 | 1.46 | 0.111 |
+| heads, stages 1 / 2 / 3 | XMH0-2 | pfet 2/8 x6 | 0.60 | 0.015 / 0.014 / 0.016 |
+| tails, stages 1 / 2 / 3 | XMT0-2 | nfet 0.5/20 x2 | 1.09 | 0.384 / 0.379 / 0.408 |
+| PMOS switches, stages 1 / 2 / 3 | XMS0-2 | pfet 1/0.5 | 8.28 | 0.273 / 0.219 / 0.229 |
+| ENQ's PMOS / NMOS | XMEP, XMEN | pfet 1/0.5, nfet 1/0.15 | 8.28, 20.41 | 0.000 / 0.001 |
+| clamps, stages 1 / 2 / 3 | XMCL0-2 | pfet 0.42/4 | 4.52 | 0.039 / 0.030 / 0.033 |
+| ring | | | | **1.13** |
+
+Against the ring's 1.4% (the second circuit's ring: 2.53% through the Schmitt). Check beside it: 30
+fixed-seed samples of the ring alone at the same point (`python3 benches/blocks/ring_mismatch.py`, seeds 1
+to 30): sigma 1.22%, mean 2.896 MHz. vtoi's and the Schmitt's shares were not rerun.
