@@ -839,3 +839,39 @@ A 8-unit diode with 4-unit tails and 2-unit copy, stacked: 0.68%, four times the
   benches run the old extracted ring. Its wire estimates leave this netlist once it is drawn.
 - benches/blocks/sensitivity.py's vtoi and Schmitt GROUPS name instances that are no longer in those
   netlists (XMD0, XMO00, XMHA, XMTA, ...): the script stops there unless run with --ring-alone.
+
+## start-up and brown-out (R24, R30)
+
+**The second circuit's pull on the new ring bursts on a fast supply (attempt 1: the pull as it was).**
+Whole clock on the schematic (new ring with its wire estimates, the second circuit's Schmitt, bias, vtoi
+and div2), tt, the trimmed 1 MHz point (code 11, VCTRL 0.6241 V: 0.9995 MHz), EN tied to VDD through
+1 kOhm, IREF following VDD, scratch decks (build/exp/pwrup.py, pwtrace.py in the third circuit's tree,
+2026-12-26): VDD 0 -> 1.8 V in 1 us gives CLKOUT periods of 57, 60, 66, 78, 98 and 129 ns after the first
+edge (0.32 us after VDD reached 1.71 V), shortest pulse x settled f 0.028 against 0.45; in 10 us, 0.420
+(first periods 860 and 919 ns); a brown-out to 0.4 V for 1 us while running, 0.035 whether the dip starts
+at 8.0 or 8.5 us. Traced (pwtrace.py): SU peaks at 1.37 V at the end of the 1 us ramp, vtoi's XMKV pulls
+the mirror gate vgp_c to 0.34 V against its working 0.872 V (VSG 1.46 V against 0.93), and once SU has
+fallen (1.5 us) vgp_c climbs back 0.66, 0.816, 0.847, 0.865 and 0.870 V at 2, 3, 4, 6 and 8 us: IRING is
+many times its working value at first and still about 10% over it 3 us later (VBN 0.796 V against 0.672 V
+at 3 us).
+
+**Attempt 2: the divider held while SU is high.** div2's EN input through ENS = EN and not SU (an
+inverter and a NOR of minimum devices), so the EN latch holds the divider in reset and the ring parked
+until SU falls. Same run: ENQ stays low until 1.5 us, then CLKOUT's first pulses are 42, 34, 30, 28, 27 and
+26 ns: the hold only moves the burst, because at SU's fall the over-drive is all still there (vgp_c 0.34 V).
+Not kept.
+
+**Analysis: the mirror gate's time constant sets every start-up figure.** vgp_c carries 35 PMOS unit gates
+(W=2 L=8, the diode's 8 and the outputs' 27), about 4 pF, and at the 1 MHz point it is held by the diode
+at I1 = IRING / w: at tt on code 11 about 24 nA (IRING about 80 nA over 3.375). In weak inversion its time
+constant is C n Ut / I1, about 6 us there (2.5 us at ff_hot on code 00, the IREF-late rows' figure).
+Any disturbance of vgp_c, over-drive or under-drive, decays with it: 2% takes about four time constants.
+A pull can only be as exact as its target, and vgp_c's working level moves with VCTRL and the code, while
+0.7 mV of VSG is already 2% of IRING. So the divider's hold (R30) cannot end within the 1 us first-edge
+limit with the bias recovered, and a pull bounded toward the fast side still recovers in microseconds.
+What would shorten it: more current per unit of gate on vgp_c. Mirror units in strong inversion (a long,
+narrow device at the same current: gm/I of 2/Vov against 1/(n Ut)) have about the same mismatch per unit
+area for the current they set and a time constant C Vov / (2 I1), about four times shorter at
+Vov = 0.3 V; a larger I1 against IRING (a diode of more units than the outputs) shortens it in proportion
+and costs supply current; a smaller gate area costs mismatch (vtoi's share 1.08% now, about 1.6% left in
+the 2.0% budget beside the new ring's 1.13%). Not yet tried on the transistors.
