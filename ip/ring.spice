@@ -19,11 +19,17 @@
 * sources pushed 0.000% (tt, 300 nA, VBN and VBP held; doc/design-notes.md, third circuit, ring).
 * A ring node's period is C [a / It + (Vcl - a) / (2 It)], a the trip's distance below VDD.
 *
-* Ring alone (benches/blocks/ring_alone.sp, schematic with the wire estimates below, IRING 120 / 300 nA,
-* VDD 1.71 to 1.89 V): pushing 0.33 to 0.61% at all ten conditions of loutick/corners.py
-* (benches/blocks/ring_table.py; the table is in doc/design-notes.md). f(RING) at 300 nA: tt 3.05,
-* ss_cold 2.42, ff_hot 3.99 MHz, x1.65 from ss_cold to ff_hot (x2.49 for the second circuit's stage).
+* Ring alone (benches/blocks/ring_alone.sp, schematic with the 2 fF wire estimates it carried before it
+* was drawn, IRING 120 / 300 nA, VDD 1.71 to 1.89 V): pushing 0.33 to 0.61% at all ten conditions of
+* loutick/corners.py (benches/blocks/ring_table.py; the table is in doc/design-notes.md). f(RING) at
+* 300 nA: tt 3.05, ss_cold 2.42, ff_hot 3.99 MHz, x1.65 from ss_cold to ff_hot (x2.49 for the second
+* circuit's stage).
 * Mismatch (benches/blocks/sensitivity.py --ring-alone, tt, 283.5 nA): 1.13% by the sum in quadrature.
+*
+* Drawn (layout/ring.py) and extracted (signoff/ring.toml, Magic, capacitance only): 3.29, 2.92 and
+* 4.20 fF of wiring on n1, n2 and RING; ring alone at 350 nA (benches/ring_alone_row.sp, RING into one
+* switch's gate) 3.175 / 2.540 / 4.109 MHz at tt / ss_cold / ff_hot against 3.976 / 3.115 / 5.239 on this
+* schematic, 18 to 22% slower (doc/design-notes.md, third circuit, layout).
 *
 * Units: NMOS W=0.5 L=20, PMOS W=2 L=8. Equal units in parallel (all four terminals shared) are one
 * instance with mult=N m=N: m=N makes N copies of the kit's device, and mult=N scales its mismatch draw by
@@ -102,15 +108,4 @@ XMSD SU VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XMKN VDD SU VBN VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP VBP SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
-* --- wire estimates (the schematic is not drawn yet): 2 fF on signal nets, 5 fF on bias nets
-CWN1 n1 VSS 2f ; wire estimate
-CWN2 n2 VSS 2f ; wire estimate
-CWRG RING VSS 2f ; wire estimate
-CWS0 sp0 VSS 2f ; wire estimate
-CWS1 sp1 VSS 2f ; wire estimate
-CWS2 sp2 VSS 2f ; wire estimate
-CWT0 t0 VSS 2f ; wire estimate
-CWBN VBN VSS 5f ; wire estimate
-CWBP VBP VSS 5f ; wire estimate
-CWSU SU VSS 5f ; wire estimate
 .ends ring

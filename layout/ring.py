@@ -5,42 +5,36 @@
 
 Floorplan (y up):
 
-    VDD rail over the n-tap strip ---------------------------------------------------------------------
+    VDD rail over the n-tap strip -----------------------------------------------------------------
     PMOS row: dummy | stage 1 heads | stage 2 | PMOS diode | stage 2 | stage 3 heads | dummy
-      zone P: metal-2 tracks of the head drains (sp0..sp2) and VBP
-                        PMOS switches (n-well)            }
-      zone L:           n1, n2, RING, ENQ                 } the switch block, under the rows' centre
-                        NMOS switches                     }
-                        timing MIMs (VDD plate), a shelf  }
-      zone N: metal-2 tracks of the tail drains (sn0..sn2), VBN, VBP, SU, VDD
-    NMOS row: dummy | stage 1 tails | stage 2 | copy, diode, SU discharge | stage 2 | stage 3 | dummy
-    (the start-up MIM, VDD plate, left of the NMOS row; the start-up pulls right of it)
-    VSS rail over the p-tap strip (VSS is the only substrate tie) -------------------------------------
-    (metal 3, VDD: a strap up the left edge from the start-up MIM's sheet to the VDD rail, and a bar
-    from it to the timing MIMs' shelf)
+      zone P: metal-2 tracks of the head nodes (sp0..sp2) and VBP
+      switch block (n-well, n-tap strip on top): a column a stage, its switch(es) and clamp
+      node bars (metal 1), RING's loop back (metal 4)                       zone L (VBN, VBP, SU, ENQ)
+    start-up MIM | start-up pulls | ENQ's NMOS | p-tap | NMOS row: dummy | diode | tails | copy, diode
+    VSS rail over the p-tap strip (VSS is the only substrate tie) ---------------------------------
 
-Every MIM has its metal-3 bottom plate on VDD, as in ip/ring.spice: both trips of a stage sit a fixed
-distance below VDD, so a timing node held against VDD keeps its distance to the trip under supply
-ripple. The switch block has no terminal on VSS: one would need its own way down past zone N and the
-NMOS row to the VSS rail, and the script refuses it.
+Every MIM has its metal-3 bottom plate on VDD, as in ip/ring.spice: both levels of a node and the trip
+sit a fixed distance below VDD, so a timing node held against VDD keeps its distance to the trip under
+supply ripple. The timing MIMs stand over their columns; each plate reaches a VDD bar over the block's
+n-tap strip, which also feeds the clamps' sources on li, and a strap up the middle to the VDD rail.
 
-Starving devices (gate on VBP or VBN) stand with their width along the row, so one poly band carries the
-bias gate of a whole row, contacted at both ends; sources face the rail, drains face the channel;
-dummies at both ends have their own gate, tied with source and drain to the rail. Each stage's units
-sit together and the stages mirror each other about the diode at the row's centre (stage 1 left,
-stage 3 right, stage 2 split on both sides of the diode): a linear gradient moves stages 1 and 3 in
-opposite senses, so the period (the sum of the stage delays) and the mean head-to-diode ratio keep it
-only in second order, while each stage's supply node stays short. An interleaved row with the
-switches beside the rows, the first drawing, put 11 to 16 fF on sp and 6 to 9 fF on sn (extracted),
-and at tt the ring fell into a small-swing mode that the Schmitt did not follow. The switch block sits
-under the centre so that sp, sn and the timing nodes (n1, n2, RING) stay short: at tt the ring loses
-about 5% of its frequency per fF on each timing node (benches/ring_alone_row.sp at 250 nA, schematic
-without wire estimates: -5.3% for 1 fF more on each, -14.4% for 3 fF).
+Every device is a vertical strip of diffusion crossed by a horizontal gate. The starving rows share one
+poly band (VBP, VBN) contacted at both ends, with a dummy at each end tied to its rail; sources face the
+rail. The PMOS heads are mirrored about their diode (stage 1 left, stage 3 right, stage 2 on both sides):
+a linear gradient moves stages 1 and 3 in opposite senses, so the period keeps it only in second order.
+In the NMOS row the tails stand in pairs four slots apart, stage 2's at the centre, the diode's four
+units two at each end next to the band's pads (their centroid the row's centre), the copy mirrored by
+an empty slot. Each stage's switch-block column stands over its pair of tails, so a timing node (tails,
+switch drains, clamp, MIM and the next switch's gate) is one metal-1 bar under the block with short
+stubs and no track beside another node: the ring loses about 6% of its frequency per fF on each timing
+node (ring_alone_row.sp at 350 nA, tt, schematic plus 1 to 3 fF on each). RING's way back to stage 1
+runs on metal 4, over fewer of the other nodes' stubs. Each switch's gate pad lies beside its strip;
+each clamp's gate is tied to its drain on li.
 
-Every connection is a metal-1 stub from a contact to a metal-2 track of its net in the zone next to
-it; tracks are assigned so that stubs from above and below never meet, and no track runs beside a
-timing or supply node. A change of sizes in ip/ring.spice is a change of DEVICES (and of ROW_ORDER,
-SWITCH_COLUMNS or STARTUP_STACKS when counts or nets change).
+The other nets reach their devices by a metal-1 stub to a metal-2 track of their net in zone P or zone L;
+tracks are ordered so that stubs from above and below never meet, and the head nodes keep a blank track
+from every other. A change of sizes in ip/ring.spice is a change of DEVICES (and of ROW_ORDER, COLUMNS
+or STARTUP when counts or nets change).
 """
 import argparse
 import math
@@ -49,69 +43,64 @@ import sys
 
 import gdstk
 
+
 # --------------------------------------------------------------------------------------------------
 # Device table: instance, kind, W (um), L (um), nets. MOS nets are (drain, gate, source); the body is the
 # rail (VDD for pfet, VSS for nfet). A MIM's nets are (top plate, bottom plate), the schematic's order.
-def units(prefix, letters, kind, w, l, nets):
-    return [(f"{prefix}{u}", kind, w, l, nets) for u in letters]
+# Equal units written once with m=N in the schematic are N entries here, lettered A, B, ...
+def units(prefix, n, kind, w, l, nets):
+    return [(f"{prefix}{chr(65 + u)}", kind, w, l, nets) for u in range(n)]
 
 
 DEVICES = [
-    # bias: NMOS diode (4 units) takes IRING + IFLOOR; a 1-unit copy feeds the PMOS diode (1 unit)
-    *units("XMND", "ABCD", "nfet", 1.0, 8.0, ("VBN", "VBN", "VSS")),
-    ("XMNC", "nfet", 1.0, 8.0, ("VBP", "VBN", "VSS")),
+    # bias: NMOS diode (4 units) takes IRING + IFLOOR; a 1-unit copy feeds the PMOS diode
+    *units("XMND", 4, "nfet", 0.5, 20.0, ("VBN", "VBN", "VSS")),
+    ("XMNC", "nfet", 0.5, 20.0, ("VBP", "VBN", "VSS")),
     ("XMPD", "pfet", 2.0, 8.0, ("VBP", "VBP", "VDD")),
-    # stage 1 (NAND with ENQ): head 6 units, parallel PMOS switches, series NMOS switches, tail 2 units
-    *units("XMH0", "ABCDEF", "pfet", 2.0, 8.0, ("sp0", "VBP", "VDD")),
-    ("XMPA0", "pfet", 0.42, 0.15, ("n1", "RING", "sp0")),
-    ("XMPE0", "pfet", 0.42, 0.15, ("n1", "ENQ", "sp0")),
-    ("XMNA0", "nfet", 0.42, 0.15, ("n1", "RING", "sx0")),
-    ("XMNE0", "nfet", 0.42, 0.15, ("sx0", "ENQ", "sn0")),
-    *units("XMT0", "AB", "nfet", 1.0, 8.0, ("sn0", "VBN", "VSS")),
-    # stage 2: starved inverter n1 -> n2
-    *units("XMH1", "ABCDEF", "pfet", 2.0, 8.0, ("sp1", "VBP", "VDD")),
-    ("XMP1", "pfet", 0.42, 0.15, ("n2", "n1", "sp1")),
-    ("XMN1", "nfet", 0.42, 0.15, ("n2", "n1", "sn1")),
-    *units("XMT1", "AB", "nfet", 1.0, 8.0, ("sn1", "VBN", "VSS")),
-    # stage 3: starved inverter n2 -> RING
-    *units("XMH2", "ABCDEF", "pfet", 2.0, 8.0, ("sp2", "VBP", "VDD")),
-    ("XMP2", "pfet", 0.42, 0.15, ("RING", "n2", "sp2")),
-    ("XMN2", "nfet", 0.42, 0.15, ("RING", "n2", "sn2")),
-    *units("XMT2", "AB", "nfet", 1.0, 8.0, ("sn2", "VBN", "VSS")),
-    # timing capacitors, one per stage output
-    ("XC1", "mim", 3.0, 3.0, ("n1", "VDD")),
-    ("XC2", "mim", 3.0, 3.0, ("n2", "VDD")),
-    ("XC3", "mim", 3.0, 3.0, ("RING", "VDD")),
-    # start-up pull: ramp coupling cap, its discharge (2 diode units, in the NMOS row), the pulls
+    # stage 1 (NAND with ENQ): head 6 units, switch and ENQ's PMOS in parallel, tail 2 units over ENQ's NMOS
+    *units("XMH0", 6, "pfet", 2.0, 8.0, ("sp0", "VBP", "VDD")),
+    ("XMS0", "pfet", 1.0, 0.5, ("n1", "RING", "sp0")),
+    ("XMEP", "pfet", 1.0, 0.5, ("n1", "ENQ", "sp0")),
+    *units("XMT0", 2, "nfet", 0.5, 20.0, ("n1", "VBN", "t0")),
+    ("XMEN", "nfet", 1.0, 0.15, ("t0", "ENQ", "VSS")),
+    ("XMCL0", "pfet", 0.42, 4.0, ("n1", "n1", "VDD")),
+    ("XC0", "mim", 1.8, 1.8, ("n1", "VDD")),
+    # stage 2: n1 -> n2
+    *units("XMH1", 6, "pfet", 2.0, 8.0, ("sp1", "VBP", "VDD")),
+    ("XMS1", "pfet", 1.0, 0.5, ("n2", "n1", "sp1")),
+    *units("XMT1", 2, "nfet", 0.5, 20.0, ("n2", "VBN", "VSS")),
+    ("XMCL1", "pfet", 0.42, 4.0, ("n2", "n2", "VDD")),
+    ("XC1", "mim", 1.8, 1.8, ("n2", "VDD")),
+    # stage 3: n2 -> RING
+    *units("XMH2", 6, "pfet", 2.0, 8.0, ("sp2", "VBP", "VDD")),
+    ("XMS2", "pfet", 1.0, 0.5, ("RING", "n2", "sp2")),
+    *units("XMT2", 2, "nfet", 0.5, 20.0, ("RING", "VBN", "VSS")),
+    ("XMCL2", "pfet", 0.42, 4.0, ("RING", "RING", "VDD")),
+    ("XC2", "mim", 1.8, 1.8, ("RING", "VDD")),
+    # start-up pull: ramp coupling cap, its discharge (2 units on VBN), the pulls on VBN and VBP
     ("XCSU", "mim", 10.0, 10.0, ("SU", "VDD")),
-    *units("XMSD", "AB", "nfet", 1.0, 8.0, ("SU", "VBN", "VSS")),
+    *units("XMSD", 2, "nfet", 1.0, 8.0, ("SU", "VBN", "VSS")),
     ("XMKN", "nfet", 1.0, 1.0, ("VDD", "SU", "VBN")),
     ("XMKP", "nfet", 0.42, 4.0, ("VBP", "SU", "VSS")),
 ]
 
-# Rows, left to right, by drain net (each entry one unit; every unit of that drain net in DEVICES once).
+# Starving rows, left to right, by instance name without its unit letter (each entry one unit; None an
+# empty slot). The NMOS tails stand in pairs under their stages' columns, four slots apart; the diode's
+# units at both ends, next to the band's pads; the copy mirrored by an empty slot.
 ROW_ORDER = {
-    "pfet": ["sp0"] * 6 + ["sp1"] * 3 + ["VBP"] + ["sp1"] * 3 + ["sp2"] * 6,
-    "nfet": ["sn0"] * 2 + ["sn1"] + ["VBN"] * 2 + ["SU"] + ["VBP"] + ["SU"] + ["VBN"] * 2 + ["sn1"] + ["sn2"] * 2,
+    "pfet": ["XMH0"] * 6 + ["XMH1"] * 3 + ["XMPD"] + ["XMH1"] * 3 + ["XMH2"] * 6,
+    "nfet": ["XMND"] * 2 + [None] + ["XMT0"] * 2 + [None] * 2 + ["XMT1"] * 2 + [None] * 2 + ["XMT2"] * 2
+            + ["XMNC"] + ["XMND"] * 2,
 }
-# Switch block under the rows' centre, in columns left to right: PMOS stacks over NMOS stacks. A stack
-# is one diffusion, [net, device, net, device, net]; an inner net used nowhere else gets no contact. In
-# a column the NMOS stack is shifted so that its first gate stands under the PMOS gate of the same net:
-# an inverter's drains and gate then meet the same tracks.
-SWITCH_COLUMNS = [
-    ([["sp0", "XMPA0", "n1"], ["n1", "XMPE0", "sp0"]], [["n1", "XMNA0", "sx0", "XMNE0", "sn0"]]),
-    ([["sp1", "XMP1", "n2"]], [["sn1", "XMN1", "n2"]]),
-    ([["sp2", "XMP2", "RING"]], [["sn2", "XMN2", "RING"]]),
-]
-SWITCH_STACKS = {"pfet": [st for p, _ in SWITCH_COLUMNS for st in p],
-                 "nfet": [st for _, n in SWITCH_COLUMNS for st in n]}
-# Start-up pulls: NMOS stacks in the NMOS row's band, right of the row
-STARTUP_STACKS = [["VBN", "XMKN", "VDD"], ["VBP", "XMKP", "VSS"]]
-# Timing nodes keep a blank track from each other and from supply nodes (coupling between them slows
-# the ring twice over); supply nodes keep one from every track: a switch shares their charge with its
-# output at each turn-on, which brings supply pushing back.
-TIMING_NODES = {"n1", "n2", "RING"}
-SUPPLY_NODES = {"sp0", "sp1", "sp2", "sn0", "sn1", "sn2"}
+# Switch block, one column per stage, left to right: (instance, side of its gate pad). Drains at the
+# bottom; the clamp's gate is tied to its drain at the pad.
+COLUMNS = [[("XMS0", "L"), ("XMEP", "R"), ("XMCL0", "R")],
+           [("XMS1", "L"), ("XMCL1", "R")],
+           [("XMS2", "L"), ("XMCL2", "R")]]
+# Start-up pulls left of the NMOS row, hanging from zone L: (instances, side of the gate pad, net at
+# the strip's top); ENQ's NMOS stands on the VSS rail next to the row, under the tails that it opens.
+STARTUP = [(["XMKN"], "R", "VBN"), (["XMSDA", "XMSDB"], "L", "SU"), (["XMKP"], "L", "VBP")]
+HEAD_NODES = {"sp0", "sp1", "sp2"}
 PORTS = ["VBN", "ENQ", "RING", "VBP", "SU", "VDD", "VSS"]
 RAILS = ("VDD", "VSS")
 
@@ -124,17 +113,17 @@ TEXT = {M1: (68, 5), M2: (69, 5)}
 PIN = {M1: (68, 16), M2: (69, 16)}
 
 GRID = 0.005
-SD = 0.29        # source/drain length of a row unit: ad = W * 0.29 as in the schematic
-PAD_CLEAR = 0.60  # gate pad centre to another net's stub centre: 0.40 is legal, 0.60 cuts their coupling
-STACK_GAP = 0.60  # between switch stacks (with 0.3 each side for outward stubs)
+SD = 0.29        # source/drain length: ad = W * 0.29 as in the schematic
 DIFF_SP = 0.27   # difftap.3
 CO = 0.17        # licon, mcon
 CO_SP = 0.17     # licon spacing
 MC_SP = 0.19     # mcon spacing (ct.2)
 CO_GATE = 0.055  # licon to gate
-PCO_DIFF = 0.25  # poly licon to diffusion: 0.19 (licon.14) with room for the implant's 0.125 + 0.11
+PCO_DIFF = 0.25  # poly licon to diffusion: 0.19 (licon.14) with room for the implant
+PAD_W = PCO_DIFF + CO + 0.05   # a gate pad beside its strip
 POLY_EXT = 0.13  # gate end cap (poly.8)
 POLY_SP = 0.21   # poly.2
+STRIP_GAP = 0.6  # between the poly of two strips (a pad's stub passes in it)
 IMP = 0.125      # nsdm/psdm enclosure of diff and tap
 NW_ENC = 0.18    # nwell enclosure of p-diff and n-tap
 TAP_H = 0.41     # tap strip: licon + 0.12 each side
@@ -142,12 +131,13 @@ TAP_GAP = 0.30   # row diffusion to tap strip
 TRACK_W = 0.26   # metal-2 track: via1 0.15 + 0.055 each side
 TRACK_PITCH = 0.50
 STUB_W = 0.26    # metal-1 stub: via1 0.15 + 0.055 each side
-CHAN_MARGIN = 0.60  # diffusion edge to the first track (poly pads stay 0.19 + from diffusion)
+CHAN_MARGIN = 0.60  # diffusion or tap edge to the first track
 MIM_SP = 0.84    # capm.2a
-MIM_ENC = 0.14   # metal-3 bottom plate around capm (capm.3): its fringe to the top plate is node load
+MIM_ENC = 0.14   # metal-3 plate around capm (capm.3)
 MIM_V3_ENC = 0.20  # capm around via3 (capm.4: 0.14)
-MIM_VIA_MARGIN = 0.80  # a VDD sheet's via column beside its cap, 0.1 um clear of capm (capm.8)
-STRAP_W = 0.30    # metal-4 strap from a top plate to its landing: narrow, it adds to the timing node
+LANDING = 1.2 + MIM_ENC + 0.35   # capm to a landing's centre: its metal-3 pad 1.2 from the plate (capm.2b)
+STRAP_W = 0.30   # metal-4 strap from a top plate to its landing
+VDD_STRAP = 0.80  # metal-3 strap of a VDD plate to the VDD rail
 
 
 def snap(v):
@@ -172,78 +162,54 @@ class Drawing:
         lay, tt = TEXT[layer]
         self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=lay, texttype=tt))
 
-    # ---- contacts ----
-    def cut_row(self, layer, x0, x1, y0, size, space):
-        """As many square cuts as fit in [x0, x1], centred, bottom edge at y0; returns their x extent."""
-        n = int(math.floor((x1 - x0 + space) / (size + space) + 1e-9))
+    def cuts(self, layer, a0, a1, b0, size, space, vertical=False):
+        """As many square cuts as fit in [a0, a1], centred, their other edge at b0; returns their extent."""
+        n = int(math.floor((a1 - a0 + space) / (size + space) + 1e-9))
         if n < 1:
-            raise ValueError(f"no room for a cut on {layer} in {x0}..{x1}")
+            raise ValueError(f"no room for a cut on {layer} in {a0}..{a1}")
         span = n * size + (n - 1) * space
-        xa = snap(x0 + (x1 - x0 - span) / 2)
+        aa = snap(a0 + (a1 - a0 - span) / 2)
         for i in range(n):
-            xc = xa + i * (size + space)
-            self.rect(layer, xc, y0, xc + size, y0 + size)
-        return xa, xa + span
-
-    def cut_col(self, layer, y0, y1, x0, size, space):
-        n = int(math.floor((y1 - y0 + space) / (size + space) + 1e-9))
-        if n < 1:
-            raise ValueError(f"no room for a cut on {layer} in {y0}..{y1}")
-        span = n * size + (n - 1) * space
-        ya = snap(y0 + (y1 - y0 - span) / 2)
-        for i in range(n):
-            yc = ya + i * (size + space)
-            self.rect(layer, x0, yc, x0 + size, yc + size)
-        return ya, ya + span
+            c = aa + i * (size + space)
+            self.rect(layer, *((b0, c, b0 + size, c + size) if vertical else (c, b0, c + size, b0 + size)))
+        return aa, aa + span
 
     def sd_row(self, x0, x1, yl, metal=True):
-        """Horizontal contact row on a diffusion [x0, x1] with licons from yl to yl + 0.17: licon, li,
-        and (metal) mcon and metal-1. Returns the metal-1 rectangle (or the li one)."""
-        la, lb = self.cut_row(LICON, x0 + 0.04, x1 - 0.04, yl, CO, CO_SP)
+        """Contact row on a strip's end [x0, x1], licons from yl to yl + 0.17: licon, li and (metal) mcon
+        and metal 1. Returns the metal-1 rectangle (or the li one)."""
+        la, lb = self.cuts(LICON, x0 + 0.04, x1 - 0.04, yl, CO, CO_SP)
         li = self.rect(LI, la - 0.08, yl, lb + 0.08, yl + CO)
         if not metal:
             return li
-        ma, mb = self.cut_row(MCON, x0 + 0.06, x1 - 0.06, yl, CO, MC_SP)
+        ma, mb = self.cuts(MCON, x0 + 0.06, x1 - 0.06, yl, CO, MC_SP)
         return self.rect(M1, ma - 0.06, yl - 0.03, mb + 0.06, yl + CO + 0.03)
 
-    def sd_col(self, xl, y0, y1):
-        """Vertical contact column at x = xl..xl + 0.17 over a diffusion's [y0, y1]: licon, li, mcon,
-        metal-1. Returns the metal-1 rectangle."""
-        la, lb = self.cut_col(LICON, y0 + 0.04, y1 - 0.04, xl, CO, CO_SP)
-        self.rect(LI, xl, la - 0.08, xl + CO, lb + 0.08)
-        ma, mb = self.cut_col(MCON, y0 + 0.04, y1 - 0.04, xl, CO, MC_SP)
-        return self.rect(M1, xl - 0.045, ma - 0.06, xl + CO + 0.045, mb + 0.06)
-
     def poly_col(self, xl, y0, y1, metal=True):
-        """Poly contact column, licons at x = xl..xl + 0.17 within [y0, y1] of a poly pad already drawn:
-        npc, licon, li, and (metal) mcon and metal-1. Returns the li and metal-1 rectangles."""
-        la, lb = self.cut_col(LICON, y0 + 0.08, y1 - 0.08, xl, CO, CO_SP)
+        """Poly contact column at x = xl..xl + 0.17 within [y0, y1] of a poly pad already drawn: npc,
+        licon, li and (metal) mcon and metal 1. Returns the li and metal-1 rectangles."""
+        la, lb = self.cuts(LICON, y0 + 0.08, y1 - 0.08, xl, CO, CO_SP, vertical=True)
         self.rect(NPC, xl - 0.1, la - 0.1, xl + CO + 0.1, lb + 0.1)
         li = self.rect(LI, xl, la - 0.08, xl + CO, lb + 0.08)
         if not metal:
             return li, None
-        ma, mb = self.cut_col(MCON, la, lb, xl, CO, MC_SP)
-        m1 = self.rect(M1, xl - 0.045, ma - 0.06, xl + CO + 0.045, mb + 0.06)
-        return li, m1
+        ma, mb = self.cuts(MCON, la, lb, xl, CO, MC_SP, vertical=True)
+        return li, self.rect(M1, xl - 0.045, ma - 0.06, xl + CO + 0.045, mb + 0.06)
 
-    def via1(self, xc, yc):
-        self.rect(VIA1, xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-
-    def via2(self, xc, yc):
-        self.rect(VIA2, xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-
-    def via3(self, xc, yc):
-        self.rect(VIA3, xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+    def via(self, layer, xc, yc, below=None, above=None, pad=0.16):
+        """A via with square pads of metal below and above it (0.085 of enclosure for via1)."""
+        h = 0.075 if layer == VIA1 else 0.1
+        self.rect(layer, xc - h, yc - h, xc + h, yc + h)
+        for m in filter(None, (below, above)):
+            self.rect(m, xc - pad, yc - pad, xc + pad, yc + pad)
 
 
 # --------------------------------------------------------------------------------------------------
-def assign_slots(items, apart=(), alone=()):
+def assign_slots(items, alone=()):
     """Slots (0 = top) of one zone's tracks. An item is (net, dir, x0, x1): a metal-1 stub that comes into
     the zone from above ("down") or below ("up"), or a landing ("none"). Where a stub from above and one
     from below of other nets overlap in x, the upper one's track lies higher, or the two would meet. Nets
-    whose spans do not overlap may share a slot. Two nets of `apart` (timing nodes) with overlapping spans
-    stay two slots apart, and a net of `alone` (supply nodes) stays two slots from any net whose span
-    overlaps its own, so no track runs beside it."""
+    whose spans do not overlap may share a slot. A net of `alone` (head nodes) stays two slots from any
+    net whose span overlaps its own, so no track runs beside it."""
     nets = list(dict.fromkeys(n for n, *_ in items))
     span = {}
     for n, _, x0, x1 in items:
@@ -270,480 +236,457 @@ def assign_slots(items, apart=(), alone=()):
         left.remove(pick)
         k = max([slot[m] + 1 for m in slot if pick in above[m]] + [0])
         while any((slot[m] == k and overlap(m, pick, 0.3))
-                  or (abs(slot[m] - k) < 2 and overlap(m, pick, 2.0)
-                      and ((m in apart and pick in apart) or m in alone or pick in alone))
+                  or (abs(slot[m] - k) < 2 and overlap(m, pick, 2.0) and (m in alone or pick in alone))
                   for m in slot):
             k += 1
         slot[pick] = k
     return slot, span
 
 
-def build(out):
+def table():
     dev = {}
     for name, kind, w, l, nets in DEVICES:
         if name in dev:
             raise ValueError(f"{name} twice in DEVICES")
         dev[name] = dict(name=name, kind=kind, w=w, l=l, nets=nets)
-    band = {"pfet": ("VBP", "VDD"), "nfet": ("VBN", "VSS")}
-    rows = {k: [d for d in dev.values() if d["kind"] == k and d["nets"][1] == band[k][0]] for k in band}
-    mims = [d for d in dev.values() if d["kind"] == "mim"]
-    stacks = [(st, k) for k in ("pfet", "nfet") for st in SWITCH_STACKS[k]] + [(st, "nfet") for st in STARTUP_STACKS]
-    placed = [d["name"] for k in rows for d in rows[k]] + [d["name"] for d in mims] + \
-             [n for st, _ in stacks for n in st[1::2]]
-    missing = set(dev) - set(placed)
-    twice = {n for n in placed if placed.count(n) > 1}
+    rows = {}
+    for kind, order in ROW_ORDER.items():
+        rows[kind] = [n for n in dev if base(n, dev) in order]
+        if sorted(base(n, dev) for n in rows[kind]) != sorted(b for b in order if b):
+            raise ValueError(f"ROW_ORDER[{kind}] does not hold the row's units {rows[kind]}")
+        if len({dev[n]["l"] for n in rows[kind]}) != 1:
+            raise ValueError(f"the {kind} row's units have one length (one poly band)")
+    placed = rows["pfet"] + rows["nfet"] + [n for c in COLUMNS for n, _ in c] + [n for g, _, _ in STARTUP for n in g]
+    placed += ["XMEN"] + [n for n in dev if dev[n]["kind"] == "mim"]
+    missing, twice = set(dev) - set(placed), {n for n in placed if placed.count(n) > 1}
     if missing or twice:
         raise ValueError(f"devices not placed: {sorted(missing)}; placed twice: {sorted(twice)}")
-    for k in rows:
-        want = sorted(d["nets"][0] for d in rows[k])
-        if sorted(ROW_ORDER[k]) != want:
-            raise ValueError(f"ROW_ORDER[{k}] does not hold the row's units: {want}")
-        if len({d["l"] for d in rows[k]}) != 1:
-            raise ValueError(f"the {k} row's units have one length (one poly band)")
-    for st, kind in stacks:
-        for i in range(1, len(st), 2):
-            d = dev[st[i]]
-            if d["kind"] != kind or {d["nets"][0], d["nets"][2]} != {st[i - 1], st[i + 1]}:
-                raise ValueError(f"stack {st}: {st[i]} is a {d['kind']} between {d['nets'][0]} and {d['nets'][2]}")
-    for d in mims:
-        if d["nets"][1] != "VDD" or d["nets"][0] in RAILS:
-            raise ValueError(f"{d['name']}: only a signal top plate over a VDD bottom plate is drawn")
-    users = {}
     for d in dev.values():
-        for net in d["nets"]:
-            users.setdefault(net, set()).add(d["name"])
+        if d["kind"] == "mim" and (d["nets"][1] != "VDD" or d["nets"][0] in RAILS):
+            raise ValueError(f"{d['name']}: only a signal top plate over a VDD bottom plate is drawn")
+    return dev
 
-    def contacted(st, k):
-        if k in (0, len(st) - 1) or st[k] in PORTS:
-            return True
-        return not users[st[k]] <= {st[k - 1], st[k + 1]}
 
-    def inner_gap(st, k):
-        """Uncontacted diffusion between two gates: their poly pads (0.27 um) and npc (0.37 um) stay
-        0.27 um apart (poly.2, npc.2)."""
-        return max(0.30, 0.64 - (dev[st[k - 1]]["l"] + dev[st[k + 1]]["l"]) / 2)
+def base(name, dev):
+    """An instance's name without its unit letter."""
+    return name[:-1] if name[-1].isupper() and name[:-1] + "A" in dev else name
 
-    def stack_width(st):
-        w = 2 * (PAD_CLEAR - 0.2)
-        for k in range(0, len(st), 2):
-            inner = 0 < k < len(st) - 1
-            w += (inner_gap(st, k) if not contacted(st, k) else max(SD, 2 * PAD_CLEAR)) if inner else SD
-            if k + 1 < len(st):
-                w += dev[st[k + 1]]["l"]
-        return w
 
-    def row_width(kind):
-        w = 2 * (0.05 + CO + PCO_DIFF) + 2 * (POLY_EXT + POLY_SP) + 2 * (0.05 + CO + PCO_DIFF)
-        widths = {d["nets"][0]: d["w"] for d in rows[kind]}
-        w += sum(widths[n] for n in ROW_ORDER[kind]) + DIFF_SP * (len(ROW_ORDER[kind]) - 1)
-        return w + widths[ROW_ORDER[kind][0]] + widths[ROW_ORDER[kind][-1]]
+def build(out):
+    dev = table()
 
-    timing_caps = [d for d in mims if d["nets"][0] in TIMING_NODES]    # on the shelf
-    side_caps = [d for d in mims if d not in timing_caps]               # left of the NMOS row
-    cap_l = max([d["l"] for d in timing_caps] + [0.0])
-    wp_max = max(dev[n]["w"] for st in SWITCH_STACKS["pfet"] for n in st[1::2])
-    wn_max = max(dev[n]["w"] for st in SWITCH_STACKS["nfet"] for n in st[1::2])
-    lp, ln_ = rows["pfet"][0]["l"], rows["nfet"][0]["l"]
+    def row_units(kind):
+        pool = {}
+        for n in sorted(dev):
+            if base(n, dev) in ROW_ORDER[kind]:
+                pool.setdefault(base(n, dev), []).append(dev[n])
+        return [pool[b].pop(0) if b else None for b in ROW_ORDER[kind]]
 
-    def draw(nslots):
-        nP, nL, nN = nslots
-        # ---- vertical plan (y up)
-        tap_n_y0 = 0.0
-        n_y0 = tap_n_y0 + TAP_H + TAP_GAP
-        n_y1 = n_y0 + 2 * SD + ln_
-        zn_lo = n_y1 + CHAN_MARGIN                       # zone N, lowest track
-        zn_hi = zn_lo + (nN - 1) * TRACK_PITCH
-        # the timing caps' shelf between zone N and the NMOS switches, its sheet 0.3 um clear of metal-3
-        # landings in zone N (m3.2); their own landings in zone L stay 1.2 um clear of it (capm.2b)
-        shelf_y0 = zn_hi + CHAN_MARGIN
-        shelf_y1 = shelf_y0 + (cap_l + 2 * MIM_ENC if cap_l else 0.0)
-        ns_y0 = max(zn_hi + CHAN_MARGIN, shelf_y1 + 1.2 + 0.3 + 0.16 - wn_max - CHAN_MARGIN)
-        zl_lo = ns_y0 + wn_max + CHAN_MARGIN             # zone L
-        zl_hi = zl_lo + (nL - 1) * TRACK_PITCH
-        ps_y0 = zl_hi + CHAN_MARGIN                      # PMOS switches, bottom edge
-        zp_lo = ps_y0 + wp_max + CHAN_MARGIN             # zone P
-        zp_hi = zp_lo + (nP - 1) * TRACK_PITCH
-        p_y0 = zp_hi + CHAN_MARGIN
-        p_y1 = p_y0 + 2 * SD + lp
-        tap_p_y0 = p_y1 + TAP_GAP
-        tap_p_y1 = tap_p_y0 + TAP_H
-        rail_y = {"VSS": tap_n_y0 + TAP_H / 2, "VDD": tap_p_y0 + TAP_H / 2}
-        zones = {"P": (zp_lo, zp_hi), "L": (zl_lo, zl_hi), "N": (zn_lo, zn_hi)}
+    rows = {k: row_units(k) for k in ROW_ORDER}
+    mims = {d["nets"][0]: d for d in dev.values() if d["kind"] == "mim"}
 
+    def draw(n_p, n_l):
         dr = Drawing("ring")
-        stubs = []      # (zone, net, dir, x centre, y it starts from); dir "down" = comes from above
-        landings = []   # (zone, net, x of the cap's near edge, y centre of the cap, x of the landing)
+        stubs = []      # (zone, net, dir, x centre, y it starts from); "down" comes from above
+        segs = []       # metal 1 drawn outside the zones: (net, x0, y0, x1, y1), checked with the stubs
 
-        # ---- a row of starving devices
-        def draw_row(kind, x_start):
-            rail = band[kind][1]
-            y_lo, y_hi = (n_y0, n_y1) if kind == "nfet" else (p_y0, p_y1)
+        def m1(net, x0, y0, x1, y1):
+            segs.append((net,) + dr.rect(M1, x0, y0, x1, y1))
+
+        # ---- one band of strips: [(device, bottom net, top net)] or None (an empty slot) ------------
+        def band(kind, x, y_lo, strips, pads, pad_metal=True, dummies=False, rail=None):
+            """Strips from x with their bottoms at y_lo, one poly band across them, pads ("L", "R") at its
+            ends; dummies: an island at each end with its own gate, all tied to `rail`. Returns the
+            contacts [(net, "bot"/"top", x centre, metal-1 rect)], the pads [(x centre, metal-1, li)],
+            the right end and the contact rows' y."""
+            l, wu = next(s for s in strips if s)[0]["l"], next(s for s in strips if s)[0]["w"]
+            y_hi = y_lo + 2 * SD + l
             yg0, yg1 = y_lo + SD, y_hi - SD
-            if kind == "nfet":     # drains at the top, facing zone N
-                chan_yl, rail_yl, zone, dirn = yg1 + CO_GATE, yg0 - CO_GATE - CO, "N", "up"
-            else:
-                chan_yl, rail_yl, zone, dirn = yg0 - CO_GATE - CO, yg1 + CO_GATE, "P", "down"
-            pool = {}
-            for d in rows[kind]:
-                pool.setdefault(d["nets"][0], []).append(d)
-            order = [pool[n].pop(0) for n in ROW_ORDER[kind]]
-            islands = []
-            dummy_l_pad = x_start + 0.05
-            x = dummy_l_pad + CO + PCO_DIFF
-            islands.append(("dummy", x, order[0]["w"]))     # dummies as wide as their neighbours
-            x += order[0]["w"] + POLY_EXT + POLY_SP
-            band_x0 = x
-            band_pad_l = x + 0.05
-            x = band_pad_l + CO + PCO_DIFF
-            for i, d in enumerate(order):
-                islands.append((d, x, d["w"]))
-                x += d["w"] + (DIFF_SP if i < len(order) - 1 else 0)
-            band_pad_r = x + PCO_DIFF
-            band_x1 = band_pad_r + CO + 0.05
-            x = band_x1 + POLY_SP + POLY_EXT
-            islands.append(("dummy", x, order[-1]["w"]))
-            dummy_r_pad = x + order[-1]["w"] + PCO_DIFF
-            x_end = dummy_r_pad + CO + 0.05
-            dr.rect(POLY, band_x0, yg0, band_x1, yg1)
-            dl, drr = islands[0], islands[-1]
-            dr.rect(POLY, dummy_l_pad - 0.05, yg0, dl[1] + dl[2] + POLY_EXT, yg1)
-            dr.rect(POLY, drr[1] - POLY_EXT, yg0, dummy_r_pad + CO + 0.05, yg1)
-            off_rail = {}           # source net -> [(island index, its rail-side metal 1)]
-            for i, (d, xi, w) in enumerate(islands):
+            bot_yl, top_yl = yg0 - CO_GATE - CO, yg1 + CO_GATE
+            contacts, padlist, islands = [], [], []
+            if dummies:
+                dpad_l = x + 0.05
+                x = dpad_l + CO + PCO_DIFF
+                islands.append(("dummy", x, wu))
+                x += wu + POLY_EXT + POLY_SP
+            bx0 = x
+            padlist += [x + 0.05] if "L" in pads else []
+            x += PAD_W if "L" in pads else POLY_EXT
+            for i, s in enumerate(strips):
+                if s:
+                    islands.append((s, x, s[0]["w"]))
+                x += (s[0]["w"] if s else wu) + (DIFF_SP if i < len(strips) - 1 else 0)
+            padlist += [x + PCO_DIFF] if "R" in pads else []
+            x = bx1 = x + (PAD_W if "R" in pads else POLY_EXT)
+            pad_h = l if pad_metal or l < 0.5 else 0.33         # a clamp's tie pad: at the band's foot
+            dr.rect(POLY, bx0 + (PAD_W - POLY_EXT if "L" in pads else 0), yg0,
+                    bx1 - (PAD_W - POLY_EXT if "R" in pads else 0), yg1)
+            for px in padlist:
+                dr.rect(POLY, px - 0.05, yg0, px + CO + 0.05, yg0 + pad_h)
+                dr.rect(POLY, min(px, bx0 + PAD_W - POLY_EXT), yg0, max(px + CO + 0.05, bx1 - PAD_W + POLY_EXT),
+                        yg0 + min(pad_h, l))
+            if dummies:
+                x += POLY_SP + POLY_EXT
+                islands.append(("dummy", x, wu))
+                dpad_r = x + wu + PCO_DIFF
+                x = dpad_r + CO + 0.05
+                dl, dd = islands[0], islands[-1]
+                dr.rect(POLY, dpad_l - 0.05, yg0, dl[1] + dl[2] + POLY_EXT, yg1)
+                dr.rect(POLY, dd[1] - POLY_EXT, yg0, x, yg1)
+            pfet = kind == "pfet"
+            for s, xi, w in islands:
                 dr.rect(DIFF, xi, y_lo, xi + w, y_hi)
-                rail_m1 = dr.sd_row(xi, xi + w, rail_yl)
-                if d != "dummy" and d["nets"][2] != rail:
-                    off_rail.setdefault(d["nets"][2], []).append((i, rail_m1))
-                else:
-                    dr.rect(M1, rail_m1[0], min(rail_m1[1], rail_y[rail]), rail_m1[2], max(rail_m1[3], rail_y[rail]))
-                if d == "dummy":
-                    # gate, channel-side and rail-side diffusion on one li comb beside the island
-                    dr.sd_row(xi, xi + w, chan_yl, metal=False)
-                    pad_x = dummy_l_pad if xi < band_x0 else dummy_r_pad
-                    dr.poly_col(pad_x, yg0, yg1, metal=False)
-                    ys = sorted([chan_yl, rail_yl])
-                    dr.rect(LI, pad_x, ys[0], pad_x + CO, ys[1] + CO)
-                    for yl in (chan_yl, rail_yl):
-                        xa, xb = (pad_x, xi + 0.2) if pad_x < xi else (xi + w - 0.2, pad_x + CO)
+                if s == "dummy":
+                    # gate and both ends on one li comb beside the island, the rail-side end on metal to it
+                    rail_yl, far_yl = (top_yl, bot_yl) if pfet else (bot_yl, top_yl)
+                    contacts.append((rail, "rail", xi + w / 2, dr.sd_row(xi, xi + w, rail_yl)))
+                    dr.sd_row(xi, xi + w, far_yl, metal=False)
+                    px = dpad_l if xi < bx0 else dpad_r
+                    dr.poly_col(px, yg0, yg1, metal=False)
+                    dr.rect(LI, px, bot_yl, px + CO, top_yl + CO)
+                    for yl in (bot_yl, top_yl):
+                        xa, xb = (px, xi + 0.2) if px < xi else (xi + w - 0.2, px + CO)
                         dr.rect(LI, xa, yl, xb, yl + CO)
+                    continue
+                for side, yl, net in (("bot", bot_yl, s[1]), ("top", top_yl, s[2])):
+                    metal = not (net == "VDD" and rail is None and pfet)     # a clamp's source: li only
+                    contacts.append((net, side, xi + w / 2, dr.sd_row(xi, xi + w, yl, metal=metal)))
+            out_pads = []
+            for px in padlist:
+                if l < 0.5:                                    # a short gate: widen it at the pad
+                    yc = (yg0 + yg1) / 2
+                    dr.rect(POLY, px - 0.05, yc - 0.165, px + CO + 0.05, yc + 0.165)
+                    li, pm = dr.poly_col(px, yc - 0.165, yc + 0.165, metal=pad_metal)
                 else:
-                    m1 = dr.sd_row(xi, xi + w, chan_yl)
-                    stubs.append((zone, d["nets"][0], dirn, xi + w / 2, (m1[1] + m1[3]) / 2))
-            if kind == "nfet":
-                # a second p-tap strip on the drain side, for the latch-up distance (LU.2: 15 um) of the
-                # row's far end and of the switch block; on li only (the drain stubs cross it on metal 1),
-                # tied to VSS through the dummies' combs
-                ty0 = y_hi + TAP_GAP
-                tx0, tx1 = islands[0][1], islands[-1][1] + islands[-1][2]
-                dr.rect(TAP, tx0, ty0, tx1, ty0 + TAP_H)
-                dr.rect(PSDM, tx0 - IMP, y_hi + TAP_GAP / 2, tx1 + IMP, ty0 + TAP_H + IMP)
-                dr.cut_row(LICON, tx0 + 0.1, tx1 - 0.1, ty0 + 0.12, CO, CO_SP)
-                dr.rect(LI, dummy_l_pad, ty0 + 0.12, dummy_r_pad + CO, ty0 + 0.12 + CO)
-                for pad_x in (dummy_l_pad, dummy_r_pad):
-                    dr.rect(LI, pad_x, chan_yl, pad_x + CO, ty0 + 0.12 + CO)
-            # units whose source is not the rail (a tail over ENQ's switch): they stand together at one
-            # end of the row; a metal-1 bar joins their sources, metal 2 takes it over the dummy next to
-            # them to the channel side, where a stub drops into the zone like a drain's
-            for net, group in off_rail.items():
-                idx = sorted(i for i, _ in group)
-                if idx != list(range(idx[0], idx[-1] + 1)) or idx[0] not in (1,) and idx[-1] != len(islands) - 2:
-                    raise ValueError(f"the {kind} row's units with source {net} stand together at one end")
-                bar = (min(m[0] for _, m in group), group[0][1][1], max(m[2] for _, m in group), group[0][1][3])
-                dr.rect(M1, *bar)
-                dum = islands[0] if idx[0] == 1 else islands[-1]
-                xd = dum[1] + dum[2] / 2
-                xv = bar[0] + 0.2 if idx[0] == 1 else bar[2] - 0.2
-                yb = (bar[1] + bar[3]) / 2
-                yc = chan_yl + CO / 2
-                for vx, vy in ((xv, yb), (xd, yc)):      # via1 with 0.085 of metal on every side
-                    dr.via1(vx, vy)
-                    dr.rect(M1, vx - 0.16, vy - 0.16, vx + 0.16, vy + 0.16)
-                    dr.rect(M2, vx - 0.16, vy - 0.16, vx + 0.16, vy + 0.16)
-                dr.rect(M2, min(xv, xd) - 0.13, yb - 0.15, max(xv, xd) + 0.13, yb + 0.15)
-                dr.rect(M2, xd - 0.13, min(yb, yc) - 0.15, xd + 0.13, max(yb, yc) + 0.15)
-                stubs.append((zone, net, dirn, xd, yc))
-            pads = []
-            for px in (band_pad_l, band_pad_r):
-                _, m1 = dr.poly_col(px, yg0, yg1)
-                pads.append((px + CO / 2, m1[1] + 0.15 if kind == "pfet" else m1[3] - 0.15))
-            imp = NSDM if kind == "nfet" else PSDM
-            isl_x0, isl_x1 = islands[0][1], islands[-1][1] + islands[-1][2]
-            if rail == "VSS":
-                dr.rect(imp, isl_x0 - IMP, y_lo - TAP_GAP / 2, isl_x1 + IMP, y_hi + IMP)
+                    li, pm = dr.poly_col(px, yg0, yg0 + pad_h, metal=pad_metal)
+                out_pads.append((px + CO / 2, pm, li))
+            x0i, x1i = islands[0][1], islands[-1][1] + islands[-1][2]
+            imp = PSDM if pfet else NSDM
+            lo = y_lo - (TAP_GAP / 2 if rail == "VSS" else IMP)
+            hi = y_hi + (TAP_GAP / 2 if rail == "VDD" else IMP)
+            dr.rect(imp, x0i - IMP, lo, x1i + IMP, hi)
+            return contacts, out_pads, x, (bot_yl, top_yl), islands
+
+        def width(strips, pads, dummies=False):
+            wu = next(s for s in strips if s)[0]["w"]
+            w = sum(s[0]["w"] if s else wu for s in strips) + DIFF_SP * (len(strips) - 1)
+            w += sum(PAD_W if p in pads else POLY_EXT for p in "LR")
+            if dummies:
+                w += 2 * (0.05 + CO + PCO_DIFF + wu + POLY_EXT + POLY_SP)
+            return w
+
+        def to(y_from, y_to, xc, net):     # a vertical metal-1 stub
+            m1(net, xc - STUB_W / 2, min(y_from, y_to), xc + STUB_W / 2, max(y_from, y_to))
+
+        def ymid(r):
+            return (r[1] + r[3]) / 2
+
+        def oriented(d):                    # (device, bottom net, top net): sources face the rails
+            drain, _, source = d["nets"]
+            return (d, drain, source) if d["kind"] == "pfet" or drain in RAILS else (d, source, drain)
+
+        # ---- x plan, left to right: start-up MIM, start-up pulls, ENQ's NMOS, p-tap, NMOS row, p-tap
+        csu = mims["SU"]
+        csu_x0 = VDD_STRAP + MIM_ENC
+        x = csu_x0 + csu["w"] + MIM_ENC + 0.9          # the start-up MIM's plate reaches the first pull
+        su_x = []
+        for names, side, _ in STARTUP:
+            su_x.append(x)
+            x += width([(dev[n],) for n in names], side) + STRIP_GAP
+        xen_x = x
+        x += width([(dev["XMEN"],)], "L") + 0.5
+        ltap_x = x
+        n_x0 = x + TAP_H + TAP_GAP
+        nrow = [oriented(d) if d else None for d in rows["nfet"]]
+        n_w = width(nrow, "LR", dummies=True)
+        rtap_x = n_x0 + n_w + TAP_GAP
+        xc = n_x0 + n_w / 2
+        p_w = width([(d,) for d in rows["pfet"]], "LR", dummies=True)
+        p_x0 = snap(xc - p_w / 2)
+
+        # ---- y plan
+        n_y0 = TAP_H + TAP_GAP
+        n_y1 = n_y0 + 2 * SD + rows["nfet"][0]["l"]
+        y_r = n_y1 + 0.4                                # RING's loop back (metal 4); VBP right of the block
+        y_b = y_r + 0.7                                 # the nodes' metal-1 bars under the block
+        sb_y0 = y_b + 0.45                              # switch block: the strips' bottoms
+        y_e = sb_y0 + 2 * SD + max(dev[n]["l"] for col in COLUMNS for n, _ in col
+                                   if dev[n]["nets"][1] != dev[n]["nets"][0]) + 0.45   # ENQ in the block
+        cl_h = 2 * SD + max(dev[n]["l"] for col in COLUMNS for n, _ in col)
+        ntap_y0 = sb_y0 + cl_h + TAP_GAP
+        sb_y1 = ntap_y0 + TAP_H
+        zl_lo = n_y1 + 0.4                              # zone L, left of the block
+        zl_hi = zl_lo + (n_l - 1) * TRACK_PITCH
+        zp_lo = max(sb_y1, zl_hi) + CHAN_MARGIN
+        zp_hi = zp_lo + (n_p - 1) * TRACK_PITCH
+        p_y0 = zp_hi + CHAN_MARGIN
+        p_y1 = p_y0 + 2 * SD + rows["pfet"][0]["l"]
+        tap_p_y0 = p_y1 + TAP_GAP
+        rail_y = {"VSS": TAP_H / 2, "VDD": tap_p_y0 + TAP_H / 2}
+
+        # ---- PMOS row: drains down into zone P, sources up to the VDD rail; VBP down at both ends
+        pc, ppads, p_x1, _, _ = band("pfet", p_x0, p_y0, [oriented(d) for d in rows["pfet"]], "LR",
+                                     dummies=True, rail="VDD")
+        for net, side, xcn, r in pc:
+            if net == "VDD":
+                to(ymid(r), rail_y["VDD"], xcn, net)
             else:
-                dr.rect(imp, isl_x0 - IMP, y_lo - IMP, isl_x1 + IMP, y_hi + TAP_GAP / 2)
-            return x_end, pads
+                stubs.append(("P", net, "down", xcn, ymid(r)))
+        for xp, r, _ in ppads:
+            stubs.append(("P", "VBP", "down", xp, r[1] + 0.15))
+        stubs.append(("L", "VBP", "down", ppads[0][0], ppads[0][1][1] + 0.15))   # to the start-up pull
+        to(ppads[1][1][1] + 0.15, y_r, ppads[1][0], "VBP")                          # to the NMOS copy
+        dr.via(VIA1, ppads[1][0], y_r, M1, M2)
 
-        # ---- switch stacks: PMOS face zone L below and zone P above, NMOS zone L above and zone N below
-        def draw_stacks(sts, kind, x_start, y_base, zone_g, zone_s):
-            """Stacks from x_start; each diffusion has one edge at y_base (PMOS: its bottom, NMOS: its
-            top when zone_g is "N", its bottom otherwise). Source/drain contacts sit next to the gates
-            (0.29 um of diffusion, ad = W * 0.29 as in the schematic); each gate is contacted on poly just
-            off the diffusion, toward zone_g. Drains and gates drop stubs into zone_g; a terminal whose
-            net lives on the other side (a stage's supply node) goes to zone_s; a rail terminal goes
-            straight to its rail."""
-            x = x_start
-            own_rail = "VDD" if kind == "pfet" else "VSS"
-            gate_x = {}
-            for st in sts:
-                ws = {dev[n]["w"] for n in st[1::2]}
-                if len(ws) != 1:
-                    raise ValueError(f"stack {st}: its devices have one width")
-                w = ws.pop()
-                if kind == "pfet":
-                    y0, y1, gdir = y_base, y_base + w, -1          # gates toward zone L, below
-                elif zone_g == "L":
-                    y0, y1, gdir = y_base, y_base + w, 1           # gates toward zone L, above
+        # ---- NMOS row: drains up, sources down to the VSS rail (stage 1's onto t0); the diode's units at
+        # both ends are tied to the band's pads at their drains; the copy's drain goes to VBP on the right
+        nc, npads, n_x1, (_, n_top), nisl = band("nfet", n_x0, n_y0, nrow, "LR", dummies=True, rail="VSS")
+        t0_bar, tails = [], {}
+        for net, side, xcn, r in nc:
+            if net == "VSS":
+                to(ymid(r), rail_y["VSS"], xcn, net)
+            elif net == "t0":
+                t0_bar.append(r)
+            elif net == "VBN":
+                near = min(npads, key=lambda p: abs(p[0] - xcn))
+                m1("VBN", min(xcn, near[0]) - 0.13, r[1], max(xcn, near[0]) + 0.13, r[3])
+                m1("VBN", near[0] - 0.13, near[1][3] - 0.3, near[0] + 0.13, r[3])
+            elif net == "VBP":
+                to(ymid(r), y_r, xcn, net)
+                dr.via(VIA1, xcn, y_r, M1, M2)
+                dr.rect(M2, xcn - 0.13, y_r - 0.13, ppads[1][0] + 0.13, y_r + 0.13)
+            else:
+                tails.setdefault(net, []).append((xcn, ymid(r)))
+        x_vbn = ltap_x - 0.3                            # VBN leaves the row at its top left, over the p-tap
+        m1("VBN", x_vbn - 0.13, n_top - 0.03, npads[0][0] + 0.13, n_top + CO + 0.03)
+        stubs.append(("L", "VBN", "up", x_vbn, n_top + 0.1))
+        for tx in (ltap_x, rtap_x):                     # p-taps beside the row (LU.2), on the VSS rail
+            dr.rect(TAP, tx, 0, tx + TAP_H, n_y1)
+            dr.rect(PSDM, tx - IMP, 0, tx + TAP_H + IMP, n_y1 + IMP)
+            dr.cuts(LICON, n_y0, n_y1 - 0.1, tx + 0.12, CO, CO_SP, vertical=True)
+            dr.rect(LI, tx + 0.12, 0.12, tx + 0.12 + CO, n_y1 - 0.05)
+
+        # ---- ENQ's NMOS on the VSS rail left of the row; metal 2 over the p-tap and dummy to the tails
+        ec, epads, _, _, _ = band("nfet", xen_x, n_y0, [(dev["XMEN"], "VSS", "t0")], "L", rail="VSS")
+        (_, _, xv, rv), (_, _, xt, rt) = ec
+        to(ymid(rv), rail_y["VSS"], xv, "VSS")
+        t_top = (xt, ymid(rt) + 0.02)
+        stubs.append(("L", "ENQ", "up", epads[0][0], epads[0][1][3] - 0.15))
+        bar = (min(r[0] for r in t0_bar), t0_bar[0][1], max(r[2] for r in t0_bar), t0_bar[0][3])
+        m1("t0", *bar)
+        vb = (bar[0] + 0.2, ymid(bar))
+        for vx, vy in (vb, t_top):
+            dr.via(VIA1, vx, vy, M1, M2)
+        dr.rect(M2, t_top[0] - 0.13, vb[1] - 0.15, vb[0] + 0.13, vb[1] + 0.15)
+        dr.rect(M2, t_top[0] - 0.13, vb[1] - 0.15, t_top[0] + 0.13, t_top[1] + 0.15)
+
+        # ---- start-up pulls hanging from zone L: tops up, VSS down to the rail, XMKN's VDD onto the plate
+        vdd_arm = []
+        for (names, side, top), x in zip(STARTUP, su_x):
+            ds = [oriented(dev[n]) for n in names]
+            if ds[0][2] != top:
+                raise ValueError(f"{names}: {ds[0][2]} at the top, not {top}")
+            sc, spads, _, _, _ = band("nfet", x, n_y1 - (2 * SD + ds[0][0]["l"]), ds, side)
+            for net, pos, xcn, r in sc:
+                if net == "VSS":
+                    to(ymid(r), rail_y["VSS"], xcn, net)
+                elif net == "VDD":
+                    vdd_arm.append((xcn, ymid(r)))
                 else:
-                    y0, y1, gdir = y_base - w, y_base, 1           # start-up pulls: toward zone N, above
-                ych = y0 if gdir < 0 else y1
-                segs = []
-                x += PAD_CLEAR - 0.2
-                xs = x
-                for k in range(0, len(st), 2):
-                    inner = 0 < k < len(st) - 1
-                    lsd = (inner_gap(st, k) if not contacted(st, k) else max(SD, 2 * PAD_CLEAR)) if inner else SD
-                    segs.append(("sd", st[k], x, lsd, k))
-                    x += lsd
-                    if k + 1 < len(st):
-                        gl = dev[st[k + 1]]["l"]
-                        segs.append(("g", st[k + 1], x, gl, k + 1))
-                        x += gl
-                dr.rect(DIFF, xs, y0, x, y1)
-                dr.rect(PSDM if kind == "pfet" else NSDM, xs - IMP, y0 - IMP, x + IMP, y1 + IMP)
-                gates = [sx + sl / 2 for typ, _, sx, sl, _ in segs if typ == "g"]
-                for typ, what, sx, sl, k in segs:
-                    if typ == "sd":
-                        inner = 0 < k < len(st) - 1
-                        if not contacted(st, k):
-                            continue
-                        if k == 0:
-                            xl = sx + sl - CO_GATE - CO
-                        elif k == len(st) - 1:
-                            xl = sx + CO_GATE
-                        else:
-                            xl = sx + (sl - CO) / 2
-                        m1 = dr.sd_col(xl, y0, y1)
-                        xc, yc = xl + CO / 2, (m1[1] + m1[3]) / 2
-                        if what == own_rail and zone_s == "N":
-                            raise ValueError(f"stack {st}: an NMOS switch on VSS is not drawn (no VSS under it)")
-                        if what == own_rail:
-                            dr.rect(M1, xc - STUB_W / 2, min(yc, rail_y[what]), xc + STUB_W / 2, max(yc, rail_y[what]))
-                            continue
-                        if what in RAILS and what != "VDD":
-                            raise ValueError(f"stack {st}: a PMOS terminal on VSS is not drawn")
-                        zone = zone_s if (zone_s and what in side_nets[zone_s]) else zone_g
-                        if zone == zone_g:
-                            near = min(abs(xc - g) for g in gates)
-                            if near < PAD_CLEAR:
-                                if inner:
-                                    raise ValueError(f"stack {st}: inner contact too near a gate")
-                                xst = xc + (PAD_CLEAR - near) * (-1 if k == 0 else 1)
-                                dr.rect(M1, min(xc, xst) - STUB_W / 2, m1[1], max(xc, xst) + STUB_W / 2, m1[3])
-                                xc = xst
-                        zy = zones[zone][0]
-                        stubs.append((zone, what, "down" if zy < yc else "up", xc, yc))
+                    stubs.append(("L", net, "up", xcn, ymid(r)))
+            for xp, r, _ in spads:
+                stubs.append(("L", ds[0][0]["nets"][1], "up", xp, r[3] - 0.15))
+
+        # ---- switch block: per stage a column over its tails; drains at the bottom onto the node's bar
+        def col_strips(col):
+            out, x, prev = [], 0.0, None
+            for name, side in col:
+                d = dev[name]
+                if prev is not None:
+                    gap = 0.4 if (prev == "R" and side == "L") else POLY_SP
+                    x += gap + (0 if prev == "R" else POLY_EXT) + (0 if side == "L" else POLY_EXT)
+                x0 = x + (PAD_W if side == "L" else POLY_EXT)
+                out.append((d, side, x, x0))
+                x = x0 + d["w"] + (PAD_W if side == "R" else 0)
+                prev = side
+            return out, x
+
+        layout = [col_strips(c) for c in COLUMNS]
+        tail_x = [sum(x for x, _ in tails[c[0][0] and dev[c[0][0]]["nets"][0]]) / 2 for c in COLUMNS]
+        col_x = [0.0] * len(COLUMNS)
+        for k in reversed(range(len(COLUMNS))):
+            strips, w = layout[k]
+            drains = [x0 + d["w"] / 2 for d, _, _, x0 in strips]
+            col_x[k] = tail_x[k] - sum(drains) / len(drains)
+            if k + 1 < len(COLUMNS):
+                col_x[k] = min(col_x[k], col_x[k + 1] - 0.4 - w)
+        col_x = [snap(v) for v in col_x]
+        sw_x0, sw_x1 = col_x[0], col_x[-1] + layout[-1][1]
+        nodes = {}          # net -> x of every metal-1 that meets its bar (drains, tails, gate pads)
+        pads_up = {}
+        for k, (strips, _) in enumerate(layout):
+            for d, side, xs, x0 in strips:
+                drain, gate, source = d["nets"]
+                clamp = gate == drain
+                sc, spads, _, (bot_yl, top_yl), _ = band("pfet", col_x[k] + xs, sb_y0, [(d, drain, source)],
+                                                        side, pad_metal=not clamp)
+                for net, pos, xcn, r in sc:
+                    if pos == "bot":
+                        to(ymid(r), y_b, xcn, net)
+                        nodes.setdefault(net, []).append(xcn)
+                    elif net == "VDD":              # a clamp's source: li up to the n-tap strip
+                        dr.rect(LI, xcn - 0.13, top_yl, xcn + 0.13, ntap_y0 + 0.12 + CO)
                     else:
-                        g = dev[what]["nets"][1]
-                        if g in RAILS:
-                            raise ValueError(f"{what}: a gate on a rail is not drawn")
-                        ypad = ych + gdir * (PCO_DIFF + 0.05 + CO / 2)
-                        yfar = (y1 + POLY_EXT) if gdir < 0 else (y0 - POLY_EXT)
-                        dr.rect(POLY, sx, yfar, sx + sl, ypad)
-                        xc = sx + sl / 2
-                        dr.rect(POLY, xc - 0.135, ypad - 0.165, xc + 0.135, ypad + 0.165)
-                        dr.poly_col(xc - CO / 2, ypad - 0.165, ypad + 0.165)
-                        dr.rect(M1, xc - 0.13, ypad - 0.16, xc + 0.13, ypad + 0.16)
-                        stubs.append((zone_g, g, "down" if gdir < 0 else "up", xc, ypad))
-                        gate_x.setdefault(g, xc)
-                x += PAD_CLEAR - 0.2 + STACK_GAP
-            return x - STACK_GAP, gate_x
+                        stubs.append(("P", net, "up", xcn, ymid(r)))
+                xp, pm, li = spads[0]
+                if clamp:                           # gate to drain on li
+                    xd = col_x[k] + x0 + d["w"] / 2
+                    dr.rect(LI, min(xp, xd) - CO / 2, bot_yl, max(xp, xd) + CO / 2, bot_yl + CO)
+                    dr.rect(LI, xp - CO / 2, bot_yl, xp + CO / 2, li[3])
+                elif gate == "ENQ":
+                    pads_up[gate] = (xp, pm)
+                elif gate in nodes or k > 0:
+                    to(pm[1] + 0.15, y_b, xp, gate)
+                    nodes.setdefault(gate, []).append(xp)
+                else:                               # the first column's gate: RING, looped back on metal 4
+                    to(pm[1] + 0.15, y_r, xp, gate)
+                    nodes.setdefault("RING_m4", []).append(xp)
+        for net, xs in tails.items():
+            for xt, yt in xs:
+                to(yt, y_b, xt, net)
+                nodes.setdefault(net, []).append(xt)
+        xr = min(t for t, _ in tails["RING"])
+        for xv in (xr, nodes["RING_m4"][0]):
+            stack(dr, xv, y_r)
+        dr.rect(M4, nodes["RING_m4"][0], y_r - STRAP_W / 2, xr, y_r + STRAP_W / 2)
+        # ENQ on metal 2 over the switches, from the left of the block
+        (xe, pm), xel = pads_up["ENQ"], sw_x0 - 1.0
+        to(pm[3] - 0.15, y_e, xe, "ENQ")
+        for xv in (xe, xel):
+            dr.via(VIA1, xv, y_e, M1, M2)
+        dr.rect(M2, xel - 0.13, y_e - 0.13, xe + 0.13, y_e + 0.13)
+        stubs.append(("L", "ENQ", "down", xel, y_e))
+        # the block's n-tap strip (li; the head stubs cross it on metal 1), fed from the MIMs' plate
+        # through a via stack at each end
+        ntx0, ntx1 = sw_x0 - 0.6, sw_x1 + 0.6
+        dr.rect(TAP, ntx0, ntap_y0, ntx1, ntap_y0 + TAP_H)
+        dr.rect(NSDM, ntx0 - IMP, ntap_y0 - TAP_GAP / 2, ntx1 + IMP, ntap_y0 + TAP_H + IMP)
+        dr.rect(PSDM, sw_x0 - IMP, sb_y0 - IMP, sw_x1 + IMP, ntap_y0 - TAP_GAP / 2)
+        dr.cuts(LICON, ntx0 + 0.1, ntx1 - 0.1, ntap_y0 + 0.12, CO, CO_SP)
+        dr.rect(LI, ntx0, ntap_y0 + 0.12, ntx1, ntap_y0 + 0.12 + CO)
+        ym = ntap_y0 + 0.12 + CO / 2
+        for xv in (ntx0 + 0.2, ntx1 - 0.2):
+            dr.rect(MCON, xv - CO / 2, ym - CO / 2, xv + CO / 2, ym + CO / 2)
+            segs.append(("VDD",) + dr.rect(M1, xv - 0.16, ym - 0.16, xv + 0.16, ym + 0.16))
+            dr.via(VIA1, xv, ym, None, M2)
+            dr.via(VIA2, xv, ym + 0.05)
+            dr.rect(M2, xv - 0.2, ym - 0.16, xv + 0.2, ym + 0.25)
+        dr.rect(NWELL, ntx0 - NW_ENC - 0.3, sb_y0 - NW_ENC, ntx1 + NW_ENC + 0.3, p_y0)
 
-        def first_gate(st):
-            """x of a stack's first gate centre from the stack's start."""
-            x = PAD_CLEAR - 0.2 + SD
-            return x + dev[st[1]]["l"] / 2
+        # ---- timing MIMs over their columns, VDD plate strapped to the rail; each top plate lands on
+        # its node's bar through a via stack
+        cap_y0 = y_b + LANDING
+        xs = []
+        for k, net in enumerate(("n1", "n2", "RING")):
+            strips, w = layout[k]
+            want = col_x[k] + w / 2 - mims[net]["w"] / 2
+            xs.append(snap(max(want, xs[-1] + mims["n1"]["w"] + MIM_SP) if xs else want))
+        for net, cx in zip(("n1", "n2", "RING"), xs):
+            draw_cap(dr, mims[net], cx, cap_y0)
+            xl = snap(cx + mims[net]["w"] / 2)
+            nodes[net].append(xl - 0.3)
+            land(dr, xl, y_b, cap_y0 + 0.4, on_bar=True)
+            if net == "RING" and abs(xl - xr) < 1.0:        # its loop's via stack next to it: one metal 3
+                dr.rect(M3, min(xl, xr) - 0.3, y_r - 0.3, max(xl, xr) + 0.3, y_b + 0.3)
+        for net in ("n1", "n2", "RING"):
+            segs.append((net,) + dr.rect(M1, min(nodes[net]) - 0.13, y_b - 0.16, max(nodes[net]) + 0.13,
+                                          y_b + 0.16))
+        dr.label(M1, "RING", max(nodes["RING"]) - 0.47, y_b - 0.16, max(nodes["RING"]) + 0.13, y_b + 0.16)
+        # each plate only around its cap (a wider sheet adds the top plate's fringe to its node), an arm
+        # up to a VDD bar over the block's n-tap strip
+        for net, cx in zip(("n1", "n2", "RING"), xs):
+            w, l = mims[net]["w"], mims[net]["l"]
+            dr.rect(M3, cx - MIM_ENC, cap_y0 - MIM_ENC, cx + w + MIM_ENC, cap_y0 + l + MIM_ENC)
+            dr.rect(M3, cx + w / 2 - 0.3, cap_y0 + l, cx + w / 2 + 0.3, ntap_y0 - 0.1)
+        dr.rect(M3, ntx0, ntap_y0 - 0.2, ntx1, sb_y1 + 0.1)
+        dr.rect(M3, xc - VDD_STRAP / 2, sb_y1 - 0.1, xc + VDD_STRAP / 2, tap_p_y0 + TAP_H)
+        to_rail(dr, xc - VDD_STRAP / 2, xc + VDD_STRAP / 2, tap_p_y0)
 
-        # ---- one MIM: capm, via3 array, metal-4 top plate; the caller draws the metal-3 sheet
-        def draw_cap(d, cx0, cy0):
-            w, l = d["w"], d["l"]
-            dr.rect(CAPM, cx0, cy0, cx0 + w, cy0 + l)
-            ya, yz = cy0 + MIM_V3_ENC, cy0 + l - MIM_V3_ENC
-            nj = int(math.floor((yz - ya + 0.2) / 0.4 + 1e-9))
-            y_first = snap(ya + (yz - ya - (nj * 0.4 - 0.2)) / 2)
-            for j in range(nj):
-                dr.cut_row(VIA3, cx0 + MIM_V3_ENC, cx0 + w - MIM_V3_ENC, y_first + j * 0.4, 0.2, 0.2)
-            dr.rect(M4, cx0, cy0, cx0 + w, cy0 + l)
+        # ---- start-up MIM left of the pulls, its plate strapped up the left edge to the VDD rail; an arm
+        # of the plate over XMKN's VDD contact
+        csu_y1 = zl_lo - LANDING
+        csu_y0 = csu_y1 - csu["l"]
+        draw_cap(dr, csu, csu_x0, csu_y0)
+        dr.rect(M3, 0.0, csu_y0 - MIM_ENC, csu_x0 + csu["w"] + MIM_ENC, csu_y1 + MIM_ENC)
+        dr.rect(M3, 0.0, csu_y1, VDD_STRAP, tap_p_y0 + TAP_H)
+        to_rail(dr, 0.0, VDD_STRAP, tap_p_y0)
+        for xv, yv in vdd_arm:
+            dr.rect(M3, csu_x0 + csu["w"], yv - 0.3, xv + 0.5, yv + 0.3)
+            dr.via(VIA1, xv, yv, M1, M2)
+            dr.via(VIA2, xv + 0.3, yv)
+            dr.rect(M2, xv - 0.16, yv - 0.2, xv + 0.45, yv + 0.2)
 
-        def sheet_to_rail(x0, x1):
-            """Vias from a metal-3 sheet drawn over the VDD rail down to the rail's metal 1."""
-            ty0 = tap_p_y0
-            dr.rect(M2, x0, ty0, x1, ty0 + TAP_H)
-            xv = x0 + 0.3
-            while xv + 0.4 < x1 + 1e-6:
-                dr.via2(xv, ty0 + TAP_H / 2)
-                dr.via1(xv + 0.2, ty0 + TAP_H / 2)
-                xv += 0.5
-
-        # ---- rows: the PMOS row from the start-up cap's right, the NMOS row centred under it
-        left = sum(d["w"] + 2 * MIM_ENC + MIM_VIA_MARGIN + 1.6 for d in side_caps)
-        pw, nw_ = row_width("pfet"), row_width("nfet")
-        p_x0 = snap(max(0.0, left - (pw - nw_) / 2))
-        p_x1, p_pads = draw_row("pfet", p_x0)
-        xc_mid = (p_x0 + p_x1) / 2
-        n_x0 = snap(xc_mid - nw_ / 2)
-        n_x1, n_pads = draw_row("nfet", n_x0)
-        for x, y in p_pads:                 # VBP's band pads: down to zone P, and on to zone N at one end
-            stubs.append(("P", "VBP", "down", x, y))
-        for x, y in n_pads:
-            stubs.append(("N", "VBN", "up", x, y))
-        if "VBP" in side_nets["N"]:
-            x, y = p_pads[0]
-            stubs.append(("N", "VBP", "down", x, y))
-
-        # ---- switch block under the centre
-        def place_columns(x0, draw_it):
-            x, xmin = x0, x0
-            for pcol, ncol in SWITCH_COLUMNS:
-                px1, gx = (draw_stacks(pcol, "pfet", x, ps_y0, "L", "P") if draw_it
-                           else (x + sum(stack_width(st) + STACK_GAP for st in pcol) - STACK_GAP, {}))
-                xn = x
-                if draw_it and ncol and dev[ncol[0][1]]["nets"][1] in gx:
-                    xn = snap(gx[dev[ncol[0][1]]["nets"][1]] - first_gate(ncol[0]))
-                xmin = min(xmin, xn)
-                nx1 = (draw_stacks(ncol, "nfet", xn, ns_y0, "L", "N")[0] if draw_it
-                       else xn + sum(stack_width(st) + STACK_GAP for st in ncol) - STACK_GAP + 1.0)
-                x = max(px1, nx1) + STACK_GAP
-            return xmin, x - STACK_GAP
-
-        _, est = place_columns(0.0, False)
-        sw_x0 = snap(xc_mid - est / 2)
-        sw_xa, sw_xb = place_columns(sw_x0, True)
-        dr.rect(NWELL, sw_xa - NW_ENC - 0.3, ps_y0 - NW_ENC, sw_xb + NW_ENC + 0.3, p_y0)
-
-        # ---- start-up pulls right of the NMOS row, in its band
-        su_x1 = draw_stacks(STARTUP_STACKS, "nfet", n_x1 + 0.6, n_y1, "N", None)[0] if STARTUP_STACKS else n_x1
-        x_right = max(p_x1, su_x1)
-        if any(n == "VDD" for st in STARTUP_STACKS for n in st[0::2]):
-            # VDD for an NMOS terminal: a drop from the VDD rail, right of the PMOS row, to zone N
-            x_right = max(x_right, p_x1 + 1.0)
-            stubs.append(("N", "VDD", "down", x_right - 0.3, rail_y["VDD"]))
-
-        # ---- the start-up cap (VDD plate) left of the NMOS row; its sheet's strap up the left edge
-        x = 0.0
-        for d in side_caps:
-            x0 = x + MIM_VIA_MARGIN
-            cy0 = tap_n_y0 + TAP_H + 0.3
-            draw_cap(d, x0 + MIM_ENC, cy0)
-            dr.rect(M3, x0, cy0 - MIM_ENC, x0 + d["w"] + 2 * MIM_ENC, cy0 + d["l"] + MIM_ENC)
-            dr.rect(M3, x, cy0 - MIM_ENC, x0, tap_p_y0 + TAP_H)
-            sheet_to_rail(x, x0)
-            xe = x0 + MIM_ENC + d["w"]
-            landings.append(("N", d["nets"][0], xe, cy0 + d["l"] - 0.5, xe + MIM_ENC + 1.2 + 0.35))
-            x = xe + MIM_ENC + 1.6
-        if side_caps and x > n_x0 + 0.2:
-            raise ValueError("the start-up cap does not fit left of the NMOS row")
-
-        # ---- timing caps (VDD plate) on the shelf under the NMOS switches; straps rise to zone L, and a
-        # metal-3 bar takes the sheet left, over the gap between zone N and the switch block, to the
-        # start-up cap's VDD strap up the left edge
-        if timing_caps:
-            if not side_caps:
-                raise ValueError("the shelf's sheet reaches VDD over the start-up cap's strap")
-            width = sum(d["w"] for d in timing_caps) + MIM_SP * (len(timing_caps) - 1)
-            x = snap(xc_mid - width / 2)
-            for d in timing_caps:
-                cy0 = shelf_y1 - MIM_ENC - d["l"]
-                draw_cap(d, x, cy0)
-                landings.append(("L", d["nets"][0], None, cy0 + d["l"] - 0.5, snap(x + d["w"] / 2)))
-                x += d["w"] + MIM_SP
-            px0, px1 = snap(xc_mid - width / 2) - MIM_ENC, x - MIM_SP + MIM_ENC
-            dr.rect(M3, px0, shelf_y0, px1, shelf_y1)
-            dr.rect(M3, 0.0, shelf_y0, px0, shelf_y0 + 0.8)
-
-        # ---- slots in each zone
+        # ---- tracks: slots in each zone, stubs, vias, the start-up MIM's landing
+        csu_land = snap(csu_x0 + csu["w"] / 2)
+        zones = {"P": zp_hi, "L": zl_hi}
         half = STUB_W / 2 + 0.07
-        ytrack, spans = {}, {}
-        for zone, (lo, hi) in zones.items():
+        ytrack, spans, used, report = {}, {}, {}, {}
+        for zone, hi in zones.items():
             items = [(n, dirn, x - half, x + half) for z, n, dirn, x, _ in stubs if z == zone]
-            items += [(n, "none", xl - 0.5, xl + 0.5) for z, n, _, _, xl in landings if z == zone]
-            slot, span = assign_slots(items, apart=TIMING_NODES | SUPPLY_NODES, alone=SUPPLY_NODES)
-            used[zone] = max(slot.values()) + 1 if slot else 1
+            if zone == "L":
+                items.append(("SU", "none", csu_land - 0.5, csu_land + 0.5))
+            slot, span = assign_slots(items, alone=HEAD_NODES)
+            used[zone] = max(slot.values()) + 1
             for net, k in slot.items():
                 ytrack[(zone, net)] = snap(hi - k * TRACK_PITCH)
                 spans[(zone, net)] = span[net]
             report[zone] = " ".join(f"{n}:{k}" for n, k in sorted(slot.items(), key=lambda kv: kv[1]))
-        for port in PORTS:
-            if port not in RAILS and not any(n == port for _, n in ytrack):
-                raise ValueError(f"port {port} has no track")
-
-        # ---- metal-1 stubs, metal-2 tracks
-        segs_m1, vias = [], []
-        for zone, net, dirn, xc, y in stubs:
+        if spans[("L", "VBN")][1] > sw_x0 - 0.3 or max(s[1] for (z, _), s in spans.items() if z == "L") > sw_x0:
+            raise ValueError("zone L reaches under the switch block")
+        vias = []
+        for zone, net, dirn, xcn, y in stubs:
             yt = ytrack[(zone, net)]
-            r = dr.rect(M1, xc - STUB_W / 2, min(y, yt - 0.16), xc + STUB_W / 2, max(y, yt + 0.16))
-            for other in segs_m1:                  # a stub of the same net close by: one piece of metal
-                if other[0] == net and abs((other[1] + other[3]) / 2 - xc) < STUB_W + 0.14 - 1e-6:
-                    ya, yb = max(r[1], other[2]), min(r[3], other[4])
+            r = dr.rect(M1, xcn - STUB_W / 2, min(y, yt - 0.16), xcn + STUB_W / 2, max(y, yt + 0.16))
+            for o in segs:                  # a stub of the same net close by: one piece of metal
+                if o[0] == net and abs((o[1] + o[3]) / 2 - xcn) < STUB_W + 0.14 - 1e-6:
+                    ya, yb = max(r[1], o[2]), min(r[3], o[4])
                     if yb > ya:
-                        dr.rect(M1, min(r[0], other[1]), ya, max(r[2], other[3]), yb)
-            if not any(v[0] == yt and abs(v[1] - xc) < 0.32 for v in vias):
-                dr.via1(xc, yt)
-                vias.append((yt, xc))
-            segs_m1.append((net,) + r)
-        for i, a in enumerate(segs_m1):
-            for b in segs_m1[i + 1:]:
-                gap = 0.14 - 1e-6
-                if a[0] != b[0] and a[1] < b[3] + gap and b[1] < a[3] + gap and a[2] < b[4] + gap and b[2] < a[4] + gap:
-                    raise ValueError(f"metal-1 of {a[0]} and {b[0]} meet near x = {a[1]:.2f}, y = {a[2]:.2f}")
-        labelled = set()
+                        dr.rect(M1, min(r[0], o[1]), ya, max(r[2], o[3]), yb)
+            if not any(v[0] == yt and abs(v[1] - xcn) < 0.32 for v in vias):
+                dr.rect(VIA1, xcn - 0.075, yt - 0.075, xcn + 0.075, yt + 0.075)
+                vias.append((yt, xcn))
+            segs.append((net,) + r)
+        for i, a in enumerate(segs):
+            for b in segs[i + 1:]:
+                g = 0.14 - 1e-6
+                if a[0] != b[0] and a[1] < b[3] + g and b[1] < a[3] + g and a[2] < b[4] + g and b[2] < a[4] + g:
+                    raise ValueError(f"metal 1 of {a[0]} and {b[0]} meet near x = {a[1]:.2f}, y = {a[2]:.2f}")
         for (zone, net), (x0, x1) in spans.items():
             yt = ytrack[(zone, net)]
             dr.rect(M2, x0, yt - TRACK_W / 2, x1, yt + TRACK_W / 2)
-            if os.environ.get("RING_DEBUG_LABELS") and net not in PORTS:   # names for parasitic studies
-                lay, tt = TEXT[M2]
-                dr.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), yt), layer=lay, texttype=tt))
-            if net in PORTS and net not in RAILS and net not in labelled:
+            if net in PORTS:
                 dr.label(M2, net, x0, yt - TRACK_W / 2, x0 + 0.6, yt + TRACK_W / 2)
-                labelled.add(net)
+        land(dr, csu_land, ytrack[("L", "SU")], csu_y1 - 0.4)
 
-        # ---- MIM straps: metal 4 from the cap to its landing, then via3, metal-3 pad, via2 to the track
-        for zone, net, xe, yc, xl in landings:
-            yt = ytrack[(zone, net)]
-            if xe is not None:                       # sideways first, from the cap's near edge
-                dr.rect(M4, xe - 0.5, yc - STRAP_W / 2, xl + STRAP_W / 2, yc + STRAP_W / 2)
-            dr.rect(M4, xl - STRAP_W / 2, min(yc, yt - 0.3), xl + STRAP_W / 2, max(yc, yt + 0.3))
-            dr.rect(M4, xl - 0.2, yt - 0.2, xl + 0.2, yt + 0.2)     # via3 needs 0.065 of metal 4
-            dr.rect(M2, xl - 0.2, yt - 0.15, xl + 0.2, yt + 0.15)   # and via2 0.04 of metal 2
-            dr.rect(M3, xl - 0.3, yt - 0.3, xl + 0.3, yt + 0.3)
-            dr.via3(xl, yt)
-            dr.via2(xl, yt)
-
-        # ---- taps and rails across the whole width; n-well over the PMOS row and its tap
-        x_left = 0.0
-        for (ty0, imp, net) in ((tap_n_y0, PSDM, "VSS"), (tap_p_y0, NSDM, "VDD")):
+        # ---- rails over the tap strips across the whole width; n-well over the PMOS row and its tap
+        x_l, x_r = min(0.0, p_x0), max(p_x1, rtap_x + TAP_H)
+        for ty0, imp, net in ((0.0, PSDM, "VSS"), (tap_p_y0, NSDM, "VDD")):
             ty1 = ty0 + TAP_H
-            dr.rect(TAP, x_left, ty0, x_right, ty1)
-            if net == "VSS":
-                dr.rect(imp, x_left - IMP, ty0 - IMP, x_right + IMP, ty1 + TAP_GAP / 2)
-            else:
-                dr.rect(imp, x_left - IMP, ty0 - TAP_GAP / 2, x_right + IMP, ty1 + IMP)
-            dr.cut_row(LICON, x_left + 0.1, x_right - 0.1, ty0 + 0.12, CO, CO_SP)
-            dr.rect(LI, x_left, ty0 + 0.12, x_right, ty0 + 0.12 + CO)
-            dr.cut_row(MCON, x_left + 0.1, x_right - 0.1, ty0 + 0.12, CO, MC_SP)
-            dr.rect(M1, x_left, ty0, x_right, ty1)
-            dr.label(M1, net, x_left, ty0, x_left + 1.0, ty1)
-        dr.rect(NWELL, x_left - NW_ENC - IMP, p_y0 - NW_ENC, x_right + NW_ENC + IMP, tap_p_y1 + NW_ENC)
-        return dr
+            dr.rect(TAP, x_l, ty0, x_r, ty1)
+            dr.rect(imp, x_l - IMP, ty0 - (IMP if net == "VSS" else TAP_GAP / 2), x_r + IMP,
+                    ty1 + (TAP_GAP / 2 if net == "VSS" else IMP))
+            dr.cuts(LICON, x_l + 0.1, x_r - 0.1, ty0 + 0.12, CO, CO_SP)
+            dr.rect(LI, x_l, ty0 + 0.12, x_r, ty0 + 0.12 + CO)
+            dr.cuts(MCON, x_l + 0.1, x_r - 0.1, ty0 + 0.12, CO, MC_SP)
+            dr.rect(M1, x_l, ty0, x_r, ty1)
+            dr.label(M1, net, x_l + 2.0, ty0, x_l + 3.0, ty1)
+        dr.rect(NWELL, x_l - NW_ENC - IMP, p_y0 - NW_ENC, x_r + NW_ENC + IMP, tap_p_y0 + TAP_H + NW_ENC)
+        return dr, used, report
 
-    # nets that live on one side of the switch block (the supply nodes of the stages and the bias nets)
-    side_nets = {"P": {d["nets"][0] for d in rows["pfet"]} | {d["nets"][2] for d in rows["pfet"]} - {"VDD"} | {"VBP"},
-                 "N": {d["nets"][0] for d in rows["nfet"]} | {d["nets"][2] for d in rows["nfet"]} - {"VSS"} | {"VBN"}
-                      | {n for st in STARTUP_STACKS for n in st[0::2] if n not in RAILS}
-                      | {dev[n]["nets"][1] for st in STARTUP_STACKS for n in st[1::2]}}
-    used, report = {"P": 12, "L": 12, "N": 12}, {}
-    draw((12, 12, 12))                     # the slots depend on x only: draw again with their numbers
-    dr = draw((used["P"], used["L"], used["N"]))
+    dr, used, report = draw(12, 12)            # the slots depend on x only: draw again with their count
+    dr, used2, report = draw(used["P"], used["L"])
+    if used2 != used:
+        raise ValueError(f"slot counts moved: {used} -> {used2}")
 
     lib = gdstk.Library("loutick_ring", unit=1e-6, precision=1e-9)
     lib.add(dr.cell)
@@ -752,12 +695,59 @@ def build(out):
     bb = dr.cell.bounding_box()
     w, h = bb[1][0] - bb[0][0], bb[1][1] - bb[0][1]
     print(f"ring: {len(DEVICES)} devices, {w:.2f} x {h:.2f} um = {w * h:.0f} um2 -> {out}")
-    for zone in ("P", "L", "N"):
-        print(f"  zone {zone} tracks (slot 0 at the top): {report[zone]}")
+    print("\n".join(f"  zone {z} tracks (slot 0 at the top): {report[z]}" for z in ("P", "L")))
+
+
+def stack(dr, x, y):
+    """Via1, via2 and via3 stacked on a metal-1 stub, for a metal-4 wire; metal-3 pad 0.6 um square."""
+    dr.via(VIA1, x, y, M1, M2)
+    dr.via(VIA2, x, y, None, None)
+    dr.rect(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    dr.rect(M3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    dr.via(VIA3, x, y, None, M4, pad=0.2)
+
+
+def land(dr, xl, y_track, y_cap, on_bar=False):
+    """A MIM's top plate down (or up) to its net's metal: metal-4 strap from inside the plate, via3, a
+    metal-3 pad 1.2 um clear of the plate (capm.2b), via2 onto a metal-2 pad (on_bar: and via1 beside it
+    onto a metal-1 bar)."""
+    dr.rect(M4, xl - STRAP_W / 2, min(y_cap, y_track), xl + STRAP_W / 2, max(y_cap, y_track))
+    dr.rect(M4, xl - 0.2, y_track - 0.2, xl + 0.2, y_track + 0.2)
+    dr.rect(M3, xl - 0.3, y_track - 0.3, xl + 0.3, y_track + 0.3)
+    dr.via(VIA3, xl, y_track)
+    dr.via(VIA2, xl, y_track)
+    if not on_bar:                      # onto a metal-2 track
+        dr.rect(M2, xl - 0.2, y_track - 0.15, xl + 0.2, y_track + 0.15)
+        return
+    dr.rect(M2, xl - 0.46, y_track - 0.15, xl + 0.2, y_track + 0.15)
+    dr.via(VIA1, xl - 0.3, y_track)
+
+
+def draw_cap(dr, d, cx0, cy0):
+    """One MIM: capm, via3 array, metal-4 top plate; the caller draws the metal-3 plate around it."""
+    w, l = d["w"], d["l"]
+    dr.rect(CAPM, cx0, cy0, cx0 + w, cy0 + l)
+    ya, yz = cy0 + MIM_V3_ENC, cy0 + l - MIM_V3_ENC
+    nj = int(math.floor((yz - ya + 0.2) / 0.4 + 1e-9))
+    y_first = snap(ya + (yz - ya - (nj * 0.4 - 0.2)) / 2)
+    for j in range(nj):
+        dr.cuts(VIA3, cx0 + MIM_V3_ENC, cx0 + w - MIM_V3_ENC, y_first + j * 0.4, 0.2, 0.2)
+    dr.rect(M4, cx0 + MIM_V3_ENC - 0.065, cy0 + MIM_V3_ENC - 0.065, cx0 + w - MIM_V3_ENC + 0.065, cy0 + l - MIM_V3_ENC + 0.065)
+
+
+def to_rail(dr, x0, x1, tap_y0):
+    """Vias from a metal-3 strap over the VDD rail down to the rail's metal 1."""
+    dr.rect(M2, x0, tap_y0, x1, tap_y0 + TAP_H)
+    xv = x0 + 0.2
+    while xv + 0.4 < x1 + 1e-6:
+        dr.via(VIA2, xv, tap_y0 + TAP_H / 2)
+        dr.via(VIA1, xv + 0.2, tap_y0 + TAP_H / 2)
+        xv += 0.5
 
 
 def check(spice):
-    """Differences between DEVICES and the subcircuit `ring` of a schematic, one line each ([] if none)."""
+    """Differences between DEVICES and the subcircuit `ring` of a schematic, one line each ([] if none).
+    An instance with m=N stands for N units, lettered A, B, ... as in DEVICES."""
     kinds = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
              "sky130_fd_pr__cap_mim_m3_1": "mim"}
     found, inside = {}, False
@@ -771,12 +761,13 @@ def check(spice):
             elif t[0].lower() == ".ends":
                 inside = False
             elif inside and t[0][0] in "Xx":
-                model = next(w for w in t[1:] if "=" not in w and w in kinds or w.startswith("sky130"))
-                i = t.index(model)
+                i = next(k for k, w in enumerate(t) if k > 0 and "=" not in w and w.startswith("sky130"))
                 par = dict(w.split("=", 1) for w in t[i + 1:] if "=" in w)
-                nets = t[1:i]
-                nets = (nets[0], nets[1], nets[2]) if kinds.get(model) in ("nfet", "pfet") else tuple(nets)
-                found[t[0]] = (kinds.get(model, model), float(par["W"]), float(par["L"]), nets)
+                nets = tuple(t[1:4]) if kinds.get(t[i]) in ("nfet", "pfet") else tuple(t[1:i])
+                entry = (kinds.get(t[i], t[i]), float(par["W"]), float(par["L"]), nets)
+                m = int(par.get("m", 1))
+                for u in range(m):
+                    found[t[0] + (chr(65 + u) if m > 1 else "")] = entry
             elif inside and t[0][0] in "CcRr":
                 found[t[0]] = ("ideal", 0.0, 0.0, ())
     ours = {name: (kind, w, l, tuple(nets)) for name, kind, w, l, nets in DEVICES}
