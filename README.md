@@ -142,11 +142,12 @@ RANGE 01, tt: 1.360 MHz with the ring extracted. Missed rows (pwrup_settle and t
 ff_hot, ripple_ratio, one lowend mismatch draw) are in signoff/pending with their attempts. A swing over
 100% is CLKOUT's overshoot beyond the rails into 100 fF, (max - min)/VDD of the samples.
 
-The drawn ring alone (`signoff run signoff/ring.toml`): **SIGNOFF PASS**. DRC (KLayout and Magic), LVS
-(netgen, 46 devices), capacitance extraction (156 fF of wiring) and its rows at IRING 350 nA with RING
-into the Schmitt, extracted: 3.304 MHz at tt, 2.508 at ss_cold, 5.968 at ff_hot (schematic 3.646,
-2.858, 6.575); the layout fault (a timing MIM drawn 3.0 x 2.4 um) is caught by LVS. Area 51.0 x 34.2 um
-= 1748 um2.
+The drawn ring alone (`signoff run signoff/ring.toml`, third circuit's ring): **SIGNOFF OPEN**. DRC
+(KLayout and Magic) clean, LVS (netgen) match, capacitance extraction (179 fF of wiring in all; 3.29,
+2.92 and 4.20 fF on the timing nodes n1, n2 and RING); the layout fault (RING's MIM drawn 1.8 x 1.4 um)
+is caught by LVS. Its rows at IRING 350 nA with RING into one switch's gate, extracted: 3.175 MHz at tt,
+2.540 at ss_cold, 4.109 at ff_hot, 18 to 22% under the schematic's 3.976, 3.115 and 5.239, outside their
+15% windows (open, signoff/pending). Area 55.2 x 40.9 um = 2259 um2.
 
 Rows missed and parts not built yet are in signoff/pending, with their figures, attempts and reasons;
 CI prints it. CI's wall time and verdicts are under "CI" below.

@@ -355,21 +355,24 @@ schmitt and div2 are not drawn yet, so the IP's total area is not known.
 ![ring layout](ring_layout.png)
 
 *The ring's layout (doc/ring_layout.png, `make ring-png`, from build/ring/ring.gds): the PMOS row (heads,
-the PMOS diode at its centre, a dummy at each end) under the VDD rail at the top; the switch block and
-the three timing MIMs in the middle; the NMOS row (tails, the NMOS diode and its copy at the centre) over
-the VSS rail at the bottom; the start-up MIM at the bottom left.*
+the PMOS diode at its centre, a dummy at each end) under the VDD rail at the top; the switch block in the
+middle, a column for each stage with the three timing MIMs over it; the NMOS row (the diode's units at
+both ends, the tails in pairs under their stages' columns) over the VSS rail at the bottom, the start-up
+pulls and ENQ's NMOS left of it and the start-up MIM at the left.*
 
 | figure | value | run |
 |---|---|---|
-| ring area | 1747.5 um2 (51.0 x 34.2 um) | `signoff run signoff/ring.toml -j 2 --out build/ringrun` on commit ad8ed85 (ring.area_um2), SIGNOFF PASS |
+| ring area | 2259 um2 (55.2 x 40.9 um) | `signoff run signoff/ring.toml -j 2 --out build/ringrun` on the third circuit's ring (ring.area_um2), SIGNOFF OPEN |
 | DRC | KLayout and Magic: clean | same run |
 | LVS | netgen: match against ip/ring.spice | same run |
-| extracted wiring | 155.6 fF in all (ring.wiring_fF) | same run |
-| ring frequency at IRING 350 nA, RING into the Schmitt (twice CLKOUT's) | 3.304 MHz tt, 2.508 MHz ss_cold, 5.968 MHz ff_hot, extracted (schematic 3.646, 2.858, 6.575) | same run (rows ring_f_*), schematic from signoff/ring.toml's comments |
+| extracted wiring | 179 fF in all (ring.wiring_fF); 3.29, 2.92 and 4.20 fF on n1, n2 and RING | same run; per node from `signoff extract signoff/ring.toml ring` |
+| ring frequency at IRING 350 nA, RING into one switch's gate (twice CLKOUT's) | 3.175 MHz tt, 2.540 MHz ss_cold, 4.109 MHz ff_hot, extracted (schematic 3.976, 3.115, 5.239) | same run (rows ring_f_*, open), schematic from `signoff sim signoff/ring.toml ring_alone --schematic --corner C` |
 
-The drawn ring runs 9 to 12% slower than its schematic at a fixed current (3.7 to 4.6 fF of wiring on each
-timing node); the range trim and the tuning rows include it, since every whole-clock bench simulates the
-extracted ring.
+The drawn ring runs 18 to 22% slower than its schematic at a fixed current, outside the rows' 15% (open
+in signoff/pending): each timing node carries 2.9 to 4.2 fF of drawing against a 1.8 x 1.8 um MIM, and
+the ring loses about 6% of f per fF on each node (doc/design-notes.md, third circuit, layout). The
+whole-clock figures above were made with the second circuit's drawn ring and have not been rerun on this
+one.
 
 ## Regenerating this page
 

@@ -728,9 +728,9 @@ evaluated" for codes whose f(0.5 V) the trim did not need (they raised a KeyErro
 
 # Third circuit
 
-Figures are schematic (ip/ring.spice with its wire estimates; nothing here is drawn or extracted), ring
-alone: IRING from a current source into VBN, RING loaded by one ring-stage PMOS switch's gate (the
-stand-in for the Schmitt's input). "ring_alone" is `bash benches/blocks/run.sh
+Figures are schematic (ip/ring.spice with its wire estimates; only the layout section is drawn and
+extracted), ring alone: IRING from a current source into VBN, RING loaded by one ring-stage PMOS
+switch's gate (the stand-in for the Schmitt's input). "ring_alone" is `bash benches/blocks/run.sh
 benches/blocks/ring_alone.sp C` (IRING 120 and 300 nA, VDD 1.71, 1.80, 1.89 V; its table over all ten
 conditions is `python3 benches/blocks/ring_table.py`), "ring_range" the same at the corner's own VDD
 from 4 nA to 1.4 uA (benches/blocks/ring_range.sp), "sensitivity" `python3
@@ -839,3 +839,50 @@ A 8-unit diode with 4-unit tails and 2-unit copy, stacked: 0.68%, four times the
   benches run the old extracted ring. Its wire estimates leave this netlist once it is drawn.
 - benches/blocks/sensitivity.py's vtoi and Schmitt GROUPS name instances that are no longer in those
   netlists (XMD0, XMO00, XMHA, XMTA, ...): the script stops there unless run with --ring-alone.
+
+## layout
+
+layout/ring.py redrawn for this ring (796 lines, the second circuit's 805): DRC clean (KLayout and
+Magic), LVS match, capacitance extraction, the layout fault (RING's MIM drawn 1.8 x 1.4 um) caught by
+LVS; `signoff run signoff/ring.toml` on this drawing: SIGNOFF OPEN, its three rows open
+(signoff/pending). Area 55.20 x 40.92 um = 2259 um2 (second circuit 1748 um2): the NMOS units at L=20
+make the NMOS row 21 um tall. Figures below are extracted (`signoff extract signoff/ring.toml ring`,
+Magic, capacitance only) unless marked; f is the ring alone at 350 nA (benches/ring_alone_row.sp, RING
+into one switch's gate, not the Schmitt), schematic 3.976 / 3.115 / 5.239 MHz at tt / ss_cold / ff_hot.
+
+LVS and the netlist's form: the schematic's equal units written once with mult=N m=N (XMND, XMH0 to
+XMH2, XMT0 to XMT2, XMSD) matched the units drawn one by one (netgen merges parallel devices; mult is
+dropped, m multiplies), so ip/ring.spice keeps that form; only its wire estimates left it.
+
+**The drawn ring runs 18 to 22% slower than its schematic (open).** Each timing node's wiring costs
+about 6% of f per fF (scratch runs of ring_alone_row.sp at tt on the extracted netlist with its wiring
+removed and 1.0 / 1.5 / 2.0 / 2.5 / 3.0 fF added from each of n1, n2 and RING to VDD: -6.2 / -9.0 /
+-11.7 / -14.2 / -16.5%); the MIM is 8 fF of a node's 20 fF. Three drawings:
+1. The second circuit's floorplan (node tracks in a metal-2 zone between the switch block and the NMOS
+   row, seven slots shared with VBN, VBP, ENQ and SU; timing nodes two slots apart): 5.81 / 5.28 /
+   5.24 fF on n1 / n2 / RING, tt 2.813 MHz (-29.2%). On that netlist (scratch), removing the wiring
+   on the three timing nodes gives back 3.976 MHz and removing it on the head nodes sp0 to sp2 (6.6 to
+   7.4 fF) only 2.844: all of the loss is on the timing nodes. Cause: stubs of up to 3 um from the
+   tails and the switches to tracks in the middle of the zone, and tracks beside other nets. Not kept.
+2. A column of the switch block over each stage's pair of tails (tails four slots apart, the diode's
+   units at the row's ends tied to the band's pads, the copy mirrored by an empty slot), each node a
+   metal-1 bar under the block, RING's loop back on metal 2 over the row, one VDD sheet under the
+   three MIMs: 3.64 / 3.20 / 4.43 fF, tt 3.113 MHz (-21.7%). A scratch Magic extraction of that GDS with
+   metal 3 removed took n1 from 3.64 to 2.99 fF: the sheet around the MIMs adds the top plate's fringe.
+   Not kept.
+3. Kept: plates only 0.14 um around each MIM with an arm up to a VDD bar over the block's n-tap strip,
+   the metal-4 top plate only over the via3 array, RING's loop on metal 4, the clamps' tie pads at the
+   foot of their gates: 3.29 / 2.92 / 4.20 fF; tt 3.175 (-20.1%), ss_cold 2.540 (-18.4%), ff_hot
+   4.109 MHz (-21.6%), against the rows' 15%. n1's 3.29 fF: 1.49 to VDD, 0.53 to VSS, 0.33 to n2,
+   0.25 to RING, 0.25 to VBN, 0.19 to sp0, 0.18 to ENQ.
+What stays with no wire: a lone 1.8 x 1.8 um MIM (scratch Magic extraction, plate 0.14 um around it)
+carries 0.35 fF from its top plate to its own plate and 0.26 fF to the substrate beyond the device
+(0.32 and 0.22 with metal 4 only over the via3 array; 0.50 and 0.25 with a plate 0.5 um around it); the
+clamp's L=4 gate poly outside its channel, about 0.65 fF to the n-well by the kit's Magic poly
+coefficients (estimated, not extracted alone); the next switch's gate pad, about 0.1 fF. About 1.3 fF a
+node, 8% of f, before any wire. Within reach of the 15% windows only with the drawn load in the
+design: a MIM sized for a node that carries about 3.5 fF of drawing (the schematic then holds that
+load as its wire estimate until drawn), a change of the ring's sizes, not made here.
+
+Not run: the whole-clock benches on this extracted ring (signoff/loutick.toml's layout key now gives
+them this drawing, 18 to 22% slower at a fixed IRING than this schematic).
