@@ -3,10 +3,11 @@
 * at 1 us through 1 kOhm with a 2 ns edge. The Schmitt sits on RING/VBP/VBN with its own VDD source
 * (through 1 Ohm), so its supply current is read apart from the ring's. CK drives a stand-in for the
 * divider's CK input: the gates of 4 inverters (W=0.42/0.84 L=0.15, about 10 fF), powered apart.
-* For IRING 40 nA and 180 nA at the corner's VDD it prints the ring and CK frequencies, CK's 10-90%
-* edges, CK rises and falls per ring period (1 and 1: no double edge), the delay from RING's
-* mid-swing crossing to CK's 50% crossing for both edges, CK's duty, and the Schmitt's average
-* current; then, with EN held low (ring parked), CK's level and the Schmitt's current.
+* For IRING 40 nA and 700 nA (about the whole clock's 4 MHz point at tt) at the corner's VDD it prints
+* the ring and CK frequencies, CK's 10-90% edges, CK rises and falls per ring period (1 and 1: no double
+* edge), the delay from RING's mid-swing crossing to CK's 50% crossing for both edges, CK's duty, the
+* levels of RING, of the replica's node A and of stage B, and the Schmitt's average current; then, with
+* EN held low (ring parked), CK's level and the Schmitt's current.
 * Run: bash benches/blocks/run.sh benches/blocks/schmitt_ring.sp CORNER
 .include corner.spice
 .include @ROOT@/ip/ring.spice
@@ -39,24 +40,35 @@ CCK ck 0 2f
 .option method=gear
 .control
 set num_threads=1
-save v(ring) v(ck) v(vdds) i(vdds)
-foreach ir 40n 180n
+save v(ring) v(ck) v(vdds) i(vdds) v(xs.a) v(xs.b)
+foreach ir 40n 700n
   alterparam iring = $ir
   reset
-  * 40 nA: ring near 2 MHz (1.3 MHz at ss_cold), 16 us gives 12 or more periods after 6 us
-  let tstop = 16e-6
-  let tmax = 0.5e-9
+  * 40 nA: the ring's slowest point here; 700 nA: about the whole clock's 4 MHz point at tt
+  if $ir eq 40n
+    let tset = 10e-6
+    let tstop = 60e-6
+    let tmax = 1e-9
+  else
+    let tset = 3e-6
+    let tstop = 9e-6
+    let tmax = 0.2e-9
+  end
   tran $&tmax $&tstop 0 $&tmax
-  meas tran vds avg v(vdds) from=6u to=16u
+  meas tran vds avg v(vdds) from=$&tset to=$&tstop
   let vh = vds/2
-  meas tran vmx max v(ring) from=6u to=16u
-  meas tran vmn min v(ring) from=6u to=16u
+  meas tran vmx max v(ring) from=$&tset to=$&tstop
+  meas tran vmn min v(ring) from=$&tset to=$&tstop
+  meas tran amx max v(xs.a) from=$&tset to=$&tstop
+  meas tran amn min v(xs.a) from=$&tset to=$&tstop
+  meas tran bmx max v(xs.b) from=$&tset to=$&tstop
+  meas tran bmn min v(xs.b) from=$&tset to=$&tstop
   let vmid = (vmx + vmn)/2
   * ring and CK periods from rising crossings (counted after 6 us)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(ring)=vmid rise=1 td=6u
-  meas tran t2 when v(ring)=vmid rise=9 td=6u
+  meas tran t1 when v(ring)=vmid rise=1 td=$&tset
+  meas tran t2 when v(ring)=vmid rise=9 td=$&tset
   if t2 le t1
     echo "ring_period_failed_$ir = 1"
     continue
@@ -65,8 +77,8 @@ foreach ir 40n 180n
   let fring = 1/tring/1e6
   let c1 = -1
   let c2 = -1
-  meas tran c1 when v(ck)=vh rise=1 td=6u
-  meas tran c2 when v(ck)=vh rise=9 td=6u
+  meas tran c1 when v(ck)=vh rise=1 td=$&tset
+  meas tran c2 when v(ck)=vh rise=9 td=$&tset
   if c2 le c1
     echo "ck_period_failed_$ir = 1"
     continue
@@ -141,6 +153,10 @@ foreach ir 40n 180n
   echo "ck_duty_pct_$ir = $&duty"
   echo "ring_min_$ir = $&vmn"
   echo "ring_max_$ir = $&vmx"
+  echo "a_min_$ir = $&amn"
+  echo "a_max_$ir = $&amx"
+  echo "b_min_$ir = $&bmn"
+  echo "b_max_$ir = $&bmx"
   echo "idd_schmitt_ua_$ir = $&ids"
 end
 * EN held low: ring parked (RING high), CK must sit high
@@ -155,13 +171,13 @@ let ip = -ipk*1e6
 echo "parked_ck_min_40n = $&ckmin"
 echo "parked_ring_min_40n = $&ringmin"
 echo "parked_idd_schmitt_ua_40n = $&ip"
-alterparam iring = 180n
+alterparam iring = 700n
 reset
 tran 2n 6u 0 2n
 meas tran ckmin min v(ck) from=3u to=6u
 meas tran ipk avg i(vdds) from=3u to=6u
 let ip = -ipk*1e6
-echo "parked_ck_min_180n = $&ckmin"
-echo "parked_idd_schmitt_ua_180n = $&ip"
+echo "parked_ck_min_700n = $&ckmin"
+echo "parked_idd_schmitt_ua_700n = $&ip"
 .endc
 .end
