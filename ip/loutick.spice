@@ -5,9 +5,9 @@
 *           bias -> IFLOOR --+   vtoi -> IRING --+--> vbn: the ring's NMOS diode
 *   ring -> RING -> schmitt -> CK -> div2 -> CLKOUT;  div2 -> ENQ -> ring;  EN -> div2
 *
-* IRING and IFLOOR are summed on one net, vbn, at the ring's NMOS diode. The Schmitt's replica takes its
-* heads' bias from vbp and its tails' from a diode of its own fed from vbp; vbn reaches the Schmitt only as
-* the gate of the NMOS copy that adds diode current to vbp (ip/schmitt.spice).
+* IRING and IFLOOR are summed on one net, vbn, at the ring's NMOS diode. The Schmitt's replica stage takes
+* its head's bias from vbp and its tail's from vbn, as a ring stage does; its later tails sit on a diode of
+* its own fed from vbp (ip/schmitt.spice).
 .subckt loutick VDD VSS VCTRL RANGE1 RANGE0 EN IREF CLKOUT
 XBIAS IREF vcasp vbn VDD VSS bias
 XVTOI VCTRL RANGE1 RANGE0 vcasp vbn IREF su VDD VSS vtoi
