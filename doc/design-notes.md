@@ -736,6 +736,10 @@ units), switch W=1 L=0.5, clamp W=0.42 L=4, MIM 1.8 x 1.8 um, untuned (ring alon
 RING 0.61 to 1.75 V). "lowend" runs are benches/lowend.sp's circuit and stimulus (ring, Schmitt, div2,
 25.5 nA into VBN, 100 fF on CLKOUT) under a model header of loutick/corners.py, outside signoff; edges
 counted as lowend-post counts them (10% to 90% of VDD, 1 to 40 us).
+From "The ring of the ring branch" below on, the runs are on the real ring (ip/ring.spice of the ring
+branch: NMOS units W=0.5 L=20, 4-unit diode, tails IRING/2). "probe" is a scratch deck (not kept): the
+same ring and Schmitt at one IRING, CK into 10 fF, the Schmitt's supply and device currents averaged
+over 3 to 4 us (700 nA) or 10 to 13 us (40 nA).
 
 ## Schmitt
 
@@ -791,3 +795,61 @@ ss_cold, 0.034 / 0.478 at ff_hot, 0.033 / 0.464 at tt_cold. Against the plan: 0.
 inside the 0.8 uA budget and over the 0.6 aimed at; the vehicle ring runs 6.73 MHz there, not the
 whole clock's 8 MHz, so the 4 MHz point proper was not run. Not run: the whole clock (budgets, restart,
 startup), the crossings, the ring designer's stage.
+
+**The ring of the ring branch; the first cut on it.** ip/ring.spice is now the ring branch's ring. The
+first cut, with its replica tail as one ring unit (W=0.5 L=20 on VBN) and its VBP helper's NMOS as four
+ring units in series (IRING/16), gave at 700 nA, tt (schmitt_ring): 0.735 uA, CK duty 65%, RING to CK
+fall 71 ns; at 40 nA, tt, RING to CK fall 890 ns of a 1.03 us half period; lowend, ff_hot, nominal:
+CK / CLKOUT 17 / 9. Cause of B's slow fall, weighed: B's switch at A's high (VSG 55 to 60 mV, 700 nA,
+ff_hot) carried about 1 pA (probe of the next netlist below, the same switch), so at that point the fall is not held by leakage; it is the slew
+of 3 x IRING/16 over B's node (about 7 fF): at 40 nA the fall fills most of A's high phase, and a
+draw that weakens B's tail or strengthens the ring makes it miss.
+
+**Tails as ring units on VBN kicked VBN.** B's tail as one ring unit (IRING/4) and a feedback from C
+through two units (IRING/2): W=0.5 L=20 in triode holds a large channel charge on its drain, so the
+feedback's source node drew up to 1.1 uA from B against its 0.35 uA tail, and VBN moved by 14 mV
+(0.746 to 0.760 V) in every period (probe, 700 nA, ff_hot). Schmitt 0.81 uA at tt, 1.32 uA at ff_hot
+(schmitt_ring). Not kept: rail-to-rail drains stay on the Schmitt's own bias, off VBN.
+
+**A tail and a feedback on vbns: C's crowbar.** B's tail 4 vbns units (IRING/4) and a feedback from C
+through 4 more: 0.748 uA at tt and 1.311 uA at ff_hot (probe, 700 nA), of which C 0.41 and CK 0.37 uA at
+ff_hot. Cause: B still falls on its tail alone until C trips (1.1 V at 30 mV/ns; C trips at B = 0.74 V at
+ff_hot, with C's NMOS and PMOS both on through it, up to 5 uA), and while A falls the feedback, still on,
+holds B low against its switch (up to 3.6 uA for 20 ns). Not kept.
+
+**A starved C with a self-gated strong pull-down.** C's NMOS on 2 vbns units, and beside it an NMOS on B
+in series with one gated by C itself: 1.28 uA at tt and 4.65 uA at ff_hot (probe, 700 nA). C stopped at
+0.1 to 0.5 V after B rose (the starved NMOS alone finishes the fall), and while C rose the strong path
+pulled against it (its gate is C). Not kept. **C's trip raised** (C PMOS W=0.84 L=0.15, NMOS W=0.42
+L=0.5): C's crowbar 3.2 uA at tt. Not kept.
+
+**Kept: B's pull-down as a mirror of a RING-low detector.** D, a head of one PMOS unit (IRING/4) through
+a second switch on RING into an NMOS diode dn; B's pull-down is 4 mirror units of dn, so it pulls only
+while RING is low, when A is high and B's switch is off: B's levels are two current ratios, B carries no
+static current while A is low, and none while parked. Steps (probe, 700 nA, tt / ff_hot): dn alone
+0.718 / 1.068 uA, dn stayed at 0.41 to 0.57 V all period at ff_hot (it empties only through its own
+diode) and the mirror fought B's switch; with one vbns unit emptying dn 0.673 / 1.031 uA (dn still 0.28
+to 0.56 V at ff_hot: five gates of about 18 fF on it); 8 mirror units 0.727 uA at tt (dn's load doubles);
+a feedback from C on 4 vbns units beside the mirror 0.728 uA at tt, 0.447 against 0.407 uA at 40 nA,
+ff_hot. The second switch adds 1.8 fF to RING: f(RING) at 700 nA, tt, 6.52 against 6.60 MHz (schmitt_ring).
+
+Result (schmitt_ring on this netlist, IRING 40 / 700 nA; lowend as above; schematic): one CK rise and one
+fall per ring period at tt, ss_cold, ff_hot and tt_cold.
+
+| corner | CK rise / fall 40 nA, ns | CK rise / fall 700 nA, ns | CK duty 40 / 700 nA, % | Schmitt 40 / 700 nA, uA | parked 40 / 700 nA, uA |
+|---|---|---|---|---|---|
+| tt | 1.05 / 1.97 | 0.39 / 0.46 | 51.1 / 42.2 | 0.096 / 0.663 | 0.020 / 0.304 |
+| ss_cold | 1.83 / 2.80 | 0.43 / 0.47 | 55.6 / 45.6 | 0.037 / 0.548 | 0.019 / 0.298 |
+| ff_hot | 1.67 / 2.30 | 0.38 / 0.41 | 46.5 / 40.1 | 0.409 / 1.017 | 0.020 / 0.308 |
+| tt_cold | 1.52 / 1.96 | 0.42 / 0.48 | 53.1 / 42.9 | 0.053 / 0.601 | 0.019 / 0.300 |
+
+lowend, nominal (CK / CLKOUT full-swing rises in 1 to 40 us; rows 6 / 3): 11 / 6 at tt, 8 / 4 at ss_cold, 16 / 8 at ff_hot, 10 / 5 at tt_cold. ff_hot, 30 samples
+(header(ff_hot, mismatch=True, seed=1 to 30)): every sample toggles, 16 / 8 in 19 samples and 17 / 9 in 11; least 16 / 8. At ss_cold the count is the ring's: 25.5 nA runs it
+at about 0.24 MHz (ring_range, interpolated), about 9 periods in the window. The whole clock (budgets,
+restart, startup), the crossings and the extracted ring were not run with this Schmitt.
+Against the plan: 0.663 uA at 700 nA, tt, inside the 0.8 uA budget, over the 0.6 aimed at; about 0.30 uA of
+it is static (replica IRING/4, vbns copy and VBP helper IRING/16 each, hysteresis IRING/16 while A is low:
+the parked figure) and about 0.15 uA CK's load. At ff_hot, 1.02 uA at 700 nA and 0.41 uA at 40 nA: C's
+crowbar under B's mirror-limited fall (probe, 40 nA: C's NMOS 0.22 uA on average, B falling 1.2 V in about
+250 ns) and the off leakage of the minimum-L CK PMOS (65 nA at 105 C). Open: a faster B fall at the low
+end when hot without static current (dn's gate load, 4 units W=0.42 L=1, is the first thing to cut).
