@@ -10,7 +10,7 @@
 * the gate of the NMOS copy that adds diode current to vbp (ip/schmitt.spice).
 .subckt loutick VDD VSS VCTRL RANGE1 RANGE0 EN IREF CLKOUT
 XBIAS IREF vcasp vbn VDD VSS bias
-XVTOI VCTRL RANGE1 RANGE0 vcasp vbn IREF su VDD VSS vtoi
+XVTOI VCTRL RANGE1 RANGE0 vcasp vbn su VDD VSS vtoi
 XRING vbn enq ring vbp su VDD VSS ring
 XSCHM ring vbp vbn ck VDD VSS schmitt
 XDIV2 ck EN CLKOUT enq VDD VSS div2

@@ -593,25 +593,34 @@ def modes_restart_post(run_dir, vdd):
     print(f"restart_min_xf = {xf:.4f}")
 
 
-# -- modes_rails (design review R14) ------------------------------------------------------------------
-# benches/modes_rails.sp runs one copy of the clock four times in one ngspice run (alterparam, reset), one
-# code a run, and writes rails<code>.dat (time, CLKOUT, CK, RANGE1, RANGE0). Each window opens 0.5 us
-# after EN and closes at the run's end: long enough for 20 CLKOUT periods or more at the slowest corner
-# (ss_cold), so a shorter run for a faster code.
+# -- modes_rails (design review R14, R26) -------------------------------------------------------------
+# benches/modes_rails.sp runs one copy of the clock eight times in one ngspice run (alterparam, reset), one
+# code a run: first with VCTRL at VDD, writing rails<code>.dat (time, CLKOUT, CK, RANGE1, RANGE0), then with
+# VCTRL at 1.1 V, writing rails_mid<code>.dat (the same and VCTRL). Each VDD window opens 0.5 us after EN
+# and closes at the run's end: long enough for 20 CLKOUT periods or more at the slowest corner (ss_cold),
+# so a shorter run for a faster code. rails_fmax_ratio reads both runs of a code from RAILS_RATIO_T0 on,
+# 2 us after EN as every frequency window of the benches.
 RAILS_T0 = 1.0e-6
 RAILS_TSTOP = (10.3e-6, 7.3e-6, 5.3e-6, 4.0e-6)   # as the deck's tran lines, codes 00 to 11
 RAILS_VECTORS = ["v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)"]
 RAILS_MIN_PERIODS = 20
+RAILS_MID_VCTRL = 1.1                              # V, the top of the tuning range
+RAILS_MID_TSTOP = (6.2e-6, 5.0e-6, 5.0e-6, 5.0e-6)  # as the deck's tran lines of the 1.1 V runs
+RAILS_MID_VECTORS = RAILS_VECTORS + ["v(vctrl)"]
+RAILS_RATIO_T0 = 2.5e-6
+RAILS_RATIO_MIN_PERIODS = 2                        # whole periods each run must hold for the ratio
 
 
 def rails_window(code):
     return RAILS_T0, RAILS_TSTOP[code]
 
 
-def rails_check_code(t, rg1, rg0, code, vdd):
-    """The run's RANGE1 and RANGE0 over its window are the code's (an alterparam that did not take
-    would run another code unseen): each pin within 10% of VDD of its level, else an error."""
-    t0, t1 = rails_window(code)
+def rails_check_code(t, rg1, rg0, code, vdd, t0=None, t1=None):
+    """The run's RANGE1 and RANGE0 over its window (the VDD run's, unless given) are the code's (an
+    alterparam that did not take would run another code unseen): each pin within 10% of VDD of its
+    level, else an error."""
+    if t0 is None or t1 is None:
+        t0, t1 = rails_window(code)
     sel = (np.asarray(t) >= t0) & (np.asarray(t) <= t1)
     if not np.any(sel):
         raise measure.MeasureError(f"code {code:02b}: no sample inside its window")
@@ -642,8 +651,42 @@ def rails_figures(runs, vdd):
                   min(r[2] for r in rows), max(r[2] for r in rows), max(r[4] for r in rows))
 
 
+def rails_check_vctrl(t, vctrl, code, want, t1):
+    """The 1.1 V run of `code` had VCTRL at `want` over [RAILS_RATIO_T0, t1] (an alterparam that did not
+    take would leave it at VDD): every sample within 2% of it, else an error."""
+    t = np.asarray(t, dtype=float)
+    w = np.asarray(vctrl, dtype=float)[(t >= RAILS_RATIO_T0) & (t <= t1)]
+    if w.size == 0 or not np.all(np.isfinite(w)):
+        raise measure.MeasureError(f"code {code:02b}: no usable VCTRL sample in the 1.1 V run's window")
+    if np.max(np.abs(w - want)) > 0.02 * want:
+        raise measure.MeasureError(f"code {code:02b}: VCTRL is {w.min():.4g} to {w.max():.4g} V in the run read "
+                                   f"as {want:g} V")
+
+
+def rails_fmax_ratios(runs, mids, vdd):
+    """runs, mids: four (t, CLKOUT) waveforms each, codes 00 to 11 in order, VCTRL at VDD and at 1.1 V.
+    Per code (f at VDD in MHz, f at 1.1 V in MHz, their ratio), and the greatest ratio. Each frequency is
+    read from RAILS_RATIO_T0 to its run's end and needs RAILS_RATIO_MIN_PERIODS whole periods there: a run
+    with fewer (a stopped clock) leaves the ratio undefined, and that is an error, not a figure."""
+    if len(runs) != 4 or len(mids) != 4:
+        raise measure.MeasureError("four runs at VDD and four at 1.1 V (codes 00 to 11) expected")
+    rows = []
+    for code, ((t, out), (tm, outm)) in enumerate(zip(runs, mids)):
+        f = []
+        for label, (tt_, w, t1) in (("VDD", (t, out, RAILS_TSTOP[code])),
+                                    ("1.1 V", (tm, outm, RAILS_MID_TSTOP[code]))):
+            n = measure.periods(tt_, w, vdd, RAILS_RATIO_T0, t1).size
+            if n < RAILS_RATIO_MIN_PERIODS:
+                raise measure.MeasureError(f"code {code:02b}, VCTRL at {label}: {n} whole CLKOUT period(s) from "
+                                           f"{RAILS_RATIO_T0 * 1e6:g} to {t1 * 1e6:g} us, fewer than "
+                                           f"{RAILS_RATIO_MIN_PERIODS}: no frequency for the ratio")
+            f.append(measure.frequency_mhz(tt_, w, vdd, RAILS_RATIO_T0, t1))
+        rows.append((f[0], f[1], f[0] / f[1]))
+    return rows, max(r[2] for r in rows)
+
+
 def modes_rails_post(run_dir, vdd):
-    runs = []
+    runs, mids = [], []
     for code in range(4):
         t, v = spice.read_dat(os.path.join(run_dir, f"rails{code}.dat"), RAILS_VECTORS)
         rails_check_code(t, v["v(range1)"], v["v(range0)"], code, vdd)
@@ -661,6 +704,16 @@ def modes_rails_post(run_dir, vdd):
     print(f"rails_ratio_min = {rmin:.4f}")
     print(f"rails_ratio_max = {rmax:.4f}")
     print(f"rails_edge_err = {emax:.0f}")
+    for code in range(4):
+        t, v = spice.read_dat(os.path.join(run_dir, f"rails_mid{code}.dat"), RAILS_MID_VECTORS)
+        rails_check_code(t, v["v(range1)"], v["v(range0)"], code, vdd, RAILS_RATIO_T0, RAILS_MID_TSTOP[code])
+        rails_check_vctrl(t, v["v(vctrl)"], code, RAILS_MID_VCTRL, RAILS_MID_TSTOP[code])
+        mids.append((t, v["v(clkout)"]))
+    ratios, worst = rails_fmax_ratios([(t, out) for t, out, _ in runs], mids, vdd)
+    for code, (f_hi, f_mid, r) in enumerate(ratios):
+        print(f"rails: code {code:02b}, from {RAILS_RATIO_T0 * 1e6:g} us: {f_hi:.4f} MHz at VDD, {f_mid:.4f} MHz at "
+              f"{RAILS_MID_VCTRL:g} V, ratio {r:.4f}")
+    print(f"rails_fmax_ratio = {worst:.4f}")
 
 
 # -- modes_ripple (design review R16) -----------------------------------------------------------------
@@ -783,6 +836,46 @@ def modes_ripple_post(run_dir, vdd):
     print(f"ripple_ratio = {ratio:.4f}")
 
 
+# -- modes_range (design review R27, R31) ------------------------------------------------------------
+# benches/modes_range.sp: one transient a corner, RANGE starting at RANGE_SEQ[0] and changing to each next
+# code at RANGE_EDGES (as the deck's PWL sources), to RANGE_TSTOP; range.dat holds time, CLKOUT, CK and the
+# RANGE pins. The post finds the changes in the data and checks them against this schedule.
+RANGE_SEQ = (0b11, 0b00, 0b01, 0b10, 0b11, 0b10, 0b01, 0b00, 0b11)
+RANGE_EDGES = (3.0e-6, 9.3e-6, 14.3e-6, 18.5e-6, 22.1e-6, 27.2e-6, 33.6e-6, 41.9e-6)
+RANGE_TSTOP = 46.1e-6
+RANGE_VECTORS = ["v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)"]
+RANGE_EDGE_TOL = 20e-9       # a found change within this of its scheduled time (2 ns edges through 1 kOhm)
+RANGE_SETTLE_AFTER = 2e-6    # range_step_settle judges periods from here after each change
+RANGE_REF_PERIODS = 2        # a code's settled frequency: the last periods of its last segment
+
+
+def range_check_schedule(first, changes, seq=RANGE_SEQ, edges=RANGE_EDGES, tol=RANGE_EDGE_TOL):
+    """The run's codes and change times are the schedule's (a run that went another way would be read
+    as this one): else an error."""
+    got = [first] + [c[2] for c in changes]
+    if got != list(seq) or any(c[1] != s for c, s in zip(changes, seq)):
+        raise measure.MeasureError("the run's codes are " + " ".join(f"{c:02b}" for c in got) +
+                                   ", not the schedule's " + " ".join(f"{c:02b}" for c in seq))
+    for (e, _, _), want in zip(changes, edges):
+        if abs(e - want) > tol:
+            raise measure.MeasureError(f"a change at {e * 1e6:.4f} us where the schedule has {want * 1e6:g} us")
+
+
+def modes_range_post(run_dir, vdd):
+    t, v = spice.read_dat(os.path.join(run_dir, "range.dat"), RANGE_VECTORS)
+    first, changes = measure.code_changes(t, v["v(range1)"], v["v(range0)"], vdd)
+    range_check_schedule(first, changes)
+    rows, pulse, settle, div_err, settled = measure.range_step_figures(
+        t, v["v(clkout)"], v["v(xdut.ck)"], changes, vdd, RANGE_SETTLE_AFTER, RANGE_REF_PERIODS)
+    print("range: settled CLKOUT " + ", ".join(f"code {c:02b} {settled[c]:.4f} MHz" for c in sorted(settled)))
+    for e, a, b, xf, err in rows:
+        print(f"range: {a:02b} -> {b:02b} at {e * 1e6:.3f} us: shortest pulse x faster f {xf:.4f}, "
+              f"worst period from {RANGE_SETTLE_AFTER * 1e6:g} us on {err:.3f} % off")
+    print(f"range_step_pulse = {pulse:.4f}")
+    print(f"range_step_settle_pct = {settle:.4f}")
+    print(f"range_step_divide = {div_err:.0f}")
+
+
 # -- lowend (design review R8, R21) -------------------------------------------------------------------
 LOWEND_WINDOW = (1e-6, 40e-6)
 
@@ -799,6 +892,7 @@ def lowend_post(run_dir, vdd):
 
 POSTS = {"clock-post": clock_post, "enfall-post": enfall_post, "modes_restart-post": modes_restart_post,
          "modes_rails-post": modes_rails_post, "modes_ripple-post": modes_ripple_post,
+         "modes_range-post": modes_range_post,
          "lowend-post": lowend_post}
 BENCHES = {"clock": bench_clock, "tune": bench_tune, "supply": bench_supply, "startup": bench_startup,
            "power": bench_power, "vctrl0": bench_vctrl0, "iring": bench_iring, "budget": bench_budget}

@@ -374,3 +374,129 @@ def period_stats(t, v, vdd, t0, t1, min_periods=1):
     mean = float(np.mean(p))
     return mean, float(p.max() - p.min()) / mean * 100.0
 
+
+
+# -- RANGE changes while running (design review R27, R31) -------------------------------------------
+
+def pulses(t, v, vdd):
+    """(start, end, high) arrays of the whole pulses between successive 50% crossings of v: a high pulse
+    runs from a rise to the next fall, a low pulse from a fall to the next rise. The stretches before the
+    first crossing and after the last are not whole and are left out."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    f = crossings(t, v, 0.5 * vdd, "fall")
+    c = np.concatenate((r, f))
+    kind = np.concatenate((np.ones(r.size, dtype=bool), np.zeros(f.size, dtype=bool)))
+    order = np.argsort(c, kind="stable")
+    c, kind = c[order], kind[order]
+    return c[:-1], c[1:], kind[:-1]
+
+
+def code_changes(t, rg1, rg0, vdd, skew=5e-9, settle=20e-9):
+    """(initial code, [(edge time, code before, code after), ...]) of a 2-bit code on two pins (RANGE1,
+    RANGE0). Each pin's 50% crossings are its edges; crossings of the two pins within `skew` of each other
+    are one change, at the earlier one. The codes are read `settle` before and after each change, a pin
+    being 1 at or above 90% of VDD and 0 at or below 10%; a pin in between there (a slow or stuck edge),
+    or a change that leaves the code as it was, is an error."""
+    t, a = _pair(t, rg1, "t", "rg1")
+    _, b = _pair(t, rg0, "t", "rg0")
+    vdd = _number(vdd, "vdd", positive=True)
+
+    def bit(w, x, name):
+        lv = float(np.interp(x, t, w))
+        if lv >= 0.9 * vdd:
+            return 1
+        if lv <= 0.1 * vdd:
+            return 0
+        raise MeasureError(f"{name} at {x:.6g} s is {lv:.3g} V, neither low nor high")
+
+    def code(x):
+        return 2 * bit(a, x, "RANGE1") + bit(b, x, "RANGE0")
+
+    edges = np.sort(np.concatenate([crossings(t, w, 0.5 * vdd, e) for w in (a, b) for e in ("rise", "fall")]))
+    groups = []
+    for e in edges:
+        if groups and e - groups[-1][-1] <= skew:
+            groups[-1].append(e)
+        else:
+            groups.append([e])
+    first = code(t[0])
+    out = []
+    for g in groups:
+        lo, hi = g[0] - settle, g[-1] + settle
+        if lo < t[0] or hi > t[-1]:
+            raise MeasureError(f"a code change at {g[0]:.6g} s lies too near the end of the data")
+        before, after = code(lo), code(hi)
+        if before == after:
+            raise MeasureError(f"the pins move at {g[0]:.6g} s but the code stays {before:02b}")
+        out.append((g[0], before, after))
+    return first, out
+
+
+def range_step_figures(t, clk, ck, changes, vdd, settle_after=2e-6, ref_periods=2):
+    """Figures of a run whose code changes while the clock runs; `changes` as code_changes gives them.
+
+    Segment k runs from change k to change k + 1 (the last to the end of the data). A code's settled
+    frequency is ref_periods / (their span) over the last ref_periods whole CLKOUT periods (rise to rise)
+    of the last segment at that code, all starting settle_after or more after its change. For each
+    change: the shortest whole CLKOUT pulse, high or low, that ends after the change and at or before the
+    next one (the pulse in progress at the change is one), times the faster of the settled frequencies of
+    the codes before and after; and the worst |f - f_settled| / f_settled in % over the whole periods that
+    start settle_after or more after the change and end at or before the next. Returns (rows, worst pulse,
+    worst settle, divide error, settled {code: MHz}); each row (edge time, code before, code after, pulse
+    x f, settle %). The divide error is |CK rises - 2 n| over the n whole CLKOUT periods from the first
+    CLKOUT rise after the first change to the last rise: 0 for no missing or extra pulse.
+    A change with no pulse after it or no period to judge, or a code with too few periods to settle on,
+    is an error."""
+    t, clk = _pair(t, clk, "t", "clk")
+    _, ck = _pair(t, ck, "t", "ck")
+    vdd = _number(vdd, "vdd", positive=True)
+    settle_after = _number(settle_after, "settle_after")
+    if not changes:
+        raise MeasureError("no code change in the run")
+    edges = [c[0] for c in changes]
+    if any(b <= a for a, b in zip(edges, edges[1:])) or edges[0] <= t[0] or edges[-1] >= t[-1]:
+        raise MeasureError("the changes must increase and lie inside the data")
+    ends = edges[1:] + [float(t[-1])]
+    rises = crossings(t, clk, 0.5 * vdd, "rise")
+
+    def judged(k):
+        r = rises[(rises >= edges[k] + settle_after) & (rises <= ends[k])]
+        return r
+
+    settled = {}
+    for k in range(len(changes) - 1, -1, -1):
+        code = changes[k][2]
+        if code in settled:
+            continue
+        r = judged(k)
+        if r.size < ref_periods + 1:
+            raise MeasureError(f"code {code:02b}: {max(r.size - 1, 0)} whole period(s) from "
+                               f"{(edges[k] + settle_after) * 1e6:.4g} us to {ends[k] * 1e6:.4g} us, fewer than "
+                               f"{ref_periods} to settle on")
+        settled[code] = ref_periods / (r[-1] - r[-1 - ref_periods]) / 1e6
+    for _, before, _ in changes:
+        if before not in settled:
+            raise MeasureError(f"code {before:02b} has no segment after a change to settle on")
+    p0, p1, _ = pulses(t, clk, vdd)
+    rows = []
+    for k, (e, before, after) in enumerate(changes):
+        sel = (p1 > e) & (p1 <= ends[k])
+        if not np.any(sel):
+            raise MeasureError(f"no whole CLKOUT pulse ends between the change at {e * 1e6:.4g} us and "
+                               f"{ends[k] * 1e6:.4g} us")
+        width = float(np.min(p1[sel] - p0[sel]))
+        xf = width * max(settled[before], settled[after]) * 1e6
+        r = judged(k)
+        if r.size < 2:
+            raise MeasureError(f"no whole CLKOUT period starts {settle_after * 1e6:g} us or more after the change "
+                               f"at {e * 1e6:.4g} us and ends by {ends[k] * 1e6:.4g} us")
+        fp = 1.0 / np.diff(r) / 1e6
+        err = float(np.max(np.abs(fp - settled[after])) / settled[after] * 100.0)
+        rows.append((e, before, after, xf, err))
+    ratio, n = divide_ratio(t, ck, clk, vdd, edges[0], float(t[-1]))
+    if n == 0:
+        raise MeasureError("no whole CLKOUT period after the first change: nothing to count CK edges over")
+    div_err = float(round(abs(ratio * n - 2 * n)))
+    return rows, min(r[3] for r in rows), max(r[4] for r in rows), div_err, settled

@@ -338,8 +338,8 @@ def iring_part(block, inst):
             return "vtoi_resistors"
         if re.fullmatch(r"xm(d|dc|o|c|s)\d*", inst):   # the diode XMD and its cascodes XMDC have no digit
             return "vtoi_mirrors"
-        if inst.startswith("xml"):
-            return "vtoi_clamp"
+        if inst.startswith(("xml", "xrl")):           # the limit's replica branch and injection mirror
+            return "vtoi_limit"
         return "vtoi_other"
     if block == "xbias":
         if inst.startswith("xmn0"):

@@ -176,10 +176,17 @@ def test_restart_pulses_leave_out_the_rest_but_keep_the_last_pulse():
 RAILS_NAMES = benches.RAILS_VECTORS
 
 
-def run_rails(case_of_code, tmp_path, capsys):
-    """Copy four case files (one per code, as rails<code>.dat) and run the post: its figures and text."""
+def copy_rails(case_of_code, tmp_path, mid_of_code=("rails_mid_good",) * 4):
+    """Copy four VDD case files (as rails<code>.dat) and four 1.1 V ones (as rails_mid<code>.dat)."""
     for code, case in enumerate(case_of_code):
         shutil.copy(CASES / f"{case}_c{code}.dat", tmp_path / f"rails{code}.dat")
+    for code, case in enumerate(mid_of_code):
+        shutil.copy(CASES / f"{case}_c{code}.dat", tmp_path / f"rails_mid{code}.dat")
+
+
+def run_rails(case_of_code, tmp_path, capsys, mid_of_code=("rails_mid_good",) * 4):
+    """Copy the case files and run the post: its figures and text."""
+    copy_rails(case_of_code, tmp_path, mid_of_code)
     benches.POSTS["modes_rails-post"](str(tmp_path), VDD)
     out = capsys.readouterr().out
     return _figures(out), out
@@ -211,7 +218,12 @@ def _ck_rises_in_window(code):
 
 @pytest.mark.parametrize("case, stopped", [("rails_odd1_stop3", 3), ("rails_stop0_odd3", 0)])
 def test_rails_post_in_either_order(case, stopped, tmp_path, capsys):
-    figs, _ = run_rails([case] * 4, tmp_path, capsys)
+    # the rails figures are printed; the stopped run then leaves f(VDD)/f(1.1 V) undefined: an error
+    copy_rails([case] * 4, tmp_path)
+    with pytest.raises(MeasureError, match=f"code {stopped:02b}, VCTRL at VDD: 0 whole CLKOUT period"):
+        benches.POSTS["modes_rails-post"](str(tmp_path), VDD)
+    figs = _figures(capsys.readouterr().out)
+    assert "rails_fmax_ratio" not in figs
     assert figs["rails_f_min_mhz"] == 0.0                  # the stopped run
     assert figs["rails_swing_min_pct"] == pytest.approx(0.0)
     assert figs["rails_ratio_min"] == pytest.approx(2.0)
@@ -267,6 +279,59 @@ def test_rails_garbled_or_missing_fails(tmp_path, capsys):
         benches.rails_figures(_rails_runs(["rails_good"] * 4)[:3], VDD)
 
 
+# -- rails: f(VDD) / f(1.1 V) (design review R26) -----------------------------------------------------
+
+def test_rails_fmax_ratio_known_answer(tmp_path, capsys):
+    # VDD runs at 2 MHz, 1.1 V runs at 1.6 MHz: 1.25 at every code
+    figs, out = run_rails(["rails_good"] * 4, tmp_path, capsys)
+    assert figs["rails_fmax_ratio"] == pytest.approx(1.25, rel=1e-6)
+    assert figs["rails_f_min_mhz"] == pytest.approx(2.0, rel=1e-6)          # the VDD rows as before
+    assert "code 11, from 2.5 us: 2.0000 MHz at VDD, 1.6000 MHz at 1.1 V, ratio 1.2500" in out
+
+
+def test_rails_fmax_ratio_is_vdd_over_mid_not_its_inverse(tmp_path, capsys):
+    # 1.1 V runs at 4 MHz, twice the VDD runs' 2 MHz: 0.5 (the inverse would read 2.0, a failing row)
+    figs, _ = run_rails(["rails_good"] * 4, tmp_path, capsys, ("rails_mid_fast",) * 4)
+    assert figs["rails_fmax_ratio"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("mid, worst", [("rails_mid_slow0", 2.0), ("rails_mid_slow3", 1.6)])
+def test_rails_fmax_ratio_takes_the_worst_code_in_either_order(mid, worst, tmp_path, capsys):
+    # slow0: code 00 at 1 MHz (2.0), the others 1.25; slow3: code 11 at 1.25 MHz (1.6), the others 1.25
+    figs, _ = run_rails(["rails_good"] * 4, tmp_path, capsys, (mid,) * 4)
+    assert figs["rails_fmax_ratio"] == pytest.approx(worst, rel=1e-6)
+    mids = []
+    for k in range(4):
+        t, v = spice.read_dat(CASES / f"{mid}_c{k}.dat", benches.RAILS_MID_VECTORS)
+        mids.append((t, v["v(clkout)"]))
+    rows, w = benches.rails_fmax_ratios([(t, out) for t, out, _ in _rails_runs(["rails_good"] * 4)], mids, VDD)
+    assert w == pytest.approx(worst, rel=1e-6)
+    assert sorted(r[2] for r in rows)[:3] == pytest.approx([1.25] * 3, rel=1e-6)
+
+
+def test_rails_fmax_ratio_stopped_mid_run_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="code 10, VCTRL at 1.1 V: 0 whole CLKOUT period"):
+        run_rails(["rails_good"] * 4, tmp_path, capsys, ("rails_mid_stop2",) * 4)
+
+
+def test_rails_mid_run_at_the_wrong_vctrl_fails(tmp_path, capsys):
+    # every 1.1 V run's VCTRL at VDD: the alterparam did not take
+    with pytest.raises(MeasureError, match="code 00: VCTRL is 1.8 to 1.8 V in the run read as 1.1 V"):
+        run_rails(["rails_good"] * 4, tmp_path, capsys, ("rails_mid_at_vdd",) * 4)
+
+
+def test_rails_mid_garbled_or_missing_fails(tmp_path, capsys):
+    mids = ("rails_mid_good", "rails_mid_garbled", "rails_mid_good", "rails_mid_good")
+    with pytest.raises(spice.SimError, match="not a number"):
+        run_rails(["rails_good"] * 4, tmp_path, capsys, mids)
+    copy_rails(["rails_good"] * 4, tmp_path)
+    (tmp_path / "rails_mid3.dat").unlink()
+    with pytest.raises(spice.SimError, match="no data file"):
+        benches.modes_rails_post(str(tmp_path), VDD)
+    with pytest.raises(MeasureError, match="four runs"):
+        benches.rails_fmax_ratios([(np.zeros(2), np.zeros(2))] * 4, [(np.zeros(2), np.zeros(2))] * 3, VDD)
+
+
 def _deck_trans(name):
     text = (CASES.parent.parent / "benches" / name).read_text()
     return [spice_number(ln.split()[2]) for ln in text.splitlines() if ln.startswith("tran ")]
@@ -278,12 +343,13 @@ def spice_number(word):
 
 
 def test_rails_windows_match_the_deck_and_the_cases():
-    assert _deck_trans("modes_rails.sp") == pytest.approx(list(benches.RAILS_TSTOP))
+    assert _deck_trans("modes_rails.sp") == pytest.approx(list(benches.RAILS_TSTOP) + list(benches.RAILS_MID_TSTOP))
     import importlib.util
     spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     assert mod.RAILS_TSTOP == benches.RAILS_TSTOP
+    assert mod.RAILS_MID_TSTOP == benches.RAILS_MID_TSTOP
     assert mod.RIPPLE_F == benches.RIPPLE_F and mod.RIPPLE_W == benches.RIPPLE_WINDOW
 
 

@@ -242,6 +242,8 @@ def test_noise_table_gives_device_totals_only(tmp_path):
     assert pnoise.iring_part("xvtoi", "xmd") == "vtoi_mirrors"               # the 8-unit diode, one instance
     assert pnoise.iring_part("xvtoi", "xmdc") == "vtoi_mirrors"
     assert pnoise.iring_part("xvtoi", "xmkv") == "vtoi_other"
+    assert pnoise.iring_part("xvtoi", "xmli") == "vtoi_limit"               # the limit's injection mirror
+    assert pnoise.iring_part("xvtoi", "xrl01") == "vtoi_limit"              # and its replica string
     assert pnoise.iring_part("xring", "x12") is None
 
 

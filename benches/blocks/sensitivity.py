@@ -33,7 +33,6 @@ GROUPS = [
     ("vtoi", "XMDC0", 8, "diode cascodes"), ("vtoi", "XMO00", 8, "output units, always on"),
     ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
     ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
-    ("vtoi", "XMLA", 4, "clamp units"),
     ("ring", "XMNDA", 4, "NMOS diode units"), ("ring", "XMNC", 1, "NMOS copy"),
     ("ring", "XMPD", 1, "PMOS diode"),
     ("ring", "XMH0A", 6, "stage-1 heads"), ("ring", "XMH1A", 6, "stage-2 heads"), ("ring", "XMH2A", 6, "stage-3 heads"),
@@ -105,7 +104,7 @@ VC vctrl 0 0.8
 IREF vdd iref 1u
 XB iref vcasp ifl vdd 0 bias
 VFL ifl 0 0
-X1 vctrl 0 vdd vcasp iring iref 0 vdd 0 vtoi
+X1 vctrl 0 vdd vcasp iring 0 vdd 0 vtoi
 VM iring ird 0
 {diode}
 """

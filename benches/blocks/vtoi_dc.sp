@@ -1,5 +1,5 @@
 * vtoi alone: IRING against VCTRL at each code, into a replica of the ring's NMOS diode (design deck)
-* VCASP and VREF (the clamp's gate) come from the bias block itself, fed 1 uA; its IFLOOR goes to VSS.
+* VCASP comes from the bias block itself, fed 1 uA; its IFLOOR goes to VSS. The limit: vtoi_limit.sp.
 .include corner.spice
 .include @ROOT@/ip/vtoi.spice
 .include @ROOT@/ip/bias.spice
@@ -10,7 +10,7 @@ VR1 r1 0 {b1*vdd}
 VR0 r0 0 {b0*vdd}
 IREF vdd iref 1u
 XB iref vcasp 0 vdd 0 bias
-X1 vctrl r1 r0 vcasp iring iref 0 vdd 0 vtoi
+X1 vctrl r1 r0 vcasp iring 0 vdd 0 vtoi
 VM iring ird 0
 * the ring's NMOS diode: 4 units of W=1 L=8
 XDA ird ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -248,6 +248,112 @@ def rails_case(name, odd_code=-1, stopped_code=-1, wrong_code=False):
                                           wrong_code=wrong_code) for k in range(4)}
 
 
+# modes_rails, the 1.1 V runs (rails_mid<code>.dat as the deck writes them): code k over 0 to
+# RAILS_MID_TSTOP[k], each file time, CLKOUT, CK, RANGE1, RANGE0, VCTRL. CK rises at 0.05 us + j CK periods
+# and CLKOUT toggles 1 ns after each CK rise, as in rails_run; f_mid gives each code's CLKOUT frequency (MHz,
+# None for a CLKOUT that stops high after 0.8 us). Against the VDD runs' 2 MHz (rails_good) the ratio is
+# 2/f_mid: 1.6 MHz reads 1.25, 1.25 MHz 1.6, 1 MHz 2.0 and 4 MHz 0.5. The windows from 2.5 us hold, for
+# 1 MHz at code 00, rises at 3.051 .. 6.051 us (3 periods); for 1.25 MHz at code 11, 3.251, 4.051 and
+# 4.851 us (2 periods); for 1.6 MHz, 3 periods or more.
+RAILS_MID_TSTOP = (6.2e-6, 5.0e-6, 5.0e-6, 5.0e-6)
+
+
+def rails_mid_run(code, f_mid, vctrl=1.1):
+    t1 = RAILS_MID_TSTOP[code]
+    ck_per = 0.5e-6 / (f_mid if f_mid else 2.0)
+    ck_r = [RAILS_CK_FIRST + ck_per * j for j in range(int((t1 - RAILS_CK_FIRST) / ck_per) + 1)]
+    ck_r = [r for r in ck_r if r < t1 - 60e-9]
+    ck = square(ck_r, [r + ck_per / 2 for r in ck_r], t1=t1)
+    if f_mid is None:
+        out = [(0.0, 0.0), (0.8e-6, 0.0), (0.802e-6, VDD), (t1, VDD)]
+    else:
+        toggles = [r + 1e-9 for r in ck_r]
+        out = square(toggles[0::2], toggles[1::2], t1=t1)
+    b1, b0 = (code >> 1) & 1, code & 1
+    rg1 = [(0.0, b1 * VDD), (t1, b1 * VDD)]
+    rg0 = [(0.0, b0 * VDD), (t1, b0 * VDD)]
+    vc = [(0.0, vctrl), (t1, vctrl)]
+    t, cols = pwl_columns([out, ck, rg1, rg0, vc])
+    return dat_text(["time", "v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)", "v(vctrl)"], [t] + cols)
+
+
+def rails_mid_case(name, f_mids, vctrl=1.1):
+    return {f"{name}_c{k}.dat": rails_mid_run(k, f_mids[k], vctrl) for k in range(4)}
+
+
+# modes_range (range.dat as benches/modes_range.sp writes it): time, CLKOUT, CK, RANGE1, RANGE0. CK is a
+# list of rises with 50% duty; CLKOUT toggles 1 ns after each CK rise (a divider by 2), so a CLKOUT pulse
+# is one CK period and a CLKOUT period two. Each code has its CLKOUT frequency; the CK period changes from
+# the first CK rise at or after a change, so the CLKOUT pulse in progress at a change keeps the old code's
+# width (a clean step). The RANGE pins move with 2 ns edges at the changes.
+RANGE_SEQ = (0b11, 0b00, 0b01, 0b10, 0b11, 0b10, 0b01, 0b00, 0b11)
+RANGE_EDGES = (3.0e-6, 9.3e-6, 14.3e-6, 18.5e-6, 22.1e-6, 27.2e-6, 33.6e-6, 41.9e-6)
+RANGE_TSTOP = 46.1e-6
+RANGE_F = {0b00: 0.5, 0b01: 0.75, 0b10: 1.125, 0b11: 1.6875}     # MHz, steps of x1.5
+
+
+def range_ck(seq, edges, t_end, f_of_code, first=0.7e-6, short=None, stretch=None, skip=None):
+    """CK rises, and the CLKOUT toggle times (1 ns after each CK rise). short = (change index, k, width):
+    the k-th CLKOUT pulse that starts after that change lasts `width` (its CK period cut); stretch =
+    (change index, k, factor): the k-th CLKOUT period that starts 2 us or more after that change is
+    `factor` times as long; skip = (change index, k): CLKOUT misses its toggle at the k-th CK rise after
+    that change (one missing pulse)."""
+    rises = [first]
+    while True:
+        r = rises[-1]
+        code = seq[sum(1 for e in edges if e <= r)]
+        rises.append(r + 0.5e-6 / f_of_code[code])
+        if rises[-1] > t_end - 0.1e-6:
+            rises.pop()
+            break
+    toggles = [r + 1e-9 for r in rises]
+    if short is not None:
+        i, k, width = short
+        after = [j for j, r in enumerate(rises) if r >= edges[i]]
+        j = after[k]
+        shift = width - (rises[j + 1] - rises[j])
+        rises = rises[:j + 1] + [r + shift for r in rises[j + 1:]]
+        toggles = [r + 1e-9 for r in rises]
+    if stretch is not None:
+        i, k, factor = stretch
+        # CLKOUT rises at every other toggle, from the first: find the k-th rise 2 us or more after the change
+        up = [j for j in range(0, len(toggles), 2) if toggles[j] >= edges[i] + 2e-6]
+        j = up[k]
+        extra = (factor - 1.0) * (toggles[j + 2] - toggles[j])
+        rises = rises[:j + 1] + [r + extra / 2 if n == 0 else r + extra
+                                 for n, r in enumerate(rises[j + 1:])]
+        toggles = [r + 1e-9 for r in rises]
+    if skip is not None:
+        i, k = skip
+        after = [j for j, r in enumerate(rises) if r >= edges[i]]
+        toggles = toggles[:after[k]] + toggles[after[k] + 1:]
+    return rises, toggles
+
+
+def range_case(seq=RANGE_SEQ, edges=RANGE_EDGES, t_end=RANGE_TSTOP, f_of_code=RANGE_F, **mods):
+    rises, toggles = range_ck(seq, edges, t_end, f_of_code, **mods)
+    falls = [a + 0.5 * (b - a) for a, b in zip(rises[:-1], rises[1:])] + [rises[-1] + 50e-9]
+    ck = square(rises, falls, t1=t_end)
+    clk = square(toggles[0::2], toggles[1::2], t1=t_end)
+    pins = []
+    for bit in (1, 0):
+        lv = [(seq[0] >> bit) & 1]
+        pts = [(0.0, lv[0] * VDD)]
+        for e, c in zip(edges, seq[1:]):
+            b = (c >> bit) & 1
+            if b != lv[-1]:
+                pts += [(e, lv[-1] * VDD), (e + 2e-9, b * VDD)]
+                lv.append(b)
+        pts.append((t_end, lv[-1] * VDD))
+        pins.append(pts)
+    t, cols = pwl_columns([clk, ck] + pins)
+    return dat_text(["time", "v(clkout)", "v(xdut.ck)", "v(range1)", "v(range0)"], [t] + cols)
+
+
+# the small cases of the measurement's own tests: code 00 (1 MHz) to 01 (1.5 MHz) at 4 us, back at 10 us
+RANGE_SMALL = dict(seq=(0b00, 0b01, 0b00), edges=(4e-6, 10e-6), t_end=16e-6, f_of_code={0b00: 1.0, 0b01: 1.5})
+
+
 # modes_ripple: runs lo, hi and rp over 0 to 16.5 us (periods read from 5 to 16.5 us), each file time,
 # CLKOUT, VDD. lo 500 ns, hi 490 ns periods (static 10/495 = 2.0202%) with VDD at 1.77 and 1.83 V; rp
 # with VDD 1.8 V + 30 mV sin(2 pi 0.62 MHz t) and its periods given as
@@ -330,6 +436,23 @@ def post_dats():
     out.update(rails_case("rails_good"))
     out.update(rails_case("rails_wrong_code", wrong_code=True))
     out["rails_garbled_c2.dat"] = out["rails_good_c2.dat"].replace("e-0", "x-0", 1)
+    out.update(rails_mid_case("rails_mid_good", (1.6, 1.6, 1.6, 1.6)))
+    out.update(rails_mid_case("rails_mid_slow0", (1.0, 1.6, 1.6, 1.6)))
+    out.update(rails_mid_case("rails_mid_slow3", (1.6, 1.6, 1.6, 1.25)))
+    out.update(rails_mid_case("rails_mid_fast", (4.0, 4.0, 4.0, 4.0)))
+    out.update(rails_mid_case("rails_mid_stop2", (1.6, 1.6, None, 1.6)))
+    out.update(rails_mid_case("rails_mid_at_vdd", (1.6, 1.6, 1.6, 1.6), vctrl=VDD))
+    out["range_good.dat"] = range_case()
+    out["range_short_first.dat"] = range_case(short=(1, 1, 0.2e-6))      # 00 at 0.5 MHz -> 01: a 0.2 us pulse
+    out["range_short_last.dat"] = range_case(short=(7, 1, 0.2e-6))       # 00 -> 11: a 0.2 us pulse
+    out["range_missing_pulse.dat"] = range_case(skip=(3, 3))
+    out["range_wrong_order.dat"] = range_case(seq=(0b11, 0b00, 0b10, 0b01, 0b11, 0b10, 0b01, 0b00, 0b11))
+    out["range_small_clean.dat"] = range_case(**RANGE_SMALL)
+    out["range_small_short.dat"] = range_case(**RANGE_SMALL, short=(0, 2, 0.2e-6))
+    out["range_small_slow_first.dat"] = range_case(**RANGE_SMALL, stretch=(0, 0, 1.05))
+    out["range_small_fast_last.dat"] = range_case(**RANGE_SMALL, stretch=(1, 0, 1 / 1.03))
+    out["range_garbled.dat"] = out["range_small_clean.dat"].replace("e-0", "x-0", 1)
+    out["rails_mid_garbled_c1.dat"] = out["rails_mid_good_c1.dat"].replace("e-0", "x-0", 1)
     out.update(ripple_case("ripple_sine", ("sine", 7.5e-9)))
     out.update(ripple_case("ripple_sine_swapped", ("sine", 7.5e-9), swap_static=True))
     out.update(ripple_case("ripple_spike_first", ("spike", "first")))

@@ -9,7 +9,7 @@ after a whole last high pulse. It is hand-written SPICE on sky130_fd_pr nfet_01v
 res_high_po and cap_mim_m3_1, in five blocks:
 
 ```
- IREF ─► bias ──VCASP, VREF──► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
+ IREF ─► bias ──VCASP────────► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
           └──IFLOOR──┐     ┌─────┘IRING
                      ▼     ▼
                      ring ──RING──► schmitt ──CK──► div2 ──► CLKOUT
@@ -17,14 +17,15 @@ res_high_po and cap_mim_m3_1, in five blocks:
                      └──────────── ENQ ◄─────────────┘◄── EN
 ```
 
-- **bias** (ip/bias.spice): IREF (1 uA) into an NMOS diode; VCASP for vtoi's cascodes, VREF (the
-  diode's gate) for vtoi's clamp, and a floor current IFLOOR that keeps the ring turning with VCTRL at
+- **bias** (ip/bias.spice): IREF (1 uA) into an NMOS diode; VCASP for vtoi's cascodes and its
+  limit's reference, and a floor current IFLOOR that keeps the ring turning with VCTRL at
   0 V (about 4 nA at tt and ss_cold, 15 nA at ff_hot, where it copies the ring's switch leakage); it
   yields to IRING and is nil at the 1 MHz point. Always on.
 - **vtoi** (ip/vtoi.spice): source-degenerated NMOS follower over res_high_po, a PMOS diode of 8 equal
   units under low-voltage cascodes, and an output mirror of 8, 12, 18 or 27 units chosen by RANGE
-  (steps of x1.5); I1 clamped by a copy of the IREF diode, so VCTRL at VDD keeps the clock running.
-  Always on.
+  (steps of x1.5), an off group's current steered to VSS rather than cut (a RANGE change steps f); a
+  limit, off inside the tuning range, where a replica of the follower injects the excess over about
+  0.62 uA into the mirror, so VCTRL at VDD keeps the clock running. Always on.
 - **ring** (ip/ring.spice, drawn: layout/ring.py): three current-starved stages at twice the output
   frequency, the first a NAND with EN's latched copy, a 4-unit NMOS diode, and a start-up pull that
   brings the bias gates to their levels while the supply comes up. Its supply rejection: every head can

@@ -36,7 +36,7 @@ The ports of `loutick` (ip/loutick.spice), in its port order:
 ## Block diagram
 
 ```
- IREF ─► bias ──VCASP, VREF──► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
+ IREF ─► bias ──VCASP────────► vtoi ◄── VCTRL, RANGE1:0 ; SU (ring's start-up pull)
           └──IFLOOR──┐     ┌─────┘IRING
                      ▼     ▼
                      ring ──RING──► schmitt ──CK──► div2 ──► CLKOUT
@@ -44,13 +44,14 @@ The ports of `loutick` (ip/loutick.spice), in its port order:
                      └──────────── ENQ ◄─────────────┘◄── EN
 ```
 
-- **bias** (ip/bias.spice): IREF into an NMOS diode; VCASP for vtoi's cascodes, VREF for vtoi's clamp, and a
+- **bias** (ip/bias.spice): IREF into an NMOS diode; VCASP for vtoi's cascodes and its limit's reference, and a
   floor current IFLOOR into the ring, which keeps it turning with VCTRL at 0 V: about 4 nA at tt and
   ss_cold, 15 nA at ff_hot (it copies the leakage of the ring's switches), and it yields to IRING, so at
   the 1 MHz point it is nil. Always on.
 - **vtoi** (ip/vtoi.spice): VCTRL to current through a source-degenerated NMOS follower over res_high_po,
-  a PMOS mirror of 8 units scaled by RANGE to 8, 12, 18 or 27 units (steps of x1.5), and a clamp that
-  keeps the clock running with VCTRL at VDD. Always on.
+  a PMOS mirror of 8 units scaled by RANGE to 8, 12, 18 or 27 units (steps of x1.5; an off group's current
+  is steered to VSS, not cut, so a RANGE change steps the frequency), and a limit, off inside the tuning
+  range, that keeps the clock running with VCTRL at VDD. Always on.
 - **ring** (ip/ring.spice, drawn): three current-starved stages at twice CLKOUT's frequency; the first is a
   NAND with ENQ, which parks the ring in a known state. Its heads can carry three times its tails'
   current, so the trips sit near VDD - |Vtp| and the frequency hardly follows VDD.
@@ -227,7 +228,8 @@ the model refuses; design notes, model).
   ss_cold): fewer than two CLKOUT rises in its 8 us window, so under about 0.25 MHz. Whether the clock
   still turns there was not measured; the lowend rows show that the ring, Schmitt and divider toggle at
   the lowest current at which the tune bench reads a frequency, at every corner.
-- Above 1.1 V, up to VDD, vtoi's clamp holds the current: the clock keeps running and dividing by 2 on
+- Above 1.1 V, up to VDD, vtoi's limit holds the current (a replica of its follower injects the excess
+  into its mirror once the follower's current passes about 0.62 uA, 1.2 to 1.4 times its 1.1 V value): the clock keeps running and dividing by 2 on
   every code (rows rails_runs, rails_swing, rails_ratio_min, rails_ratio_max, rails_divide, VCTRL = VDD,
   four codes).
 - **VCTRL at 0 V** (an empty loop filter): with IRING nil the floor current turns the ring. `make vctrl0`

@@ -725,3 +725,79 @@ near 2 uA, and the model's ring refuses a K(I) I that does not rise. Not traced:
 a short window there or the ring's top end really bends. The three corners ran alone (`--conditions
 tt,ss_cold,ff_hot`, 272 s) for the datasheet's tuning plot. The records' trim rows now write "not
 evaluated" for codes whose f(0.5 V) the trim did not need (they raised a KeyError before).
+
+# Third circuit
+
+Figures are whole-clock runs with the ring extracted and the other blocks schematic (`signoff sim
+signoff/loutick.toml BENCH --corner C`) unless marked; block figures are schematic. "vtoi_dc.sp's
+harness" is vtoi and bias alone into a copy of the ring's NMOS diode, code 11, as benches/blocks/vtoi_dc.sp
+(scratch decks beside it, not kept).
+
+## vtoi
+
+**The clamp cost IRING inside the tuning range (R26).** The second circuit's clamp, a 4-unit copy of the
+IREF diode under the resistor string, sat in triode below its 0.8 uA: at code 11, VCTRL 1.1 V it cost 9.7%
+of IRING at tt, 7.8% at ss_cold and 12.1% at ff_hot against the clamp shorted (1517.6 / 1319.2 / 1726.2 nA
+against 1680.6 / 1431.2 / 1962.7; vtoi_dc.sp's harness). Cause: a device under the string is inside the
+follower's degeneration, so its drop comes off VCTRL - VGS; a current-limiting device with saturation
+current Isat drops at least about UT ln(1/(1 - I/Isat)), and 1% of the 0.3 V across the string at 1.1 V
+needs I/Isat near 0.1, far from a limit at twice the 1.1 V current. Attempts, all vtoi_dc.sp's harness:
+1. A PMOS in series between the diode's gate vgp_c and the follower's drain, gated from a stack of a diode
+   copy and a limiter copy: off the table at ss_cold, where vgp_c is 0.54 V at 1.1 V (VSG of the diode
+   1.17 V): the limiter's gate would have to sit below VSS. Not built.
+2. An NMOS cascode over the follower with a fixed gate Vg: the follower keeps its headroom (no loss) while
+   Vg is high enough, and XM1 falls into triode near VDD, so I1 stops near (Vg - VGS)/R. An ideal Vg swept
+   from 1.0 to 1.89 V: loss under 1% and IRING(VDD)/IRING(1.1 V) under 1.8 need Vg in 1.20 to 1.45 V at tt,
+   1.22 to 1.42 V at ff_hot, 1.17 V or more at ss_cold: one voltage within +-0.05 V at two temperatures.
+   Two NMOS diodes at 0.2 uA gave 1.375 / 1.509 / 1.233 V, VDD - VSG(PMOS) + VGS(NMOS) 1.375 / 1.203 /
+   1.567 V (tt / ss_cold / ff_hot): neither stays inside; no bandgap for one row. Not kept.
+3. A replica that injects (kept): a copy of the follower over a string 3.125 times XM1's draws I1/3.125
+   from a node fed 0.2 uA by a copy of the bias block's VCASP diode; past that, its excess, mirrored 1:3,
+   supplies vgp_c in place of the diode. Feed-forward, off below the knee (the injection gate sits at
+   VDD). The replica as one L=42 device: no model bin ("could not find a valid modelname"); as one L=14
+   device over 27 segments its VGS is 50 mV lower at a third of the current and the knee moved inside the
+   range (5.9% loss at ff_hot, 1.1 V); three L=14 units in series kept. The injection mirror in W=1 L=2
+   units: lx sat higher than vgp_c, the replica kept its headroom where XM1 lost its own, and the limited
+   IRING fell 10% from the knee to VDD at tt; in units of the diode (W=2 L=8) it rises 3%.
+4. The string: with the clamp's triode drop gone, the first 8 x 80 um string raised the slope 12.7% (0.979
+   against 0.869 uA/V, code 11, 0.8 to 1.1 V, tt), past model_vtoi_slope's band; 9 x 80 um put it back
+   but took 1.6% off IRING at 1.1 V at ss_cold against the clamp's circuit (range_high's margin there was
+   3%); 8 x 88 um kept.
+Result, benches/blocks/vtoi_limit.sp (schematic, code 11), tt / ss_cold / ff_hot: IRING at 1.1 V 1557.7 /
+1324.4 / 1822.3 nA, the same within 0.01% with the limit held off (limit_loss_pct 0); IRING(VDD) over
+IRING(1.1 V) 1.40 / 1.44 / 1.32, largest 1.48 at 1.34 V at ss_cold (held off: 1.97 / 1.66 / 2.21).
+modes_rails: rails_fmax_ratio 1.515 / 1.443 / 1.287 (worst code 11 at tt, 00 at ss_cold and ff_hot); every
+code runs and divides by 2 with VCTRL at VDD (rails_f_min_mhz 3.056 / 2.031 / 5.589; the second circuit's
+CI run 3.658 / 2.242 / 6.168). At ss_cold the VDD windows now hold 18 or 19 periods (the deck's note), not
+20: one missed CK edge still reads 2 - 1/18 = 1.944, under rails_ratio_min's 1.95.
+
+**A RANGE change kicked VBN (R27).** A switched group was cut in its cascode leg: off, its xo and yo rose
+to VDD; on again, they emptied into VBN (+67 mV within 5 ns at tt, 01 -> 10, R27's run). Fix: steer, not
+cut: each group's cascode drain has a second W=1 L=1 PMOS to VSS with the complementary gate, the same
+device as the switch to IRING, so yo sits at that switch's VSG either way and the mirror's load never
+changes. 00 -> 11 at ff_hot (a scratch copy of modes_range's deck): vgp_c 1.0265 -> 1.0264 V, yo within
+2 mV, VBN up monotonically in 0.2 us. benches/modes_range.sp (one run a corner, VCTRL 0.8 V; pulse x the
+faster f, then the worst settling error from 2 us on):
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 11 -> 00 | 0.778, 0.93% | 0.825, 0.30% | 0.529, 1.13% |
+| 00 -> 01 | 0.486, 0.85% | 0.498, 0.06% | 0.492, 0.36% |
+| 01 -> 10 | 0.485, 0.40% | 0.496, 0.15% | 0.493, 0.17% |
+| 10 -> 11 | 0.486, 0.10% | 0.496, 0.10% | 0.495, 0.06% |
+| 11 -> 10 | 0.514, 0.27% | 0.612, 0.01% | 0.532, 0.13% |
+| 10 -> 01 | 0.565, 0.37% | 0.531, 0.01% | 0.503, 0.34% |
+| 01 -> 00 | 0.500, 0.47% | 0.615, 0.03% | 0.502, 0.47% |
+| 00 -> 11 | **0.399**, 0.86% | 0.472, 0.27% | **0.442**, 0.23% |
+No missing or extra pulse (range_step_divide 0 at each corner). Every one-group change reads 0.485 or more.
+**00 -> 11 still overshoots (range_step_pulse, open).** The x3.4 step makes CLKOUT 20% fast at tt for a
+microsecond (pulses of 135 ns right after it, 166.5 ns settled; a scratch probe of the deck): VBN is up in
+0.2 us, but VBP, the ring's PMOS diode with 45 head gates on it, walks 0.755 -> 0.68 V over 2 us, and the
+ring runs fast until it gets there. vtoi's nodes do not move. With VBP's diode current four times (XMNP
+and XMPP in the Schmitt x4, a scratch copy of the ring and Schmitt): 0.457 at tt, 0.469 at ff_hot. Slowing
+vtoi's step to VBP's pace would leave about 1% more error 2 us after the change, on top of the 0.86% that
+VBP's tail leaves at tt against range_step_settle's 2%: not done. The fix is the ring's VBP speed.
+
+**modes_range's cost.** 46.1 us simulated a corner (45.6 us from EN); ngspice wall time 93.8 s at tt,
+70.6 s at ss_cold, 140.1 s at ff_hot (one thread each, two runs side by side on 8 shared cores). The 1.1 V
+runs add 21.2 us to modes_rails: 66.5 / 56.6 / 96.1 s of ngspice wall time (tt / ss_cold / ff_hot), the VDD
+runs taking 101.4 / 74.4 / 134.4 s beside them.
