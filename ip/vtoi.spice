@@ -35,16 +35,18 @@
 * same to 0.01% with lx tied to VDD (the limit held off); IRING at VDD over IRING at 1.1 V 1.40 / 1.44 /
 * 1.32 (largest 1.48, at 1.34 V, ss_cold), against 1.97 / 1.66 / 2.21 with the limit held off. The whole
 * clock (modes_rails, ring extracted): f(VDD) over f(1.1 V), worst code, 1.515 at tt and 1.443 at ss_cold.
-* Cost: the replica's third of I1, 0.12 uA at the trimmed 4 MHz point at tt.
+* Cost: the replica's I1/3.125, about 0.11 uA at the trimmed 4 MHz point at tt (power bench below).
 *
 * RANGE changes while running (design review R27): a switched group is never cut. Each has two switches
 * on its cascode's drain yo, one to IRING and one (XMS1D..XMS3D) to VSS, with complementary gates; both
 * are the same W=1 L=1 PMOS with its gate at VSS when on, so yo sits at that switch's VSG either way, and
 * xo and vgp_c carry the same current whatever the code. Cut, an off group's xo and yo rose to VDD and
 * dumped their charge into VBN when it turned on: 01 -> 10 made the first period 12 to 34% fast. Steered
-* (benches/modes_range.sp, ring extracted): every change of one group reads 0.49 to 0.50 (pulse x the
-* faster f) at ss_cold and ff_hot, and vgp_c and yo hold within 2 mV across 00 -> 11 (ff_hot). Cost: the off groups'
-* current, 9/8 I1 on code 10 (tt's trimmed code).
+* (benches/modes_range.sp, ring extracted): every change of one group reads 0.485 to 0.50 (pulse x the
+* faster f) at tt, ss_cold and ff_hot, and vgp_c and yo hold within 2 mV across 00 -> 11 (ff_hot); 00 -> 11
+* itself overshoots for the ring's VBP (signoff/pending, range_step_pulse). Cost: the off groups' current,
+* 9/8 I1 on code 10, tt's trimmed code: with the replica, idd 8.413 uA at tt against 7.882 before
+* (`signoff sim signoff/loutick.toml power --corner tt`, ring extracted).
 *
 * Equal units in parallel (all four terminals shared) are written as one instance with mult=N m=N: m=N
 * makes N copies of the kit's device (the currents and capacitances of N instances), and mult=N scales

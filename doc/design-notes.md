@@ -801,3 +801,27 @@ VBP's tail leaves at tt against range_step_settle's 2%: not done. The fix is the
 70.6 s at ss_cold, 140.1 s at ff_hot (one thread each, two runs side by side on 8 shared cores). The 1.1 V
 runs add 21.2 us to modes_rails: 66.5 / 56.6 / 96.1 s of ngspice wall time (tt / ss_cold / ff_hot), the VDD
 runs taking 101.4 / 74.4 / 134.4 s beside them.
+
+**The rows vtoi touches, on this circuit** (`signoff sim signoff/loutick.toml BENCH --corner C --out
+build/sim_BENCH_C`, ring extracted): clock at tt: function_typ 1.373 MHz (second circuit's CI run 1.362).
+tune, tt / ss_cold / ff_hot: code 10 / 11 / 01; f_lo_mhz 0 / 0 / 0.650 (margin 0.9); f_hi_mhz 5.017 /
+4.544 / 6.165 (margin 4.4; CI run of 8b9c5f1 4.884 / 4.532 / 5.901); kvco 7.00 to 10.91 / 8.10 to 9.88 /
+7.78 to 9.90 MHz/V (margin 14.4); v0_v 0.554 / 0.616 / 0.447 (0.42 to 0.64; ff_hot was 0.445); duty 49.88
+to 49.995%. model at tt: vtoi_slope_ua_per_v 0.9041 (band 0.830 to 0.917, set around the second circuit's
+0.8738: the nominal moved +3.5%), v0 0.592 V, weights 1.4999 / 2.2499 / 3.3748, err_pct 0.394%.
+
+**The steering and the replica cost supply current.** power at tt (code 10, the 4 MHz point): idd 8.413 uA
+against 7.882 in the CI run of 8b9c5f1: the off group's 9/8 I1 now flows to VSS (about 0.39 uA) and the
+replica draws I1/3.125 (about 0.11 uA). Inside the 9 uA row, but with 6.5% to spare against the 10% the
+design rule asks (margin_short). Not tried yet: returning the off groups' current into the follower's
+node, where it would be part of I1 rather than beside it (the weights become counts over 35 in place of
+8, and the dump switch would need the headroom to vgp_c); a replica on a longer string (half its current
+for twice its area).
+
+
+**The planted faults on this circuit.** The clamp is gone, so its fault (the clamp's gates on VSS) was
+written again for the same slip on the limit: tests/faults/vtoi_limit_gate.patch ties the injection
+mirror's gates to VSS in place of lx; function_typ reads 0 MHz. vtoi_string_segment.patch, written again
+for the 8 x 88 um string: model_vtoi_slope reads 1.0168 uA/V (band 0.830 to 0.917). Both from `signoff
+run signoff/loutick.toml --only faults`, the patched runs only: its clean run of every row, which that
+check starts too, was stopped (it is CI's whole spec, far over this machine's two-process share).
