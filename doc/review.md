@@ -21,12 +21,14 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R11 range weights drift | every vtoi group a count of one unit (ip/vtoi.spice); vtoi_dc.sp at three corners | 26.997 to 26.999 for 27 units against 8 at tt, ss_cold and ff_hot, VCTRL 0.8 to 1.8 V (vtoi_dc.sp) |
 | R12 EN-fall rows could not fail | benches/enfall.sp: div2 alone, EN's fall swept in 0.1 ns steps across the CK fall that closes the EN latch (31 copies); rows enfall_pulse, enfall_quiet | enfall_pulse 0.4986 to 0.4996, enfall_quiet 0.02 to 0.26% (limits 0.45 and 10%) (CI run of 1b1c44d) |
 | R13 no clock for microseconds after power-up with EN high | start-up pull (ip/ring.spice XCSU, XMSD, XMKN, XMKP; ip/vtoi.spice XMKV); rows pwrup_edge, pwrup_settle (startup bench: VDD ramping 0 to the corner's supply in 10 us, IREF with it, EN tied high, trimmed 1 MHz point; settling judged against the frequency 15 us after the window) | pwrup_edge 0.12 / 0.50 / 0.08 us; pwrup_settle 0.04 / 0.07 / 0.31% at tt / ss_cold / ff_hot (CI run of 1b1c44d); 8.04% at ff_hot while VBN was decoupled (CI run of f564de7); before the pull: first edge 15 us at tt |
-| R14 VCTRL at VDD on code 11 stopped the clock | clamp of I1 (ip/vtoi.spice XML*); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.24 / 6.17 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) (CI run of 1b1c44d) |
+| R14 VCTRL at VDD on code 11 stopped the clock | limit of I1 (ip/vtoi.spice XMLF*, XRL*, XMLS, XMLD, XMLI: a replica that injects above the knee; the second circuit's clamp XML is gone, R26); benches/modes_rails.sp, four codes at VCTRL = VDD, rows rails_* | rails: CLKOUT 3.66 / 2.24 / 6.17 MHz at least over the four codes, divide by exactly 2 (tt / ss_cold / ff_hot) (CI run of 1b1c44d) |
 | R15 first high pulse after a restart short | the Schmitt's 18 tail units on an NMOS diode of its own fed from VBP (ip/schmitt.spice XMPB, XMNB), so their kicks leave the ring's VBN, which needs no decoupling (design notes, restart); benches/modes_restart.sp (from rest, then EN low for 20 ns, 200 ns and 2 us); row restart_pulse | restart_pulse 0.4876 / 0.4981 / 0.4544 at tt / ss_cold / ff_hot (CI run of 1b1c44d) (limit 0.45; less than 10% to spare at ff_hot, margin_short); VBN decoupled by 4.2 pF instead: 0.468 / 0.490 / 0.4505 (CI run of f564de7); neither: 0.408 / - / 0.380 |
 | R16 ripple moves the period more than static pushing | timing MIMs returned to VDD (ip/ring.spice, layout/ring.py; design notes, supply ripple); benches/modes_ripple.sp (30 mV of 0.62 MHz on VDD against +-30 mV static); row ripple_ratio | ripple_ratio 6.07 / 0.54 / 11.81 (**missed** at tt and ff_hot, listed); spread under ripple 2.06 / 0.93 / 1.38% (CI run of 1b1c44d); 1.06 / 0.41 / 1.14% while VBN was decoupled (CI run of f564de7), 3.94% at tt before the MIMs went to VDD (schematic) |
 | R17 the 10% margins and the trim's guard | trim's first rule at 4.4 / 0.9 MHz (loutick/trim.py, tests/test_trim.py); margin rows; margin_v0 (0.42 to 0.64 V) | margin_v0 0.553 / 0.615 / 0.445 V (window 0.42 to 0.64) (CI run of 1b1c44d); margin rows met |
-| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_clamp_gate on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of 8b9c5f1: 1614 s (26.9 min) on a clean clone with nothing else running, 1b1c44d 1615 s, f040c49 1787 s (beside other runs), against 30 minutes (the 20 aimed at is not reached: README, CI); f564de7 1642 s, 281225f 1500 s |
+| R18 CI over 30 minutes | faults aimed at tt-only rows (vtoi_limit_gate, the second circuit's vtoi_clamp_gate, on function_typ, vtoi_string_segment on model_vtoi_slope); lowend's mismatch samples at ff_hot only; VCTRL 0 V outside CI (`make vctrl0`); each command bench trims for itself, simulating f(0.5 V) only where it can change the code; equal parallel units as single instances (mult, m) | CI run of 8b9c5f1: 1614 s (26.9 min) on a clean clone with nothing else running, 1b1c44d 1615 s, f040c49 1787 s (beside other runs), against 30 minutes (the 20 aimed at is not reached: README, CI); f564de7 1642 s, 281225f 1500 s |
 | R19 the layout fault's first example could not be caught | layout fault: a timing MIM drawn at the wrong size (tests/faults/layout_mim_size.patch), caught by lvs; ring rows one per corner (signoff/ring.toml) | signoff run signoff/ring.toml: faults passed (caught) |
 | R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; with the patch 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads about 0.5% (met): the model refits from the patched vtoi; (CI run of 1b1c44d): faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
 | R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of 1b1c44d): -88.29 / -90.23 / -85.64 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal, with its attempts and why it is out of reach at this current); IRING's part -95.1 / -95.0 / -94.2 dBc/Hz, under the ring's own tails' white noise (-90.7 / -93.8 / -87.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
+| R26 vtoi's clamp a resistor inside the tuning range | the clamp under the string replaced by the replica limit (ip/vtoi.spice; design notes, third circuit, vtoi); benches/blocks/vtoi_limit.sp; modes_rails' 1.1 V runs, row rails_fmax_ratio | IRING at code 11, 1.1 V within 0.01% of the limit held off at tt, ss_cold, ff_hot (vtoi_limit.sp, schematic); rails_fmax_ratio 1.515 / 1.443 / 1.287 (signoff sim, ring extracted, this circuit, not yet a CI run) |
+| R27 RANGE changes make a fast first period | off groups steered to VSS, not cut (ip/vtoi.spice XMS1D..XMS3D); benches/modes_range.sp, rows range_step_pulse, range_step_settle, range_step_divide | one-group changes 0.485 or more, settling 0.93% at most, no missing pulse; 00 -> 11 0.399 / 0.472 / 0.442 at tt / ss_cold / ff_hot, the ring's VBP (signoff/pending) (signoff sim, this circuit, not yet a CI run) |
