@@ -825,3 +825,13 @@ mirror's gates to VSS in place of lx; function_typ reads 0 MHz. vtoi_string_segm
 for the 8 x 88 um string: model_vtoi_slope reads 1.0168 uA/V (band 0.830 to 0.917). Both from `signoff
 run signoff/loutick.toml --only faults`, the patched runs only: its clean run of every row, which that
 check starts too, was stopped (it is CI's whole spec, far over this machine's two-process share).
+
+**IREF arriving late is slower with the limit (irefl_edge, open).** startup at ss_cold (`signoff sim
+signoff/loutick.toml startup --corner ss_cold`, this circuit): irefl_edge 1.804 us against 1.481 in the
+CI run of 1b1c44d (limit 1 us, listed), irefl_settle 1.931% (1.91%; limit 2%); first_edge 0.507 us,
+pwrup_edge 0.622 us (0.505), pwrup_settle 0.06%. Cause, read from the circuit, not traced in a run: before
+IREF arrives VCASP carries only what IREF's 50 MOhm lets through, so the limit's reference XMLS gives
+nanoamps, the replica's current exceeds it at any VCTRL, and XMLI takes part of I1 off the diode; when IREF
+arrives, lx must climb back to VDD on 0.2 uA less the replica's current, through the gates of XMLD and
+XMLI (four W=2 L=8 units). Not tried yet: smaller injection units (they set the limit's flatness near VDD,
+above), or a reference for XMLS that does not wait for VCASP. tt and ff_hot not run.
