@@ -39,7 +39,6 @@ GROUPS = [
     ("vtoi", "XMDC0", 8, "diode cascodes"), ("vtoi", "XMO00", 8, "output units, always on"),
     ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
     ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
-    ("vtoi", "XMLA", 4, "clamp units"),
     # ring (third circuit): each group is one instance with mult (one draw), so n = 1
     ("ring", "XMND", 1, "NMOS diode"), ("ring", "XMNC", 1, "NMOS copy"), ("ring", "XMPD", 1, "PMOS diode"),
     ("ring", "XMH0", 1, "stage-1 heads"), ("ring", "XMH1", 1, "stage-2 heads"), ("ring", "XMH2", 1, "stage-3 heads"),
@@ -112,7 +111,7 @@ VC vctrl 0 0.8
 IREF vdd iref 1u
 XB iref vcasp ifl vdd 0 bias
 VFL ifl 0 0
-X1 vctrl 0 vdd vcasp iring iref 0 vdd 0 vtoi
+X1 vctrl 0 vdd vcasp iring 0 vdd 0 vtoi
 VM iring ird 0
 {diode}
 """

@@ -1056,3 +1056,111 @@ the parked figure) and about 0.15 uA CK's load. At ff_hot, 1.02 uA at 700 nA and
 crowbar under B's mirror-limited fall (probe, 40 nA: C's NMOS 0.22 uA on average, B falling 1.2 V in about
 250 ns) and the off leakage of the minimum-L CK PMOS (65 nA at 105 C). Open: a faster B fall at the low
 end when hot without static current (dn's gate load, 4 units W=0.42 L=1, is the first thing to cut).
+
+Figures are whole-clock runs with the ring extracted and the other blocks schematic (`signoff sim
+signoff/loutick.toml BENCH --corner C`) unless marked; block figures are schematic. "vtoi_dc.sp's
+harness" is vtoi and bias alone into a copy of the ring's NMOS diode, code 11, as benches/blocks/vtoi_dc.sp
+(scratch decks beside it, not kept).
+
+## vtoi
+
+**The clamp cost IRING inside the tuning range (R26).** The second circuit's clamp, a 4-unit copy of the
+IREF diode under the resistor string, sat in triode below its 0.8 uA: at code 11, VCTRL 1.1 V it cost 9.7%
+of IRING at tt, 7.8% at ss_cold and 12.1% at ff_hot against the clamp shorted (1517.6 / 1319.2 / 1726.2 nA
+against 1680.6 / 1431.2 / 1962.7; vtoi_dc.sp's harness). Cause: a device under the string is inside the
+follower's degeneration, so its drop comes off VCTRL - VGS; a current-limiting device with saturation
+current Isat drops at least about UT ln(1/(1 - I/Isat)), and 1% of the 0.3 V across the string at 1.1 V
+needs I/Isat near 0.1, far from a limit at twice the 1.1 V current. Attempts, all vtoi_dc.sp's harness:
+1. A PMOS in series between the diode's gate vgp_c and the follower's drain, gated from a stack of a diode
+   copy and a limiter copy: off the table at ss_cold, where vgp_c is 0.54 V at 1.1 V (VSG of the diode
+   1.17 V): the limiter's gate would have to sit below VSS. Not built.
+2. An NMOS cascode over the follower with a fixed gate Vg: the follower keeps its headroom (no loss) while
+   Vg is high enough, and XM1 falls into triode near VDD, so I1 stops near (Vg - VGS)/R. An ideal Vg swept
+   from 1.0 to 1.89 V: loss under 1% and IRING(VDD)/IRING(1.1 V) under 1.8 need Vg in 1.20 to 1.45 V at tt,
+   1.22 to 1.42 V at ff_hot, 1.17 V or more at ss_cold: one voltage within +-0.05 V at two temperatures.
+   Two NMOS diodes at 0.2 uA gave 1.375 / 1.509 / 1.233 V, VDD - VSG(PMOS) + VGS(NMOS) 1.375 / 1.203 /
+   1.567 V (tt / ss_cold / ff_hot): neither stays inside; no bandgap for one row. Not kept.
+3. A replica that injects (kept): a copy of the follower over a string 3.125 times XM1's draws I1/3.125
+   from a node fed 0.2 uA by a copy of the bias block's VCASP diode; past that, its excess, mirrored 1:3,
+   supplies vgp_c in place of the diode. Feed-forward, off below the knee (the injection gate sits at
+   VDD). The replica as one L=42 device: no model bin ("could not find a valid modelname"); as one L=14
+   device over 27 segments its VGS is 50 mV lower at a third of the current and the knee moved inside the
+   range (5.9% loss at ff_hot, 1.1 V); three L=14 units in series kept. The injection mirror in W=1 L=2
+   units: lx sat higher than vgp_c, the replica kept its headroom where XM1 lost its own, and the limited
+   IRING fell 10% from the knee to VDD at tt; in units of the diode (W=2 L=8) it rises 3%.
+4. The string: with the clamp's triode drop gone, the first 8 x 80 um string raised the slope 12.7% (0.979
+   against 0.869 uA/V, code 11, 0.8 to 1.1 V, tt), past model_vtoi_slope's band; 9 x 80 um put it back
+   but took 1.6% off IRING at 1.1 V at ss_cold against the clamp's circuit (range_high's margin there was
+   3%); 8 x 88 um kept.
+Result, benches/blocks/vtoi_limit.sp (schematic, code 11), tt / ss_cold / ff_hot: IRING at 1.1 V 1557.7 /
+1324.4 / 1822.3 nA, the same within 0.01% with the limit held off (limit_loss_pct 0); IRING(VDD) over
+IRING(1.1 V) 1.40 / 1.44 / 1.32, largest 1.48 at 1.34 V at ss_cold (held off: 1.97 / 1.66 / 2.21).
+modes_rails: rails_fmax_ratio 1.515 / 1.443 / 1.287 (worst code 11 at tt, 00 at ss_cold and ff_hot); every
+code runs and divides by 2 with VCTRL at VDD (rails_f_min_mhz 3.056 / 2.031 / 5.589; the second circuit's
+CI run 3.658 / 2.242 / 6.168). At ss_cold the VDD windows now hold 18 or 19 periods (the deck's note), not
+20: one missed CK edge still reads 2 - 1/18 = 1.944, under rails_ratio_min's 1.95.
+
+**A RANGE change kicked VBN (R27).** A switched group was cut in its cascode leg: off, its xo and yo rose
+to VDD; on again, they emptied into VBN (+67 mV within 5 ns at tt, 01 -> 10, R27's run). Fix: steer, not
+cut: each group's cascode drain has a second W=1 L=1 PMOS to VSS with the complementary gate, the same
+device as the switch to IRING, so yo sits at that switch's VSG either way and the mirror's load never
+changes. 00 -> 11 at ff_hot (a scratch copy of modes_range's deck): vgp_c 1.0265 -> 1.0264 V, yo within
+2 mV, VBN up monotonically in 0.2 us. benches/modes_range.sp (one run a corner, VCTRL 0.8 V; pulse x the
+faster f, then the worst settling error from 2 us on):
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 11 -> 00 | 0.778, 0.93% | 0.825, 0.30% | 0.529, 1.13% |
+| 00 -> 01 | 0.486, 0.85% | 0.498, 0.06% | 0.492, 0.36% |
+| 01 -> 10 | 0.485, 0.40% | 0.496, 0.15% | 0.493, 0.17% |
+| 10 -> 11 | 0.486, 0.10% | 0.496, 0.10% | 0.495, 0.06% |
+| 11 -> 10 | 0.514, 0.27% | 0.612, 0.01% | 0.532, 0.13% |
+| 10 -> 01 | 0.565, 0.37% | 0.531, 0.01% | 0.503, 0.34% |
+| 01 -> 00 | 0.500, 0.47% | 0.615, 0.03% | 0.502, 0.47% |
+| 00 -> 11 | **0.399**, 0.86% | 0.472, 0.27% | **0.442**, 0.23% |
+No missing or extra pulse (range_step_divide 0 at each corner). Every one-group change reads 0.485 or more.
+**00 -> 11 still overshoots (range_step_pulse, open).** The x3.4 step makes CLKOUT 20% fast at tt for a
+microsecond (pulses of 135 ns right after it, 166.5 ns settled; a scratch probe of the deck): VBN is up in
+0.2 us, but VBP, the ring's PMOS diode with 45 head gates on it, walks 0.755 -> 0.68 V over 2 us, and the
+ring runs fast until it gets there. vtoi's nodes do not move. With VBP's diode current four times (XMNP
+and XMPP in the Schmitt x4, a scratch copy of the ring and Schmitt): 0.457 at tt, 0.469 at ff_hot. Slowing
+vtoi's step to VBP's pace would leave about 1% more error 2 us after the change, on top of the 0.86% that
+VBP's tail leaves at tt against range_step_settle's 2%: not done. The fix is the ring's VBP speed.
+
+**modes_range's cost.** 46.1 us simulated a corner (45.6 us from EN); ngspice wall time 93.8 s at tt,
+70.6 s at ss_cold, 140.1 s at ff_hot (one thread each, two runs side by side on 8 shared cores). The 1.1 V
+runs add 21.2 us to modes_rails: 66.5 / 56.6 / 96.1 s of ngspice wall time (tt / ss_cold / ff_hot), the VDD
+runs taking 101.4 / 74.4 / 134.4 s beside them.
+
+**The rows vtoi touches, on this circuit** (`signoff sim signoff/loutick.toml BENCH --corner C --out
+build/sim_BENCH_C`, ring extracted): clock at tt: function_typ 1.373 MHz (second circuit's CI run 1.362).
+tune, tt / ss_cold / ff_hot: code 10 / 11 / 01; f_lo_mhz 0 / 0 / 0.650 (margin 0.9); f_hi_mhz 5.017 /
+4.544 / 6.165 (margin 4.4; CI run of 8b9c5f1 4.884 / 4.532 / 5.901); kvco 7.00 to 10.91 / 8.10 to 9.88 /
+7.78 to 9.90 MHz/V (margin 14.4); v0_v 0.554 / 0.616 / 0.447 (0.42 to 0.64; ff_hot was 0.445); duty 49.88
+to 49.995%. model at tt: vtoi_slope_ua_per_v 0.9041 (band 0.830 to 0.917, set around the second circuit's
+0.8738: the nominal moved +3.5%), v0 0.592 V, weights 1.4999 / 2.2499 / 3.3748, err_pct 0.394%.
+
+**The steering and the replica cost supply current.** power at tt (code 10, the 4 MHz point): idd 8.413 uA
+against 7.882 in the CI run of 8b9c5f1: the off group's 9/8 I1 now flows to VSS (about 0.39 uA) and the
+replica draws I1/3.125 (about 0.11 uA). Inside the 9 uA row, but with 6.5% to spare against the 10% the
+design rule asks (margin_short). Not tried yet: returning the off groups' current into the follower's
+node, where it would be part of I1 rather than beside it (the weights become counts over 35 in place of
+8, and the dump switch would need the headroom to vgp_c); a replica on a longer string (half its current
+for twice its area).
+
+
+**The planted faults on this circuit.** The clamp is gone, so its fault (the clamp's gates on VSS) was
+written again for the same slip on the limit: tests/faults/vtoi_limit_gate.patch ties the injection
+mirror's gates to VSS in place of lx; function_typ reads 0 MHz. vtoi_string_segment.patch, written again
+for the 8 x 88 um string: model_vtoi_slope reads 1.0168 uA/V (band 0.830 to 0.917). Both from `signoff
+run signoff/loutick.toml --only faults`, the patched runs only: its clean run of every row, which that
+check starts too, was stopped (it is CI's whole spec, far over this machine's two-process share).
+
+**IREF arriving late is slower with the limit (irefl_edge, open).** startup at ss_cold (`signoff sim
+signoff/loutick.toml startup --corner ss_cold`, this circuit): irefl_edge 1.804 us against 1.481 in the
+CI run of 1b1c44d (limit 1 us, listed), irefl_settle 1.931% (1.91%; limit 2%); first_edge 0.507 us,
+pwrup_edge 0.622 us (0.505), pwrup_settle 0.06%. Cause, read from the circuit, not traced in a run: before
+IREF arrives VCASP carries only what IREF's 50 MOhm lets through, so the limit's reference XMLS gives
+nanoamps, the replica's current exceeds it at any VCTRL, and XMLI takes part of I1 off the diode; when IREF
+arrives, lx must climb back to VDD on 0.2 uA less the replica's current, through the gates of XMLD and
+XMLI (four W=2 L=8 units). Not tried yet: smaller injection units (they set the limit's flatness near VDD,
+above), or a reference for XMLS that does not wait for VCASP. tt and ff_hot not run.
