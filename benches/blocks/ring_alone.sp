@@ -18,12 +18,14 @@ foreach ir 60e-9 120e-9 300e-9
     alterparam vsup = $vs
     alterparam iring = $ir
     reset
-    tran 2n 12u 0 2n
-    meas tran vmx max v(ring) from=5u to=12u
-    meas tran vmn min v(ring) from=5u to=12u
+    * 30 us: 10 periods from the third rise after 5 us need a ring of 0.52 MHz or more (60 nA at the
+    * cold crossings runs the ring near 1 MHz; a 12 us run held too few periods there)
+    tran 2n 30u 0 2n
+    meas tran vmx max v(ring) from=5u to=30u
+    meas tran vmn min v(ring) from=5u to=30u
     let vmid = (vmx + vmn)/2
-    meas tran t1 when v(ring)=vmid rise=6
-    meas tran t2 when v(ring)=vmid rise=16
+    meas tran t1 when v(ring)=vmid rise=3 td=5u
+    meas tran t2 when v(ring)=vmid rise=13 td=5u
     meas tran iavg avg i(vdd) from=t1 to=t2
     let fring = 10/(t2 - t1)/1e6
     let idd = -iavg*1e6

@@ -43,11 +43,12 @@ save v(ring) v(ck) v(vdds) i(vdds)
 foreach ir 40n 180n
   alterparam iring = $ir
   reset
-  * 40 nA: ring near 2 MHz (1.3 MHz at ss_cold), 16 us gives 12 or more periods after 6 us
-  let tstop = 16e-6
+  * 40 nA: ring near 2 MHz at tt, under 1 MHz at the cold crossings (tt_cold, ss_cold_rclow): 30 us
+  * gives 9 rises after 6 us down to a ring of 0.38 MHz (16 us held too few there)
+  let tstop = 30e-6
   let tmax = 0.5e-9
   tran $&tmax $&tstop 0 $&tmax
-  meas tran vds avg v(vdds) from=6u to=16u
+  meas tran vds avg v(vdds) from=6u to=$&tstop
   let vh = vds/2
   meas tran vmx max v(ring) from=6u to=16u
   meas tran vmn min v(ring) from=6u to=16u

@@ -52,77 +52,68 @@ without running anything.
 
 ## Summary
 
-**Not rerun on the present circuit.** Two changes came after this run: the Schmitt's tails on a diode of
-their own with VBN no longer decoupled (restart, R15), and the floor current that copies the switches'
-leakage and yields to IRING (VCTRL at 0 V, R6). ring_alone and div2_clock hold neither changed block;
-vtoi_dc (with bias) and schmitt_ring (with the Schmitt) do, and were not rerun, nor was the tune bench. The whole clock's supply pushing at tt_cold, ss_cold_rclow, ss_cold and tt was
-rerun with the Schmitt's own bias (design notes, ring, supply pushing when cold: 18.33, 13.21, 5.48 and
-4.26%, schematic ring).
+Every figure below comes from one `make crossings` run on the second circuit as it stands (ip/ at commit
+54fd630: the Schmitt's tails on a diode of their own, VBN undecoupled, the floor that copies the switches'
+leakage and yields to IRING), 04:44 to 05:04 UTC on 2026-12-26, **1212 s of wall time** with 3 jobs at once
+beside three other designers' simulations on the same 8 cores (about 6 further ngspice runs). In that run
+ring_alone and schmitt_ring failed their window measures at every crossing but ff_hot_lowv (a ring under
+about 1.5 MHz had too few rises in the decks' windows); the decks' windows were lengthened (ring_alone: a
+30 us run, ten periods from the third rise after 5 us; schmitt_ring: 30 us at 40 nA) and those two decks
+rerun at the seven crossings (`python3 benches/blocks/crossings.py --benches ring_alone,schmitt_ring`,
+193 s), which exited 0. The table is typed from build/crossings/summary.txt and the decks' run.log files
+(`python3 benches/blocks/crossings.py --report`); every figure is schematic (the ring too).
 
-Every figure below comes from one `make crossings` run of the earlier circuit (the Schmitt's replica four
-stages wide, the timing MIMs to VDD, VBN decoupled by 8 NMOS units), 13:36 to 15:10 UTC on 2026-12-25:
-**5655 s (94 min) of wall time**, beside other simulations on the same 8 cores. It exited non-zero for
-the ring_alone and schmitt_ring jobs named under "What was not run" (failed window measures, not failed
-blocks). The tune figures are from build/crossings/summary.txt (`python3 benches/blocks/crossings.py
---report`), every one schematic.
+| crossing | tune: code, f_lo / f_hi (MHz), kvco (MHz/V), duty (%), V0 (V) | ring_alone pushing 60 / 120 / 300 nA | ring alone f at 1.80 V (MHz), 120 / 300 nA | schmitt_ring: CK rises and falls a ring period at 40 / 180 nA; Schmitt current; parked | div2_clock: ratio, CLKOUT duty, runts |
+|---|---|---|---|---|---|
+| ss_hot | 2, 0.309 / 4.953, 5.77 to 10.49, 49.96 to 49.99, 0.519 | 0.63 / 0.27 / 1.39% | 1.417 / 3.187 | 1 and 1 / 1 and 1; 0.15 / 0.57 uA; parked CK 1.71 V | 1.99997 to 2.00003, duty 49.96 to 49.99%, runts 0 |
+| ff_cold | 2, 0.000 / 6.595, 9.71 to 13.22, 49.93 to 49.97, 0.574 | 0.81 / 0.21 / 4.10% | 1.617 / 3.832 | 1 and 1 / 1 and 1; 0.15 / 0.57 uA; parked CK 1.89 V | 1.99984 to 2.00016, duty 49.91 to 49.98%, runts 0 |
+| ff_hot_lowv | 0, 0.557 / 4.589, 5.89 to 7.26, 49.95 to 49.99, 0.449 | 0.78 / 0.63 / 0.35% | 2.958 / 6.319 | 1 and 1 / 1 and 1; 0.33 / 0.86 uA; parked CK 1.71 V | 2.00000 to 2.00000, duty 49.96 to 49.99%, runts 0 |
+| tt_cold | 2, 0.000 / 5.403, 8.24 to 12.57, 49.91 to 49.97, 0.626 | 0.72 / 3.33 / 17.71% | 1.188 / 3.043 | 1 and 1 / 1 and 1; 0.11 / 0.44 uA; parked CK 1.80 V | 2.00000 to 2.00000, duty 49.90 to 49.97%, runts 0 |
+| tt_hot | 2, 0.545 / 6.120, 7.62 to 10.00, 49.98 to 49.99, 0.460 | 0.71 / 0.52 / 0.10% | 2.015 / 4.412 | 1 and 1 / 1 and 1; 0.23 / 0.70 uA; parked CK 1.80 V | 1.99986 to 2.00014, duty 49.97 to 49.99%, runts 0 |
+| ss_cold_rclow | 1, 0.000 / 4.898, 9.54 to 23.16, 49.87 to 49.97, 0.651 | 12.40 / 20.18 / 14.07% | 1.497 / 4.195 | 1 and 1 / 1 and 1; 0.09 / 0.37 uA; parked CK 1.71 V | 1.99989 to 2.00010, duty 49.86 to 49.97%, runts 0 |
+| ff_hot_rchigh | 2, 0.630 / 5.492, 7.14 to 8.59, 49.95 to 49.99, 0.436 | 0.83 / 0.70 / 0.42% | 2.046 / 4.407 | 1 and 1 / 1 and 1; 0.38 / 0.92 uA; parked CK 1.89 V | 1.99996 to 2.00004, duty 49.97 to 49.99%, runts 0 |
 
-| crossing | tune: code, f_lo / f_hi (MHz), kvco (MHz/V), duty (%), V0 (V) | tune | vtoi_dc | ring_alone pushing (120 / 300 nA) | schmitt_ring (180 nA) | div2_clock |
-|---|---|---|---|---|---|---|
-| ss_hot | 10, 0.326 / 5.027, 5.73 to 10.57, 49.89 to 49.94, 0.516 | met | runs | not measured / 1.38% | one CK edge each way a period; 0.36 uA | met |
-| ff_cold | 10, 0 / 6.655, 10.27 to 13.35, 49.87 to 49.92, 0.572 | met | runs | 0.21 / 4.08% | one each way; 0.36 uA | met |
-| ff_hot_lowv | 00, 0.523 / 4.624, 5.89 to 7.28, 49.93 to 49.98, 0.447 | met | runs | 0.63 / 0.35% (60 nA 0.78%) | one each way; 0.66 uA | met |
-| tt_cold | 10, 0 / 5.449, 8.38 to 12.57, 49.87 to 49.91, 0.624 | met | runs | not measured / **17.68%** | one each way; 0.23 uA | met |
-| tt_hot | 10, 0.582 / 6.185, 7.55 to 9.97, 49.93 to 49.96, 0.456 | met | runs | 0.53 / 0.12% | one each way; 0.49 uA | met |
-| ss_cold_rclow | 01, 0 / 4.884, 8.64 to 11.11, 49.87 to 49.97, 0.634 | met | runs | not measured / **14.10%** | one each way; 0.19 uA | met |
-| ff_hot_rchigh | 10, 0.668 / 5.558, 7.04 to 9.07, 49.92 to 49.96, 0.431 | met | runs | 0.70 / 0.40% | one each way; 0.71 uA | met |
+**Verdicts.** tune meets every specification limit and every project margin at six crossings. At
+**ss_cold_rclow** it misses kvco_max (**23.16 MHz/V** against 16, margin 14.4) and the V0 window (**0.651 V**
+against 0.64): both come from the sweep's point at VCTRL 0.70 V (code 01), which read 0 MHz because its first
+CLKOUT edge came at 6.70 us, 6.2 us after EN (build/runs/tune_ss_cold_rclow/tune_07.dat), while the 0.65 V
+point started at 1.75 us and ran at 0.383 MHz and the 0.75 V point started at 0.93 us (1.158 MHz). The
+clock near its 1 MHz point at that crossing is slow to start, not slow to run: a start-up miss (R13's
+startup_edge at 1 us) at a crossing. The startup bench at ss_cold_rclow is recorded under "Start-up at
+ss_cold_rclow" below. It stands in signoff/pending (crossing_ss_cold_rclow_start) for the third circuit,
+whose ring replaces this stage.
 
-"met" for tune means every specification limit and every project margin (f_lo <= 0.9 MHz, f_hi >= 4.4
-MHz, kvco_max <= 14.4 MHz/V, V0 in 0.42 to 0.64 V). The tune bench meets them all at the seven
-crossings. The thinnest: V0 0.634 V at ss_cold_rclow and 0.624 V at tt_cold against 0.64, 0.431 V at
-ff_hot_rchigh against 0.42; kvco_max 13.35 MHz/V at ff_cold against 14.4. A f_lo of 0 is a clock that
-makes fewer than two CLKOUT rises in the window at 0.5 V; the trim counts it as 0 MHz, which meets
-range_low (the lowend rows judge that the clock still runs at the lowest tuned current).
+ring_alone's supply pushing, held to the ring's share of the specification's 12%, misses at the two cold
+crossings as before: **17.71% at tt_cold** and **14.07% at ss_cold_rclow** at 300 nA (**20.18%** at 120 nA
+at ss_cold_rclow, 12.40% at 60 nA), and 4.10% at ff_cold (300 nA) is within this circuit's 6% ring share but over the 3% that the plan now gives the ring. The
+whole clock's supply_pushing at those crossings on this circuit (supply bench, `python3 -m loutick.benches
+supply --corner C`, schematic ring): 18.33% at tt_cold and 13.21% at ss_cold_rclow against 12%
+(doc/design-notes.md, ring, supply pushing when cold). The cause and the eight attempts are in the design
+notes; signoff/pending lists ring_pushing_share and crossing_supply_pushing.
 
-**The misses: the ring's supply rejection at the two cold crossings.** ring_alone at 300 nA pushes
-17.68% at tt_cold and 14.10% at ss_cold_rclow over 1.71 to 1.89 V, against the ring's 6% share. The
-ring's DC behaviour did not change in this circuit (the timing MIMs' plate and VBN's decoupling move no
-operating point), so the cause found on the previous run holds: at 300 nA and 1.80 V the ring swings
-almost from rail to rail there, so its trips no longer sit near VDD - |Vtp|, and f falls as VDD rises.
-The whole clock's supply_pushing at those crossings, rerun on this circuit after its unit groups became
-single instances (supply bench, `python3 -m loutick.benches supply --corner C`, schematic ring, outside
-signoff): **19.26% at tt_cold** (code 10, VCTRL 0.8202 V: 2.2068 / 1.9985 / 1.8219 MHz at 1.71 / 1.80 /
-1.89 V) and **12.60% at ss_cold_rclow** (code 01, 0.8426 V: 2.0765 / 1.9993 / 1.8245 MHz) against 12%;
-the previous circuit gave 19.18% and 14.41%. f falls as VDD rises at both, as the ring alone does. Both stand in signoff/pending (crossing_supply_pushing).
+Everything else holds: the Schmitt gives one CK rise and one CK fall per ring period at 40 and 180 nA and
+holds CK high while parked at every crossing (its current 0.09 to 0.38 uA at 40 nA and 0.37 to 0.92 uA at
+180 nA, the replica four ring stages wide); div2 divides by 2.0000 within 0.0002 with no runt and CLKOUT duty
+49.86 to 49.99%; vtoi_dc runs at every crossing. At ff_cold and tt_cold f_lo reads 0 (fewer than two CLKOUT
+rises at 0.5 V), which meets range_low; the lowend rows judge that the clock still runs at the lowest tuned
+current.
 
-Other observations (none is a miss): at the three cold crossings the clock stalls at the low end of
-VCTRL (f_lo 0), as before; the Schmitt's supply current at IRING 180 nA runs 0.19 to 0.71 uA (its
-replica A is four ring stages wide now, about twice the previous 0.12 to 0.88 uA at the cold end); div2
-divides by exactly 2 with no runt and CLKOUT duty 49.87 to 49.98% at every crossing.
+## Start-up at ss_cold_rclow
 
-## What was not run, and why
+`python3 -m loutick.benches startup --corner ss_cold_rclow` (the startup bench outside signoff, schematic ring,
+05:05 to 05:13 UTC): trim code 01, VCTRL 0.7315 V for 0.9936 MHz; first_edge_us 0.4936, settle_err_pct
+0.0248, pwrup_edge_us 0.8733, pwrup_settle_pct 0.0448, irefl_edge_us **2.4467** (the irefl rows' known miss,
+listed), irefl_settle_pct 1.3823. At the 1 MHz point this crossing starts within the startup rows' limits;
+the late start belongs to VCTRL 0.70 V (about 0.75 MHz, under the tuning range's bottom at this code), where
+the tune run shows the first CLKOUT edge 6.2 us after EN. Not traced further on this ring (the third circuit
+replaces its stage); kept in signoff/pending as crossing_ss_cold_rclow_start, so that the third circuit's
+crossings run shows the start below the 1 MHz point too.
 
-- **ring_alone at 60 nA** (every crossing but ff_hot_lowv), and at **120 nA** at ss_hot and tt_cold (every
-  supply) and at ss_cold_rclow (1.89 V): the deck reads its ring period between the 6th and the 16th RING
-  rise, both before 12 us. A ring under about 1.5 MHz has no 16th rise by then, so ngspice's `meas` fails.
-  The window fails, not the ring: at each of these crossings the deck measured the ring running at
-  300 nA.
-- **schmitt_ring at 40 nA** (every crossing but ff_hot_lowv): the deck reads 8 ring periods after 6 us within
-  a 16 us run. At these crossings the ring at 40 nA makes fewer than 9 rises in that window (under about
-  0.9 MHz), and the deck prints ring_period_failed_40n = 1. The deck's comment expects the ring near 2 MHz
-  at 40 nA (1.3 MHz at ss_cold). The Schmitt was judged at 180 nA and parked at both currents.
-- These failed `meas` lines leave "Error:" lines in the run's log, and benches/blocks/run.sh exits 1 when it
-  sees them. For that reason `make crossings` exits non-zero (the ring_alone and schmitt_ring jobs
-  at the crossings above), although ngspice completed every run. The figures in the tables come from each
-  run.log.
-- Not part of the crossings: the startup, power, clock (swing), enfall and modes benches, mismatch, and
-  extracted views. The supply bench was run at tt_cold and ss_cold_rclow only (above).
+## What was not run
 
-## How the figures were made, and the wall time
-
-`make crossings` (benches/blocks/crossings.py, at most 3 jobs at once; the tune bench now runs up to 2
-transients side by side) ran once on this circuit, 13:36 to 15:10 UTC: 5655 s of wall time, beside a
-`signoff run` and other simulations on the same machine. Each tune bench took 767 to 1383 s and each
-div2_clock run 843 to 1257 s. Every job's printed figures are in build/crossings/JOB.out and
-build/crossings/summary.txt (not committed: build output); the table in the summary above was typed
-from that summary. The previous circuit's per-crossing tables (before the Schmitt, MIM and VBN changes)
-were removed with this run; its supply-bench figures at the cold crossings are quoted above as such.
+- Not part of the crossings: the power, clock (swing), enfall and modes benches, mismatch, and extracted
+  views; the startup bench at ss_cold_rclow only (above); the whole clock's supply bench at tt_cold and
+  ss_cold_rclow only (quoted above from the design notes, same circuit).
+- The model's records (`make model-records`, model figures on the extracted ring) ran at all ten conditions
+  after the change in doc/design-notes.md (model, the records' stop traced); they are model figures and are
+  not crossings runs.
