@@ -41,6 +41,7 @@ PILOT_K_MIN = 5.0                          # MHz/uA: below any corner's K (ss_co
 RING_SPAN = (1.5, 10.0)                    # MHz, CK: the runs' span, beyond the points' 2 to 8 MHz
 N_RING = 4                                 # ring runs over RING_SPAN (and the pilot)
 RING_GUESS = 0.85                          # windows sized for 85% of the pilot's K: K falls above the pilot's current
+NEAR_I = 0.02                              # runs closer than this in current: one is kept (distinct_currents)
 NEED_F_CK = (1.9, 8.4)                     # MHz, CK: what the runs must cover (the points' 2 to 8 MHz)
 EXTEND_TRIES = 2                           # more runs at an end the main runs missed, at most
 SUPPLY_F_CK = 4.0                          # MHz, CK: the supply runs' point (CLKOUT 2 MHz)
@@ -100,6 +101,25 @@ def fit_model(sweep, ring_points, vdd, label=""):
     return model.Model(model.Vtoi(sweep.vctrl, sweep.i_vbn, i_floor=sweep.i_floor), ring, label=label)
 
 
+def distinct_currents(points, near=None):
+    """The ring runs with no two at one supply closer than `near` (relative) in current: of such a pair
+    the run with fewer whole periods goes. Two runs 0.1% apart in current differ in CK by their
+    readings' own noise (a few 0.1%), so together they can make K(I) I fall, which the model's ring
+    refuses (make model-records stopped so at ff_hot_lowv: the pilot at 400.0 nA, 6.7316 MHz, and a
+    main run at 400.3 nA, 6.7089 MHz). Returns (kept, dropped)."""
+    near = NEAR_I if near is None else near
+    kept, dropped = [], []
+    for p in sorted(points, key=lambda q: (q.vdd, q.i_a)):
+        q = kept[-1] if kept else None
+        if q is not None and abs(q.vdd - p.vdd) < 1e-9 and p.i_a - q.i_a <= near * q.i_a:
+            if p.periods > q.periods:
+                kept[-1], p = p, q
+            dropped.append(p)
+        else:
+            kept.append(p)
+    return kept, dropped
+
+
 def extend_current(points, f_want=None, i_want=None):
     """The current for one more ring run: at i_want, or where CK reaches f_want by the log-log line
     through the two runs nearest that end (K changes slowly with the current: the small-current term)."""
@@ -153,6 +173,10 @@ def block_model(env, span=RING_SPAN, n=N_RING, codes=model.CODES, log=print, pre
         xplan = blockruns.ring_plan([e[0] for e in extra], [RING_GUESS * e[1] for e in extra], env.vdd)
         points += blockruns.ring_runs(env, xplan, name=f"{prefix}ring_x{attempt + 1}")
         n_tran += len(xplan)
+    points, dropped = distinct_currents(points)
+    for p in dropped:
+        log(f"ring run dropped: {p.i_a * 1e9:.3f} nA at {p.vdd:.3f} V lies within {NEAR_I:.0%} of a run "
+            f"with more periods")
     m = fit_model(sweep, points, env.vdd, label=env.corner)
     for p in points:
         log(f"ring run: {p.i_a * 1e9:.3f} nA at {p.vdd:.3f} V: CK {p.f_ck_mhz:.5f} MHz, CLKOUT "

@@ -357,3 +357,35 @@ def test_floor_current_checks():
         model.Vtoi(v, tot, i_floor={**flr, 2: flr[2][:-1]})                  # a short floor sweep
     with pytest.raises(model.ModelError):
         model.Vtoi(v, tot, i_floor={**flr, 0: tot[0] * 2})                   # floor above the whole
+
+
+def _pt(i_na, f, periods, vdd=1.71):
+    return blockruns.RingPoint(i_a=i_na * 1e-9, vdd=vdd, f_ck_mhz=f, f_clk_mhz=f / 2, periods=periods,
+                               window=(1e-6, 2e-6))
+
+
+def test_distinct_currents_keeps_the_longer_of_two_near_runs_in_either_order():
+    # make model-records at ff_hot_lowv: the pilot (27 periods) and a main run (9) 0.08% apart
+    pilot, run = _pt(400.0, 6.7316, 27), _pt(400.3, 6.7089, 9)
+    others = [_pt(169.0, 3.1986, 10), _pt(948.5, 14.1864, 8)]
+    for order in ([pilot, run], [run, pilot]):
+        kept, dropped = modelbench.distinct_currents(order + others)
+        assert pilot in kept and run not in kept and dropped == [run]
+        assert [p.i_a for p in kept] == sorted(p.i_a for p in kept)
+        assert len(kept) == 3
+
+
+def test_distinct_currents_keeps_runs_apart_in_current_or_at_another_supply():
+    a, b = _pt(400.0, 6.73, 27), _pt(412.0, 6.93, 9)            # 3% apart: both stay
+    c = _pt(400.0, 6.70, 9, vdd=1.89)                            # same current, other supply: stays
+    kept, dropped = modelbench.distinct_currents([a, b, c])
+    assert dropped == [] and len(kept) == 3
+
+
+def test_the_fit_accepts_runs_once_near_duplicates_are_dropped():
+    pts = [_pt(71.3, 1.5443, 11), _pt(169.0, 3.1986, 10), _pt(400.0, 6.7316, 27), _pt(400.3, 6.7089, 9),
+           _pt(948.5, 14.1864, 8), _pt(2247.5, 31.3873, 8)]
+    with pytest.raises(model.ModelError):
+        model.Ring([p.i_a for p in pts], [p.f_ck_mhz for p in pts], 1.71, 0.0)
+    kept, _ = modelbench.distinct_currents(pts)
+    model.Ring([p.i_a for p in kept], [p.f_ck_mhz for p in kept], 1.71, 0.0)

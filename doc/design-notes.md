@@ -725,3 +725,18 @@ near 2 uA, and the model's ring refuses a K(I) I that does not rise. Not traced:
 a short window there or the ring's top end really bends. The three corners ran alone (`--conditions
 tt,ss_cold,ff_hot`, 272 s) for the datasheet's tuning plot. The records' trim rows now write "not
 evaluated" for codes whose f(0.5 V) the trim did not need (they raised a KeyError before).
+
+**The records' stop traced: the reading, not the ring (R29).** `python3 -m loutick.modelrecords --conditions
+ff_hot_lowv,tt_cold` stopped the same way (05:00 UTC, 2026-12-26, extracted ring). Its ring runs at
+ff_hot_lowv (build/model_r29/runs/ff_hot_lowv/) rise steadily with the current (CK 1.54, 3.20, 6.71, 14.19
+and 31.39 MHz at 71, 169, 400, 949 and 2248 nA), but the pilot run sat at 400.0 nA and the plan had put a
+main run at 400.3 nA: 0.08% apart in current, their CK readings (6.7316 and 6.7089 MHz, from 27 and 9
+periods) differ by the readings' own noise, in the wrong sense, and the model's ring refuses a K(I) I that
+falls. Fix: modelbench.distinct_currents keeps, of two runs at one supply within 2% in current, the one
+with more whole periods (tests/test_model.py: both orders, a pair 3% apart, another supply, and the
+stopping set itself). `make model-records` then ran all ten conditions in 455 s (05:05 to 05:12 UTC; two
+conditions at once beside other simulations). At ss_cold_rclow the records' trim takes code 10 where the
+schematic tune bench at that crossing takes 01: the model puts code 01's f(1.1 V) at 3.95 MHz, the
+schematic clock at 4.90 MHz (doc/crossings.md). The records use the extracted ring, which runs about 10%
+under the schematic at a fixed current (signoff/ring.toml's rows); the rest of the gap is not traced. The
+ring there pushes 14 to 20% over the supply range (ring alone), where the model's supply term is linear.
