@@ -27,13 +27,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from loutick import measure, spice  # noqa: E402
 
-# (block, representative instance, number of equal devices in the group, role)
+# (block, representative instance, number of equal instances in the group, role). An instance written with
+# mult=N m=N is N equal units with one draw (the kit scales its sigma_VT by 1/sqrt(N)): it is perturbed by
+# sigma_VT(unit)/sqrt(N), which gives the N units' share directly, and counts as one instance here.
 GROUPS = [
-    ("vtoi", "XM1", 1, "follower"), ("vtoi", "XMD0", 8, "PMOS diode units"),
-    ("vtoi", "XMDC0", 8, "diode cascodes"), ("vtoi", "XMO00", 8, "output units, always on"),
-    ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
-    ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
-    ("vtoi", "XMLA", 4, "clamp units"),
+    ("vtoi", "XM1", 1, "follower"), ("vtoi", "XMD", 1, "PMOS diode, 8 units"),
+    ("vtoi", "XMDC", 1, "diode cascodes, 8 units"), ("vtoi", "XMO0", 1, "output, 8 units always on"),
+    ("vtoi", "XMC0", 1, "output cascodes, 8 units"), ("vtoi", "XMO1", 1, "group 1, 4 units"),
+    ("vtoi", "XMC1", 1, "group-1 cascodes, 4 units"), ("vtoi", "XMS1", 1, "group-1 switch"),
+    ("vtoi", "XML", 1, "clamp, 4 units"),
     ("ring", "XMNDA", 4, "NMOS diode units"), ("ring", "XMNC", 1, "NMOS copy"),
     ("ring", "XMPD", 1, "PMOS diode"),
     ("ring", "XMH0A", 6, "stage-1 heads"), ("ring", "XMH1A", 6, "stage-2 heads"), ("ring", "XMH2A", 6, "stage-3 heads"),
@@ -42,8 +44,10 @@ GROUPS = [
     ("ring", "XMNE0", 1, "stage-1 ENQ NMOS"), ("ring", "XMP1", 1, "stage-2 PMOS switch"),
     ("ring", "XMN1", 1, "stage-2 NMOS switch"), ("ring", "XMP2", 1, "stage-3 PMOS switch"),
     ("ring", "XMN2", 1, "stage-3 NMOS switch"),
-    ("schmitt", "XMHA", 6, "replica heads"), ("schmitt", "XMPI", 1, "replica PMOS switch"),
-    ("schmitt", "XMNI", 1, "replica NMOS switch"), ("schmitt", "XMTA", 2, "replica tails"),
+    ("schmitt", "XMNP", 1, "VBP helper NMOS, 2 units"), ("schmitt", "XMPP", 1, "VBP helper PMOS diode, 2 units"),
+    ("schmitt", "XMPB", 1, "own-bias PMOS copy, 2 units"), ("schmitt", "XMNB", 1, "own-bias NMOS diode, 2 units"),
+    ("schmitt", "XMH", 1, "replica heads, 24 units"), ("schmitt", "XMPI", 1, "replica PMOS switches, 4"),
+    ("schmitt", "XMNI", 1, "replica NMOS switches, 4"), ("schmitt", "XMT", 1, "replica tail, 8 units"),
 ]
 
 
@@ -56,14 +60,15 @@ def sigma_vt(kind, w, l):
 
 
 def device(block, inst):
-    """(kind, W, L) of an instance in ip/<block>.spice."""
+    """(kind, W, L, mult) of an instance in ip/<block>.spice (mult 1 where the line has none)."""
     for line in (spice.ROOT / "ip" / f"{block}.spice").read_text().splitlines():
         p = line.split()
         if p and p[0] == inst:
             kind = "nfet" if "nfet_01v8" in line else "pfet"
             w = float(re.search(r"\bW=([\d.]+)", line).group(1))
             l = float(re.search(r"\bL=([\d.]+)", line).group(1))
-            return kind, w, l
+            mult = re.search(r"\bmult=(\d+)", line)
+            return kind, w, l, int(mult.group(1)) if mult else 1
     raise SystemExit(f"{inst} is not in ip/{block}.spice")
 
 
@@ -148,8 +153,9 @@ def main():
         fdn = ex.submit(fring, "f_idn", i0 * 0.95)
         jobs = {}
         for b, i, n, role in GROUPS:
-            kind, w, l = device(b, i)
-            sg = sigma_vt(kind, w, l)
+            kind, w, l, mult = device(b, i)
+            sg = sigma_vt(kind, w, l) / math.sqrt(mult)     # the instance's own draw
+            kind = kind if mult == 1 else f"{mult} x {kind}"
             if b == "vtoi":
                 jobs[(b, i)] = (ex.submit(iring, f"{b}_{i}", b, i, sg), None, n, role, kind, w, l, sg)
             else:
@@ -166,7 +172,7 @@ def main():
             rows.append((b, role, i, n, kind, w, l, sg, d, abs(d) * math.sqrt(n)))
     print(f"IRING = {i0 * 1e9:.2f} nA (tt, VCTRL 0.8 V, RANGE 01); ring and Schmitt at that IRING: "
           f"f(CK) = {f0:.4f} MHz; d ln f / d ln IRING = {slope:.3f}\n")
-    print("| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |")
+    print("| block | group | instance | n | device | sigma_VT mV | df/f one instance % | group share % |")
     print("|---|---|---|---|---|---|---|---|")
     for b, role, i, n, kind, w, l, sg, d, g in rows:
         print(f"| {b} | {role} | {i} | {n} | {kind} {w:g}/{l:g} | {sg * 1e3:.2f} | {d:+.3f} | {g:.3f} |")

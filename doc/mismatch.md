@@ -17,59 +17,65 @@ central difference). A group of n equal devices shares |df/f| of one device time
 
 ## Second circuit (this one)
 
-Run: `python3 benches/blocks/sensitivity.py --jobs 3` on ip/ as it stood before three later changes
-(ring schematic): the Schmitt's replica A grew to four ring stages in parallel (R8; its share, 0.15%
-here, was not rerun), the timing MIMs were returned to VDD (R16) and VBN was decoupled (R15). The last
-two move no device's threshold; the table was not rerun after them. Later still, VBN's decoupling went
-and the Schmitt got a bias of its own (a 2-unit PMOS copy from VBP into a 2-unit NMOS diode for its
-tails, and 2 more PMOS diode units on VBP fed by 2 NMOS units from VBN): these set only the Schmitt's
-trip and the heads' current, whose shares here are 0.15% and under 0.03%; not rerun. IRING =
-283.5 nA at the mismatch row's point, CK 3.22 MHz, d ln f / d ln IRING = 0.934.
+Run: `python3 benches/blocks/sensitivity.py --jobs 2` on ip/ as at commit 54fd630 (ring schematic, no
+wire estimates: it is drawn), 05:05 to 05:12 UTC on 2026-12-26 beside other simulations. The script now
+reads each group as it is written: an instance with mult=N m=N is N equal units with one draw (the kit
+scales sigma_VT by 1/sqrt(N)), so it is perturbed by sigma_VT(unit)/sqrt(N), which is the N units' share
+(n = 1 in the table); the ring's units, each its own instance, count as before (one perturbed, share
+times sqrt(n)). This run covers every change since the previous table (the Schmitt's replica four ring
+stages wide, its own bias and VBP helper, the timing MIMs to VDD, VBN undecoupled, the floor current).
+IRING = 283.5 nA at the mismatch row's point, CK 3.002 MHz, d ln f / d ln IRING = 0.934.
 
-| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |
+| block | group | instance | n | device | sigma_VT mV | df/f one instance % | group share % |
 |---|---|---|---|---|---|---|---|
 | vtoi | follower | XM1 | 1 | nfet 2/14 | 0.69 | +0.277 | 0.277 |
-| vtoi | PMOS diode units | XMD0 | 8 | pfet 2/8 | 1.46 | +0.282 | 0.798 |
-| vtoi | diode cascodes | XMDC0 | 8 | pfet 2/1 | 4.14 | +0.001 | 0.003 |
-| vtoi | output units, always on | XMO00 | 8 | pfet 2/8 | 1.46 | -0.188 | 0.531 |
-| vtoi | output cascodes | XMC00 | 8 | pfet 2/1 | 4.14 | -0.001 | 0.002 |
-| vtoi | group-1 units | XMO10 | 4 | pfet 2/8 | 1.46 | -0.188 | 0.376 |
-| vtoi | group-1 cascodes | XMC10 | 4 | pfet 2/1 | 4.14 | -0.001 | 0.002 |
+| vtoi | PMOS diode, 8 units | XMD | 1 | 8 x pfet 2/8 | 0.52 | +0.808 | 0.808 |
+| vtoi | diode cascodes, 8 units | XMDC | 1 | 8 x pfet 2/1 | 1.46 | +0.003 | 0.003 |
+| vtoi | output, 8 units always on | XMO0 | 1 | 8 x pfet 2/8 | 0.52 | -0.535 | 0.535 |
+| vtoi | output cascodes, 8 units | XMC0 | 1 | 8 x pfet 2/1 | 1.46 | -0.002 | 0.002 |
+| vtoi | group 1, 4 units | XMO1 | 1 | 4 x pfet 2/8 | 0.73 | -0.378 | 0.378 |
+| vtoi | group-1 cascodes, 4 units | XMC1 | 1 | 4 x pfet 2/1 | 2.07 | -0.002 | 0.002 |
 | vtoi | group-1 switch | XMS1 | 1 | pfet 1/1 | 5.86 | -0.000 | 0.000 |
-| vtoi | clamp units | XMLA | 4 | nfet 1/4 | 2.07 | +0.049 | 0.097 |
-| ring | NMOS diode units | XMNDA | 4 | nfet 1/8 | 1.44 | -0.624 | 1.248 |
-| ring | NMOS copy | XMNC | 1 | nfet 1/8 | 1.44 | -0.179 | 0.179 |
-| ring | PMOS diode | XMPD | 1 | pfet 2/8 | 1.46 | -0.145 | 0.145 |
-| ring | stage-1 heads | XMH0A | 6 | pfet 2/8 | 1.46 | +0.009 | 0.022 |
+| vtoi | clamp, 4 units | XML | 1 | 4 x nfet 1/4 | 1.04 | +0.096 | 0.096 |
+| ring | NMOS diode units | XMNDA | 4 | nfet 1/8 | 1.44 | -0.625 | 1.251 |
+| ring | NMOS copy | XMNC | 1 | nfet 1/8 | 1.44 | -0.048 | 0.048 |
+| ring | PMOS diode | XMPD | 1 | pfet 2/8 | 1.46 | -0.039 | 0.039 |
+| ring | stage-1 heads | XMH0A | 6 | pfet 2/8 | 1.46 | +0.005 | 0.012 |
 | ring | stage-2 heads | XMH1A | 6 | pfet 2/8 | 1.46 | +0.007 | 0.017 |
-| ring | stage-3 heads | XMH2A | 6 | pfet 2/8 | 1.46 | +0.009 | 0.021 |
-| ring | stage-1 tails | XMT0A | 2 | nfet 1/8 | 1.44 | +0.410 | 0.580 |
-| ring | stage-2 tails | XMT1A | 2 | nfet 1/8 | 1.44 | +0.433 | 0.612 |
-| ring | stage-3 tails | XMT2A | 2 | nfet 1/8 | 1.44 | +0.493 | 0.697 |
-| ring | stage-1 PMOS switch | XMPA0 | 1 | pfet 0.42/0.15 | 23.33 | -1.100 | 1.100 |
-| ring | stage-1 NMOS switch | XMNA0 | 1 | nfet 0.42/0.15 | 55.45 | -0.440 | 0.440 |
-| ring | stage-1 ENQ NMOS | XMNE0 | 1 | nfet 0.42/0.15 | 55.45 | +0.127 | 0.127 |
-| ring | stage-2 PMOS switch | XMP1 | 1 | pfet 0.42/0.15 | 23.33 | -1.020 | 1.020 |
-| ring | stage-2 NMOS switch | XMN1 | 1 | nfet 0.42/0.15 | 55.45 | -0.257 | 0.257 |
-| ring | stage-3 PMOS switch | XMP2 | 1 | pfet 0.42/0.15 | 23.33 | -1.004 | 1.004 |
-| ring | stage-3 NMOS switch | XMN2 | 1 | nfet 0.42/0.15 | 55.45 | -0.246 | 0.246 |
-| schmitt | replica heads | XMHA | 6 | pfet 2/8 | 1.46 | +0.000 | 0.000 |
-| schmitt | replica PMOS switch | XMPI | 1 | pfet 0.42/0.15 | 23.33 | +0.141 | 0.141 |
-| schmitt | replica NMOS switch | XMNI | 1 | nfet 0.42/0.15 | 55.45 | -0.045 | 0.045 |
-| schmitt | replica tails | XMTA | 2 | nfet 1/8 | 1.44 | +0.004 | 0.006 |
-
+| ring | stage-3 heads | XMH2A | 6 | pfet 2/8 | 1.46 | +0.011 | 0.028 |
+| ring | stage-1 tails | XMT0A | 2 | nfet 1/8 | 1.44 | +0.372 | 0.525 |
+| ring | stage-2 tails | XMT1A | 2 | nfet 1/8 | 1.44 | +0.403 | 0.570 |
+| ring | stage-3 tails | XMT2A | 2 | nfet 1/8 | 1.44 | +0.552 | 0.781 |
+| ring | stage-1 PMOS switch | XMPA0 | 1 | pfet 0.42/0.15 | 23.33 | -1.560 | 1.560 |
+| ring | stage-1 NMOS switch | XMNA0 | 1 | nfet 0.42/0.15 | 55.45 | -0.417 | 0.417 |
+| ring | stage-1 ENQ NMOS | XMNE0 | 1 | nfet 0.42/0.15 | 55.45 | +0.122 | 0.122 |
+| ring | stage-2 PMOS switch | XMP1 | 1 | pfet 0.42/0.15 | 23.33 | -0.997 | 0.997 |
+| ring | stage-2 NMOS switch | XMN1 | 1 | nfet 0.42/0.15 | 55.45 | -0.199 | 0.199 |
+| ring | stage-3 PMOS switch | XMP2 | 1 | pfet 0.42/0.15 | 23.33 | -0.914 | 0.914 |
+| ring | stage-3 NMOS switch | XMN2 | 1 | nfet 0.42/0.15 | 55.45 | -0.242 | 0.242 |
+| schmitt | VBP helper NMOS, 2 units | XMNP | 1 | 2 x nfet 1/8 | 1.02 | -0.068 | 0.068 |
+| schmitt | VBP helper PMOS diode, 2 units | XMPP | 1 | 2 x pfet 2/8 | 1.04 | -0.055 | 0.055 |
+| schmitt | own-bias PMOS copy, 2 units | XMPB | 1 | 2 x pfet 2/8 | 1.04 | -0.023 | 0.023 |
+| schmitt | own-bias NMOS diode, 2 units | XMNB | 1 | 2 x nfet 1/8 | 1.02 | -0.028 | 0.028 |
+| schmitt | replica heads, 24 units | XMH | 1 | 24 x pfet 2/8 | 0.30 | +0.002 | 0.002 |
+| schmitt | replica PMOS switches, 4 | XMPI | 1 | 4 x pfet 0.42/0.15 | 11.67 | +0.290 | 0.290 |
+| schmitt | replica NMOS switches, 4 | XMNI | 1 | 4 x nfet 0.42/0.15 | 27.72 | -0.064 | 0.064 |
+| schmitt | replica tail, 8 units | XMT | 1 | 8 x nfet 1/8 | 0.51 | +0.012 | 0.012 |
 
 | block | sum in quadrature |
 |---|---|
-| vtoi | 1.07 % |
-| ring | 2.53 % |
-| schmitt | 0.15 % |
-| total | 2.75 % |
+| vtoi | 1.08 % |
+| ring | 2.71 % |
+| schmitt | 0.31 % |
+| total | 2.93 % |
 
 The total misses the 2.0% design budget (listed in signoff/pending as mismatch_budget). The three PMOS
-stage switches (1.0 to 1.1% each, 1.8% together) and the NMOS diode (1.25%) are the largest terms; the
-attempts to shrink the switches' share by area all brought the supply pushing back (doc/design-notes.md,
-second circuit, mismatch).
+stage switches (0.91 to 1.56% each, 2.07% together) and the NMOS diode (1.25%) are the largest terms. The
+previous table (2.75%, run before the Schmitt's replica grew and got its own bias) put the switches at 1.0
+to 1.1% each; stage 1's switch (the NAND's, gate on RING) now reads 1.56%, which was not traced. The
+Schmitt's replica switches add 0.29%. The attempts to shrink the
+switches' share by area all brought the supply pushing back (doc/design-notes.md, second circuit,
+mismatch); the third circuit's stage (design review R23) takes the trip off the switches' thresholds.
 
 ## Before and after, by group
 
@@ -80,7 +86,7 @@ second circuit, mismatch).
 | ring tails | 0.36% a unit, 6 units | 0.41 to 0.49% a unit, 6 units | unchanged |
 | ring NMOS stage switches | 0.17 to 0.54% | 0.13 to 0.44% | unchanged devices |
 | vtoi | 1.4% | 1.07% | equal units, 8-unit diode, follower W=2 L=14 |
-| total | 3.1% | 2.75% | |
+| total | 3.1% | 2.93% (2.75% before the Schmitt's changes) | |
 
 The first circuit's column is its own design notes' table (whole-clock runs, sigma_VT read from 40
 instances of each geometry, benches/blocks/sigma_vgs.py); the two methods differ (doc/design-notes.md,
@@ -96,7 +102,7 @@ and m: the same currents, but fewer instances draw fewer numbers, so the 30 samp
 Earlier: 2.83% on the circuit one step before, whose VBN decoupling had 6 units in place of 8; 2.96%
 before the ring was drawn and the resistor string went from 10 to 8 segments. These differ by about what
 a 30-sample sigma is good to (+-13%). The sensitivity
-sum, 2.75%, says where a design draw lands on average; the 2.0% budget is what would hold the row on
+sum (2.75% then, 2.93% on this circuit as it stands) says where a design draw lands on average; the 2.0% budget is what would hold the row on
 any draw, and it is not met.
 
 After the Schmitt's own bias and VBN's decoupling went (one instance fewer in vtoi's netlist, 4 more in
