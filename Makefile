@@ -1,6 +1,6 @@
 # loutick: build, run the main job, test.
 #   make          build all that is built (sizing tables from ngspice sweeps)
-#   make clock    the main job: the whole clock at the typical corner (frequency, duty, supply current)
+#   make clock    the main job: the whole clock at the typical corner, ring extracted (frequency, duty, supply current)
 #   make test     pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
 #   make corners  each block's design decks at the three corners (outside CI)
 #   make model-records  the model's records: tuning curves, trim, temperature (outside CI, build/model/)
@@ -19,8 +19,9 @@ build/tables/summary.txt: loutick/tables.py loutick/corners.py
 	$(PYTHON) -m loutick.tables --corner tt --out build/tables > build/tables.log 2>&1 || { tail -20 build/tables.log; exit 1; }
 	test -s $@
 
-clock:
-	$(PYTHON) -m loutick.benches clock --corner tt
+# the main job runs what is signed off: the drawn ring as extracted, the other four blocks' schematics
+clock: build/extracted/ring.spice
+	$(PYTHON) -m loutick.benches clock --corner tt --ring build/extracted/ring.spice
 
 test: pytest signoff pending
 

@@ -808,6 +808,8 @@ def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m loutick.benches")
     p.add_argument("bench", choices=sorted(BENCHES) + sorted(POSTS))
     p.add_argument("--corner", help="run outside signoff at this corner (a key of loutick.corners)")
+    p.add_argument("--ring", help="with --corner: this extracted ring (`signoff extract signoff/ring.toml ring` "
+                                  "writes build/extracted/ring.spice) in place of ip/ring.spice")
     a = p.parse_args(argv)
     try:
         if a.bench in POSTS:
@@ -816,8 +818,15 @@ def main(argv=None):
             POSTS[a.bench](run_dir, vdd)
             return 0
         # a local run gets a folder of its own per bench, so benches can run side by side
-        env = (spice.Environment.local(a.corner, dir=spice.ROOT / "build" / "runs" / f"{a.bench}_{a.corner}")
-               if a.corner else spice.Environment.from_env())
+        if a.corner:
+            folder = spice.ROOT / "build" / "runs" / f"{a.bench}_{a.corner}"
+            netlist = spice.join_netlist(a.ring, folder / "cells.spice") if a.ring else None
+            env = spice.Environment.local(a.corner, dir=folder, netlist=netlist)
+            print(f"view: {'ring extracted (' + a.ring + '), bias, vtoi, schmitt and div2 schematic' if a.ring else 'schematic: the five blocks of ip/, the ring without its wiring'}")
+        elif a.ring:
+            raise RuntimeError("--ring needs --corner: under signoff the configuration names the netlist")
+        else:
+            env = spice.Environment.from_env()
         BENCHES[a.bench](Bench(env, a.bench))
     except (spice.SimError, measure.MeasureError, RuntimeError, KeyError, OSError) as e:
         print(f"{a.bench}: failed: {e}", file=sys.stderr)

@@ -45,27 +45,6 @@ N_RING_TEMP = 4
 SOURCE = "model"
 
 
-def join_netlist(ring, out):
-    """The extracted ring and the schematics of the other four blocks, as signoff joins them."""
-    ring = Path(ring)
-    if not ring.is_file():
-        raise spice.SimError(f"extracted ring {ring} is missing: run `signoff extract signoff/ring.toml ring`")
-    text = ring.read_text()
-    if ".subckt ring" not in text.lower():
-        raise spice.SimError(f"{ring} has no ring subcircuit")
-    parts = [f"* ---- ring, extracted: {ring} ----\n{text}\n"]
-    for block in ("bias", "vtoi", "schmitt", "div2"):
-        path = spice.ROOT / "ip" / f"{block}.spice"
-        if not path.is_file():
-            raise spice.SimError(f"block netlist {path} is missing")
-        parts.append(f"* ---- {path.name} ----\n{path.read_text()}\n")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("* The ring extracted and four schematic blocks, joined by loutick/modelrecords.py.\n"
-                   + "".join(parts))
-    return out
-
-
 def environment(netlist, folder, corner, temp=None):
     proc, vdd, t, rc = corners.CORNERS[corner]
     t = t if temp is None else temp
@@ -160,7 +139,7 @@ def main(argv=None):
     start = time.time()
     quiet = lambda s: None                       # noqa: E731  (ring run lines go to each run's log)
     try:
-        netlist = join_netlist(a.ring, out / "runs" / "cells.spice")
+        netlist = spice.join_netlist(a.ring, out / "runs" / "cells.spice")
         conds = [c.strip() for c in a.conditions.split(",") if c.strip()]
         for c in conds:
             if c not in corners.CORNERS:

@@ -122,6 +122,27 @@ class Environment:
                    top=Path(top) if top is not None else TOP)
 
 
+def join_netlist(ring, out):
+    """The extracted ring and the schematics of the other four blocks, as signoff joins them."""
+    ring = Path(ring)
+    if not ring.is_file():
+        raise SimError(f"extracted ring {ring} is missing: run `signoff extract signoff/ring.toml ring`")
+    text = ring.read_text()
+    if ".subckt ring" not in text.lower():
+        raise SimError(f"{ring} has no ring subcircuit")
+    parts = [f"* ---- ring, extracted: {ring} ----\n{text}\n"]
+    for block in (b for b in BLOCKS if b != "ring"):
+        path = ROOT / "ip" / f"{block}.spice"
+        if not path.is_file():
+            raise SimError(f"block netlist {path} is missing")
+        parts.append(f"* ---- {path.name} ----\n{path.read_text()}\n")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* The ring extracted and four schematic blocks, joined by loutick/spice.py.\n"
+                   + "".join(parts))
+    return out
+
+
 @dataclass
 class Result:
     t: np.ndarray                    # the scale: time in s (tran), or the swept value (dc)

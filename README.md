@@ -157,7 +157,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 matplotlib and pytest, GNU make, and **signoff**, the project's sign-off tool, on the PATH. On a fresh
 machine with those tools:
 
-    make clock      # the main job: the whole clock at the typical corner, printing f, duty and idd
+    make clock      # the main job: the whole clock at the typical corner with the drawn ring extracted, printing its view, f, duty and idd
     bash .ci/run    # installs the Python packages and make if missing, builds, then `make test`
 
 `make test` runs the pytest tests of the measurement code (tests/), then `signoff run` on each
