@@ -7,28 +7,20 @@
 *    exceeds the VSG of vtoi's W=20 L=1 cascode at up to 0.6 uA by more than the mirror devices' Vdsat
 *    (about 0.1 V in weak inversion) + 50 mV, so the W=5 L=8 mirror devices keep 0.2 V or more of VSD.
 *  - IFLOOR: a source into the ring's NMOS diode (the IFLOOR port is the VBN net), so that the clock
-*    turns with VCTRL at 0 V, an empty loop filter (design review R6). IFLOOR = (6/5)(I0 + ILK - IST):
-*    I0 about 3.7 nA by counted mirrors (two NMOS units in series, 0.1 uA, into a PMOS diode of 26
-*    equal W=0.42 L=4 devices, one copied); ILK the leakage of two off copies of the ring's PMOS stage
-*    switch; IST the current of one unit of the ring's 4-unit NMOS diode, a quarter of what VBN
-*    carries; then an NMOS mirror of 5 equal devices into 6 and a PMOS mirror of 3 into 3.
-*    Why the leakage: at ff_hot a minimum PMOS switch leaks 1.8 to 7.3 nA at VSG = 0 (VSD 0.4 to 1.9 V),
-*    more than a tail carries at a few nA, so a stage whose input is high cannot pull its output down.
-*    The ring, Schmitt and div2 on a current source into VBN (tmax 5 ns) stood still at ff_hot from 2
-*    to 8 nA (at 8 nA the ring swung 0.1 V and the Schmitt did not follow) and toggled CK from 9 nA;
-*    at tt they turned at 1 nA. A fixed floor of 9 nA is about 9% of the 1 MHz current at ff_hot; a
-*    copy of the leakage grows only where the leakage does (11 nA at ff_hot, about 0.03 nA at tt).
-*    Why the steal: IST takes all of I0 + ILK once IRING + IFLOOR passes four times that (about 15 nA
-*    at tt, 60 nA at ff_hot), so IFLOOR adds nothing at the 1 MHz point and 2 nA at VCTRL 0.5 V at
-*    ff_hot (f_lo_mhz and v0_v stay put), while IRING + IFLOOR still rises with VCTRL everywhere (the
-*    floor falls by 0.23 nA for each nA of IRING).
-*    Into VBN with vtoi, EN low (whole top cell .dc, code 00): VCTRL 0 V 4.05 nA at tt (1.9% of the
-*    1 MHz current), 3.80 at ss_cold, 15.6 at ff_hot; from 0.6 V up, 0.5 nA less than the first floor
-*    (a constant 0.4 nA). `make vctrl0` (VCTRL 0 V, code 00, schematic ring): CLKOUT 33.5 kHz at tt,
-*    15.1 at ss_cold, 269 at ff_hot (doc/design-notes.md, VCTRL at 0 V). Extra current 0.31 uA at tt
-*    (0.33 with the first floor). The model (loutick/model.py) reads this floor in its own lead and
-*    solves IRING = w I1 + IFLOOR(IRING); taken as a constant (its value at VCTRL 0 V) it read
-*    model_agreement 6.19% at ff_hot (model bench).
+*    turns with VCTRL at 0 V, an empty loop filter (design review R6). IFLOOR = (6/5)(I0 - IST): I0
+*    about 3.7 nA by counted mirrors (two NMOS units in series, 0.1 uA, into a PMOS diode of 26 equal
+*    W=0.42 L=4 devices, one copied); IST the current of one unit of the ring's 4-unit NMOS diode, a
+*    quarter of what VBN carries; then an NMOS mirror of 5 equal devices into 6 and a PMOS mirror of 3
+*    into 3.
+*    Why the steal: IST takes all of I0 once IRING + IFLOOR passes four times it (about 15 nA), so IFLOOR
+*    adds nothing at the 1 MHz point (55 nA or more into VBN at every corner), while IRING + IFLOOR still
+*    rises with VCTRL everywhere.
+*    Into VBN with vtoi, EN low (whole top cell .dc, code 00, third circuit; scratch run 2026-12-26):
+*    VCTRL 0 V 4.03 / 3.79 / 4.29 nA at tt / ss_cold / ff_hot. `python3 -m loutick.benches vctrl0 --corner
+*    ff_hot` (VCTRL 0 V, code 00, schematic ring): CLKOUT 53.85 kHz, full swing. The second circuit's floor
+*    added copies of its minimum switches' leakage (15.5 nA at ff_hot, where that ring stood still under
+*    9 nA); this ring turns on the counted floor (design notes, third circuit, bias). The model
+*    (loutick/model.py) reads this floor in its own lead and solves IRING = w I1 + IFLOOR(IRING).
 *    Every ratio is a count of equal devices: a W=0.42 L=4 PMOS has a |Vth| 0.14 V lower than a
 *    W=4.2 one (tt), so a 1/10 width ratio gave 2/3; a W=0.42 NMOS copy of the W=1 diode and a
 *    W=8.4 into W=0.42 NMOS mirror left the first floor 0.55 times as large at ss_cold as at tt
@@ -53,15 +45,14 @@ XMN2B vs2 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 * PMOS diode of 26 equal devices, one copy: I0 = 1/26, about 3.7 nA into vf2
 XMPF1 vf1 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26
 XMPF2 vf2 vf1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ILK: two off copies of the ring's PMOS stage switch (its size, gate at its source), 5.5 nA each at
-* ff_hot (VSD about 1.4 V), about 10 pA at tt: with one copy IFLOOR is 10.1 nA at ff_hot, VCTRL 0 V,
-* at the edge of the 9 nA that the ring, Schmitt and div2 need there
-XMLK  vf2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-* IST: one unit of the ring's NMOS diode (W=1 L=8, the diode has 4) on VBN: a quarter of what VBN
-* carries, so it takes all of I0 + ILK once IRING + IFLOOR passes four times I0 + ILK (15 nA at tt,
-* 60 nA at ff_hot). One unit: its gate adds about 8 um2 to VBN (8 units, 64 um2, were tried first
-* while VBN was decoupled; VBN now settles on its diode alone)
-XMST  vf2 IFLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IST: one unit of the ring's NMOS diode (W=0.5 L=20, the diode has 4) on VBN: a quarter of what VBN
+* carries, so it takes all of I0 once IRING + IFLOOR passes four times I0 (about 15 nA), and IFLOOR adds
+* nothing at the 1 MHz point. The second circuit's floor also copied the leakage of two off minimum
+* PMOS switches (ILK, 11 nA at ff_hot), because its ring stood still under 9 nA at ff_hot; the third
+* circuit's ring (PMOS switch W=1 L=0.5) turns on the counted floor alone: VCTRL 0 V, code 00, whole
+* clock, `python3 -m loutick.benches vctrl0 --corner ff_hot` (schematic ring): 53.85 kHz, full swing, on
+* 4.29 nA (whole top cell .dc at VCTRL 0 V: 4.03 / 3.79 / 4.29 nA at tt / ss_cold / ff_hot)
+XMST  vf2 IFLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * NMOS diode of 5 equal devices, 6 copies: 6/5
 XMNF2 vf2 vf2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=5 m=5
 XMNF3 vf3 vf2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6

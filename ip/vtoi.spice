@@ -55,58 +55,58 @@
 * it are not matched to each other, which nothing here needs; groups are matched to each other by their
 * own draws. Written so, a whole-clock transient takes about half the time (doc/design-notes.md, numerics).
 .subckt vtoi VCTRL RANGE1 RANGE0 VCASP IRING SU VDD VSS
-* --- V to I: follower and resistor (8 x 88 um of 0.35 um res_high_po in series, about 0.7 MOhm: the
-* drawn ring runs 10 to 13% slower than its schematic at a fixed IRING, signoff/ring.toml's rows, and
-* 0.8 MOhm left ss_cold's top code under the 4.4 MHz margin. 88 um, not the first string's 80: the
-* clamp's triode drop no longer adds to R, so 80 um raised the slope dI1/dVCTRL 12.7% (0.979 against
-* 0.869 uA/V, code 11 over 0.8 to 1.1 V at tt, vtoi_dc.sp's harness) and 9 x 80 um put it back but cut
-* IRING at 1.1 V at ss_cold 1.6% under the clamp's (range_high's margin); 8 x 88 um sits between)
+* --- V to I: follower and resistor (8 x 80 um of 0.35 um res_high_po in series, about 0.64 MOhm). With
+* the second circuit's ring, 8 x 88 um (0.7 MOhm) held range_high's margin at ss_cold (the clamp's triode
+* drop no longer adds to R); the third circuit's ring, drawn, runs slower at the top of its current range,
+* and 8 x 88 um left ss_cold's top code at 4.227 MHz at 1.1 V against the 4.4 MHz margin (`signoff run`
+* of the integrated circuit, ring extracted), so the string is back at 80 um a segment (the limit's
+* string below scaled with it, so its knee keeps its place against IRING at 1.1 V)
 * W=2 L=14: from a sweep of the follower size (W=2 L=4, 1/4, 1/8, 0.5/8, 2/8, 2/14; vtoi_dc.sp with the
 * ring's f(IRING)), the size whose intercept V0 lies inside 0.42 to 0.64 V at all three corners with the
 * final ladder; its area (28 um2) keeps its share of mismatch small
 XM1 vgp_c VCTRL vs VSS sky130_fd_pr__nfet_01v8 W=2 L=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 vs  r1  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR2 r1  r2  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR3 r2  r3  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR4 r3  r4  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR5 r4  r5  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR6 r5  r6  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR7 r6  r7  VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XR8 r7  VSS VSS sky130_fd_pr__res_high_po W=0.35 L=88
+XR1 vs  r1  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR2 r1  r2  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR3 r2  r3  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR4 r3  r4  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR5 r4  r5  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR6 r5  r6  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR7 r6  r7  VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XR8 r7  VSS VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * --- limit (see above). Replica follower: three units of XM1 in series, about the W/L of L=42 at a third
 * of I1 over the third string (a single L=42 device lies outside the kit's model bins); its string is 25
-* segments of XM1's, 3.125 times its 8, so the replica draws I1/3.125 at XM1's VGS. 25 segments put the
+* segments of XM1's (80 um each, as the main string's), 3.125 times its 8, so the replica draws I1/3.125 at XM1's VGS. 25 segments put the
 * knee 19% above IRING at 1.1 V at ff_hot, the corner with the most current there (27, 28 and 29 segments
 * over a 9-segment string: knees at 1.16, 1.19 and 1.24 at ff_hot, largest ratio to VDD 1.44 / 1.48 /
 * 1.50 at ss_cold; scratch runs of vtoi_limit.sp's harness)
 XMLF1 lx  VCTRL lf1 VSS sky130_fd_pr__nfet_01v8 W=2 L=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLF2 lf1 VCTRL lf2 VSS sky130_fd_pr__nfet_01v8 W=2 L=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLF3 lf2 VCTRL lr  VSS sky130_fd_pr__nfet_01v8 W=2 L=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRL01 lr  l01 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL02 l01 l02 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL03 l02 l03 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL04 l03 l04 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL05 l04 l05 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL06 l05 l06 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL07 l06 l07 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL08 l07 l08 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL09 l08 l09 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL10 l09 l10 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL11 l10 l11 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL12 l11 l12 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL13 l12 l13 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL14 l13 l14 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL15 l14 l15 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL16 l15 l16 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL17 l16 l17 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL18 l17 l18 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL19 l18 l19 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL20 l19 l20 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL21 l20 l21 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL22 l21 l22 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL23 l22 l23 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL24 l23 l24 VSS sky130_fd_pr__res_high_po W=0.35 L=88
-XRL25 l24 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=88
+XRL01 lr  l01 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL02 l01 l02 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL03 l02 l03 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL04 l03 l04 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL05 l04 l05 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL06 l05 l06 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL07 l06 l07 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL08 l07 l08 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL09 l08 l09 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL10 l09 l10 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL11 l10 l11 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL12 l11 l12 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL13 l12 l13 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL14 l13 l14 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL15 l14 l15 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL16 l15 l16 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL17 l16 l17 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL18 l17 l18 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL19 l18 l19 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL20 l19 l20 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL21 l20 l21 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL22 l21 l22 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL23 l22 l23 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL24 l23 l24 VSS sky130_fd_pr__res_high_po W=0.35 L=80
+XRL25 l24 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=80
 * XMLS: the knee's reference, 0.2 uA, a copy of the bias block's VCASP diode (W=1 L=8, the same device)
 XMLS lx VCASP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMLD, XMLI: the injection mirror, 1 : 3 against the replica's 1 : 3.125, so the limited IRING still

@@ -35,10 +35,13 @@ from loutick import measure, spice  # noqa: E402
 
 # (block, representative instance, number of equal devices in the group, role)
 GROUPS = [
-    ("vtoi", "XM1", 1, "follower"), ("vtoi", "XMD0", 8, "PMOS diode units"),
-    ("vtoi", "XMDC0", 8, "diode cascodes"), ("vtoi", "XMO00", 8, "output units, always on"),
-    ("vtoi", "XMC00", 8, "output cascodes"), ("vtoi", "XMO10", 4, "group-1 units"),
-    ("vtoi", "XMC10", 4, "group-1 cascodes"), ("vtoi", "XMS1", 1, "group-1 switch"),
+    # vtoi (third circuit): each group one instance with mult (one draw), n = 1; at RANGE 01 the groups 2
+    # and 3 are steered to VSS and set no part of IRING; the limit's devices are off inside the range
+    ("vtoi", "XM1", 1, "follower"), ("vtoi", "XMD", 1, "PMOS diode, 8 units"),
+    ("vtoi", "XMDC", 1, "diode cascodes, 8 units"), ("vtoi", "XMO0", 1, "output, 8 units always on"),
+    ("vtoi", "XMC0", 1, "output cascodes, 8 units"), ("vtoi", "XMO1", 1, "group 1, 4 units"),
+    ("vtoi", "XMC1", 1, "group-1 cascodes, 4 units"), ("vtoi", "XMS1", 1, "group-1 switch"),
+    ("vtoi", "XMLI", 1, "limit's injection, 3 units"),
     # ring (third circuit): each group is one instance with mult (one draw), so n = 1
     ("ring", "XMND", 1, "NMOS diode"), ("ring", "XMNC", 1, "NMOS copy"), ("ring", "XMPD", 1, "PMOS diode"),
     ("ring", "XMH0", 1, "stage-1 heads"), ("ring", "XMH1", 1, "stage-2 heads"), ("ring", "XMH2", 1, "stage-3 heads"),
@@ -47,8 +50,12 @@ GROUPS = [
     ("ring", "XMS2", 1, "stage-3 PMOS switch"), ("ring", "XMEP", 1, "stage-1 ENQ PMOS"),
     ("ring", "XMEN", 1, "stage-1 ENQ NMOS"),
     ("ring", "XMCL0", 1, "stage-1 clamp"), ("ring", "XMCL1", 1, "stage-2 clamp"), ("ring", "XMCL2", 1, "stage-3 clamp"),
-    ("schmitt", "XMHA", 6, "replica heads"), ("schmitt", "XMPI", 1, "replica PMOS switch"),
-    ("schmitt", "XMNI", 1, "replica NMOS switch"), ("schmitt", "XMTA", 2, "replica tails"),
+    # Schmitt (third circuit): the replica and the devices on VBP and VBN
+    ("schmitt", "XMH", 1, "replica head, 3 units"), ("schmitt", "XMS", 1, "replica switch"),
+    ("schmitt", "XMT", 1, "replica tail"), ("schmitt", "XMC", 1, "replica clamp"),
+    ("schmitt", "XMS2", 1, "RING-low detector switch"), ("schmitt", "XMH2", 1, "detector head"),
+    ("schmitt", "XMNPA", 4, "VBP helper NMOS, 4 in series"), ("schmitt", "XMPPA", 2, "VBP helper PMOS, 2 in series"),
+    ("schmitt", "XMPBA", 4, "own-bias PMOS copy, 4 in series"),
 ]
 
 
