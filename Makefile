@@ -68,10 +68,10 @@ build/ring/ring.gds: layout/ring.py
 ring-png: build/ring/ring.gds
 	$(PYTHON_EXE) layout/png.py --gds build/ring/ring.gds --out doc/ring_layout.png
 
-# The crossings, outside CI: vtoi_dc, ring_alone, schmitt_ring and div2_clock (benches/blocks/) and the tune bench
+# The crossings, outside CI: vtoi_dc, ring_alone, schmitt_ring and div2_clock (benches/blocks/) and the tune bench (ring extracted)
 # at the seven crossings of loutick/corners.py, at most 3 ngspice runs at once; summary in build/crossings/summary.txt
 .PHONY: crossings
-crossings:
+crossings: build/extracted/ring.spice
 	$(PYTHON) benches/blocks/crossings.py
 
 # The datasheet (doc/datasheet.md and its PNGs), outside CI. DS_RUN is the folder of a `signoff run

@@ -44,9 +44,15 @@ ECHO = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")        # a deck's echo (not
 VTOI_VCTRL = ("5.000000e-01", "8.000000e-01", "1.100000e+00")   # IRING read at these VCTRL values
 
 
+RING_EXTRACTED = ROOT / "build" / "extracted" / "ring.spice"   # `signoff extract signoff/ring.toml ring`
+
+
 def command(job, corner):
     if job == "tune":
-        return [sys.executable, "-m", "loutick.benches", "tune", "--corner", corner]
+        # the whole clock as signed off: the drawn ring extracted, the other blocks schematic
+        if not RING_EXTRACTED.is_file():
+            raise SystemExit(f"{RING_EXTRACTED} is missing: run `signoff extract signoff/ring.toml ring` first")
+        return [sys.executable, "-m", "loutick.benches", "tune", "--corner", corner, "--ring", str(RING_EXTRACTED)]
     return ["bash", "benches/blocks/run.sh", f"benches/blocks/{job}.sp", corner]
 
 
