@@ -18,26 +18,26 @@ res_high_po and cap_mim_m3_1, in five blocks:
 ```
 
 - **bias** (ip/bias.spice): IREF (1 uA) into an NMOS diode; VCASP for vtoi's cascodes and its
-  limit's reference, and a floor current IFLOOR that keeps the ring turning with VCTRL at
-  0 V (about 4 nA at tt and ss_cold, 15 nA at ff_hot, where it copies the ring's switch leakage); it
-  yields to IRING and is nil at the 1 MHz point. Always on.
+  limit's reference, and a floor current IFLOOR that keeps the ring turning with VCTRL at 0 V (about
+  4 nA at every corner, counted mirrors); it yields to IRING and is nil at the 1 MHz point. Always on.
 - **vtoi** (ip/vtoi.spice): source-degenerated NMOS follower over res_high_po, a PMOS diode of 8 equal
   units under low-voltage cascodes, and an output mirror of 8, 12, 18 or 27 units chosen by RANGE
   (steps of x1.5), an off group's current steered to VSS rather than cut (a RANGE change steps f); a
   limit, off inside the tuning range, where a replica of the follower injects the excess over about
   0.62 uA into the mirror, so VCTRL at VDD keeps the clock running. Always on.
 - **ring** (ip/ring.spice, drawn: layout/ring.py): three current-starved stages at twice the output
-  frequency, the first a NAND with EN's latched copy, a 4-unit NMOS diode, and a start-up pull that
-  brings the bias gates to their levels while the supply comes up. Its supply rejection: every head can
-  carry three times its tail's current, so both trip points sit near VDD - |Vtp| and the slow,
-  tail-limited edge hardly sees VDD; its timing MIMs return to VDD, so that a node keeps its distance
-  to the trips when VDD ripples.
-- **schmitt** (ip/schmitt.spice): a replica of a ring stage, four stages wide so that a mismatch draw
-  cannot put its trip above the ring's narrow swing, with a switched hysteresis tail, a stage
-  that trips near VDD - |Vtp| as the ring does, a current-limited taper and an unstarved output. Its
-  tails sit on an NMOS diode of its own fed from VBP, so that their switching leaves the ring's VBN
-  undisturbed (whole first pulses after a restart with no decoupling on VBN), and it adds diode current
-  to VBP, so that VBP settles fast.
+  frequency, the first a NAND with EN's latched copy, and a start-up pull that brings the bias gates to
+  their levels while the supply comes up. Its supply rejection is its stage (design review R23): a
+  head on VBP feeds a PMOS switch into the node, the tail pulls the node down all the time, and a PMOS
+  diode clamp from VDD holds the low level at VDD - Vcl; both ends of every node's swing and the next
+  switch's trip are referred to VDD, no device switches against VSS, and the timing MIMs return to VDD.
+  NMOS units W=0.5 L=20, whose drains ride with VDD with little change of current.
+- **schmitt** (ip/schmitt.spice): one replica of a ring stage at half its current, with a switched
+  hysteresis tail, so it trips where the ring does; a stage B pulled up by a PMOS switch on the
+  replica and pulled down by a mirror of a RING-low detector, so both its levels are current ratios and
+  it draws nothing while the replica is low or the ring parked; a current-limited inverter and an
+  unstarved output. Its tails sit on an NMOS diode of its own fed from VBP, so their switching leaves
+  the ring's VBN undisturbed.
 - **div2** (ip/div2.spice): a master-slave toggle divider with its own non-overlapping phases, an
   asynchronous reset, an EN latch open only while master and slave are both low, and the CLKOUT driver.
 

@@ -1179,3 +1179,39 @@ schematic tune bench at that crossing takes 01: the model puts code 01's f(1.1 V
 schematic clock at 4.90 MHz (doc/crossings.md). The records use the extracted ring, which runs about 10%
 under the schematic at a fixed current (signoff/ring.toml's rows); the rest of the gap is not traced. The
 ring there pushes 14 to 20% over the supply range (ring alone), where the model's supply term is linear.
+
+## integration (the five blocks of the third circuit together)
+
+**The drawn ring left ss_cold's top code under the margin.** The first `signoff run signoff/loutick.toml`
+of the integrated circuit (the drawn VDD-referred ring extracted, the new Schmitt, vtoi with its limit,
+steered groups and 8 x 88 um string; bias and div2 as before; 2026-12-26, 05:49 to 06:08 UTC, three
+corners, in the integration tree) met 36 of its 43 items. Missed: margin_f_hi, 4.2268 MHz at ss_cold on
+code 11 against 4.4 (range_high's 4.0 met); irefl_edge and irefl_settle (listed before, now 1.10 to 1.97
+us and 2.06 to 3.59%); ripple_ratio (1.13 to 3.70, listed). Met for the first time: lowend_ck_mismatch and
+lowend_clk_mismatch (least 14 CK and 7 CLKOUT edges in the 30 samples at ff_hot) and range_step_pulse (so
+their pending rows went); mismatch_sigma 1.449% (30 samples, tt); supply_pushing 0.59 to 0.83%; ripple
+spread 0.33 to 0.63%; idd 6.81 uA; restart_pulse 0.4993. Cause of the miss: the drawn ring's frequency
+per unit current falls at the top of its range (the clamp's level and the head's triode drop grow with
+the current), and the drawing adds 9 to 10% at a fixed current (doc/design-notes.md, layout). Fix: vtoi's
+string back at 8 x 80 um (its limit's string scaled with it): the slope dI1/dVCTRL rises to 0.9824 uA/V at
+tt (model bench), and the tune bench (`signoff sim ... tune --corner C`, ring extracted) trims code 10 /
+11 / 01 / 11 at tt / ss_cold / ff_hot / tt_cold with f(1.1 V) 4.491 / 4.520 / 4.539 / 5.713 MHz and V0
+0.542 / 0.606 / 0.471 / 0.586 V. model_vtoi_slope's band moved with the design's nominal (0.933 to 1.032,
+the same +-5%; signoff/loutick.toml says why), and the string fault's patch was written again for the
+80 um segments.
+
+**The floor without the leakage copies.** bias's IFLOOR copied the leakage of two off minimum PMOS switches
+because the second circuit's ring stood still under 9 nA at ff_hot. With the third circuit's ring (switch
+W=1 L=0.5) and its steal device as a unit of the new diode (W=0.5 L=20), the counted floor alone turns the
+clock: whole top cell .dc at VCTRL 0 V (code 00, EN low, a scratch harness of benches.probe_top) 4.03 /
+3.79 / 4.29 nA at tt / ss_cold / ff_hot (with the copies and the old steal unit: 2.32 / 2.27 / 9.09 nA on
+the new ring's diode; with the copies and the new unit: 4.05 / 3.79 / 15.60); `python3 -m loutick.benches
+vctrl0 --corner C` (VCTRL 0 V, code 00, 450 us, schematic ring): CLKOUT 33.48 kHz at tt, 53.85 kHz at
+ff_hot, full swing, 50% duty.
+
+**Block currents at the 4 MHz point** (`python3 -m loutick.benches budget --corner tt --ring
+build/extracted/ring.spice`, code 10, VCTRL 1.0404 V, 4.0002 MHz): bias 0.308, vtoi 2.051, ring 1.720,
+Schmitt 0.793, div2 1.594 uA; idd 7.489 uA with IREF. vtoi is over its 1.6 uA: the off groups' steered
+current (about 0.39 uA, the price of R27's glitch-free RANGE changes) and its limit's replica (about 0.11
+uA) come on top of IRING and I1 (listed as vtoi_budget). The Schmitt is inside its 0.8 uA with 0.9% to
+spare, under the design rule's 10% (listed under margin_short).

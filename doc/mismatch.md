@@ -15,7 +15,7 @@ points (dIRING/IRING for +sigma_VT on one device, times d ln f / d ln IRING); th
 Schmitt's from transients of the two blocks at that IRING (30 to 40 CK periods, 0.5 ns step, +-2 sigma
 central difference). A group of n equal devices shares |df/f| of one device times sqrt(n).
 
-## Second circuit (this one)
+## Second circuit
 
 Run: `python3 benches/blocks/sensitivity.py --jobs 2` on ip/ as at commit 54fd630 (ring schematic, no
 wire estimates: it is drawn), 05:05 to 05:12 UTC on 2026-12-26 beside other simulations. The script now
@@ -137,3 +137,63 @@ sigma_VT(unit)/sqrt(N), so its df/f is the group's share.
 Against the ring's 1.4% (the second circuit's ring: 2.53% through the Schmitt). Check beside it: 30
 fixed-seed samples of the ring alone at the same point (`python3 benches/blocks/ring_mismatch.py`, seeds 1
 to 30): sigma 1.22%, mean 2.896 MHz. vtoi's and the Schmitt's shares were not rerun.
+
+## Third circuit, the whole clock (this one)
+
+Run: `python3 benches/blocks/sensitivity.py --jobs 2` on the integrated third circuit (ip/ at commit
+cbb8e0c: the VDD-referred ring as drawn, schematic without wire; the Schmitt with its RING-low detector;
+vtoi with its limit and steered groups and the 8 x 80 um string), 06:16 to 06:21 UTC on 2026-12-26 beside
+other simulations. IRING = 306.3 nA at the mismatch row's point (tt, VCTRL 0.8 V, RANGE 01), CK 3.493 MHz,
+d ln f / d ln IRING = 0.909. Every group is one instance (mult=N m=N: perturbed by sigma_VT(unit)/sqrt(N))
+or n equal instances in series (n in the table), so its line is its share.
+
+| block | group | instance | n | device | sigma_VT mV | df/f one device % | group share % |
+|---|---|---|---|---|---|---|---|
+| vtoi | follower | XM1 | 1 | nfet 2/14 | 0.69 | +0.275 | 0.275 |
+| vtoi | PMOS diode, 8 units | XMD | 1 | pfet 2/8 | 0.52 | +0.783 | 0.783 |
+| vtoi | diode cascodes, 8 units | XMDC | 1 | pfet 2/1 | 1.46 | +0.004 | 0.004 |
+| vtoi | output, 8 units always on | XMO0 | 1 | pfet 2/8 | 0.52 | -0.518 | 0.518 |
+| vtoi | output cascodes, 8 units | XMC0 | 1 | pfet 2/1 | 1.46 | -0.002 | 0.002 |
+| vtoi | group 1, 4 units | XMO1 | 1 | pfet 2/8 | 0.73 | -0.366 | 0.366 |
+| vtoi | group-1 cascodes, 4 units | XMC1 | 1 | pfet 2/1 | 2.07 | -0.002 | 0.002 |
+| vtoi | group-1 switch | XMS1 | 1 | pfet 1/1 | 5.86 | -0.000 | 0.000 |
+| vtoi | limit's injection, 3 units | XMLI | 1 | pfet 2/8 | 0.85 | -0.000 | 0.000 |
+| ring | NMOS diode | XMND | 1 | nfet 0.5/20 | 0.77 | -0.753 | 0.753 |
+| ring | NMOS copy | XMNC | 1 | nfet 0.5/20 | 1.54 | -0.069 | 0.069 |
+| ring | PMOS diode | XMPD | 1 | pfet 2/8 | 1.46 | -0.086 | 0.086 |
+| ring | stage-1 heads | XMH0 | 1 | pfet 2/8 | 0.60 | +0.014 | 0.014 |
+| ring | stage-2 heads | XMH1 | 1 | pfet 2/8 | 0.60 | +0.014 | 0.014 |
+| ring | stage-3 heads | XMH2 | 1 | pfet 2/8 | 0.60 | +0.016 | 0.016 |
+| ring | stage-1 tails | XMT0 | 1 | nfet 0.5/20 | 1.09 | +0.366 | 0.366 |
+| ring | stage-2 tails | XMT1 | 1 | nfet 0.5/20 | 1.09 | +0.358 | 0.358 |
+| ring | stage-3 tails | XMT2 | 1 | nfet 0.5/20 | 1.09 | +0.402 | 0.402 |
+| ring | stage-1 PMOS switch | XMS0 | 1 | pfet 1/0.5 | 8.28 | -0.272 | 0.272 |
+| ring | stage-2 PMOS switch | XMS1 | 1 | pfet 1/0.5 | 8.28 | -0.216 | 0.216 |
+| ring | stage-3 PMOS switch | XMS2 | 1 | pfet 1/0.5 | 8.28 | -0.224 | 0.224 |
+| ring | stage-1 ENQ PMOS | XMEP | 1 | pfet 1/0.5 | 8.28 | +0.000 | 0.000 |
+| ring | stage-1 ENQ NMOS | XMEN | 1 | nfet 1/0.15 | 20.41 | +0.003 | 0.003 |
+| ring | stage-1 clamp | XMCL0 | 1 | pfet 0.42/4 | 4.52 | -0.038 | 0.038 |
+| ring | stage-2 clamp | XMCL1 | 1 | pfet 0.42/4 | 4.52 | -0.030 | 0.030 |
+| ring | stage-3 clamp | XMCL2 | 1 | pfet 0.42/4 | 4.52 | -0.029 | 0.029 |
+| schmitt | replica head, 3 units | XMH | 1 | pfet 2/8 | 0.85 | +0.000 | 0.000 |
+| schmitt | replica switch | XMS | 1 | pfet 1/0.5 | 8.28 | +0.013 | 0.013 |
+| schmitt | replica tail | XMT | 1 | nfet 0.5/20 | 1.54 | -0.004 | 0.004 |
+| schmitt | replica clamp | XMC | 1 | pfet 0.42/4 | 4.52 | +0.001 | 0.001 |
+| schmitt | RING-low detector switch | XMS2 | 1 | pfet 0.42/0.5 | 12.78 | +0.003 | 0.003 |
+| schmitt | detector head | XMH2 | 1 | pfet 2/8 | 1.46 | +0.001 | 0.001 |
+| schmitt | VBP helper NMOS, 4 in series | XMNPA | 4 | nfet 0.5/20 | 1.54 | -0.007 | 0.015 |
+| schmitt | VBP helper PMOS, 2 in series | XMPPA | 2 | pfet 2/16 | 1.04 | -0.006 | 0.008 |
+| schmitt | own-bias PMOS copy, 4 in series | XMPBA | 4 | pfet 2/8 | 1.46 | -0.000 | 0.000 |
+
+| block | sum in quadrature |
+|---|---|
+| vtoi | 1.04 % |
+| ring | 1.09 % |
+| schmitt | 0.02 % |
+| total | **1.51 %** |
+
+The total is inside the 2.0% design budget (the second circuit's 2.93%): the ring's trip no longer rests
+on a minimum switch's threshold (its PMOS switches W=1 L=0.5, 0.2 to 0.3% each) and the Schmitt sets no
+part of the period. vtoi (PMOS diode and outputs) and the ring's NMOS diode are the largest terms. The
+30-sample row on this circuit: 1.449% (`signoff run signoff/loutick.toml` in the integration tree,
+ring extracted, before the run of record in the README).
