@@ -194,6 +194,9 @@ or n equal instances in series (n in the table), so its line is its share.
 
 The total is inside the 2.0% design budget (the second circuit's 2.93%): the ring's trip no longer rests
 on a minimum switch's threshold (its PMOS switches W=1 L=0.5, 0.2 to 0.3% each) and the Schmitt sets no
-part of the period. vtoi (PMOS diode and outputs) and the ring's NMOS diode are the largest terms. The
-30-sample row on this circuit: 1.449% (`signoff run signoff/loutick.toml` in the integration tree,
-ring extracted, before the run of record in the README).
+part of the period. vtoi (PMOS diode and outputs) and the ring's NMOS diode are the largest terms.
+The 30-sample row on this circuit: **2.088%** (the integration's `signoff run signoff/loutick.toml` on
+b69309e, ring extracted; the samples spread 1.309 to 1.455 MHz, one of them, 1.309, 6.3% under the mean);
+1.449% on the first integration's draw (vtoi's string 8 x 88 um, the floor with its leakage copies: other
+instances, another draw). As for the second circuit, the draws read above the sum, which counts threshold
+offsets only; the row's 3% has 30% to spare on this draw.

@@ -1,6 +1,6 @@
 # loutick — design review table
 
-Each finding of the design reviews (R1 to R22), with the test or run that covers it and its result.
+Each finding of the design reviews (R1 to R34), with the test or run that covers it and its result.
 Figures are schematic for bias, vtoi, schmitt and div2 and extracted for the ring wherever the run is a
 whole-clock `signoff run` or `signoff sim` (the ring is drawn and signoff/loutick.toml gives it its
 layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design scripts are schematic.
@@ -30,5 +30,15 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R20 circuit fault 2 could not be caught by model_agreement | a project row on a model figure from the block fits: model_vtoi_slope (the model bench's fitted vtoi slope, 0.830 to 0.917 uA/V at tt); fault vtoi_string_segment (tests/faults/: the string's last segment wired from r6, 7 of 8 segments) names it | model (`signoff sim signoff/loutick.toml model --corner tt`): slope 0.8738 uA/V, row met; with the patch 0.9625 uA/V (+10.2%), row missed, while model_agreement still reads about 0.5% (met): the model refits from the patched vtoi; (CI run of 1b1c44d): faults check passed (vtoi_string_segment caught by model_vtoi_slope) |
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
 | R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of 1b1c44d): -88.29 / -90.23 / -85.64 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal, with its attempts and why it is out of reach at this current); IRING's part -95.1 / -95.0 / -94.2 dBc/Hz, under the ring's own tails' white noise (-90.7 / -93.8 / -87.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
-| R26 vtoi's clamp a resistor inside the tuning range | the clamp under the string replaced by the replica limit (ip/vtoi.spice; design notes, third circuit, vtoi); benches/blocks/vtoi_limit.sp; modes_rails' 1.1 V runs, row rails_fmax_ratio | IRING at code 11, 1.1 V within 0.01% of the limit held off at tt, ss_cold, ff_hot (vtoi_limit.sp, schematic); rails_fmax_ratio 1.515 / 1.443 / 1.287 (signoff sim, ring extracted, this circuit, not yet a CI run) |
-| R27 RANGE changes make a fast first period | off groups steered to VSS, not cut (ip/vtoi.spice XMS1D..XMS3D); benches/modes_range.sp, rows range_step_pulse, range_step_settle, range_step_divide | one-group changes 0.485 or more, settling 0.93% at most, no missing pulse; 00 -> 11 0.399 / 0.472 / 0.442 at tt / ss_cold / ff_hot, the ring's VBP (signoff/pending) (signoff sim, this circuit, not yet a CI run) |
+| R23 the ring's trip on a minimum switch's threshold; devices switching against VSS bring VDD back in when cold | the third circuit's stage (ip/ring.spice): head on VBP, PMOS switch W=1 L=0.5, tail always on, PMOS diode clamp from VDD, MIMs to VDD, NMOS units W=0.5 L=20; benches/blocks/ring_alone.sp at ten conditions; supply_pushing at four corners (tt_cold added); the crossings; doc/mismatch.md | ring alone 0.33 to 0.61% over 1.71 to 1.89 V at 120 and 300 nA at all ten conditions of loutick/corners.py (schematic; doc/design-notes.md, third circuit, ring); whole clock supply_pushing 0.636 / 0.847 / 0.543 / 0.824% at tt / ss_cold / ff_hot / tt_cold (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26); sensitivity sum 1.51% (ring 1.09%), mismatch_sigma 2.088% on its 30 samples (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26; 1.449% on the first integration's draw); f per IRING x1.65 from ss_cold to ff_hot (ring alone, 300 nA) |
+| R24 the start-up pull over-drives the bias on a fast supply or a brown-out | two attempts and the analysis (doc/design-notes.md, third circuit, start-up and brown-out): the mirror gate's time constant sets every start-up figure | open: shortest CLKOUT pulse x f 0.028 (1 us ramp), 0.035 (brown-out) at tt on the third circuit's ring (scratch decks); listed in signoff/pending (pwrup_fast_brownout); the 10 us power-up rows are met: pwrup_edge 0.57 us at most, pwrup_settle 0.29% at most (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26) |
+| R25 the Schmitt's four-wide replica at 2.3 uA | one replica stage at half the ring's current, B by a current ratio (a RING-low detector's mirror), C and an unstarved output (ip/schmitt.spice); `python3 -m loutick.benches budget`; lowend rows | the Schmitt 0.793 uA at the 4 MHz point at tt against 0.8 (second circuit 2.08; 0.9% spare, listed under margin_short); idd 7.488 uA at tt (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26; second circuit 7.88); lowend met nominal at four corners and in all 30 samples at ff_hot (least 14 CK and 7 CLKOUT edges) |
+| R26 vtoi's clamp a resistor inside the tuning range | the clamp under the string replaced by the replica limit (ip/vtoi.spice; design notes, third circuit, vtoi); benches/blocks/vtoi_limit.sp; modes_rails' 1.1 V runs, row rails_fmax_ratio | IRING at code 11, 1.1 V within 0.01% of the limit held off at tt, ss_cold, ff_hot (vtoi_limit.sp, schematic, 8 x 88 um string); rails_fmax_ratio 1.315 / 1.357 / 1.238 / 1.324 at tt / ss_cold / ff_hot / tt_cold, limit 2; every code runs and divides by 2 with VCTRL at VDD (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26) |
+| R27 RANGE changes make a fast first period | off groups steered to VSS, not cut (ip/vtoi.spice XMS1D..XMS3D); benches/modes_range.sp, rows range_step_pulse, range_step_settle, range_step_divide | range_step_pulse 0.4815 / 0.4684 / 0.4883 / 0.4753, range_step_settle 1.31 / 1.15 / 1.54 / 0.96%, no missing or extra pulse, at tt / ss_cold / ff_hot / tt_cold (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26); on the second circuit's ring 00 -> 11 read 0.399 at tt (its VBP); the steered current costs about 0.39 uA (vtoi_budget, listed) |
+| R28 rows whose verdict was not the design's | mismatch designed to the sensitivity sum (1.51% against 2.0%); ripple_spread with a limit of its own (1%) beside ripple_ratio; README's prose and the datasheet's status from the table's run | mismatch_sigma 2.088% (integration run: `signoff run signoff/loutick.toml` on b69309e, four corners, ring extracted, 2026-12-26); ripple_spread 0.63 / 0.41 / 0.56 / 0.61%, met; ripple_ratio 3.14 / 1.40 / 3.46 / 2.48 (listed with its analysis: its denominator, 0.16 to 0.29%, tends to zero) |
+| R29 the model's records stop at a crossing | traced to the reading: two ring runs 0.08% apart in current (the pilot and a main run); modelbench.distinct_currents keeps the one with more periods (tests/test_model.py) | `make model-records` ran all ten conditions in 455 s (second circuit, extracted ring; doc/design-notes.md, model) |
+| R30 a pull that may never pass the working levels cannot start in 1 us | the analysis of the mirror gate's time constant (doc/design-notes.md, third circuit, start-up and brown-out) | open with R24 (signoff/pending, pwrup_fast_brownout) |
+| R31 two new pulse rows would fail a correct circuit | range_step_pulse judged against the faster of the two codes' frequencies (loutick/measure.py; tests/test_range.py: clean steps up and down both read 0.5, a short pulse fails, both orders, garbled input raises) | tests pass; range_step_pulse 0.468 at least on the third circuit; brownout_pulse not yet built (R24) |
+| R32 a one-stage replica of the VDD-referred stage did not fit 0.8 uA as planned | the Schmitt planned for a VDD-referred input: replica at half current, B pulled down only while RING is low, nothing on at A's low level, static and parked current counted (doc/design-notes.md, third circuit, Schmitt) | 0.793 uA at the 4 MHz point at tt; parked 0.30 uA at 700 nA (schmitt_ring, schematic); CK edges 2.8 ns at most at every crossing (doc/crossings.md) |
+| R33 the ripple rows pull against the start-up and RANGE rows | no decoupling on VBN; the third circuit's ring removes the VDD paths at their source (no device switching against VSS) | ripple_spread met at four corners with no decoupling, beside pwrup_settle and range_step_settle met (see R28, R27, R24) |
+| R34 CI's time base not stated with its machine | every wall time in README and the closing notes names its cores and what else ran | integration run (four corners) 1938 s beside a crossings run and two designers' simulations on 8 cores; CI on a clean clone: README, CI |
