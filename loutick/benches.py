@@ -225,20 +225,60 @@ def bench_startup(b):
     v, _ = b.vctrl_for(1.0, code, results)
     vdd = b.env.vdd
     t_en, t_end = 10e-6, 22e-6   # EN low for 10 us, then the step; 12 us after it (7 periods at 1 MHz after 5 us)
-    # three independent runs at the same trimmed 1 MHz point, side by side: the EN step; power-up with EN
-    # tied to VDD (design review R13); IREF arriving late (VDD settled, EN high, IREF from IREF_LATE on)
-    # Each run goes on T_REF past its window, so that settling is judged against the settled frequency
+    # independent runs at the same trimmed 1 MHz point, side by side: the EN step; power-up with EN tied to
+    # VDD in 10 us and in 1 us (design review R13, R24); IREF arriving late (VDD settled, EN high, IREF from
+    # IREF_LATE on); then two brown-outs, placed from the EN step's own CLKOUT (brownout_dips), so they
+    # wait for it. Each run goes on T_REF (brown-outs BROWN_TAIL) past its window, so that settling and
+    # pulses are judged against the settled frequency
+    t_fast = PWRUP_FAST_RAMP * V_UP / vdd + T_JUDGE + T_REF
     runs = {"start": lambda: b.clock(v, code, tstop=t_end + T_REF, en=en_step(t_en, vdd), tag="_start"),
             "pwrup": lambda: b.run_body(fixture_powerup(vdd, v, code),
                                         PWRUP_RAMP * V_UP / vdd + T_JUDGE + T_REF, "_pwrup"),
+            "fast": lambda: b.run_body(fixture_powerup(vdd, v, code, PWRUP_FAST_RAMP), t_fast, "_pwrupfast"),
             "irefl": lambda: b.run_body(fixture_iref_late(vdd, v, code), IREF_LATE + T_JUDGE + T_REF, "_irefl")}
-    r = dict(zip(runs, b.parallel(lambda k: runs[k](), runs)))
+
+    def brownout(level):
+        rs = r["start"]
+        t_dip = brownout_dips(rs.t, rs.v["v(clkout)"], vdd, t_en)[0 if level == "high" else 1]
+        t_up = brownout_up(vdd, t_dip)
+        res = b.run_body(fixture_brownout(vdd, v, code, t_en, t_dip), t_up + BROWN_TAIL, f"_brown{level}")
+        into = brownout_phase(res.t, res.v["v(clkout)"], vdd, t_dip, level)
+        return res, t_dip, t_up, into
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futs = {k: pool.submit(fn) for k, fn in runs.items()}
+        r = {"start": futs["start"].result()}
+        bfuts = {lv: pool.submit(brownout, lv) for lv in ("high", "low")}
+        r.update({k: f.result() for k, f in futs.items()})
+        brown = {lv: f.result() for lv, f in bfuts.items()}
     clk = r["start"].v["v(clkout)"]
     print(f"first_edge_us = {measure.first_edge_us(r['start'].t, clk, vdd, t_en, t_end):.4f}")
     print(f"settle_err_pct = {measure.settle_err_pct(r['start'].t, clk, vdd, t_en, t_end + T_REF):.4f}")
     edge, settle = powerup_figures(r["pwrup"].t, r["pwrup"].v["v(clkout)"], vdd)
     print(f"pwrup_edge_us = {edge:.4f}")
     print(f"pwrup_settle_pct = {settle:.4f}")
+    xf, w, f = measure.shortest_pulse_xf(r["pwrup"].t, r["pwrup"].v["v(clkout)"], vdd, r["pwrup"].t[0])
+    print(f"power-up in {PWRUP_RAMP * 1e6:g} us: shortest pulse {w * 1e9:.1f} ns, settled {f:.4f} MHz")
+    print(f"pwrup_pulse_xf = {xf:.4f}")
+    t, clk = r["fast"].t, r["fast"].v["v(clkout)"]
+    t_up = PWRUP_FAST_RAMP * V_UP / vdd
+    xf, w, f = measure.shortest_pulse_xf(t, clk, vdd, t[0])
+    print(f"power-up in {PWRUP_FAST_RAMP * 1e6:g} us: shortest pulse {w * 1e9:.1f} ns, settled {f:.4f} MHz")
+    print(f"pwrup_fast_edge_us = {measure.first_edge_us(t, clk, vdd, t_up, t_up + T_JUDGE):.4f}")
+    print(f"pwrup_fast_pulse_xf = {xf:.4f}")
+    edges, xfs = [], []
+    for lv, (res, t_dip, t_up, into) in brown.items():
+        clk = res.v["v(clkout)"]
+        e = measure.first_edge_us(res.t, clk, vdd, t_up, t_up + T_JUDGE)
+        xf, w, f = measure.shortest_pulse_xf(res.t, clk, vdd, t_up)
+        print(f"brown-out in a {lv} pulse: dip at {t_dip * 1e6:.4f} us ({into * 1e9:.1f} ns into the pulse), "
+              f"VDD back at {V_UP} V at {t_up * 1e6:.4f} us; first edge {e:.4f} us, shortest pulse "
+              f"{w * 1e9:.1f} ns, settled {f:.4f} MHz, x f {xf:.4f}")
+        edges.append(e)
+        xfs.append(xf)
+    edge, xf = brownout_worst(edges, xfs)
+    print(f"brownout_edge_us = {edge:.4f}")
+    print(f"brownout_pulse_xf = {xf:.4f}")
     t, clk = r["irefl"].t, r["irefl"].v["v(clkout)"]
     print(f"irefl_edge_us = {measure.first_edge_us(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE):.4f}")
     print(f"irefl_settle_pct = {measure.settle_err_pct(t, clk, vdd, IREF_LATE, IREF_LATE + T_JUDGE + T_REF):.4f}")
@@ -253,27 +293,28 @@ def bench_startup(b):
 # 1.4% at ff_hot while those periods were still 3.4% off the frequency the clock settled to 15 us later
 # (design notes, IREF late).
 PWRUP_RAMP = 10e-6
+PWRUP_FAST_RAMP = 1e-6   # the fast power-up (R24): the pull's depth must not grow with the slew
 V_UP = 1.71
 T_JUDGE = 12e-6
 T_REF = 15e-6
 IREF_LATE = 5e-6     # IREF arrives 5 us after VDD and EN (a 100 ns ramp centred here)
 
 
-def fixture_powerup(vdd, vctrl, code):
-    """VDD ramping from 0 with EN tied to it, IREF following it, VCTRL held (a loop filter's
+def fixture_powerup(vdd, vctrl, code, ramp=PWRUP_RAMP):
+    """VDD ramping from 0 in `ramp` with EN tied to it, IREF following it, VCTRL held (a loop filter's
     capacitor holds its level) and RANGE from a logic level that follows VDD."""
     b1, b0 = (code >> 1) & 1, code & 1
     return f"""
-VDDS vdds 0 pwl(0 0 {PWRUP_RAMP} {vdd})
+VDDS vdds 0 pwl(0 0 {ramp} {vdd})
 RVDD vdds vdd 1
 VCTL vctl_s 0 {vctrl}
 RCTL vctl_s vctrl 10k
-VRG1 rg1_s 0 pwl(0 0 {PWRUP_RAMP} {b1 * vdd})
+VRG1 rg1_s 0 pwl(0 0 {ramp} {b1 * vdd})
 RRG1 rg1_s range1 1k
-VRG0 rg0_s 0 pwl(0 0 {PWRUP_RAMP} {b0 * vdd})
+VRG0 rg0_s 0 pwl(0 0 {ramp} {b0 * vdd})
 RRG0 rg0_s range0 1k
 REN vdd en 1k
-IREF vdd iref pwl(0 0 {PWRUP_RAMP} 1u)
+IREF vdd iref pwl(0 0 {ramp} 1u)
 RIREF vdd iref 50Meg
 XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
 CL clkout 0 100f
@@ -297,6 +338,109 @@ CL clkout 0 100f
 .ic v(xdut.ring)={vdd}
 {OPTIONS}
 """
+
+
+# Brown-out (R24, R31): the start run's stimulus (VDD settled, EN stepping at t_en) with VDD dipping to
+# BROWN_LEVEL for BROWN_LOW while the clock runs, through edges of BROWN_EDGE. EN, RANGE and IREF come from
+# circuits on the same supply and dip with it in proportion; VCTRL, a loop filter's capacitor, holds.
+# Before the dip the run is the start run itself, so the dip is placed from the start run's CLKOUT: in
+# the middle of its first high pulse (and of the low pulse after it) that starts BROWN_AFTER or more after
+# EN rises (settled within 2% by then: startup_settle), and the brown-out run checks from its own CLKOUT
+# that the dip began inside a pulse of that level (brownout_phase).
+BROWN_LEVEL = 0.4
+BROWN_LOW = 1e-6
+BROWN_EDGE = 50e-9
+BROWN_AFTER = 6e-6
+BROWN_TAIL = 15e-6     # each brown-out run goes on this long after VDD is back at V_UP
+
+
+def brownout_points(vdd, t_dip):
+    """[(t, VDD)] of the dip: VDD from t_dip down to BROWN_LEVEL, held BROWN_LOW, and back."""
+    t1 = t_dip + BROWN_EDGE
+    t2 = t1 + BROWN_LOW
+    return [(t_dip, vdd), (t1, BROWN_LEVEL), (t2, BROWN_LEVEL), (t2 + BROWN_EDGE, vdd)]
+
+
+def brownout_up(vdd, t_dip):
+    """The instant VDD is back at V_UP after the dip (its rise is linear)."""
+    t2 = t_dip + BROWN_EDGE + BROWN_LOW
+    return t2 + BROWN_EDGE * (V_UP - BROWN_LEVEL) / (vdd - BROWN_LEVEL)
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def fixture_brownout(vdd, vctrl, code, t_en, t_dip):
+    """The start run's stimulus, with VDD dipping at t_dip (after EN's step) and EN, RANGE and IREF
+    following VDD in proportion."""
+    if not t_dip > t_en + 2e-9:
+        raise RuntimeError(f"the dip at {t_dip:.6g} s must come after EN's step at {t_en:.6g} s")
+    dip = brownout_points(vdd, t_dip)
+    scaled = lambda k: [(0.0, k * vdd)] + [(t, k * v) for t, v in dip]
+    b1, b0 = (code >> 1) & 1, code & 1
+    en = [(0.0, 0.0), (t_en, 0.0), (t_en + 2e-9, vdd)] + dip
+    iref = [(t, v * 1e-6 / vdd) for t, v in scaled(1.0)]
+    return f"""
+VDDS vdds 0 {_pwl(scaled(1.0))}
+RVDD vdds vdd 1
+VCTL vctl_s 0 {vctrl}
+RCTL vctl_s vctrl 10k
+VRG1 rg1_s 0 {_pwl(scaled(b1))}
+RRG1 rg1_s range1 1k
+VRG0 rg0_s 0 {_pwl(scaled(b0))}
+RRG0 rg0_s range0 1k
+VEN en_s 0 {_pwl(en)}
+REN en_s en 1k
+IREF vdd iref {_pwl(iref)}
+RIREF vdd iref 50Meg
+XDUT vdd 0 vctrl range1 range0 en iref clkout loutick
+CL clkout 0 100f
+{OPTIONS}
+"""
+
+
+def brownout_dips(t, clk, vdd, t_en):
+    """(t_high, t_low): dip instants in the middle of the start run's first high pulse that starts
+    BROWN_AFTER or more after EN's step, and in the middle of the low pulse after it."""
+    p0, p1, high = measure.pulses(t, clk, vdd)
+    k = np.nonzero(high & (p0 >= t_en + BROWN_AFTER))[0]
+    if k.size == 0 or k[0] + 1 >= p0.size:
+        raise measure.MeasureError(f"the start run has no high pulse and low pulse after it from "
+                                   f"{(t_en + BROWN_AFTER) * 1e6:.4g} us on: nothing to place the dips in")
+    k = int(k[0])
+    return 0.5 * (p0[k] + p1[k]), 0.5 * (p0[k + 1] + p1[k + 1])
+
+
+def brownout_phase(t, clk, vdd, t_dip, level):
+    """Check from the brown-out run's own CLKOUT that the dip at t_dip began inside a pulse of `level`
+    ('high' or 'low') and at least a quarter of that pulse's width from either of its edges (the width
+    read in the start run's periods before the dip)."""
+    if level not in ("high", "low"):
+        raise measure.MeasureError(f"level must be 'high' or 'low', got {level!r}")
+    p0, p1, high = measure.pulses(t, clk, vdd)
+    before = np.nonzero(p1 <= t_dip)[0]
+    if before.size < 2:
+        raise measure.MeasureError(f"fewer than two whole CLKOUT pulses before the dip at {t_dip * 1e6:.4g} us")
+    last = int(before[-1])
+    width = float(np.mean(p1[before[-2:]] - p0[before[-2:]]))
+    edge = p1[last]                           # the last crossing before the dip
+    inside_high = bool(not high[last])        # after a low pulse ends, CLKOUT is high
+    if inside_high != (level == "high") or not 0.25 * width <= t_dip - edge <= 0.75 * width:
+        raise measure.MeasureError(f"the dip at {t_dip * 1e6:.4f} us began {(t_dip - edge) * 1e9:.1f} ns after a "
+                                   f"{'rise' if inside_high else 'fall'}, not inside a {level} pulse of "
+                                   f"{width * 1e9:.1f} ns")
+    return t_dip - edge
+
+
+def brownout_worst(edges, xfs):
+    """(latest first edge, shortest pulse x f) over the brown-out runs: the worse of each, run by run
+    figures in the same order. A missing or non-numeric figure is an error."""
+    e = np.asarray(edges, dtype=float)
+    x = np.asarray(xfs, dtype=float)
+    if e.size == 0 or e.shape != x.shape or not (np.all(np.isfinite(e)) and np.all(np.isfinite(x))):
+        raise measure.MeasureError(f"brown-out figures {edges!r}, {xfs!r}: one finite pair a run expected")
+    return float(e.max()), float(x.min())
 
 
 def powerup_figures(t, clk, vdd):

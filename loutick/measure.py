@@ -500,3 +500,39 @@ def range_step_figures(t, clk, ck, changes, vdd, settle_after=2e-6, ref_periods=
         raise MeasureError("no whole CLKOUT period after the first change: nothing to count CK edges over")
     div_err = float(round(abs(ratio * n - 2 * n)))
     return rows, min(r[3] for r in rows), max(r[4] for r in rows), div_err, settled
+
+
+# -- power-up and brown-out (design review R24, R30, R31) ---------------------------------------------
+
+def settled_mhz(t, v, vdd, n=4):
+    """The run's own settled frequency in MHz: n over the time of its last n whole periods (rise to
+    rise at 50% of VDD), as settle_err_pct reads its final frequency. Fewer than n + 1 rises is 0 MHz."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    n = int(n)
+    if n < 1:
+        raise MeasureError(f"n must be at least 1, got {n}")
+    r = crossings(t, v, 0.5 * vdd, "rise")
+    if r.size < n + 1:
+        return 0.0
+    return n / (r[-1] - r[-1 - n]) / 1e6
+
+
+def shortest_pulse_xf(t, v, vdd, t_from, n=4):
+    """(shortest pulse x f, shortest pulse in s, f in MHz): the shortest whole CLKOUT pulse, high or low,
+    that starts at or after t_from (so from the first 50% crossing at or after t_from on), times the run's
+    own settled frequency (settled_mhz over its last n periods). 0.5 for a clean clock of 50% duty. A
+    run with no whole pulse from t_from on, or too few periods to settle on (a clock that never starts or
+    stops), reads 0, a failing figure."""
+    t, v = _pair(t, v)
+    vdd = _number(vdd, "vdd", positive=True)
+    t_from = _number(t_from, "t_from")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"t_from {t_from:.6g} s is not inside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
+    f = settled_mhz(t, v, vdd, n)
+    p0, p1, _ = pulses(t, v, vdd)
+    sel = p0 >= t_from
+    if f <= 0 or not np.any(sel):
+        return 0.0, float("nan"), f
+    w = float(np.min(p1[sel] - p0[sel]))
+    return w * f * 1e6, w, f

@@ -562,3 +562,103 @@ def test_powerup_and_iref_late_fixtures():
     assert "VDDS vdds 0 1.71" in late and "REN vdd en 1k" in late
     assert "pwl(0 0 4.95e-06 0 5.05e-06 1u)" in late
     assert ".ic v(xdut.ring)=1.71" in late                             # the ring starts off its equilibrium
+
+
+# -- power-up and brown-out pulses (design review R24, R30, R31) ------------------------------------
+
+def test_shortest_pulse_clean_clock_reads_half(case):
+    t, v = case("pwrup_clean.csv")
+    xf, w, f = measure.shortest_pulse_xf(t, v, VDD, t[0])
+    assert xf == pytest.approx(0.5, abs=2e-3)
+    assert w == pytest.approx(500e-9, abs=1e-9) and f == pytest.approx(1.0, abs=1e-3)
+    assert measure.settled_mhz(t, v, VDD) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_shortest_pulse_burst_fails(case):
+    t, v = case("pwrup_burst.csv")
+    xf, w, _ = measure.shortest_pulse_xf(t, v, VDD, t[0])
+    assert xf == pytest.approx(0.05, abs=2e-3) and xf < 0.45
+    assert w == pytest.approx(50e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["pwrup_short_high.csv", "pwrup_short_low.csv"])
+def test_shortest_pulse_picks_the_worst_of_high_and_low(case, name):
+    t, v = case(name)
+    xf, w, _ = measure.shortest_pulse_xf(t, v, VDD, t[0])
+    assert xf == pytest.approx(0.40, abs=2e-3)
+
+
+def test_shortest_pulse_leaves_out_what_the_dip_cut(case):
+    t, v = case("brownout_cut.csv")
+    assert measure.shortest_pulse_xf(t, v, VDD, 6.5e-6)[0] == pytest.approx(0.5, abs=2e-3)
+    assert measure.shortest_pulse_xf(t, v, VDD, t[0])[0] == pytest.approx(0.15, abs=2e-3)
+    t, v = case("brownout_fast_after.csv")
+    assert measure.shortest_pulse_xf(t, v, VDD, 6.5e-6)[0] == pytest.approx(0.15, abs=2e-3)
+
+
+def test_shortest_pulse_stopped_clock_reads_zero(case):
+    t, v = case("flat_0v.csv")
+    assert measure.shortest_pulse_xf(t, v, VDD, t[0])[0] == 0.0
+    assert measure.settled_mhz(t, v, VDD) == 0.0
+
+
+def test_shortest_pulse_bad_input_raises(case):
+    t, v = case("pwrup_clean.csv")
+    with pytest.raises(MeasureError):
+        measure.shortest_pulse_xf(t, v, VDD, t[-1] + 1e-6)          # t_from after the data
+    with pytest.raises(MeasureError):
+        measure.shortest_pulse_xf(t[:-1], v, VDD, t[0])             # unequal lengths
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.shortest_pulse_xf(t, bad, VDD, t[0])
+    with pytest.raises(MeasureError):
+        measure.shortest_pulse_xf([], [], VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settled_mhz(t, v, VDD, n=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_brownout_worst_in_both_orders(order):
+    edges, xfs = [0.3, 0.7][::order], [0.41, 0.49][::order]
+    assert benches.brownout_worst(edges, xfs) == (0.7, 0.41)
+    assert benches.brownout_worst([0.7, 0.3][::order], [0.41, 0.49][::order]) == (0.7, 0.41)
+    with pytest.raises(MeasureError):
+        benches.brownout_worst([0.3], [0.4, 0.5])
+    with pytest.raises(MeasureError):
+        benches.brownout_worst([0.3, float("nan")], [0.4, 0.5])
+    with pytest.raises(MeasureError):
+        benches.brownout_worst([], [])
+
+
+def test_brownout_dips_land_mid_pulse_and_phase_is_checked(case):
+    t, v = case("pwrup_clean.csv")
+    t_en = 0.5e-6                                   # the first high pulse from 6.5 us on starts at 7.2 us
+    th, tl = benches.brownout_dips(t, v, VDD, t_en)
+    assert th == pytest.approx(7.45e-6, abs=2e-9) and tl == pytest.approx(7.95e-6, abs=2e-9)
+    assert benches.brownout_phase(t, v, VDD, th, "high") == pytest.approx(250e-9, abs=2e-9)
+    assert benches.brownout_phase(t, v, VDD, tl, "low") == pytest.approx(250e-9, abs=2e-9)
+    with pytest.raises(MeasureError):
+        benches.brownout_phase(t, v, VDD, th, "low")               # a high pulse is not a low one
+    with pytest.raises(MeasureError):
+        benches.brownout_phase(t, v, VDD, 7.22e-6, "high")         # 20 ns after the rise: at the edge
+    with pytest.raises(MeasureError):
+        benches.brownout_phase(t, v, VDD, th, "middle")
+    with pytest.raises(MeasureError):
+        benches.brownout_dips(t, v, VDD, 40e-6)                    # no pulse after EN + 6 us
+    t, v = case("flat_0v.csv")
+    with pytest.raises(MeasureError):
+        benches.brownout_dips(t, v, VDD, 0.0)
+
+
+def test_brownout_fixture_follows_the_dip():
+    text = benches.fixture_brownout(1.8, 0.7, 2, 10e-6, 17.3e-6)
+    assert "VDDS vdds 0 pwl(0 1.8 1.73e-05 1.8 1.735e-05 0.4 1.835e-05 0.4 1.84e-05 1.8)" in text
+    assert "VRG1 rg1_s 0 pwl(0 1.8 1.73e-05 1.8" in text and "VRG0 rg0_s 0 pwl(0 0 1.73e-05 0 " in text
+    assert "VEN en_s 0 pwl(0 0 1e-05 0 1.0002e-05 1.8 1.73e-05 1.8 1.735e-05 0.4" in text
+    assert "IREF vdd iref pwl(0 1e-06 1.73e-05 1e-06 1.735e-05 2.22222222e-07" in text
+    assert benches.brownout_up(1.8, 17.3e-6) == pytest.approx(18.35e-6 + 50e-9 * 1.31 / 1.4)
+    with pytest.raises(RuntimeError):
+        benches.fixture_brownout(1.8, 0.7, 2, 10e-6, 9e-6)          # a dip before EN's step
+    fast = benches.fixture_powerup(1.8, 0.7, 2, benches.PWRUP_FAST_RAMP)
+    assert "VDDS vdds 0 pwl(0 0 1e-06 1.8)" in fast and "IREF vdd iref pwl(0 0 1e-06 1u)" in fast

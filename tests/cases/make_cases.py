@@ -110,6 +110,39 @@ def cases():
             f"periods {text} of 1.000 MHz, then 8 at 1.000 MHz; worst error after 6 us = 3%",
             sample(square(r, f, t1=r[-1] + 0.9e-6)))
 
+    # power-up and brown-out pulses (loutick.measure.shortest_pulse_xf): 1.000 MHz settled clocks
+    r, f = periodic(1e6, 0.5, 30, 1.2e-6)
+    out["pwrup_clean.csv"] = (
+        "1.000 MHz, 50% duty from 1.2 us, 30 periods: every whole pulse 500 ns, shortest pulse x f = 0.500",
+        sample(square(r, f, t1=31.0e-6), grid=50e-9))
+    r, f = clock_edges(1.0e-6, [100e-9] * 6 + [1e-6] * 26, [0.5] * 32)
+    out["pwrup_burst.csv"] = (
+        "a burst of six 10 MHz periods (50 ns pulses) from 1.0 us, then 1.000 MHz 50% for 26 periods: "
+        "shortest pulse x f = 0.050",
+        sample(square(r, f, t1=28.5e-6), grid=50e-9))
+    for name, hi, lo in (("pwrup_short_high.csv", 0.40, 0.43), ("pwrup_short_low.csv", 0.43, 0.40)):
+        # 1.000 MHz 50%, one period at 3.2 us whose high pulse is hi us, then one whose low pulse is lo us
+        pers = [1e-6] * 3 + [hi * 1e-6 + 0.5e-6, 0.5e-6 + lo * 1e-6] + [1e-6] * 24
+        duties = [0.5] * 3 + [hi / (hi + 0.5), 0.5 / (0.5 + lo)] + [0.5] * 24
+        r, f = clock_edges(0.2e-6, pers, duties)
+        out[name] = (
+            f"1.000 MHz 50% from 0.2 us; a {hi:.2f} us high pulse at 3.2 us and a {lo:.2f} us low pulse after the "
+            "next high pulse, then 24 periods at 1.000 MHz: shortest pulse x f = 0.400",
+            sample(square(r, f, t1=r[-1] + 1e-6), grid=50e-9))
+    # a brown-out: 1.000 MHz 50%; a high pulse from 5.2 us cut to 150 ns by a dip (VDD back at 1.71 V at
+    # 6.5 us), then the clock again from 6.8 us
+    r, f = clock_edges(0.2e-6, [1e-6] * 5, [0.5] * 5)
+    r2, f2 = periodic(1e6, 0.5, 20, 6.8e-6)
+    out["brownout_cut.csv"] = (
+        "1.000 MHz 50% from 0.2 us; a 150 ns high pulse from 5.2 us (cut by a dip); VDD back at 1.71 V at "
+        "6.5 us; 1.000 MHz 50% again from 6.8 us: from 6.5 us on, shortest pulse x f = 0.500; from 0, 0.150",
+        sample(square(r + [5.2e-6] + r2, f + [5.35e-6] + f2, t1=26.6e-6), grid=50e-9))
+    r2, f2 = clock_edges(6.8e-6, [0.3e-6, 0.6e-6] + [1e-6] * 20, [0.5] * 22)
+    out["brownout_fast_after.csv"] = (
+        "as brownout_cut.csv, but the clock comes back from 6.8 us with periods of 300 and 600 ns (50%) before "
+        "1.000 MHz: from 6.5 us on, shortest pulse x f = 0.150",
+        sample(square(r + [5.2e-6] + r2, f + [5.35e-6] + f2, t1=r2[-1] + 1e-6), grid=50e-9))
+
     # a current ramp, -2 uA at 0 to -7 uA at 10 us, on an uneven time grid
     t = np.array([0.0, 0.37e-6, 1.0e-6, 2.2e-6, 2.9e-6, 4.1e-6, 5.0e-6, 5.3e-6, 7.7e-6, 10e-6])
     i = -(2.0 + 0.5e6 * t) * 1e-6
