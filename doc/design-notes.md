@@ -931,6 +931,117 @@ Vov = 0.3 V; a larger I1 against IRING (a diode of more units than the outputs) 
 and costs supply current; a smaller gate area costs mismatch (vtoi's share 1.08% now, about 1.6% left in
 the 2.0% budget beside the new ring's 1.13%). Not yet tried on the transistors.
 
+**The rows, as measurements (R24, R31).** The startup bench (loutick/benches.py, bench_startup) runs three
+more transients at its trimmed 1 MHz point: VDD from 0 to the corner's supply in 1 us with EN tied to VDD
+and IREF following it (pwrup_fast_edge, pwrup_fast_pulse), and two brown-outs, VDD to 0.4 V for 1 us with
+50 ns edges while the clock runs, EN, RANGE and IREF following VDD in proportion (brownout_edge,
+brownout_pulse). The existing 10 us power-up gains pwrup_pulse. A pulse figure is the shortest whole CLKOUT
+pulse, high or low, times the run's own settled frequency (its last four periods): from the first edge on
+for the power-ups, from the first edge after VDD is back at 1.71 V for the brown-outs (loutick/measure.py,
+shortest_pulse_xf). Where the dips go: a brown-out run is the EN-step run's stimulus with the dip added, so
+up to the dip it is that run; the dip is put in the middle of the EN-step run's first high pulse that starts
+6 us or more after EN rises (settled within 2% by then, startup_settle) and of the low pulse after it, and
+the brown-out run checks from its own CLKOUT that the dip began inside a pulse of that level, a quarter of a
+pulse or more from its edges (brownout_phase; the runs below began 249 to 251 ns into a 500 ns pulse). Cost:
+three transients a corner, 45 to 55 s of ngspice each (one thread, two at a time on 8 shared cores, load
+about 10); the bench's last runs go from two rounds of two to three, 146 to 157 s a corner against about
+105 s; whole bench 311 to 353 s a corner (288 s at tt before).
+
+On the circuit as it stands (third circuit: drawn ring, new Schmitt, vtoi with its limit), `signoff sim
+signoff/loutick.toml startup --corner C --out build/sim_startup_C`, ring extracted; tt_cold through a
+scratch configuration that includes signoff/loutick.toml and adds the corner (tt, 1.80 V, -40 C):
+| figure | tt | ss_cold | ff_hot | tt_cold | limit |
+|---|---|---|---|---|---|
+| code, VCTRL | 11, 0.6258 V | 11, 0.7220 V | 10, 0.5644 V | 11, 0.6834 V | |
+| first_edge_us | 0.858 | 0.813 | 0.863 | 0.831 | <= 1 |
+| settle_err_pct | 0.027 | 0.027 | 0.045 | 0.037 | <= 2 |
+| pwrup_edge_us | 0.800 | 0.193 | 0.838 | 0.520 | <= 1 |
+| pwrup_settle_pct | 0.200 | 0.056 | 0.125 | 0.068 | <= 2 |
+| pwrup_pulse_xf | **0.213** | **0.275** | **0.162** | **0.184** | >= 0.45 |
+| pwrup_fast_edge_us | 0.066 | 0.225 | 0.490 | 0.138 | <= 1 |
+| pwrup_fast_pulse_xf | **0.019** | **0.028** | **0.025** | **0.018** | >= 0.45 |
+| brownout_edge_us | 0.535 | **2.384** | 0.417 | 0.657 | <= 1 |
+| brownout_pulse_xf | **0.063** | **0.137** | **0.052** | **0.073** | >= 0.45 |
+| irefl_edge_us | **1.102** | **1.480** | **1.967** | **2.082** | <= 1 |
+| irefl_settle_pct | **3.590** | **2.443** | **2.062** | 0.814 | <= 2 |
+At ss_cold the clock stands still for 2.3 us after the brown-out (CLKOUT low 2.37 us in the run that dips
+in a high pulse, high 2.26 us in the other, whose first rise is VDD's return itself: 0.012 us); the row
+holds the later of the two runs' first edges.
+
+Attempts on this circuit (each at tt, the trimmed point above, code 11 and VCTRL 0.6258 V, with the trim
+skipped: a scratch script, build/exp/st.py, that runs bench_startup on a copy of ip/ with one change and the
+extracted ring; "traced" runs, build/exp/tr.py, print VDD, VBN, VBP, SU, vgp_c, lx, VCASP, ENQ and CK every
+0.5 us). On the circuit unchanged the same script reads pwrup_pulse 0.2131, pwrup_fast_pulse 0.0186,
+brownout_pulse 0.0625 and brownout_edge 0.535 us, as the tt column.
+
+**Attempt 3: mirror units of half the gate area.** vtoi's diode, outputs and limit units W=2 L=4 in place
+of L=8 (vgp_c about half its capacitance; vtoi's share of mismatch up by about the square root of two):
+pwrup_pulse 0.259, pwrup_fast_pulse 0.019, brownout_pulse 0.016, pwrup_edge 0.115 us, irefl_edge 2.03 us,
+irefl_settle 3.20%. Cause: a shorter time constant changes how long an over-drive lasts, not how deep it
+is, and every run starts from an over-drive of tens to hundreds of mV (below). Not kept.
+
+**Traced: where the over-drive comes from.** (1) 10 us ramp: XCSU holds SU up with VDD until the ring's
+follower XMKN has lifted VBN past XMSD's threshold, between 6.0 and 6.5 us (VDD 1.08 to 1.17 V); until then
+XMKV holds vgp_c near VSS, so as SU falls its VSG is 1.015 V against the working 0.929 V.
+The clock starts at 6.3 us (VDD 1.13 V) with pulses of 213 ns, 241, 274 ... and still 408 ns when VDD
+reaches 1.71 V (9.5 us, vgp_c 10 mV and VBP 37 mV over their working VSG, 0.929 and 1.039 V); vgp_c's last
+millivolts decay with about 1.6 us, VBP's with 5 us or more. (2) 1 us ramp: SU 1.41 V when VDD reaches 1.71 V and at VSS only 1 us later, vgp_c
+down to 0.28 V (VSG 1.52 V), VBN up to 1.60 V; VCASP, IREF's 0.2 uA diode branch, is still 1.28 V at the end
+of the ramp (its gate follows VDD; traced on attempt 4's circuit, which leaves it as it is) and holds vtoi's
+cascodes nearly off until about 2 us. (3) Brown-out: on the way down vgp_c
+and VBP are coupled to -0.25 and -0.29 V; on the way up SU (C dV/dt over 50 ns) pulls them again. The
+depth of each grows with the slew: SU is set by XCSU's C dV/dt and cleared by a current of VBN's, so a
+faster edge needs a higher VBN and a longer pull.
+
+**Attempt 4: the diode as its own replica.** vtoi's follower and injection into vgd, the diode's drain,
+which reaches the gate vgp_c through a transmission gate (minimum devices, open while SU is high, SU's
+inverter beside it); an NMOS (W=1 L=1) from SU to VSS with its gate on vgd empties SU once the pinned diode
+gives more than I1, so the pull should stop at the working level whatever the slew, with no target of its
+own. pwrup_pulse 0.118, pwrup_fast_pulse 0.017, brownout_pulse 0.071, pwrup_settle 0.49%. Traced: vgd
+stays within 50 mV of VSS all through the pull (1 us ramp: 0.017 V at 1 us, with vgp_c's VSG already 1.22
+V), because VCASP still sits near VDD and the diode's cascode passes nothing; SU is emptied by XMSD as
+before. Not kept.
+
+**Attempt 5: attempt 4 with VCASP pulled down while SU is high** (an NMOS W=0.42 L=1 from VCASP to VSS, gate
+SU, in vtoi: a cascode gate too low only widens the cascodes' margin, and VCASP's diode recovers in about
+0.1 us). pwrup_pulse 0.095, pwrup_fast_pulse 0.034, brownout_pulse 0.221, pwrup_edge 0.005 us,
+irefl_edge 2.37 us, irefl_settle 6.04%. Traced, 1 us ramp: the detector now fires, but late: SU falls at
+1.0 us with vgp_c's VSG at 1.17 V, 240 mV over, and the pulses run 34, 37, 37 ... 107 ns by 1.6 us. The
+detector's node must move about 0.4 V on 20 fF with the excess current (Id - I1): for a gate that falls at
+s V/s the excess at the trip is about exp(x / n UT) = C V s / (I1 n UT), 14 for 1 V/us at 24 nA, x about
+95 mV; a slower pull is a later first edge. In the brown-outs SU never rose (the detector held it, vgd
+being up): 0.221 is the brown-out with no pull at all, 67 mV of over-drive on vgp_c left by the edges'
+coupling alone. The IREF-late rows got worse (not traced). Not kept.
+
+**Bound: vgp_c held at its working level.** The same script with vtoi's vgp_c driven by an ideal source at
+VDD - 0.9291 V (its working VSG at this point; a scratch bound, not a circuit): pwrup_pulse 0.476,
+pwrup_fast_pulse 0.471, brownout_pulse 0.4996, pwrup_fast_edge 0.066 us, brownout_edge 1.289 us,
+irefl_edge 0.567 us, irefl_settle 0.025%; with VBP also held (VDD - 1.0391 V): 0.462, 0.449, 0.4998,
+brownout_edge 0.986 us. So every pulse row and the IREF-late rows are met at tt once vgp_c is where it
+belongs, whatever VBN, VBP, VCASP and SU do: vtoi's mirror gate alone decides, as the analysis above said.
+
+**Analysis: why vgp_c cannot land in time on this vtoi (rows listed in signoff/pending).** Held to 0.45,
+a pulse may be 10% short, so IRING may be at most about 10% over its working value from the first edge on:
+vgp_c's VSG within about +3 mV (n UT ln 1.1) of its working level, and no more than a few mV under it (an
+under-driven diode closes at most at I1/C, 6 mV/us here, and the first edge must come within 1 us). That
+level moves with VCTRL, the code and the corner, so only the diode itself or a replica at its own current
+density can know it; a replica at the diode's density settles with one unit's gate on one unit's current, 8/38 of vgp_c's
+time constant (about 0.35 us at tt), and vgp_c then needs a driver of its own to follow it. The time constant of a weak-inversion mirror gate is fixed by its mismatch and its
+current: sigma(I)/I = sigma_VT / (n UT) with sigma_VT proportional to 1/sqrt(WL), so tau = C n UT / I1 goes
+as 1/(sigma^2 I1). Within vtoi's 1.6% share (against 1.08% now) tau falls by at most (1.08/1.6)^2 = 0.46,
+and a diode of 16 units on twice I1 takes 0.6 of it for about 0.35 uA more at the 4 MHz point (idd 8.41
+uA against 9): together about 0.45 us from 1.6 us, and attempt 3 showed that a shorter tail alone does not
+lift the pulse figures, because the over-drive at the pull's end is tens to hundreds of mV. A mirror gate
+driven by a follower from the diode's drain (a gm-boosted diode) settles with about 1.7 C_G n UT / I_b for a
+60-degree phase margin, a gain of I_b / (1.7 I1) on today's tau, and the compensation on the drain must be
+sized for the largest I1 (0.39 uA at 1.1 V, ss_cold, code 11; more with VCTRL at VDD), where it leaves the 1 MHz point many times slower;
+with I_b scaled to I1 instead, a useful gain of 5 to 8 costs 5 to 8 times I1 (3 uA or more at 4 MHz). So the
+pulse rows are out of reach on this vtoi's current and mismatch budgets; what remains is a vtoi whose output
+mirror carries less gate per unit of current at the same mismatch (a different topology), listed with the
+best figures in signoff/pending. The existing startup rows, restart_pulse and the ring's rows are as
+before: none of the attempts is kept, so ip/ is unchanged; range_step_pulse and the IREF-late rows do not
+move (no bias change was kept).
+
 Figures are schematic. "schmitt_ring" is `bash benches/blocks/run.sh benches/blocks/schmitt_ring.sp C`
 (the ring and the Schmitt fed IRING from a current source, 40 and 700 nA; 700 nA is about the whole
 clock's 4 MHz point at tt). The ring in these runs is a test vehicle written into ip/ring.spice: the
