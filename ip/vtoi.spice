@@ -44,8 +44,9 @@
 * dumped their charge into VBN when it turned on: 01 -> 10 made the first period 12 to 34% fast. Steered
 * (benches/modes_range.sp, ring extracted): every change of one group reads 0.485 to 0.50 (pulse x the
 * faster f) at tt, ss_cold and ff_hot, and vgp_c and yo hold within 2 mV across 00 -> 11 (ff_hot); 00 -> 11
-* itself overshoots for the ring's VBP (signoff/pending, range_step_pulse). Cost: the off groups' current,
-* 9/8 I1 on code 10, tt's trimmed code: with the replica, idd 8.413 uA at tt against 7.882 before
+* overshot for the second circuit's VBP (0.399 at tt); on the drawn third-circuit ring and its Schmitt
+* range_step_pulse reads 0.4818 / 0.4663 / 0.4877 at tt / ss_cold / ff_hot (modes_range). Cost: the off
+* groups' current, 9/8 I1 on code 10, tt's trimmed code: with the replica, idd 8.413 uA at tt against 7.882 before
 * (`signoff sim signoff/loutick.toml power --corner tt`, ring extracted).
 *
 * Equal units in parallel (all four terminals shared) are written as one instance with mult=N m=N: m=N

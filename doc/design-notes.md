@@ -1013,6 +1013,14 @@ s V/s the excess at the trip is about exp(x / n UT) = C V s / (I1 n UT), 14 for 
 being up): 0.221 is the brown-out with no pull at all, 67 mV of over-drive on vgp_c left by the edges'
 coupling alone. The IREF-late rows got worse (not traced). Not kept.
 
+**Attempts 6 and 7: a larger I1 against IRING, then with the smaller units too.** A second follower and
+string beside XM1 (the same devices, so I1 doubles with the same shape against VCTRL), the diode 16 units
+and the limit's injection 6 units, the outputs as they were (IRING unchanged; about 0.35 uA more at the
+4 MHz point): pwrup_pulse 0.146, pwrup_fast_pulse 0.027, brownout_pulse 0.156, irefl_edge 2.30 us,
+irefl_settle 2.76%. With every mirror unit also at W=2 L=4 (both ways together, vgp_c's time constant
+about 0.3 of today's): 0.387, 0.017, 0.051; irefl 1.91 us, 2.12%. Cause as attempt 3: the tail is shorter,
+the over-drive at the pull's end is as deep. Not kept (the current and the mismatch for no row met).
+
 **Bound: vgp_c held at its working level.** The same script with vtoi's vgp_c driven by an ideal source at
 VDD - 0.9291 V (its working VSG at this point; a scratch bound, not a circuit): pwrup_pulse 0.476,
 pwrup_fast_pulse 0.471, brownout_pulse 0.4996, pwrup_fast_edge 0.066 us, brownout_edge 1.289 us,
@@ -1030,8 +1038,8 @@ time constant (about 0.35 us at tt), and vgp_c then needs a driver of its own to
 current: sigma(I)/I = sigma_VT / (n UT) with sigma_VT proportional to 1/sqrt(WL), so tau = C n UT / I1 goes
 as 1/(sigma^2 I1). Within vtoi's 1.6% share (against 1.08% now) tau falls by at most (1.08/1.6)^2 = 0.46,
 and a diode of 16 units on twice I1 takes 0.6 of it for about 0.35 uA more at the 4 MHz point (idd 8.41
-uA against 9): together about 0.45 us from 1.6 us, and attempt 3 showed that a shorter tail alone does not
-lift the pulse figures, because the over-drive at the pull's end is tens to hundreds of mV. A mirror gate
+uA against 9): together about 0.45 us from 1.6 us, and attempts 3, 6 and 7 showed that a shorter tail alone does
+not lift the pulse figures, because the over-drive at the pull's end is tens to hundreds of mV. A mirror gate
 driven by a follower from the diode's drain (a gm-boosted diode) settles with about 1.7 C_G n UT / I_b for a
 60-degree phase margin, a gain of I_b / (1.7 I1) on today's tau, and the compensation on the drain must be
 sized for the largest I1 (0.39 uA at 1.1 V, ss_cold, code 11; more with VCTRL at VDD), where it leaves the 1 MHz point many times slower;
@@ -1040,7 +1048,11 @@ pulse rows are out of reach on this vtoi's current and mismatch budgets; what re
 mirror carries less gate per unit of current at the same mismatch (a different topology), listed with the
 best figures in signoff/pending. The existing startup rows, restart_pulse and the ring's rows are as
 before: none of the attempts is kept, so ip/ is unchanged; range_step_pulse and the IREF-late rows do not
-move (no bias change was kept).
+move (no bias change was kept). On this circuit (`signoff sim signoff/loutick.toml modes_range --corner C`,
+ring extracted) range_step_pulse reads 0.4818 / 0.4663 / 0.4877 at tt / ss_cold / ff_hot, met: 00 -> 11 is
+the worst change at each (0.399 / 0.472 / 0.442 on the second circuit's ring and Schmitt, vtoi section);
+range_step_settle 1.128 / 1.303 / 1.531%, range_step_divide 0; restart_pulse (modes_restart) 0.4994 /
+0.4996 / 0.4993.
 
 Figures are schematic. "schmitt_ring" is `bash benches/blocks/run.sh benches/blocks/schmitt_ring.sp C`
 (the ring and the Schmitt fed IRING from a current source, 40 and 700 nA; 700 nA is about the whole
@@ -1236,6 +1248,8 @@ ring runs fast until it gets there. vtoi's nodes do not move. With VBP's diode c
 and XMPP in the Schmitt x4, a scratch copy of the ring and Schmitt): 0.457 at tt, 0.469 at ff_hot. Slowing
 vtoi's step to VBP's pace would leave about 1% more error 2 us after the change, on top of the 0.86% that
 VBP's tail leaves at tt against range_step_settle's 2%: not done. The fix is the ring's VBP speed.
+On the drawn third-circuit ring and its Schmitt the row is met: 0.4818 / 0.4663 / 0.4877 at tt / ss_cold /
+ff_hot (`signoff sim signoff/loutick.toml modes_range --corner C`; start-up and brown-out above).
 
 **modes_range's cost.** 46.1 us simulated a corner (45.6 us from EN); ngspice wall time 93.8 s at tt,
 70.6 s at ss_cold, 140.1 s at ff_hot (one thread each, two runs side by side on 8 shared cores). The 1.1 V

@@ -31,5 +31,5 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R21 a stopped clock passes range_low | lowend rows require CK and CLKOUT to toggle at full swing | see R8 |
 | R22 the phase-noise estimate would leave out IRING's noise | pnoise bench (loutick/pnoise.py, tests/test_pnoise.py; stretch row phase_noise): a .noise of the parked clock at the trimmed code and the VCTRL for 2 MHz gives IRING's noise from vtoi and bias at VBN by device (the poly resistors checked to make noise), taken as frequency noise through df/dI from a transient with a current pushed into VBN; the ring's own devices go through an ISF from 12 charges injected into RING; the bench prints what it leaves out | L(100 kHz) at 2 MHz, ring extracted (CI run of 1b1c44d): -88.29 / -90.23 / -85.64 dBc/Hz at tt / ss_cold / ff_hot against the -105 stretch goal (missed, listed as phase_noise_goal, with its attempts and why it is out of reach at this current); IRING's part -95.1 / -95.0 / -94.2 dBc/Hz, under the ring's own tails' white noise (-90.7 / -93.8 / -87.3): included, but it does not dominate (doc/design-notes.md, phase noise) |
 | R26 vtoi's clamp a resistor inside the tuning range | the clamp under the string replaced by the replica limit (ip/vtoi.spice; design notes, third circuit, vtoi); benches/blocks/vtoi_limit.sp; modes_rails' 1.1 V runs, row rails_fmax_ratio | IRING at code 11, 1.1 V within 0.01% of the limit held off at tt, ss_cold, ff_hot (vtoi_limit.sp, schematic); rails_fmax_ratio 1.515 / 1.443 / 1.287 (signoff sim, ring extracted, this circuit, not yet a CI run) |
-| R27 RANGE changes make a fast first period | off groups steered to VSS, not cut (ip/vtoi.spice XMS1D..XMS3D); benches/modes_range.sp, rows range_step_pulse, range_step_settle, range_step_divide | one-group changes 0.485 or more, settling 0.93% at most, no missing pulse; 00 -> 11 0.399 / 0.472 / 0.442 at tt / ss_cold / ff_hot, the ring's VBP (signoff/pending) (signoff sim, this circuit, not yet a CI run) |
+| R27 RANGE changes make a fast first period | off groups steered to VSS, not cut (ip/vtoi.spice XMS1D..XMS3D); benches/modes_range.sp, rows range_step_pulse, range_step_settle, range_step_divide | one-group changes 0.485 or more, settling 0.93% at most, no missing pulse; 00 -> 11 0.399 / 0.472 / 0.442 at tt / ss_cold / ff_hot on the second circuit's ring and Schmitt, the ring's VBP; on the third circuit's drawn ring and Schmitt range_step_pulse 0.4818 / 0.4663 / 0.4877, settling 1.53% at most, met (`signoff sim signoff/loutick.toml modes_range --corner C`, not yet a CI run) |
 | R24, R30, R31 start-up pull over-drives on a fast supply or a brown-out | startup bench: power-up in 1 us and two brown-outs (the dip in a high and in a low CLKOUT pulse) beside the 10 us power-up; rows pwrup_pulse, pwrup_fast_pulse, pwrup_fast_edge, brownout_pulse, brownout_edge (tests/test_modes.py: clean clock 0.5, a burst, worst of high and low and of the two runs in both orders, bad input) | pulse rows missed at every corner: pwrup_pulse 0.213 / 0.275 / 0.162, pwrup_fast_pulse 0.019 / 0.028 / 0.025, brownout_pulse 0.063 / 0.137 / 0.052 at tt / ss_cold / ff_hot; brownout_edge 2.38 us at ss_cold; pwrup_fast_edge met (0.07 to 0.49 us) (`signoff sim signoff/loutick.toml startup --corner C`, this circuit); three attempts and the analysis in doc/design-notes.md (third circuit, start-up and brown-out): vtoi's mirror gate decides (met at tt with it held ideally), listed |
