@@ -84,10 +84,9 @@ def fit_model(sweep, ring_points, vdd, label=""):
     """The model from a vtoi sweep and ring RingPoints (at vdd, and the two supply runs at one current)."""
     main = [p for p in ring_points if abs(p.vdd - vdd) < 1e-9]
     supply = [p for p in ring_points if abs(p.vdd - vdd) >= 1e-9]
-    by_i = {}
-    for p in main:
-        by_i.setdefault(round(p.i_a * 1e15), p)       # one run a current (1 fA grid)
-    ring = model.Ring([p.i_a for p in by_i.values()], [p.f_ck_mhz for p in by_i.values()], vdd, 0.0)
+    # K(I) from runs apart in current (distinct_currents); the supply pair below may still use any run
+    kept = distinct_currents(main)[0]
+    ring = model.Ring([p.i_a for p in kept], [p.f_ck_mhz for p in kept], vdd, 0.0)
     if len(supply) != 2:
         # at a corner whose supply is one of the supply runs', that run is a main run: take it from there
         if len(supply) == 1:
@@ -173,10 +172,9 @@ def block_model(env, span=RING_SPAN, n=N_RING, codes=model.CODES, log=print, pre
         xplan = blockruns.ring_plan([e[0] for e in extra], [RING_GUESS * e[1] for e in extra], env.vdd)
         points += blockruns.ring_runs(env, xplan, name=f"{prefix}ring_x{attempt + 1}")
         n_tran += len(xplan)
-    points, dropped = distinct_currents(points)
-    for p in dropped:
-        log(f"ring run dropped: {p.i_a * 1e9:.3f} nA at {p.vdd:.3f} V lies within {NEAR_I:.0%} of a run "
-            f"with more periods")
+    for p in distinct_currents([p for p in points if abs(p.vdd - env.vdd) < 1e-9])[1]:
+        log(f"ring run left out of K(I): {p.i_a * 1e9:.3f} nA at {p.vdd:.3f} V lies within {NEAR_I:.0%} of "
+            f"a run with more periods")
     m = fit_model(sweep, points, env.vdd, label=env.corner)
     for p in points:
         log(f"ring run: {p.i_a * 1e9:.3f} nA at {p.vdd:.3f} V: CK {p.f_ck_mhz:.5f} MHz, CLKOUT "

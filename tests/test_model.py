@@ -389,3 +389,16 @@ def test_the_fit_accepts_runs_once_near_duplicates_are_dropped():
         model.Ring([p.i_a for p in pts], [p.f_ck_mhz for p in pts], 1.71, 0.0)
     kept, _ = modelbench.distinct_currents(pts)
     model.Ring([p.i_a for p in kept], [p.f_ck_mhz for p in kept], 1.71, 0.0)
+
+
+def test_fit_keeps_the_supply_pair_when_its_main_run_lies_near_another():
+    # ff_hot's supply is one of the supply runs' (1.89 V): that run is a main run, and here it lies 0.5%
+    # from another main run with more periods, which K(I) keeps; the pair must still be found
+    v, cur = sweep()
+    sw = blockruns.VtoiSweep(vctrl=v, i_vbn=cur)
+    main = [_pt(i, 10.0 * i * 1e-3, n, vdd=1.89) for i, n in
+            ((100.0, 10), (200.0, 10), (398.0, 27), (800.0, 10), (1600.0, 10))]
+    main.append(_pt(400.0, 3.975, 9, vdd=1.89))     # its reading under the 398 nA run's 3.98 MHz
+    other = _pt(400.0, 10.0 * 400.0 * 1e-3 * 1.01, 9, vdd=1.71)
+    m = modelbench.fit_model(sw, main + [other], 1.89)
+    assert m.ring.supply_per_v != 0.0
