@@ -1340,3 +1340,10 @@ Schmitt 0.793, div2 1.594 uA; idd 7.489 uA with IREF. vtoi is over its 1.6 uA: t
 current (about 0.39 uA, the price of R27's glitch-free RANGE changes) and its limit's replica (about 0.11
 uA) come on top of IRING and I1 (listed as vtoi_budget). The Schmitt is inside its 0.8 uA with 0.9% to
 spare, under the design rule's 10% (listed under margin_short).
+
+**The low-end current re-derived.** benches/lowend.sp feeds 25.5 nA into VBN, the least current at which
+the tune bench read a frequency when it was set. On the third circuit (integration run on 8c3d730) the tune
+bench's lowest reading points are tt 0.5 V code 10 (0.1426 MHz), ss_cold 0.60 V code 11 (0.2410 MHz) and
+ff_hot 0.5 V code 01 (0.4062 MHz); `python3 -m loutick.benches iring --corner C` puts 25.61, 60.00 and 56.68
+nA into VBN there. The least, 25.61 nA at tt, is the deck's 25.5 nA to within 0.4%, so the deck's current
+stands.
