@@ -1,4 +1,5 @@
 """Shared helpers for loutick's tests: the project on sys.path, and the known-answer cases."""
+import shutil
 import sys
 from pathlib import Path
 
@@ -28,3 +29,19 @@ def case():
 @pytest.fixture
 def cases_dir():
     return CASES
+
+
+def post_figures(post, case, tmp_path, capsys, as_name, vdd=1.8):
+    """Copy a case to a run folder under the name its deck writes, run the plain deck's post command
+    (loutick.benches.POSTS[post]) there, and return ({figure: value} of its `name = value` lines, its
+    whole output)."""
+    from loutick import benches
+    shutil.copy(CASES / case, tmp_path / as_name)
+    benches.POSTS[post](str(tmp_path), vdd)
+    out = capsys.readouterr().out
+    figs = {}
+    for line in out.splitlines():
+        if " = " in line and ":" not in line:
+            k, v = line.split(" = ")
+            figs[k.strip()] = float(v)
+    return figs, out

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, post_figures
 from loutick import benches, measure, spice
 from loutick.measure import MeasureError
 
@@ -15,15 +15,7 @@ VDD = 1.8
 
 def run_post(name, case, tmp_path, capsys, as_name):
     """Copy a case to a run folder under the name the deck writes, run the post, return its figures."""
-    shutil.copy(CASES / case, tmp_path / as_name)
-    benches.POSTS[name](str(tmp_path), VDD)
-    out = capsys.readouterr().out
-    figs = {}
-    for line in out.splitlines():
-        if " = " in line and ":" not in line:
-            k, v = line.split(" = ")
-            figs[k.strip()] = float(v)
-    return figs
+    return post_figures(name, case, tmp_path, capsys, as_name, VDD)[0]
 
 
 # -- measure: the new functions on small waveforms --------------------------------------------------

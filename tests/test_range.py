@@ -1,12 +1,11 @@
 """Known-answer tests of the RANGE-change measurement (loutick.measure.code_changes, range_step_figures;
 loutick.benches modes_range-post) on the waveforms that tests/cases/make_cases.py writes: a CLKOUT that
 toggles 1 ns after each CK rise, with each code's frequency from the first CK rise after a change on."""
-import shutil
 
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, post_figures
 from loutick import benches, measure, spice
 from loutick.measure import MeasureError
 
@@ -25,15 +24,7 @@ def figures(name):
 
 
 def run_post(name, tmp_path, capsys):
-    shutil.copy(CASES / f"{name}.dat", tmp_path / "range.dat")
-    benches.POSTS["modes_range-post"](str(tmp_path), VDD)
-    out = capsys.readouterr().out
-    figs = {}
-    for line in out.splitlines():
-        if " = " in line and ":" not in line:
-            k, v = line.split(" = ")
-            figs[k.strip()] = float(v)
-    return figs, out
+    return post_figures("modes_range-post", f"{name}.dat", tmp_path, capsys, "range.dat", VDD)
 
 
 # -- the measurement on small cases: 00 (1 MHz) -> 01 (1.5 MHz) at 4 us -> 00 at 10 us --------------
