@@ -16,7 +16,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from loutick import measure, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loutick import spice  # noqa: E402
+import sensitivity  # noqa: E402  (benches/blocks/, the ring deck and its reading)
 
 
 def sample(corner, seed, i_ring):
@@ -27,23 +29,10 @@ def sample(corner, seed, i_ring):
     cells.write_text((spice.ROOT / "ip" / "ring.spice").read_text())
     env = spice.Environment.local(corner, netlist=cells, dir=folder, top=folder / "no_top.spice",
                                   mismatch=True, seed=seed)
-    body = f"""VDD vdd 0 {env.vdd}
-VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
-REN en_s en 1k
-IR vdd vbn {i_ring}
-XR vbn en ring vbp su vdd 0 ring
-XLD vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.option reltol=1e-4
-"""
-    r = spice.run(env, "tran", body, ["tran 1n 12u 0 1n"], ["v(ring)"])
+    r = spice.run(env, "tran", sensitivity.ring_body(env.vdd, i_ring, sensitivity.RING_LOAD_ALONE),
+                  ["tran 1n 12u 0 1n"], ["v(ring)"])
     v = r.v["v(ring)"]
-    late = r.t > 3e-6
-    level = 0.5 * (v[late].max() + v[late].min())
-    edges = measure.crossings(r.t, v, level, "rise")
-    edges = edges[edges > 3e-6][:21]
-    if len(edges) < 21:
-        raise spice.SimError(f"seed {seed}: only {len(edges)} RING rises after 3 us, fewer than 21")
-    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+    return sensitivity.rise_rate_mhz(r.t, v, sensitivity.mid_level(r.t, v), 20, f"seed {seed}: RING")
 
 
 def main():

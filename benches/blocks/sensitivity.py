@@ -126,6 +126,41 @@ VM iring ird 0
     return float(r.v["i(vm)"][0])
 
 
+# The ring fed IRING from a source into VBN, EN rising at 0.2 us through 1 kOhm; `load` is what hangs on
+# RING (the Schmitt, or the stand-in of benches/blocks/ring_alone.sp: one ring-stage switch's gate)
+RING_LOAD_ALONE = ("XLD vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 "
+                   "ps=2.58")
+RING_LOAD_SCHMITT = "XS ring vbp vbn ck vdd 0 schmitt\nCCK ck 0 10f"
+
+
+def ring_body(vdd, i_ring, load):
+    return f"""VDD vdd 0 {vdd}
+VEN en_s 0 pwl(0 0 0.2u 0 0.202u {vdd})
+REN en_s en 1k
+IR vdd vbn {i_ring}
+XR vbn en ring vbp su vdd 0 ring
+{load}
+.option reltol=1e-4
+"""
+
+
+def rise_rate_mhz(t, v, level, periods, what, after=3e-6):
+    """Frequency (MHz) over the first `periods` periods of v's rises through level after `after`; fewer
+    than `periods` whole periods there is an error (periods is an int, or (least, most))."""
+    least, most = (periods, periods) if isinstance(periods, int) else periods
+    edges = measure.crossings(t, v, level, "rise")
+    edges = edges[edges > after][:most + 1]
+    if len(edges) < least + 1:
+        raise spice.SimError(f"{what}: only {len(edges)} rises after {after * 1e6:g} us, fewer than {least} periods")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def mid_level(t, v, after=3e-6):
+    """The middle of v's swing after `after`."""
+    late = t > after
+    return 0.5 * (v[late].max() + v[late].min())
+
+
 def fring(tag, i_ring, block=None, inst=None, dv=0.0):
     """CK frequency (MHz) of the ring and the Schmitt fed i_ring from a source, over 30 to 40 periods."""
     folder = run_dir(tag)
@@ -133,21 +168,8 @@ def fring(tag, i_ring, block=None, inst=None, dv=0.0):
     cells.write_text(perturbed("ring", *((inst, dv) if block == "ring" else (None, 0)))
                      + perturbed("schmitt", *((inst, dv) if block == "schmitt" else (None, 0))))
     env = spice.Environment.local("tt", netlist=cells, dir=folder, top=folder / "no_top.spice")
-    body = f"""VDD vdd 0 {env.vdd}
-VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
-REN en_s en 1k
-IR vdd vbn {i_ring}
-XR vbn en ring vbp su vdd 0 ring
-XS ring vbp vbn ck vdd 0 schmitt
-CCK ck 0 10f
-.option reltol=1e-4
-"""
-    r = spice.run(env, "tran", body, ["tran 0.5n 20u 0 0.5n"], ["v(ck)"])
-    edges = measure.crossings(r.t, r.v["v(ck)"], env.vdd / 2, "rise")
-    edges = edges[edges > 3e-6][:41]
-    if len(edges) < 31:
-        raise spice.SimError(f"{tag}: only {len(edges)} CK rises after 3 us, fewer than 30 periods")
-    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+    r = spice.run(env, "tran", ring_body(env.vdd, i_ring, RING_LOAD_SCHMITT), ["tran 0.5n 20u 0 0.5n"], ["v(ck)"])
+    return rise_rate_mhz(r.t, r.v["v(ck)"], env.vdd / 2, (30, 40), f"{tag}: CK")
 
 
 def fring_alone(tag, i_ring, block=None, inst=None, dv=0.0):
@@ -156,23 +178,9 @@ def fring_alone(tag, i_ring, block=None, inst=None, dv=0.0):
     cells = folder / "cells.spice"
     cells.write_text(perturbed("ring", *((inst, dv) if block == "ring" else (None, 0))))
     env = spice.Environment.local("tt", netlist=cells, dir=folder, top=folder / "no_top.spice")
-    body = f"""VDD vdd 0 {env.vdd}
-VEN en_s 0 pwl(0 0 0.2u 0 0.202u {env.vdd})
-REN en_s en 1k
-IR vdd vbn {i_ring}
-XR vbn en ring vbp su vdd 0 ring
-XLD vdd ring vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.option reltol=1e-4
-"""
-    r = spice.run(env, "tran", body, ["tran 0.5n 20u 0 0.5n"], ["v(ring)"])
+    r = spice.run(env, "tran", ring_body(env.vdd, i_ring, RING_LOAD_ALONE), ["tran 0.5n 20u 0 0.5n"], ["v(ring)"])
     v = r.v["v(ring)"]
-    late = r.t > 3e-6
-    level = 0.5 * (v[late].max() + v[late].min())
-    edges = measure.crossings(r.t, v, level, "rise")
-    edges = edges[edges > 3e-6][:41]
-    if len(edges) < 31:
-        raise spice.SimError(f"{tag}: only {len(edges)} RING rises after 3 us, fewer than 30 periods")
-    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+    return rise_rate_mhz(r.t, v, mid_level(r.t, v), (30, 40), f"{tag}: RING")
 
 
 def main():
