@@ -462,8 +462,7 @@ def range_step_figures(t, clk, ck, changes, vdd, settle_after=2e-6, ref_periods=
     rises = crossings(t, clk, 0.5 * vdd, "rise")
 
     def judged(k):
-        r = rises[(rises >= edges[k] + settle_after) & (rises <= ends[k])]
-        return r
+        return rises[(rises >= edges[k] + settle_after) & (rises <= ends[k])]
 
     settled = {}
     for k in range(len(changes) - 1, -1, -1):
