@@ -183,18 +183,21 @@ delay tables (build/tables/) that the sizes were read from.
 
 ## CI
 
-Third circuit, four corners. The integration's `signoff run signoff/loutick.toml` on 8c3d730 (the table's
-run) took **1347 s** (22.5 minutes) on the 8-core machine with a 4-condition model-records run beside it for
-its first minutes; SIGNOFF OPEN, 39 of 46 spec items met and every failing row listed in signoff/pending,
-faults 2 of 2 passed (vtoi_limit_gate caught by function_typ, vtoi_string_segment by model_vtoi_slope).
-signoff/ring.toml: SIGNOFF PASS (its layout fault caught by LVS). Transients per corner (tt / ss_cold /
-ff_hot / tt_cold): tune 15 / 16 / 14 / 16, supply 8 / 9 / 7 / 11, startup 14 / 15 / 13 / 15 (its 10 us
-and 1 us power-ups, two brown-outs, the EN step and IREF late, each running on past its window), power 7
-(tt), model 16 / 17 / 15 / 17 (with 4 .dc each), pnoise 10 / 11 / 9 / 13 (with its .noise decks); plain
-decks: clock 1 a corner and 30 samples at tt, lowend 1 a corner and 30 samples at ff_hot, enfall 1 a corner
-(31 div2 copies each), modes_rails 8, modes_ripple 3, modes_restart 1 and modes_range 1 a corner; faults:
-the clock deck (1) and the model bench (16 + 4 .dc) at tt; ring.toml 3. The plan's 20 minutes for the
-whole of CI are not reached with four corners.
+Third circuit, four corners. `bash .ci/run` on a clean clone of 961e931 (the circuit, benches and table of
+this page) with an empty HOME: exit 0, **1490 s of wall time** (24.8 minutes) on the 8-core machine, with a
+4-condition model-records run, the datasheet's 18 transients and a few design runs beside it for its
+first 12 minutes; values.csv the same as the integration run's (the table above) in every row and sample.
+pytest: 430 passed. signoff/loutick.toml: **SIGNOFF OPEN**, 39 of 46 spec items met and every failing row
+listed in signoff/pending (spec 1298 s); faults 2 of 2 passed (vtoi_limit_gate caught by function_typ,
+vtoi_string_segment by model_vtoi_slope; 165 s). signoff/ring.toml: **SIGNOFF PASS** (its layout fault
+caught by LVS). The integration's own `signoff run signoff/loutick.toml` on 8c3d730 took 1347 s.
+Transients per corner (tt / ss_cold / ff_hot / tt_cold): tune 15 / 16 / 14 / 16, supply 8 / 9 / 7 / 11,
+startup 14 / 15 / 13 / 15 (its 10 us and 1 us power-ups, two brown-outs, the EN step and IREF late, each
+running on past its window), power 7 (tt), model 16 / 17 / 15 / 17 (with 4 .dc each), pnoise 10 / 11 / 9 /
+13 (with its .noise decks); plain decks: clock 1 a corner and 30 samples at tt, lowend 1 a corner and 30
+samples at ff_hot, enfall 1 a corner (31 div2 copies each), modes_rails 8, modes_ripple 3, modes_restart 1
+and modes_range 1 a corner; faults: the clock deck (1) and the model bench (16 + 4 .dc) at tt; ring.toml
+3. The plan's 20 minutes for the whole of CI are not reached with four corners.
 
 The second circuit's clean-clone CI runs (three corners): 8b9c5f1 1614 s, f040c49 1787 s, d235859 1528 s,
 54fd630 1499 s, each exit 0 with SIGNOFF OPEN for loutick and SIGNOFF PASS for ring.
