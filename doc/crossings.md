@@ -58,7 +58,7 @@ Every figure below comes from one `make crossings` run on the third circuit (ip/
 b69309e of the integration: the VDD-referred ring, drawn; the Schmitt with its RING-low detector; vtoi
 with its limit, steered groups and 8 x 80 um string; the floor without leakage copies), 06:16 to 06:49 UTC
 on 2026-12-26: **1954 s of wall time** with 3 jobs at once beside a whole `signoff run` and two other
-designers' simulations on the same 8 cores. It exited 0. The table is typed from build/crossings/summary.txt
+simulations on the same 8 cores. It exited 0. The table is typed from build/crossings/summary.txt
 (`python3 benches/blocks/crossings.py --report`) and the decks' run.log files; the tune figures are the
 whole clock with the ring extracted, the block decks schematic.
 

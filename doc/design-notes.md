@@ -1120,7 +1120,7 @@ and 0.38 / 0.85 ns at tt_cold. Schmitt current 0.174 / 0.744 uA at tt, 0.041 / 0
 ss_cold, 0.034 / 0.478 at ff_hot, 0.033 / 0.464 at tt_cold. Against the plan: 0.744 uA at tt, 700 nA,
 inside the 0.8 uA budget and over the 0.6 aimed at; the vehicle ring runs 6.73 MHz there, not the
 whole clock's 8 MHz, so the 4 MHz point proper was not run. Not run: the whole clock (budgets, restart,
-startup), the crossings, the ring designer's stage.
+startup), the crossings, the ring branch's VDD-referred stage (verified on it in the second cut, below).
 
 **The ring of the ring branch; the first cut on it.** ip/ring.spice is now the ring branch's ring. The
 first cut, with its replica tail as one ring unit (W=0.5 L=20 on VBN) and its VBP helper's NMOS as four

@@ -41,4 +41,4 @@ layout key); block decks (`bash benches/blocks/run.sh DECK CORNER`) and design s
 | R31 two new pulse rows would fail a correct circuit | range_step_pulse judged against the faster of the two codes' frequencies (loutick/measure.py; tests/test_range.py: clean steps up and down both read 0.5, a short pulse fails, both orders, garbled input raises) | tests pass; range_step_pulse 0.468 at least on the third circuit; brownout_pulse not yet built (R24) |
 | R32 a one-stage replica of the VDD-referred stage did not fit 0.8 uA as planned | the Schmitt planned for a VDD-referred input: replica at half current, B pulled down only while RING is low, nothing on at A's low level, static and parked current counted (doc/design-notes.md, third circuit, Schmitt) | 0.793 uA at the 4 MHz point at tt; parked 0.30 uA at 700 nA (schmitt_ring, schematic); CK edges 2.8 ns at most at every crossing (doc/crossings.md) |
 | R33 the ripple rows pull against the start-up and RANGE rows | no decoupling on VBN; the third circuit's ring removes the VDD paths at their source (no device switching against VSS) | ripple_spread met at four corners with no decoupling, beside pwrup_settle and range_step_settle met (see R28, R27, R24) |
-| R34 CI's time base not stated with its machine | every wall time in README and the closing notes names its cores and what else ran | integration run (four corners) 1938 s beside a crossings run and two designers' simulations on 8 cores; CI on a clean clone: README, CI |
+| R34 CI's time base not stated with its machine | every wall time in README and the closing notes names its cores and what else ran | integration run (four corners) 1938 s beside a crossings run and other simulations on 8 cores; CI on a clean clone: README, CI |
