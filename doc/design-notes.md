@@ -736,8 +736,9 @@ conditions is `python3 benches/blocks/ring_table.py`), "ring_range" the same at 
 from 4 nA to 1.4 uA (benches/blocks/ring_range.sp), "sensitivity" `python3
 benches/blocks/sensitivity.py --ring-alone` (tt, 283.5 nA), "30 samples" `python3
 benches/blocks/ring_mismatch.py` (tt, 283.5 nA, seeds 1 to 30). Runs marked scratch were one-off decks
-on a copy of the netlist, not kept in the project. The Schmitt, div2, vtoi and bias were not simulated
-with this ring; no whole-clock bench was run.
+on a copy of the netlist, not kept in the project. The sections below are in the order the work was
+done: the ring's section was written before the Schmitt, div2, vtoi and bias were simulated with this
+ring; the whole clock's runs are in the later sections (start-up, Schmitt, vtoi, integration).
 
 ## ring (R23)
 
@@ -844,8 +845,9 @@ A 8-unit diode with 4-unit tails and 2-unit copy, stacked: 0.68%, four times the
 
 layout/ring.py redrawn for this ring (796 lines, the second circuit's 805): DRC clean (KLayout and
 Magic), LVS match, capacitance extraction, the layout fault (RING's MIM drawn 1.8 x 1.4 um) caught by
-LVS; `signoff run signoff/ring.toml` on this drawing: SIGNOFF OPEN, its three rows open
-(signoff/pending). Area 55.20 x 40.92 um = 2259 um2 (second circuit 1748 um2): the NMOS units at L=20
+LVS; `signoff run signoff/ring.toml` on this drawing: SIGNOFF OPEN at first, its three rows then
+centred on the drawn netlist's bare schematic and open; SIGNOFF PASS once they were centred on the ring as
+designed (below, 'The ring's rows, re-centred'). Area 55.20 x 40.92 um = 2259 um2 (second circuit 1748 um2): the NMOS units at L=20
 make the NMOS row 21 um tall. Figures below are extracted (`signoff extract signoff/ring.toml ring`,
 Magic, capacitance only) unless marked; f is the ring alone at 350 nA (benches/ring_alone_row.sp, RING
 into one switch's gate, not the Schmitt), schematic 3.976 / 3.115 / 5.239 MHz at tt / ss_cold / ff_hot.
