@@ -150,7 +150,7 @@ Figures from `signoff run signoff/loutick.toml` on commit **8c3d730** (the integ
 | range_step_divide | CK rising edges off a divide by 2 over the whole CLKOUT periods from the first RANGE change on: a missing or extra CLKOUT pulse reads 1 or more | 0 (all 4) | 0 | 0 (all 4) |  | <= 0.5 | ring extracted, rest schematic | `modes_range` | met |
 | ripple_ratio | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple over the static period change for VDD -30 mV to +30 mV (R16): 1 when the ring follows the ripple as a slow supply change | 1.405 (ss_cold) | 3.137 | 3.457 (ff_hot) |  | <= 1.5 | ring extracted, rest schematic | `modes_ripple` | **not met**; listed in signoff/pending |
 | ripple_static | static CLKOUT period change for VDD -30 mV to +30 mV, the ratio's denominator (reported) | 0.1608 (ff_hot) | 0.2019 | 0.2897 (ss_cold) | % | none (reported) | ring extracted, rest schematic | `modes_ripple` | reported (stretch) |
-| ripple_spread | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple, at most 1% of the period | 0.407 (ss_cold) | 0.6332 | 0.6332 (tt) | % | <= 1 | ring extracted, rest schematic | `modes_ripple` | met |
+| ripple_spread | CLKOUT period spread (max - min) under 30 mV of 0.62 MHz supply ripple, at most 1% of the period, at VCTRL 0.8 V, RANGE 01, untrimmed | 0.407 (ss_cold) | 0.6332 | 0.6332 (tt) | % | <= 1 | ring extracted, rest schematic | `modes_ripple` | met |
 | lowend_ck | full-swing (10% to 90% of VDD) CK rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 8 (ss_cold) | 10 | 15 (ff_hot) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
 | lowend_clk | full-swing (10% to 90% of VDD) CLKOUT rising edges in 1 to 40 us at the lowest current at which the tune bench reads a frequency | 4 (ss_cold) | 5 | 8 (ff_hot) |  | >= 3 | ring extracted; schmitt, div2 schematic | `lowend` | met |
 | lowend_ck_mismatch | full-swing CK rising edges in 1 to 40 us at the lowest tuned current, in every one of 30 mismatch samples | 14 (ff_hot sample 5) | - | 15 (ff_hot sample 1) |  | >= 6 | ring extracted; schmitt, div2 schematic | `lowend` | met |
@@ -165,13 +165,13 @@ View "ring extracted, rest schematic": the whole clock with the drawn ring's ext
 
 **Rows open in signoff/pending** (the project's list of rows not met or not measured, with figures, attempts and reasons, as it stands beside this table):
 
-- `ripple_ratio`: tt 3.14, ss_cold 1.40 (met), ff_hot 3.46, tt_cold 2.48 against 1.5 on the third circuit (the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 0.63 / 0.41 / 0.56 / 0.61% (ripple_spread, met against its 1%), while the static change for +-30 mV it is divided by is 0.20 / 0.29 / 0.16 / 0.24%: the better the ring's supply rejection, the nearer the denominator comes to the runs' own numerical spread, and no ring can meet a ratio to a change that tends to zero (design review R28, R33). Kept listed with its analysis and the second circuit's four attempts (doc/design-notes.md, supply ripple and restart); its absolute bound, ripple_spread at 1%, is met at every corner. Second circuit: tt 6.07, ff_hot 11.81 (CI run of 1b1c44d)
+- `ripple_ratio`: tt 3.14, ss_cold 1.40 (met), ff_hot 3.46, tt_cold 2.48 against 1.5 on the third circuit (the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26): CLKOUT's period spread under 30 mV of 0.62 MHz ripple is 0.63 / 0.41 / 0.56 / 0.61% (ripple_spread, met against its 1%), while the static change for +-30 mV it is divided by is 0.20 / 0.29 / 0.16 / 0.24%: the better the ring's supply rejection, the nearer the denominator comes to the runs' own numerical spread, and no ring can meet a ratio to a change that tends to zero (design review R28, R33). Kept listed with its analysis and the second circuit's four attempts (doc/design-notes.md, supply ripple and restart); its absolute bound, ripple_spread at 1%, is met at VCTRL 0.8 V, RANGE 01; exceeds 1% at ss_cold's trimmed 2 MHz point. Second circuit: tt 6.07, ff_hot 11.81 (CI run of 1b1c44d)
 - `irefl_edge`: IREF arriving 5 us late, VDD settled and EN high: first edge 1.0642 us at tt and 1.5055 us at ss_cold against 1 us; 0.5578 at ff_hot and 0.5808 at tt_cold, met (third circuit, the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26); second circuit 1.481 us at ss_cold (CI run of 1b1c44d). The edge depends on where in its slow period before IREF (on IREF's 50 MOhm leak) the ring is when IREF arrives. Attempts on the second circuit (doc/design-notes.md, IREF late): three sizes of an IREF-arrival kick of the start-up pull, VBP's diode three and five times as strong, the Schmitt's heads at a quarter of the gate; what is left is vtoi's mirror gate vgp_c, 43 unit gates on the 8-unit diode, a time constant of microseconds at the 1 MHz point (doc/design-notes.md, third circuit, start-up: C n Ut / I1, about 6 us at tt on code 11); the third circuit's limit waits for VCASP too (design notes, third circuit, vtoi)
 - `irefl_settle`: IREF arriving 5 us late: worst period error from 5 us after its arrival, against the frequency settled 15 us after the window, 3.50% at tt, 2.66% at ss_cold, 3.99% at ff_hot against 2%; 0.81% at tt_cold, met (third circuit, the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26); second circuit 4.96% at ff_hot (CI run of 1b1c44d). The same attempts and cause as irefl_edge: vgp_c's time constant at the 1 MHz point
 - `pwrup_pulse`: shortest CLKOUT pulse x settled f, power-up in 10 us with EN tied high: 0.1406 / 0.2803 / 0.2028 / 0.2007 at tt / ss_cold / ff_hot / tt_cold against 0.45 (the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26; 0.213 / 0.275 / 0.162 / 0.184 in the design runs, `signoff sim signoff/loutick.toml startup --corner C`): the clock starts at VDD 1.13 V with vtoi's mirror gate vgp_c 86 mV over its working VSG (the start-up pull holds it near VSS until VBN is up) and is still 20% fast when VDD reaches 1.71 V. Three attempts (doc/design-notes.md, third circuit, start-up and brown-out): mirror units of half the gate area 0.259, the diode as its own replica 0.118, that with VCASP pulled 0.095 (tt). With vgp_c held ideally at its working level (a scratch bound) 0.476 at tt: vgp_c alone decides, and its time constant is fixed by vtoi's mismatch share and I1 (analysis there); out of reach on this vtoi
 - `pwrup_fast_pulse`: the same with VDD up in 1 us: 0.0263 / 0.0274 / 0.0321 / 0.0179 at tt / ss_cold / ff_hot / tt_cold (the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26); pwrup_fast_edge 0.07 to 0.53 us, met; SU, set by XCSU's C dV/dt and cleared through VBN, stays up 1 us past VDD's 1.71 V, vgp_c's VSG reaches 1.52 V and VBN 1.6 V. Attempts as pwrup_pulse: 0.019, 0.017, 0.034 (tt); bound with vgp_c held 0.471
 - `brownout_pulse`: VDD to 0.4 V for 1 us while running, pulses from the first edge after VDD is back at 1.71 V, worse of the dip in a high and in a low pulse: 0.0815 / 0.2516 / 0.0709 / 0.0800 at tt / ss_cold / ff_hot / tt_cold (the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26). The edges couple vgp_c and VBP below VSS and back, and SU pulls them again on the rise; with no pull at all (attempt 5's circuit, where SU never rose) 0.221, 67 mV of over-drive on vgp_c from the edges alone; bound with vgp_c held 0.4996 (tt)
-- `brownout_edge`: first edge after VDD is back at 1.71 V, later of the two brown-outs: 2.296 us at ss_cold against 1 us (0.572 / 0.439 / 0.662 us at tt / ff_hot / tt_cold, met; the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26): at ss_cold the clock stands still 2.3 us after the brown-out; same cause and attempts as brownout_pulse
+- `brownout_edge`: first edge after VDD is back at 1.71 V, later of the two brown-outs: 2.296 us at ss_cold against 1 us (0.572 / 0.439 / 0.662 us at tt / ff_hot / tt_cold, met for the 0.4 V, 1 us dip; the integration's `signoff run signoff/loutick.toml` on 8c3d730, four corners, ring extracted, 2026-12-26): at ss_cold the clock stands still 2.3 us after the brown-out; same cause and attempts as brownout_pulse
 
 **Other open items in signoff/pending** (parts not built and the project's own figures not met):
 
@@ -256,6 +256,8 @@ table.
   temperature (row trim_code: one code at tt, the next up at ss_cold, the next down at ff_hot). A
   frequency-locked loop with a digital trim search is planned around the IP; until then the integrator
   applies the rule of loutick/trim.py (lowest code with f(1.1 V) >= 4.4 MHz and f(0.5 V) <= 0.9 MHz).
+  Apply the rule at the part's operating temperature, and again when the temperature has moved: a code
+  chosen at 27 C can miss 4 MHz at 1.1 V at -40 C.
 - RANGE may be changed while the clock runs: an off group's current is steered to VSS rather than cut,
   so its nodes stay at their working levels and the code step moves f with no short pulse (rows
   range_step_pulse: every pulse from the change on at least 0.45 / f of the faster code; range_step_settle:
@@ -270,10 +272,10 @@ table.
 | restart after a short or long rest | as above, after EN low for 20 ns, 200 ns and 2 us | restart_pulse | met |
 | EN falls | taken only between CLKOUT's fall and the next CK fall: the last high pulse is whole, CLKOUT then stays low, no runt | enfall_pulse, enfall_quiet (div2 alone, schematic, CK 8 MHz from a Schmitt-like driver, EN's fall in 0.1 ns steps across the deciding CK fall); in the whole clock, restart_pulse also holds the last high pulse before each of its three EN falls | met |
 | EN low | ring parked (its NAND output high), divider reset, CLKOUT low; bias and vtoi stay on, so the restart needs no bias settling | (the restart rows start from this state) | the standby current with EN low is not characterised by any row |
-| power-up with EN tied to VDD | VDD from 0 to its level in 10 us or 1 us, IREF with it: a start-up pull in the ring brings VBN and VBP up | pwrup_edge (first edge within 1 us of VDD reaching 1.71 V), pwrup_settle (2% from 5 us on, against the frequency settled 15 us later), pwrup_pulse and pwrup_fast_pulse (every pulse from the first edge on at least 0.45 / f), pwrup_fast_edge | pwrup_edge, pwrup_settle and pwrup_fast_edge met at the four corners; **pwrup_pulse (0.14 to 0.28) and pwrup_fast_pulse (0.018 to 0.032) not met** (signoff/pending) |
-| brown-out | VDD to 0.4 V for 1 us while running, the dip in a high and in a low CLKOUT pulse | brownout_pulse (from the first edge after VDD is back at 1.71 V), brownout_edge (within 1 us) | **brownout_pulse (0.07 to 0.25) not met; brownout_edge 2.30 us at ss_cold not met**, met at tt, ff_hot, tt_cold (signoff/pending) |
+| power-up with EN tied to VDD | VDD from 0 to its level in 10 us or 1 us, IREF with it: a start-up pull in the ring brings VBN and VBP up | pwrup_edge (first edge within 1 us of VDD reaching 1.71 V), pwrup_settle (2% from 5 us on, against the frequency settled 15 us later), pwrup_pulse and pwrup_fast_pulse (every pulse from the first edge on at least 0.45 / f), pwrup_fast_edge | pwrup_edge and pwrup_settle met at the four corners from a discharged start; **a return after a short power-down fails pwrup_edge at ss_cold and tt_cold, and pwrup_settle at ss_cold**; pwrup_fast_edge met at the four corners; **pwrup_pulse (0.14 to 0.28) and pwrup_fast_pulse (0.018 to 0.032) not met** (signoff/pending) |
+| brown-out | VDD to 0.4 V for 1 us while running, the dip in a high and in a low CLKOUT pulse | brownout_pulse (from the first edge after VDD is back at 1.71 V), brownout_edge (within 1 us) | **brownout_pulse (0.07 to 0.25) not met; brownout_edge 2.30 us at ss_cold not met**, met at tt, ff_hot, tt_cold for the 0.4 V, 1 us dip (signoff/pending) |
 | IREF arriving late | VDD settled and EN high, the ring running slowly on IREF's leak, IREF arriving 5 us later | irefl_edge, irefl_settle (the startup rows' limits) | **irefl_edge not met at tt and ss_cold (1.06, 1.51 us), irefl_settle not met at tt, ss_cold, ff_hot (2.7 to 4.0%)**; met at tt_cold (signoff/pending) |
-| supply ripple | 30 mV of 0.62 MHz on VDD | ripple_spread (period spread under ripple at most 1%), ripple_ratio (at most 1.5 times the static change for +-30 mV) | ripple_spread met (0.41 to 0.63%); **ripple_ratio not met** except at ss_cold: the static change it divides by is 0.16 to 0.29% (signoff/pending) |
+| supply ripple | 30 mV of 0.62 MHz on VDD | ripple_spread (period spread under ripple at most 1%), ripple_ratio (at most 1.5 times the static change for +-30 mV) | ripple_spread met at VCTRL 0.8 V, RANGE 01, untrimmed (0.41 to 0.63%); **ripple_ratio not met** except at ss_cold: the static change it divides by is 0.16 to 0.29% (signoff/pending) |
 
 What the integrator should do about the open rows, from what was run (the integration's `signoff run signoff/loutick.toml` on 8c3d730 (the table's run)):
 
@@ -281,15 +283,17 @@ What the integrator should do about the open rows, from what was run (the integr
   the start-up pull over-drives vtoi's mirror gate and CLKOUT runs fast for microseconds: pulses as short
   as 0.02 to 0.28 of the settled period, and after a brown-out at ss_cold no edge for 2.3 us. Hold the
   converter's use of CLKOUT (or keep EN low) for about 15 us after VDD reaches 1.71 V, and after any dip
-  of VDD below the operating range; the startup rows (EN rising with the bias settled) are met at every
-  corner. The cause and the attempts are in doc/design-notes.md (third circuit, start-up and brown-out).
+  of VDD below the operating range: the wait applies to any return of VDD, a short power-down included;
+  the startup rows (EN rising with the bias settled) are met at every corner. The cause and the attempts
+  are in doc/design-notes.md (third circuit, start-up and brown-out).
 - **IREF late.** Before IREF arrives the clock runs slowly on what IREF's source leaks; when it arrives
   vtoi's mirror gate settles on a time constant of microseconds at the 1 MHz point, so 5 us later the
   frequency is still 2.7 to 4.0% off and the first edge may take 1.5 us. Bring IREF up with or before VDD,
   or keep EN low until IREF has been present for about 15 us.
-- **Supply ripple (ripple_ratio).** 30 mV of 0.62 MHz ripple spreads the period by 0.41 to 0.63% (row
-  ripple_spread, met against 1%); the static change for +-30 mV is smaller still (0.16 to 0.29%), which is
-  why the ratio misses.
+- **Supply ripple (ripple_ratio).** 30 mV of 0.62 MHz ripple spreads the period by 0.41 to 0.63% at VCTRL
+  0.8 V, RANGE 01, untrimmed (row ripple_spread, met against 1%); the static change for +-30 mV is smaller
+  still (0.16 to 0.29%), which is why the ratio misses. At the trimmed 2 MHz point at ss_cold the spread
+  exceeds 1% (fails).
 - **Mismatch.** The untrimmed frequency's sigma over 30 samples is 2.09% in the run of the table (row
   mismatch_sigma, at most 3%); the sum of the devices' sensitivities is 1.51% and another draw of 30 read
   1.45% (doc/mismatch.md). A part's own trim takes up its offset only in the code's x1.5 steps, inside the
